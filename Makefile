@@ -1,0 +1,62 @@
+SHELL := bash
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+export PDK_ROOT
+
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+BUILD := build
+
+CELLS := latch_osc osc_core
+BENCHES := tb_clock
+SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)
+
+# xschem exits 1 with no netlist where HOME has no .xschem folder, and runs
+# started in the same second need the undo buffer in memory.
+XSCHEM_TCL := set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem
+XSCHEM := mkdir -p $(HOME)/.xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC)
+
+.PHONY: all netlist layout signoff test clean
+
+all: netlist layout signoff
+
+# NETLISTS
+netlist: $(CELLS:%=$(BUILD)/netlist/%.spice) $(BENCHES:%=$(BUILD)/netlist/%.spice)
+
+$(CELLS:%=$(BUILD)/netlist/%.spice): $(BUILD)/netlist/%.spice: $(SCHEMATICS)
+	@mkdir -p $(@D)
+	$(XSCHEM) --tcl '$(XSCHEM_TCL); set top_is_subckt 1' -o $(@D) xschem/$*.sch
+	@test -s $@
+
+$(BENCHES:%=$(BUILD)/netlist/%.spice): $(BUILD)/netlist/%.spice: $(SCHEMATICS)
+	@mkdir -p $(@D)
+	$(XSCHEM) --tcl '$(XSCHEM_TCL)' -o $(@D) xschem/$*.sch
+	@test -s $@
+
+# LAYOUT
+layout: $(BUILD)/layout/osc_core.gds
+
+$(BUILD)/layout/osc_core.gds: layout/osc_core.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/osc_core.tcl
+	@test -s $@
+
+# SIGN-OFF
+signoff: netlist layout
+	signoff run signoff/latch_osc.toml
+
+# The rerun of one point of the sign-off shows the CPU time of a clock bench
+# point against its budget of 40 s.
+CLOCK_POINT := $(BUILD)/signoff/latch_osc/spec/clock/tt_temp_27_vdd_1.8
+
+test: netlist layout
+	tclsh tests/all.tcl
+	TIMEFORMAT='signoff run: %R s real, %U s user'; \
+		time signoff run signoff/latch_osc.toml
+	TIMEFORMAT='clock point tt, 27 C, 1.8 V: %U s user, %S s system, %R s real'; \
+		time (cd $(CLOCK_POINT) && ngspice -b run.sp > rerun.log 2>&1)
+	@echo "Open items (signoff/pending):"
+	@grep -v '^#' signoff/pending
+
+clean:
+	rm -rf $(BUILD)

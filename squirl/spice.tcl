@@ -1,0 +1,123 @@
+namespace eval ::squirl::spice {
+    variable ngspice ngspice
+    variable run_count 0
+}
+
+# RUN FOLDERS
+proc ::squirl::spice::run_folder {base} {
+    variable run_count
+    incr run_count
+    set folder [file join $base "run[pid]_$run_count"]
+    file delete -force $folder
+    file mkdir $folder
+    return $folder
+}
+
+proc ::squirl::spice::write_spiceinit {folder} {
+    set lines {}
+    set pdk_init [file join [pdk_root] sky130A libs.tech combined spinit]
+    if {[file readable $pdk_init]} {
+        set handle [open $pdk_init]
+        lappend lines [read $handle]
+        close $handle
+    }
+    lappend lines "set num_threads=1"
+    set handle [open [file join $folder .spiceinit] w]
+    puts $handle [join $lines \n]
+    close $handle
+}
+
+proc ::squirl::spice::pdk_root {} {
+    if {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne ""} {
+        return $::env(PDK_ROOT)
+    }
+    return /opt/pdk
+}
+
+# SIMULATION
+# Runs one deck in a folder of its own and returns a dict of the figures it
+# printed. Every name in expect must be printed with a numeric value. A failed
+# measure is an error unless its name is listed in may_fail.
+proc ::squirl::spice::run {deck args} {
+    variable ngspice
+    array set option [list -dir [file join $::squirl::root build squirl] \
+        -expect {} -may_fail {} -ngspice $ngspice]
+    foreach {key value} $args {
+        if {![info exists option($key)]} {
+            error "squirl spice: unknown option $key"
+        }
+        set option($key) $value
+    }
+
+    set folder [run_folder $option(-dir)]
+    write_spiceinit $folder
+    set handle [open [file join $folder deck.spice] w]
+    puts $handle $deck
+    close $handle
+
+    if {[auto_execok $option(-ngspice)] eq ""} {
+        error "squirl spice: ngspice not found ($option(-ngspice))"
+    }
+    # ngspice reads .spiceinit from the working folder only
+    set log [file join $folder deck.log]
+    set here [pwd]
+    cd $folder
+    set status [catch {
+        exec -ignorestderr -- {*}[auto_execok $option(-ngspice)] -b deck.spice \
+            >& $log << ""
+    } result]
+    cd $here
+    set handle [open $log]
+    set output [read $handle]
+    close $handle
+    if {$status} {
+        error "squirl spice: ngspice failed in $folder: [first_error $output $result]"
+    }
+    return [parse $output $option(-expect) $option(-may_fail) $folder]
+}
+
+proc ::squirl::spice::first_error {output fallback} {
+    foreach line [split $output \n] {
+        if {[regexp -nocase {error} $line]} {
+            return [string trim $line]
+        }
+    }
+    return $fallback
+}
+
+# OUTPUT PARSING
+proc ::squirl::spice::parse {output expect may_fail {where output}} {
+    set figures [dict create]
+    set failed {}
+    foreach line [split $output \n] {
+        if {[regexp {^\s*Error: measure\s+(\S+)} $line -> name]} {
+            lappend failed [string tolower $name]
+            continue
+        }
+        if {[regexp {^\s*meas\S*\s+\S+\s+(\S+)\s.*failed!} $line -> name]} {
+            lappend failed [string tolower $name]
+            continue
+        }
+        if {[regexp -nocase {^\s*(fatal|error)\M} $line] || [regexp {^\s*\*\*\* ERROR} $line]} {
+            error "squirl spice: ngspice error in $where: [string trim $line]"
+        }
+        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)} $line -> name value]} {
+            continue
+        }
+        if {![string is double -strict $value]} {
+            error "squirl spice: unparsed value in $where: [string trim $line]"
+        }
+        dict set figures [string tolower $name] $value
+    }
+    foreach name [lsort -unique $failed] {
+        if {$name ni $may_fail} {
+            error "squirl spice: measure $name failed in $where"
+        }
+    }
+    foreach name $expect {
+        if {![dict exists $figures $name]} {
+            error "squirl spice: missing figure $name in $where"
+        }
+    }
+    return $figures
+}

@@ -1,0 +1,49 @@
+source [file join [file dirname [info script]] common.tcl]
+
+# FIGURES
+test spice-1.1 {printed figures are returned by name} -body {
+    set figures [squirl::spice::run [read_file [case_file figures.spice]] \
+        -dir [scratch_dir] -expect {gain offset_mv}]
+    list [expr {[dict get $figures gain] == 2.5}] [expr {[dict get $figures offset_mv] == -3}]
+} -result {1 1}
+
+test spice-1.2 {a figure that was not printed is an error} -body {
+    squirl::spice::run [read_file [case_file figures.spice]] \
+        -dir [scratch_dir] -expect {gain freq_mhz}
+} -returnCodes error -match glob -result {*missing figure freq_mhz*}
+
+# FAILURES
+test spice-2.1 {a garbled value is an error} -body {
+    squirl::spice::run [read_file [case_file garbled.spice]] -dir [scratch_dir]
+} -returnCodes error -match glob -result {*unparsed value*freq_mhz = ten*}
+
+test spice-2.2 {an ngspice error is an error} -body {
+    squirl::spice::run [read_file [case_file bad_element.spice]] \
+        -dir [scratch_dir] -expect {v(in)}
+} -returnCodes error -match glob -result {*ngspice*}
+
+test spice-2.3 {a missing ngspice is an error} -body {
+    squirl::spice::run [read_file [case_file figures.spice]] \
+        -dir [scratch_dir] -ngspice /nonexistent/ngspice
+} -returnCodes error -match glob -result {*ngspice not found*}
+
+test spice-2.4 {a failed measure is an error unless it may fail} -body {
+    squirl::spice::run [read_file [case_file failed_measure.spice]] -dir [scratch_dir]
+} -returnCodes error -match glob -result {*measure edge failed*}
+
+test spice-2.5 {a failed measure that may fail keeps its default} -body {
+    set figures [squirl::spice::run [read_file [case_file failed_measure.spice]] \
+        -dir [scratch_dir] -may_fail {edge} -expect {edge}]
+    expr {[dict get $figures edge] == 0}
+} -result 1
+
+# PARSER ALONE
+test spice-3.1 {an empty output has no figures} -body {
+    squirl::spice::parse "" {freq_mhz} {}
+} -returnCodes error -match glob -result {*missing figure freq_mhz*}
+
+test spice-3.2 {a prefixed vector name is not taken as a figure} -body {
+    squirl::spice::parse "const.freq_mhz = 1.0e+01\n" {freq_mhz} {}
+} -returnCodes error -match glob -result {*missing figure freq_mhz*}
+
+cleanupTests

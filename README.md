@@ -1,0 +1,81 @@
+# Squirl and the latch oscillator
+
+Squirl is a sizing tool written in Tcl. We prove it on `latch_osc`, the
+latch-based relaxation oscillator of the thesis *Process, Voltage and
+Temperature Compensated Oscillator for Phase Change Memories* (sections 3.2
+and 3.3.2), rebuilt on SKY130 with the 1.8 V devices `nfet_01v8` and
+`pfet_01v8`. The block gives a trimmed 10 MHz clock for the timing of
+non-volatile memory write pulses. A crystal oscillator on the same chip
+calibrates it later through the 5-bit trim word.
+
+## The block
+
+| pin | dir | description |
+|---|---|---|
+| VDD | supply | 1.62 to 1.98 V, nominal 1.8 V |
+| VSS | supply | ground and substrate |
+| IREF | in | 2 uA reference current into the pin |
+| EN | in | high runs the clock; low stops it, discharges both timing nodes and resets the divider |
+| TRIM[4:0] | in | binary trim word, TRIM[4] the most significant bit, static in operation |
+| CLK | out | 10 MHz clock after a divide-by-2, low while EN is low |
+
+A cross-coupled NMOS latch with current-source pull-ups drives two timing
+nodes. One charging source, trimmed by `Ic = Iu * (N0 + code)`, always
+conducts and is steered by a complementary PMOS pair to the node that ramps.
+When the ramp reaches the trip voltage of its comparison device, the latch
+flips and the other node takes over. Each half period of the core is
+`C_eff * V_trip / Ic` plus the latch delay, so the core runs at 20 MHz and a
+master-slave flip-flop of our own divides it to 10 MHz with a duty cycle that
+does not depend on the balance of the two halves. A both-low detector clears
+the one stable wrong state of the latch (A and B both low).
+
+The schematics are in `xschem/`, with the cell hierarchy below.
+
+| cell | contents | layout |
+|---|---|---|
+| `latch_osc` | the whole block | not yet |
+| `osc_core` | latch, pull-ups, comparison devices, timing capacitors, steering pair, discharge switches, both-low detector, clear logic | `layout/osc_core.tcl` |
+| `bias_trim` | reference diode, mirrors, charging source, trim legs and their input inverters | not yet |
+| `div2` | divide-by-2 flip-flop with reset | not yet |
+
+The sizes are a first cut. Squirl takes over the sizing in its next release.
+
+## Set-up
+
+The project runs on the chip machine image, which carries xschem, Magic,
+netgen, ngspice, the sky130A PDK under `$PDK_ROOT` and the sign-off command
+`signoff`. The project needs `signoff`, and only a run whose last line is
+SIGNOFF PASS is signed off.
+
+    make          # netlists and layout from source, then signoff run
+    make test     # Tcl tests, then signoff run and the open list
+
+`.ci/run` installs what a fresh machine lacks and calls `make test`.
+
+## Results
+
+Figures of `signoff run signoff/latch_osc.toml` at the commit that wrote this
+table (signoff 1.6c, first-cut sizes, clock bench at the fixed code 9).
+
+| check or row | result |
+|---|---|
+| drc, lvs, pex of `osc_core` | pass, 709 um2 |
+| a) frequency at tt, 27 C, 1.8 V | 9.80 MHz on the schematic (no trim search yet) |
+| b) spread over corners, -40 to 125 C, 1.62 to 1.98 V | 8.50 to 10.84 MHz on the schematic (fixed code) |
+| c) supply current at tt, 1.8 V | 18.3 uA on the schematic |
+| d) duty cycle | 49.9 to 50.0% on the schematic |
+| e) yield at ss, 1.62 V | not measured, bench not built |
+| f) area | not measured, block not laid out |
+
+Every row that is not met stands in `signoff/pending` with its reason.
+
+## Repository
+
+| folder | contents |
+|---|---|
+| `xschem/` | schematics, symbols and the `tb_clock` testbench |
+| `layout/` | Magic Tcl generator of `osc_core` |
+| `squirl/` | the Tcl package (so far its ngspice runner) |
+| `signoff/` | `latch_osc.toml`, the copied limits and the open list |
+| `doc/` | design review table |
+| `tests/` | Tcl tests, with inputs written here in `tests/cases/` |
