@@ -45,16 +45,26 @@ $(BUILD)/layout/osc_core.gds: layout/osc_core.tcl
 signoff: netlist layout
 	signoff run signoff/latch_osc.toml
 
-# The rerun of one point of the sign-off shows the CPU time of a clock bench
-# point against its budget of 40 s.
-CLOCK_POINT := $(BUILD)/signoff/latch_osc/spec/clock/tt_temp_27_vdd_1.8
+# CHARACTERISATION
+SQUIRL := tclsh squirl/squirl.tcl
+CLOCK_FIGURES := --expect freq_mhz,duty_pct,idd_ua,code --may-fail rise2,rise6,rise7,fall2,fall6
 
+# The clock bench at tt with the extracted osc_core inside the schematic of
+# latch_osc, while the rest of the block has no layout.
+.PHONY: core-extracted
+core-extracted: netlist layout
+	signoff extract signoff/latch_osc.toml osc_core
+	$(SQUIRL) run $(BUILD)/netlist/tb_clock.spice --include $(BUILD)/extracted/osc_core.spice $(CLOCK_FIGURES)
+
+# TESTS
+# The timed point shows the CPU time of one clock bench point against its
+# budget of 40 s.
 test: netlist layout
 	tclsh tests/all.tcl
+	TIMEFORMAT='clock point tt, 27 C, 1.8 V on the schematic: %U s user, %S s system, %R s real'; \
+		time $(SQUIRL) run $(BUILD)/netlist/tb_clock.spice $(CLOCK_FIGURES)
 	TIMEFORMAT='signoff run: %R s real, %U s user'; \
 		time signoff run signoff/latch_osc.toml
-	TIMEFORMAT='clock point tt, 27 C, 1.8 V: %U s user, %S s system, %R s real'; \
-		time (cd $(CLOCK_POINT) && ngspice -b run.sp > rerun.log 2>&1)
 	@echo "Open items (signoff/pending):"
 	@grep -v '^#' signoff/pending
 

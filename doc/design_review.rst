@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan of the latch oscillator was reviewed before design work began, and
-a second review of the plan added two cases (S1 and S2). Each finding that held
-for the plan is kept here with the check that covers it. A check named as not
-built yet stands as a row of ``signoff/pending`` until it exists.
+These are the findings against the plan of the latch oscillator, R1 to R11
+from the design review before any design work and S1 and S2 from a second
+review of the plan. Each finding that held for the plan is kept here with the
+check that covers it. A check named as not built yet stands as a row of
+``signoff/pending`` until it exists.
 
 .. list-table::
    :header-rows: 1
@@ -31,8 +32,10 @@ built yet stands as a row of ``signoff/pending`` until it exists.
      - high
      - Minimum cross-coupled devices, one minimum inverter per latch node, and
        the switches and the detector driven from buffered outputs. The
-       extracted layout of ``osc_core`` carries about 8 fF of wiring on A and
-       on B.
+       extracted ``osc_core`` still carries 7.1 fF of wiring on B (7.6 fF on
+       A), so the 5 fF target of node B is not met. The rows between the
+       NMOS and PMOS devices are set by the 4 um fingers of the comparison
+       devices, and more fingers would shorten A and B.
      - ``clock`` bench after extraction once the block is laid out. A printed
        ``t_d`` at the worst corner is not built yet.
    * - R3
@@ -78,9 +81,15 @@ built yet stands as a row of ``signoff/pending`` until it exists.
      - medium
      - A both-low detector (NAND of the buffered outputs, a slow-rise stage of
        a few ns and a clear gate) discharges both timing nodes and pulls A low,
-       which also breaks the symmetry of the release.
-     - Power-up with EN high was simulated once on the first-cut schematic
-       and started. The start-up bench is not built yet (see S2).
+       which also breaks the symmetry of the release. The slow-rise node X
+       carries a W=2 L=2 gate capacitor, because with W=1 L=1 it reached
+       0.86 V during normal flips at fs, 125 C, 1.98 V, close to the threshold
+       of the next inverter. With W=2 L=2 it stays below 0.35 V at ff and fs,
+       125 C, 1.98 V.
+     - Runs outside CI on the schematic: power-up with EN high started, and
+       the detector never asserted CLR in normal operation at the five
+       corners, -40 and 125 C, 1.62 and 1.98 V. The start-up bench is not built
+       yet (see S2).
    * - R9
      - Trimmed at 1.8 V and measured at 1.62 V, only about 70% of samples land
        within 1%.
@@ -103,13 +112,14 @@ built yet stands as a row of ``signoff/pending`` until it exists.
    * - S1
      - The trim range rule adds mismatch only at ss and 1.62 V. A fast die
        with 3% mismatch, or with IREF 5% high, falls below code 0 and cannot be
-       trimmed to 1%. The first-cut schematic shows the gap: the ff corner
-       runs 7.7% fast at code 10, so it needs about code 2 before any
-       mismatch or reference error.
+       trimmed to 1%.
      - high
      - Squirl sizes Iu and N0 for 3-sigma mismatch at all five corners with
        IREF at 1.9 and 2.1 uA, keeping one spare code at each end.
-     - Trim sizing in Squirl, not built yet.
+     - Trim sizing in Squirl, not built yet. A run outside CI with the
+       extracted ``osc_core`` at code 9 gave 10.78 MHz at ff and 9.11 MHz at
+       fs (27 C, 1.8 V), so the first cut trims ff at about code 1 and leaves
+       no room for the fast cases of S1.
    * - S2
      - No gating check covers power-up with EN high or the escape from the
        both-low state, because every bench starts from EN rising, which forces
@@ -118,4 +128,7 @@ built yet stands as a row of ``signoff/pending`` until it exists.
      - A gating start-up bench on the extracted netlist at every corner: a
        supply ramp with EN high, and a forced and released both-low state
        with EN high, each of which must reach the settled frequency.
-     - Start-up bench, not built yet.
+     - Runs outside CI on the schematic at tt: a both-low start with EN high
+       released and ran, and with the detector's input tied inactive it stayed
+       at A = B = low with CLK stopped. The start-up bench is not built
+       yet.

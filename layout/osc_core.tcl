@@ -144,14 +144,22 @@ proc gatebar {x y wf l nf xg face} {
 }
 
 # Nmos rows: rail stripes run to the rail, the rest become metal1
-# columns that the channel picks up. Returns {net x y} per column.
-proc draw_nmos {plan ybot face yrail {yground {}}} {
+# columns that the channel picks up. Devices named in flipped are raised
+# by the given amount and take their gate bar on the rail side. Returns
+# {net x y} per column.
+proc draw_nmos {plan ybot face yrail {yground {}} {flipped {}}} {
     set columns {}
     foreach entry $plan {
         lassign $entry spec x sdcols xg
         lassign $spec name type w l nf drain gate source
         set wf [expr {$w / double($nf)}]
-        set y [expr {$ybot + $wf / 2.0}]
+        set side $face
+        set lift 0
+        if {[dict exists $flipped $name]} {
+            set side [expr {-$face}]
+            set lift [dict get $flipped $name]
+        }
+        set y [expr {$ybot + $lift + $wf / 2.0}]
         device $name $type $w $l $nf $x $y
         set k 0
         foreach offset [contact_offsets $l $nf] {
@@ -166,7 +174,7 @@ proc draw_nmos {plan ybot face yrail {yground {}}} {
             lassign $sd net xc col
             lappend columns [list $net $col $y]
         }
-        set yg [gatebar $x $y $wf $l $nf $xg $face]
+        set yg [gatebar $x $y $wf $l $nf $xg $side]
         if {$gate eq "VSS"} {
             rect m1 [expr {$xg - 0.115}] $yg [expr {$xg + 0.115}] $yground
         } else {
@@ -257,6 +265,7 @@ proc draw_tracks {tracks extents} {
 proc draw_columns {columns tracks layer} {
     foreach column $columns {
         lassign $column net x y
+        if {![dict exists $tracks $net]} continue
         set ytrack [dict get $tracks $net]
         if {$layer eq "m1"} {
             rect m1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] $ytrack
@@ -266,6 +275,27 @@ proc draw_columns {columns tracks layer} {
             via2 $x $ytrack
         }
     }
+}
+
+# The metal3 pad is tall to meet the 0.24 um2 area rule on its own.
+proc via3 {x y} {
+    patch via3 $x $y 0.32 0.32
+    patch m3 $x $y 0.38 0.64
+    patch m4 $x $y 0.4 0.4
+}
+
+# metal4 drop from a via2 stack at y to a metal2 track below
+proc drop4 {x y ytrack} {
+    via3 $x $y
+    rect m4 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $ytrack
+    via3 $x $ytrack
+    via2 $x $ytrack
+}
+
+# metal3 drop from a via stack at y to a track below
+proc drop {x y ytrack} {
+    rect m3 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $ytrack
+    via2 $x $ytrack
 }
 
 proc port_label {name layer x y index} {
@@ -278,16 +308,16 @@ proc port_label {name layer x y index} {
 set signal_ports {PBIAS EN CS ABUF AB A B AN BN}
 
 set caps {
-    {XDUM1 nfet 2 2 1 VSS VSS VSS}
-    {XCA1 nfet 2 2 1 VSS AN VSS}
-    {XCB1 nfet 2 2 1 VSS BN VSS}
-    {XCB2 nfet 2 2 1 VSS BN VSS}
-    {XCA2 nfet 2 2 1 VSS AN VSS}
-    {XCA3 nfet 2 2 1 VSS AN VSS}
-    {XCB3 nfet 2 2 1 VSS BN VSS}
-    {XCB4 nfet 2 2 1 VSS BN VSS}
-    {XCA4 nfet 2 2 1 VSS AN VSS}
-    {XDUM2 nfet 2 2 1 VSS VSS VSS}
+    {XDUM1 nfet 2 1.4 1 VSS VSS VSS}
+    {XCA1 nfet 2 1.4 1 VSS AN VSS}
+    {XCB1 nfet 2 1.4 1 VSS BN VSS}
+    {XCB2 nfet 2 1.4 1 VSS BN VSS}
+    {XCA2 nfet 2 1.4 1 VSS AN VSS}
+    {XCA3 nfet 2 1.4 1 VSS AN VSS}
+    {XCB3 nfet 2 1.4 1 VSS BN VSS}
+    {XCB4 nfet 2 1.4 1 VSS BN VSS}
+    {XCA4 nfet 2 1.4 1 VSS AN VSS}
+    {XDUM2 nfet 2 1.4 1 VSS VSS VSS}
 }
 
 # Drain and source are swapped on the comparators so that A and B take
@@ -297,7 +327,7 @@ set nmos {
     {XGCN2 nfet 0.42 0.15 1 NC   EN   VSS}
     {XGCN1 nfet 0.42 0.15 1 CLR  SDN  NC}
     {XIXN  nfet 0.42 0.15 1 SDN  X    VSS}
-    {XCX   nfet 1    1    1 VSS  X    VSS}
+    {XCX   nfet 2    2    1 VSS  X    VSS}
     {XMWN  nfet 0.42 0.15 1 X    SN   VSS}
     {XGSN2 nfet 0.42 0.15 1 NS   BB   VSS}
     {XGSN1 nfet 0.42 0.15 1 SN   AB   NS}
@@ -401,8 +431,6 @@ foreach entry [concat $pplan $nplan $cplan] {
     set xmin [expr {min($xmin, $x - $half)}]
     set xmax [expr {max($xmax, $xg + 0.15)}]
 }
-set xlink_an [expr {$xmin - 0.6}]
-set xlink_bn [expr {$xmax + 0.6}]
 
 # vertical stack from the outer ring
 set yring 0.0
@@ -413,39 +441,45 @@ set yrail_lo [expr {$ycbot + [max_finger $caps] + $diff_tap}]
 set yrail_hi [expr {$yrail_lo + $tap_width}]
 set yrail [expr {($yrail_lo + $yrail_hi) / 2.0}]
 set ynbot [expr {$yrail_hi + $diff_tap}]
-set ytrack0 [expr {$ynbot + 0.25}]
+
+# The comparators take their gate contact between the diffusion and the
+# rail, raised just enough to clear the rail metal, so that AN and BN
+# drop straight to the capacitor channel. The lowest track starts above
+# the via stacks of those drops.
+set flipped [dict create XM1 0.2 XM4 0.2]
+set ytrack0 [expr {$ynbot + 0.65}]
+set timing_nets {AN BN}
 
 # CHANNEL TRACKS
 set spans {}
 set extents [dict create]
 set ymins [dict create]
+set ntop $ynbot
 foreach entry $nplan {
     lassign $entry spec x sdcols xg
     lassign $spec name type w l nf drain gate source
     set wf [expr {$w / double($nf)}]
+    set lift [expr {[dict exists $flipped $name] ? [dict get $flipped $name] : 0}]
+    set ntop [expr {max($ntop, $ynbot + $lift + $wf)}]
     foreach sd $sdcols {
         set net [lindex $sd 0]
         if {![dict exists $ymins $net]} {dict set ymins $net 0}
     }
+    if {[dict exists $flipped $name]} continue
     set yg [expr {$ynbot + $wf + 0.165}]
     if {![dict exists $ymins $gate] || [dict get $ymins $gate] < $yg} {
         dict set ymins $gate $yg
     }
 }
-foreach column [concat [plan_columns $nplan] [plan_columns $pplan] \
-        [list [list AN $xlink_an] [list BN $xlink_bn]]] {
+foreach column [concat [plan_columns $nplan] [plan_columns $pplan]] {
     lassign $column net x
+    if {$net in $timing_nets} continue
     if {[dict exists $extents $net]} {
         lassign [dict get $extents $net] lo hi
         dict set extents $net [list [expr {min($lo, $x - 0.19)}] [expr {max($hi, $x + 0.19)}]]
     } else {
         dict set extents $net [list [expr {$x - 0.19}] [expr {$x + 0.19}]]
     }
-}
-# bare track ends for the port labels
-foreach net $signal_ports {
-    lassign [dict get $extents $net] lo hi
-    dict set extents $net [list [expr {$lo - 0.5}] $hi]
 }
 dict for {net span} $extents {
     set ymin [expr {[dict exists $ymins $net] ? [dict get $ymins $net] : 0}]
@@ -461,7 +495,7 @@ puts "Channel: [dict size $tracks] nets, top track at [format %.3f $ytop]"
 # fingers by the 0.34 ndiff spacing.
 set ring_drop 1.01
 set ypbot [expr {max($ytop + 0.18 + 0.14 + $ring_drop - 0.04,
-    $ynbot + [max_finger $nmos] + 0.34 + 0.18 + $ring_drop)}]
+    $ntop + 0.34 + 0.18 + $ring_drop)}]
 set yvdd_lo [expr {$ypbot + [max_finger $pmos] + $diff_tap}]
 set ynring_lo [expr {$ypbot - $ring_drop}]
 set ynring_hi [expr {$yvdd_lo + $tap_width}]
@@ -471,7 +505,7 @@ set yvdd [expr {$yvdd_lo + $tap_width / 2.0}]
 set pcolumns [draw_pmos $pplan $ypbot $yvdd]
 
 # NMOS ROW
-set ncolumns [draw_nmos $nplan $ynbot 1 $yrail]
+set ncolumns [draw_nmos $nplan $ynbot 1 $yrail {} $flipped]
 
 # CAPACITOR ROW
 # Timing capacitors in an ABBA ABBA row, gates down to a two-track
@@ -485,9 +519,27 @@ draw_tracks $tracks $extents
 draw_columns $ncolumns $tracks m1
 draw_columns $pcolumns $tracks m3
 
+# TIMING NODES
+# AN and BN never enter the channel. Their nmos contacts step down to the
+# rail on metal2 and drop on metal3 from there, clear of the pmos columns
+# that end on the low tracks. The pmos drains cross the channel on metal4,
+# away from the metal3 columns of the logic.
 set minitracks [dict create AN $ymini_an BN $ymini_bn]
+set drops {}
+foreach column $ncolumns {
+    lassign $column net x y
+    if {$net ni $timing_nets} continue
+    via1 $x $y
+    rect m2 [expr {$x - 0.14}] $y [expr {$x + 0.14}] $yrail
+    via2 $x $yrail
+    lappend drops [list $net $x $yrail]
+}
+set spines {}
+foreach column $pcolumns {
+    if {[lindex $column 0] in $timing_nets} {lappend spines $column}
+}
 set miniextents [dict create]
-foreach column $ccolumns {
+foreach column [concat $ccolumns $drops $spines] {
     lassign $column net x
     if {[dict exists $miniextents $net]} {
         lassign [dict get $miniextents $net] lo hi
@@ -496,15 +548,15 @@ foreach column $ccolumns {
         dict set miniextents $net [list [expr {$x - 0.19}] [expr {$x + 0.19}]]
     }
 }
-dict set miniextents AN [list [expr {$xlink_an - 0.19}] [lindex [dict get $miniextents AN] 1]]
-dict set miniextents BN [list [lindex [dict get $miniextents BN] 0] [expr {$xlink_bn + 0.19}]]
 draw_tracks $minitracks $miniextents
 draw_columns $ccolumns $minitracks m1
-
-# links between the two channels
-foreach {net xlink} [list AN $xlink_an BN $xlink_bn] {
-    rect m2 [expr {$xlink - 0.14}] [dict get $minitracks $net] \
-        [expr {$xlink + 0.14}] [dict get $tracks $net]
+foreach column $drops {
+    lassign $column net x y
+    drop $x $y [dict get $minitracks $net]
+}
+foreach column $spines {
+    lassign $column net x y
+    drop4 $x $y [dict get $minitracks $net]
 }
 
 # WELLS AND TAPS
@@ -523,20 +575,28 @@ rect nwell [expr {$xnring_lo - 0.18}] [expr {$ynring_lo - 0.18}] \
     [expr {$xnring_hi + 0.18}] [expr {$ynring_hi + 0.18}]
 tapring nsd nsc $xnring_lo $ynring_lo $xnring_hi $ynring_hi
 
-set xring_lo [expr {min($xlink_an - 0.6, $xnring_lo - 0.5) - $tap_width}]
-set xring_hi [expr {max($xlink_bn + 0.6, $xnring_hi + 0.5) + $tap_width}]
+set xring_lo [expr {$xnring_lo - 0.5 - $tap_width}]
+set xring_hi [expr {$xnring_hi + 0.5 + $tap_width}]
 set yring_hi [expr {$ynring_hi + 0.5 + $tap_width}]
 tapring psd psc $xring_lo $yring $xring_hi $yring_hi
 tapstrip psd psc $xring_lo $yrail_lo $xring_hi $yrail_hi
 
 # PORTS
+# Labels sit on the left end of each track, on the via pad there.
 set index 1
 port_label VDD m1 [expr {($xnring_lo + $xnring_hi) / 2.0}] $yvdd $index
 incr index
 port_label VSS m1 [expr {($xring_lo + $xring_hi) / 2.0}] [expr {$yring + $tap_width / 2.0}] $index
 foreach net $signal_ports {
     incr index
-    port_label $net m2 [expr {[lindex [dict get $extents $net] 0] + 0.15}] [dict get $tracks $net] $index
+    if {$net in $timing_nets} {
+        set xlabel [lindex [dict get $miniextents $net] 0]
+        set ylabel [dict get $minitracks $net]
+    } else {
+        set xlabel [lindex [dict get $extents $net] 0]
+        set ylabel [dict get $tracks $net]
+    }
+    port_label $net m2 [expr {$xlabel + 0.15}] $ylabel $index
 }
 
 # CHECKS

@@ -87,42 +87,42 @@ C {devices/lab_pin.sym} 1000 -170 0 0 {name=l51 lab=BB}
 C {devices/lab_pin.sym} 1000 -150 0 0 {name=l52 lab=CLRB}
 C {devices/lab_pin.sym} 1080 -160 0 1 {name=l53 lab=DB}
 C {devices/lab_pin.sym} 1040 -110 0 1 {name=l54 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=CA1 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=CA1 W=2 L=1.4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l55 lab=VSS}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l56 lab=AN}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l57 lab=VSS}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l58 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 140 200 0 0 {name=CA2 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 140 200 0 0 {name=CA2 W=2 L=1.4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 160 170 0 1 {name=l59 lab=VSS}
 C {devices/lab_pin.sym} 120 200 0 0 {name=l60 lab=AN}
 C {devices/lab_pin.sym} 160 230 0 1 {name=l61 lab=VSS}
 C {devices/lab_pin.sym} 160 200 0 1 {name=l62 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 280 200 0 0 {name=CA3 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 280 200 0 0 {name=CA3 W=2 L=1.4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 300 170 0 1 {name=l63 lab=VSS}
 C {devices/lab_pin.sym} 260 200 0 0 {name=l64 lab=AN}
 C {devices/lab_pin.sym} 300 230 0 1 {name=l65 lab=VSS}
 C {devices/lab_pin.sym} 300 200 0 1 {name=l66 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 420 200 0 0 {name=CA4 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 420 200 0 0 {name=CA4 W=2 L=1.4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 440 170 0 1 {name=l67 lab=VSS}
 C {devices/lab_pin.sym} 400 200 0 0 {name=l68 lab=AN}
 C {devices/lab_pin.sym} 440 230 0 1 {name=l69 lab=VSS}
 C {devices/lab_pin.sym} 440 200 0 1 {name=l70 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 340 0 0 {name=CB1 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 340 0 0 {name=CB1 W=2 L=1.4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 310 0 1 {name=l71 lab=VSS}
 C {devices/lab_pin.sym} -20 340 0 0 {name=l72 lab=BN}
 C {devices/lab_pin.sym} 20 370 0 1 {name=l73 lab=VSS}
 C {devices/lab_pin.sym} 20 340 0 1 {name=l74 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 140 340 0 0 {name=CB2 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 140 340 0 0 {name=CB2 W=2 L=1.4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 160 310 0 1 {name=l75 lab=VSS}
 C {devices/lab_pin.sym} 120 340 0 0 {name=l76 lab=BN}
 C {devices/lab_pin.sym} 160 370 0 1 {name=l77 lab=VSS}
 C {devices/lab_pin.sym} 160 340 0 1 {name=l78 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 280 340 0 0 {name=CB3 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 280 340 0 0 {name=CB3 W=2 L=1.4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 300 310 0 1 {name=l79 lab=VSS}
 C {devices/lab_pin.sym} 260 340 0 0 {name=l80 lab=BN}
 C {devices/lab_pin.sym} 300 370 0 1 {name=l81 lab=VSS}
 C {devices/lab_pin.sym} 300 340 0 1 {name=l82 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 420 340 0 0 {name=CB4 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 420 340 0 0 {name=CB4 W=2 L=1.4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 440 310 0 1 {name=l83 lab=VSS}
 C {devices/lab_pin.sym} 400 340 0 0 {name=l84 lab=BN}
 C {devices/lab_pin.sym} 440 370 0 1 {name=l85 lab=VSS}
@@ -163,7 +163,7 @@ C {devices/lab_pin.sym} 980 510 0 1 {name=l112 lab=X}
 C {devices/lab_pin.sym} 940 540 0 0 {name=l113 lab=SN}
 C {devices/lab_pin.sym} 980 570 0 1 {name=l114 lab=VSS}
 C {devices/lab_pin.sym} 980 540 0 1 {name=l115 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1120 540 0 0 {name=CX W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1120 540 0 0 {name=CX W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1140 510 0 1 {name=l116 lab=VSS}
 C {devices/lab_pin.sym} 1100 540 0 0 {name=l117 lab=X}
 C {devices/lab_pin.sym} 1140 570 0 1 {name=l118 lab=VSS}

@@ -55,17 +55,29 @@ SIGNOFF PASS is signed off.
 ## Results
 
 Figures of `signoff run signoff/latch_osc.toml` at the commit that wrote this
-table (signoff 1.6c, first-cut sizes, clock bench at the fixed code 9).
+table (signoff 1.6c, first-cut sizes, clock bench at the fixed code 9). The
+block is not laid out, so the rows are judged on the schematic of
+`latch_osc` only.
 
 | check or row | result |
 |---|---|
-| drc, lvs, pex of `osc_core` | pass, 709 um2 |
-| a) frequency at tt, 27 C, 1.8 V | 9.80 MHz on the schematic (no trim search yet) |
-| b) spread over corners, -40 to 125 C, 1.62 to 1.98 V | 8.50 to 10.84 MHz on the schematic (fixed code) |
-| c) supply current at tt, 1.8 V | 18.3 uA on the schematic |
-| d) duty cycle | 49.9 to 50.0% on the schematic |
+| drc, lvs, pex of `osc_core` | pass, 694.6 um2 |
+| a) frequency at tt, 27 C, 1.8 V | 12.97 MHz on the schematic (no trim search yet) |
+| b) spread over corners, -40 to 125 C, 1.62 to 1.98 V | 11.13 to 14.37 MHz on the schematic (fixed code) |
+| c) supply current at tt, 1.8 V | 19.7 uA on the schematic |
+| d) duty cycle | 49.8 to 50.0% on the schematic |
 | e) yield at ss, 1.62 V | not measured, bench not built |
 | f) area | not measured, block not laid out |
+
+The schematic runs fast because the layout of `osc_core` adds about 11 fF of
+wiring to each timing node (AN, BN), and the timing capacitors (W=2 L=1.4) are
+sized for the extracted cell. `make core-extracted` runs the same clock bench
+at tt with the extracted `osc_core` inside the schematic of `latch_osc` and
+gives 10.00 MHz, 50.0% and 21.2 uA at code 9. Of the 19.7 uA on the
+schematic, the bias branches take 12.7 uA: IREF (2 uA), the two mirror legs
+(2.5 uA), one latch pull-up (6 uA) and the charging source (2.2 uA). The
+remaining 7 uA is switching current, equal to 0.19 pF charged to 1.8 V at
+20 MHz.
 
 Every row that is not met stands in `signoff/pending` with its reason.
 
