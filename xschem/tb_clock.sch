@@ -45,6 +45,7 @@ C {devices/code_shown.sym} 760 -340 0 0 {name=BENCH only_toplevel=true value="
 .param vdd=1.8 iref=2u code=9 ten=50n
 .csparam trim_code=\{code\}
 .control
+* Keep the step at 0.2 ns or less. With 1 ns this deck ran 18% fast.
 tran 0.1n 1u
 let freq_mhz = 0
 let duty_pct = 0
