@@ -47,7 +47,7 @@ signoff: netlist layout
 
 # CHARACTERISATION
 SQUIRL := tclsh squirl/squirl.tcl
-CLOCK_FIGURES := --expect freq_mhz,duty_pct,idd_ua,code --may-fail rise2,rise6,rise7,fall2,fall6
+CLOCK_FIGURES := --bench clock --expect freq_mhz,duty_pct,idd_ua,code
 
 # The clock bench at tt with the extracted osc_core inside the schematic of
 # latch_osc, while the rest of the block has no layout.

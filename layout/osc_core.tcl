@@ -307,17 +307,19 @@ proc port_label {name layer x y index} {
 # DEVICE LISTS
 set signal_ports {PBIAS EN CS ABUF AB A B AN BN}
 
-set caps {
-    {XDUM1 nfet 2 1.4 1 VSS VSS VSS}
-    {XCA1 nfet 2 1.4 1 VSS AN VSS}
-    {XCB1 nfet 2 1.4 1 VSS BN VSS}
-    {XCB2 nfet 2 1.4 1 VSS BN VSS}
-    {XCA2 nfet 2 1.4 1 VSS AN VSS}
-    {XCA3 nfet 2 1.4 1 VSS AN VSS}
-    {XCB3 nfet 2 1.4 1 VSS BN VSS}
-    {XCB4 nfet 2 1.4 1 VSS BN VSS}
-    {XCA4 nfet 2 1.4 1 VSS AN VSS}
-    {XDUM2 nfet 2 1.4 1 VSS VSS VSS}
+# Timing capacitor row, common-centroid with a dummy at each end
+set cap_width 2
+set cap_length 1.4
+set cap_order {DUM1 A1 B1 B2 A2 A3 B3 B4 A4 DUM2}
+set caps {}
+foreach slot $cap_order {
+    switch -glob -- $slot {
+        DUM* { set gate VSS }
+        A* { set gate AN }
+        B* { set gate BN }
+    }
+    set name [expr {[string match DUM* $slot] ? "X$slot" : "XC$slot"}]
+    lappend caps [list $name nfet $cap_width $cap_length 1 VSS $gate VSS]
 }
 
 # Drain and source are swapped on the comparators so that A and B take

@@ -121,3 +121,43 @@ proc ::squirl::spice::parse {output expect may_fail {where output}} {
     }
     return $figures
 }
+
+# SIGN-OFF CONFIGURATION
+# The measures that a bench may fail are listed once, in its [[bench]] table
+# of the sign-off configuration, on one line.
+proc ::squirl::spice::bench_may_fail {config bench} {
+    if {![file readable $config]} {
+        error "squirl spice: cannot read $config"
+    }
+    set handle [open $config]
+    set lines [split [read $handle] \n]
+    close $handle
+    set current ""
+    set found 0
+    set names {}
+    foreach line $lines {
+        set line [string trim $line]
+        if {[string match {\[*} $line]} {
+            set current ""
+            set in_bench [expr {$line eq {[[bench]]}}]
+            continue
+        }
+        if {![info exists in_bench] || !$in_bench} continue
+        if {[regexp {^name\s*=\s*"([^"]*)"} $line -> name]} {
+            set current $name
+            if {$name eq $bench} {set found 1}
+        } elseif {$current eq $bench && [regexp {^may_fail\s*=\s*\[(.*)\]\s*$} $line -> list]} {
+            foreach item [split $list ,] {
+                set item [string trim $item]
+                if {![regexp {^"([A-Za-z0-9_]+)"$} $item -> name]} {
+                    error "squirl spice: unparsed may_fail entry $item of bench $bench in $config"
+                }
+                lappend names [string tolower $name]
+            }
+        }
+    }
+    if {!$found} {
+        error "squirl spice: no bench $bench in $config"
+    }
+    return $names
+}

@@ -3,7 +3,7 @@ lappend auto_path [file dirname [file normalize [info script]]]
 package require squirl
 
 proc usage {} {
-    puts stderr "usage: tclsh squirl/squirl.tcl run DECK ?--include NETLIST? ?--expect NAMES? ?--may-fail NAMES?"
+    puts stderr "usage: tclsh squirl/squirl.tcl run DECK ?--include NETLIST? ?--expect NAMES? ?--may-fail NAMES? ?--bench NAME?"
     exit 2
 }
 
@@ -21,6 +21,10 @@ proc command_run {arguments} {
             --include { set include [file normalize $value] }
             --expect { set expect [split $value ,] }
             --may-fail { set may_fail [split $value ,] }
+            --bench {
+                set config [file join $::squirl::root signoff latch_osc.toml]
+                lappend may_fail {*}[squirl::spice::bench_may_fail $config $value]
+            }
             default usage
         }
     }

@@ -46,4 +46,29 @@ test spice-3.2 {a prefixed vector name is not taken as a figure} -body {
     squirl::spice::parse "const.freq_mhz = 1.0e+01\n" {freq_mhz} {}
 } -returnCodes error -match glob -result {*missing figure freq_mhz*}
 
+# BENCH CONFIGURATION
+test spice-4.1 {a bench's may_fail list is read from its own table} -body {
+    squirl::spice::bench_may_fail [case_file benches.toml] clock
+} -result {rise2 fall6}
+
+test spice-4.2 {a bench without a may_fail list may fail nothing} -body {
+    squirl::spice::bench_may_fail [case_file benches.toml] quiet
+} -result {}
+
+test spice-4.3 {a bench that is not configured is an error} -body {
+    squirl::spice::bench_may_fail [case_file benches.toml] lowv
+} -returnCodes error -match glob -result {*no bench lowv*}
+
+test spice-4.4 {a garbled may_fail entry is an error} -body {
+    squirl::spice::bench_may_fail [case_file benches.toml] garbled
+} -returnCodes error -match glob -result {*unparsed may_fail entry rise2*}
+
+test spice-4.5 {a missing configuration is an error} -body {
+    squirl::spice::bench_may_fail [case_file no_such.toml] clock
+} -returnCodes error -match glob -result {*cannot read*}
+
+test spice-4.6 {the project's clock bench lists its period measures} -body {
+    squirl::spice::bench_may_fail [file join $::repository signoff latch_osc.toml] clock
+} -result {rise2 rise6 rise7 fall2 fall6}
+
 cleanupTests
