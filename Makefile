@@ -6,6 +6,7 @@ export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 BUILD := build
+SIZES := design/latch_osc.sizes.tcl
 
 CELLS := latch_osc osc_core
 BENCHES := tb_clock
@@ -16,7 +17,7 @@ SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)
 XSCHEM_TCL := set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem
 XSCHEM := mkdir -p $(HOME)/.xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC)
 
-.PHONY: all netlist layout signoff test clean
+.PHONY: all netlist layout signoff test clean size apply predict tcsweep check-prediction
 
 all: netlist layout signoff
 
@@ -36,17 +37,36 @@ $(BENCHES:%=$(BUILD)/netlist/%.spice): $(BUILD)/netlist/%.spice: $(SCHEMATICS)
 # LAYOUT
 layout: $(BUILD)/layout/osc_core.gds
 
-$(BUILD)/layout/osc_core.gds: layout/osc_core.tcl
+$(BUILD)/layout/osc_core.gds: layout/osc_core.tcl $(SIZES)
 	@mkdir -p $(@D)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/osc_core.tcl
 	@test -s $@
+
+# SIZING
+# Squirl sizes the block from simulation and writes the sizes file, which
+# apply copies into the schematics and the layout generator reads.
+SQUIRL := tclsh squirl/squirl.tcl
+
+size: $(BUILD)/netlist/latch_osc.spice
+	$(SQUIRL) size
+
+apply:
+	$(SQUIRL) apply
+
+predict: $(BUILD)/netlist/latch_osc.spice
+	$(SQUIRL) predict
+
+tcsweep: $(BUILD)/netlist/latch_osc.spice
+	$(SQUIRL) tcsweep
+
+check-prediction: netlist
+	$(SQUIRL) check
 
 # SIGN-OFF
 signoff: netlist layout
 	signoff run signoff/latch_osc.toml
 
 # CHARACTERISATION
-SQUIRL := tclsh squirl/squirl.tcl
 CLOCK_FIGURES := --bench clock --expect freq_mhz,duty_pct,idd_ua,code
 
 # The clock bench at tt with the extracted osc_core inside the schematic of

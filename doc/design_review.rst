@@ -25,7 +25,11 @@ check that covers it. A check named as not built yet stands as a row of
        PMOS pair steers it to AN or BN, so its drain node CS never floats.
        Trim legs switch at their sources and stay static during operation.
      - ``clock`` bench over supply in ``spec:spread`` (fixed code so far).
-       The supply sweep bench and the prediction test are not built yet.
+       Squirl's ``C_eff`` is the ramp time of the running core at a known
+       current, so the charge of CS and of both switches is counted, and the
+       prediction test compares the model with the clock bench at codes 0,
+       10 and 31 (``tests/prediction.test``). The supply sweep bench is not
+       built yet.
    * - R2
      - The latch delay is slope limited. With 10 to 15 fF on node B it is 3 to
        4 ns and moves with VDD and temperature.
@@ -36,23 +40,33 @@ check that covers it. A check named as not built yet stands as a row of
        A), so the 5 fF target of node B is not met. The rows between the
        NMOS and PMOS devices are set by the 4 um fingers of the comparison
        devices, and more fingers would shorten A and B.
-     - ``clock`` bench after extraction once the block is laid out. A printed
-       ``t_d`` at the worst corner is not built yet.
+     - ``clock`` bench after extraction once the block is laid out.
+       ``squirl size`` and ``squirl predict`` print ``t_d`` at tt: 3.37 ns at
+       27 C with 11 fF of wiring on each timing node, more than twice the
+       target. It is the main part of the frequency TC that Squirl cannot
+       null (``doc/sizing.md``). ``t_d`` at the worst corner is not printed
+       yet.
    * - R3
      - The spread budget did not add up once two delays per period were
        counted.
      - high
      - Budget rewritten as drift from each corner's own trim point. Squirl
        nulls the TC of the simulated half period, delay included.
-     - ``spec:spread`` and the tempco bench. Squirl's transient TC sweep is
-       not built yet.
+     - ``spec:spread``, and Squirl's choice of the comparison device from
+       core transients at -40, 27 and 125 C along the 10 MHz target
+       (``squirl size``). It found no zero of the slope there and chose the
+       least, +54 ppm/C. The tempco bench is not built yet.
    * - R4
      - A prediction test at the searched best code cannot fail, because the
        search absorbs any model error up to about 10%.
      - medium
      - Compare prediction and simulation at fixed codes (predicted best, 0
        and 31), and print the predicted code beside the searched one.
-     - Prediction test and the doubled-capacitance patch, not built yet.
+     - ``tests/prediction.test`` compares Squirl with the clock bench of the
+       schematic at codes 0, 31 and the predicted best code, and the sign-off
+       fault ``double_model_cap`` doubles ``C_eff`` in a copy of Squirl,
+       where ``squirl check`` must fail. The printout of the searched code
+       beside the predicted one waits for the trim search of the clock bench.
    * - R5
      - A dead oscillator gives no edges, failed measures void the run and a
        fault run counts as no catch.

@@ -1,10 +1,63 @@
 # SETUP
 set outdir [file join [pwd] build layout]
+set sizes_file [file join [pwd] design latch_osc.sizes.tcl]
 file mkdir $outdir
 foreach old [glob -nocomplain -directory $outdir *.mag *.gds *.ext] {
     file delete $old
 }
 cd $outdir
+
+# SIZES
+# A Tcl error leaves Magic at its prompt, or exits 0 with no input, so
+# every failure here is reported on stderr with exit status 1.
+proc fail {message} {
+    puts stderr "osc_core: $message"
+    exit 1
+}
+
+if {![file readable $sizes_file]} {
+    fail "no sizes file $sizes_file, run make size"
+}
+if {[catch {source $sizes_file} message]} {
+    fail "can't read $sizes_file: $message"
+}
+
+proc size_of {group key} {
+    global sizes sizes_file
+    if {![info exists sizes($group)]} {
+        fail "$sizes_file sets no sizes($group)"
+    }
+    if {[catch {dict exists $sizes($group) $key} found] || !$found} {
+        fail "sizes($group) has no $key in $sizes_file"
+    }
+    return [dict get $sizes($group) $key]
+}
+
+proc check_range {what value low high} {
+    if {![string is double -strict $value] || $value < $low - 1e-9 || $value > $high + 1e-9} {
+        fail "$what = $value is outside $low to $high um, the range this layout is checked for"
+    }
+}
+
+set comp_width [size_of comparator w]
+set comp_length [size_of comparator l]
+set comp_fingers [size_of comparator nf]
+set cap_width [size_of capacitor w]
+set cap_length [size_of capacitor l]
+set cap_fingers [size_of capacitor nf]
+set cap_count [size_of capacitor count]
+
+if {$comp_fingers ni {2 4}} {
+    fail "comparator nf = $comp_fingers, the row takes 2 or 4"
+}
+check_range "comparator w" $comp_width 1 16
+check_range "comparator l" $comp_length 0.25 2
+check_range "comparator finger width" [expr {$comp_width / double($comp_fingers)}] 0.42 4
+if {$cap_fingers != 1 || $cap_count != 4} {
+    fail "capacitor nf = $cap_fingers, count = $cap_count, the row holds 4 single-finger units per node"
+}
+check_range "capacitor w" $cap_width 0.5 4
+check_range "capacitor l" $cap_length 0.5 2
 
 drc off
 load osc_core -silent
@@ -120,10 +173,12 @@ proc plan_row {specs start rail space} {
 }
 
 # DEVICE DRAWING
+# Clear min_allc, or the kit staggers gate contacts over and under the
+# fingers where L is under 0.26 um. The gate bar joins the fingers instead.
 proc device {name type w l nf x y} {
     box values 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__${type}_01v8 $name \
-        w [expr {$w / double($nf)}] l $l nf $nf guard 0 topc 0 botc 0
+        w [expr {$w / double($nf)}] l $l nf $nf guard 0 topc 0 botc 0 min_allc 0
     select cell $name
     lassign [box values] llx lly urx ury
     set width [magic::i2u [expr {$urx - $llx}]]
@@ -284,12 +339,17 @@ proc via3 {x y} {
     patch m4 $x $y 0.4 0.4
 }
 
-# metal4 drop from a via2 stack at y to a metal2 track below
-proc drop4 {x y ytrack} {
+# metal4 drop from a via2 stack at y to a metal2 track below, landing
+# at xland
+proc drop4 {x y ytrack xland} {
     via3 $x $y
     rect m4 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $ytrack
-    via3 $x $ytrack
-    via2 $x $ytrack
+    if {$xland != $x} {
+        set side [expr {$xland > $x ? 0.2 : -0.2}]
+        rect m4 [expr {$x - $side}] [expr {$ytrack - 0.2}] [expr {$xland + $side}] [expr {$ytrack + 0.2}]
+    }
+    via3 $xland $ytrack
+    via2 $xland $ytrack
 }
 
 # metal3 drop from a via stack at y to a track below
@@ -308,8 +368,6 @@ proc port_label {name layer x y index} {
 set signal_ports {PBIAS EN CS ABUF AB A B AN BN}
 
 # Timing capacitor row, common-centroid with a dummy at each end
-set cap_width 2
-set cap_length 1.4
 set cap_order {DUM1 A1 B1 B2 A2 A3 B3 B4 A4 DUM2}
 set caps {}
 foreach slot $cap_order {
@@ -324,7 +382,7 @@ foreach slot $cap_order {
 
 # Drain and source are swapped on the comparators so that A and B take
 # the shared middle diffusion, which halves their junction capacitance.
-set nmos {
+set nmos [subst {
     {XICN  nfet 0.42 0.15 1 CLRB CLR  VSS}
     {XGCN2 nfet 0.42 0.15 1 NC   EN   VSS}
     {XGCN1 nfet 0.42 0.15 1 CLR  SDN  NC}
@@ -339,16 +397,16 @@ set nmos {
     {XIA2N nfet 0.42 0.15 1 ABUF AB   VSS}
     {XIAN  nfet 0.42 0.15 1 AB   A    VSS}
     {XMR   nfet 0.42 0.15 1 A    CLR  VSS}
-    {XM1   nfet 8    0.5  2 VSS  BN   A}
+    {XM1   nfet $comp_width $comp_length $comp_fingers VSS BN A}
     {XMLA  nfet 0.42 0.15 1 A    B    VSS}
     {XMLB  nfet 0.42 0.15 1 B    A    VSS}
-    {XM4   nfet 8    0.5  2 VSS  AN   B}
+    {XM4   nfet $comp_width $comp_length $comp_fingers VSS AN B}
     {XIBN  nfet 0.42 0.15 1 BB   B    VSS}
     {XIB2N nfet 0.42 0.15 1 BBUF BB   VSS}
     {XGDBN1 nfet 0.42 0.15 1 DB  BB   NDB}
     {XGDBN2 nfet 0.42 0.15 1 NDB CLRB VSS}
     {XMDB  nfet 0.42 0.15 1 BN   DB   VSS}
-}
+}]
 
 set pmos {
     {XICP  pfet 0.84 0.15 1 CLRB CLR  VDD}
@@ -536,9 +594,20 @@ foreach column $ncolumns {
     via2 $x $yrail
     lappend drops [list $net $x $yrail]
 }
+# A long comparator puts its gate drop under the spine of the other
+# node, so that spine lands on its track to one side of the drop.
 set spines {}
 foreach column $pcolumns {
-    if {[lindex $column 0] in $timing_nets} {lappend spines $column}
+    lassign $column net x y
+    if {$net ni $timing_nets} continue
+    set xland $x
+    foreach drop $drops {
+        lassign $drop other xdrop
+        if {$other ne $net && abs($xdrop - $x) < 0.7} {
+            set xland [expr {$xdrop + ($x > $xdrop ? 0.7 : -0.7)}]
+        }
+    }
+    lappend spines [list $net $xland $y $x]
 }
 set miniextents [dict create]
 foreach column [concat $ccolumns $drops $spines] {
@@ -557,8 +626,8 @@ foreach column $drops {
     drop $x $y [dict get $minitracks $net]
 }
 foreach column $spines {
-    lassign $column net x y
-    drop4 $x $y [dict get $minitracks $net]
+    lassign $column net xland y x
+    drop4 $x $y [dict get $minitracks $net] $xland
 }
 
 # WELLS AND TAPS

@@ -49,31 +49,135 @@ proc ::squirl::spice::run {deck args} {
         set option($key) $value
     }
 
-    set folder [run_folder $option(-dir)]
-    write_spiceinit $folder
-    set handle [open [file join $folder deck.spice] w]
-    puts $handle $deck
-    close $handle
-
-    if {[auto_execok $option(-ngspice)] eq ""} {
-        error "squirl spice: ngspice not found ($option(-ngspice))"
-    }
+    set folder [prepare $deck $option(-dir) $option(-ngspice)]
     # ngspice reads .spiceinit from the working folder only
-    set log [file join $folder deck.log]
     set here [pwd]
     cd $folder
     set status [catch {
         exec -ignorestderr -- {*}[auto_execok $option(-ngspice)] -b deck.spice \
-            >& $log << ""
+            >& deck.log << ""
     } result]
     cd $here
+    return [finish $folder $status $result $option(-expect) $option(-may_fail)]
+}
+
+proc ::squirl::spice::prepare {deck base ngspice} {
+    if {[auto_execok $ngspice] eq ""} {
+        error "squirl spice: ngspice not found ($ngspice)"
+    }
+    set folder [run_folder $base]
+    write_spiceinit $folder
+    set handle [open [file join $folder deck.spice] w]
+    puts $handle $deck
+    close $handle
+    return $folder
+}
+
+proc ::squirl::spice::finish {folder status result expect may_fail} {
+    set log [file join $folder deck.log]
+    if {![file readable $log]} {
+        error "squirl spice: no log in $folder"
+    }
     set handle [open $log]
     set output [read $handle]
     close $handle
     if {$status} {
         error "squirl spice: ngspice failed in $folder: [first_error $output $result]"
     }
-    return [parse $output $option(-expect) $option(-may_fail) $folder]
+    return [parse $output $expect $may_fail $folder]
+}
+
+# PARALLEL RUNS
+# Each job is a dict with deck, and optionally expect and may_fail. Up to
+# jobs decks run at once, one ngspice thread each, and the figures come back
+# in the order of the jobs. Every run is waited for before the first failure
+# is raised, so no ngspice is left running.
+proc ::squirl::spice::workers {} {
+    if {[info exists ::env(SQUIRL_JOBS)] && [string is integer -strict $::env(SQUIRL_JOBS)]
+            && $::env(SQUIRL_JOBS) > 0} {
+        return $::env(SQUIRL_JOBS)
+    }
+    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
+        return 1
+    }
+    return $count
+}
+
+proc ::squirl::spice::run_many {jobs args} {
+    variable ngspice
+    variable pending
+    array set option [list -dir [file join $::squirl::root build squirl] \
+        -ngspice $ngspice -workers [workers]]
+    foreach {key value} $args {
+        if {![info exists option($key)]} {
+            error "squirl spice: unknown option $key"
+        }
+        set option($key) $value
+    }
+
+    set folders {}
+    foreach job $jobs {
+        lappend folders [prepare [dict get $job deck] $option(-dir) $option(-ngspice)]
+    }
+    set program [auto_execok $option(-ngspice)]
+    set count [llength $jobs]
+    set next 0
+    set running 0
+    array unset pending
+    set outcome [lrepeat $count {}]
+    while {$next < $count || $running > 0} {
+        while {$running < $option(-workers) && $next < $count} {
+            set folder [lindex $folders $next]
+            set here [pwd]
+            cd $folder
+            set channel [open |[list {*}$program -b deck.spice << "" 2>@1] r]
+            cd $here
+            fconfigure $channel -blocking 0
+            set pending($channel) [list $next $folder ""]
+            fileevent $channel readable [list ::squirl::spice::reap $channel]
+            incr running
+            incr next
+        }
+        vwait ::squirl::spice::done
+        lassign $::squirl::spice::done index status result
+        lset outcome $index [list $status $result]
+        incr running -1
+    }
+
+    set results {}
+    set failure ""
+    foreach job $jobs folder $folders entry $outcome {
+        lassign $entry status result
+        set expect [expr {[dict exists $job expect] ? [dict get $job expect] : {}}]
+        set may_fail [expr {[dict exists $job may_fail] ? [dict get $job may_fail] : {}}]
+        if {[catch {finish $folder $status $result $expect $may_fail} figures]} {
+            if {$failure eq ""} {set failure $figures}
+            lappend results {}
+        } else {
+            lappend results $figures
+        }
+    }
+    if {$failure ne ""} {
+        error $failure
+    }
+    return $results
+}
+
+proc ::squirl::spice::reap {channel} {
+    variable pending
+    lassign $pending($channel) index folder output
+    append output [read $channel]
+    if {![eof $channel]} {
+        set pending($channel) [list $index $folder $output]
+        return
+    }
+    fconfigure $channel -blocking 1
+    set status [catch {close $channel} result]
+    unset pending($channel)
+    set handle [open [file join $folder deck.log] w]
+    puts -nonewline $handle $output
+    close $handle
+    set ::squirl::spice::done [list $index $status $result]
 }
 
 proc ::squirl::spice::first_error {output fallback} {

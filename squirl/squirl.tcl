@@ -3,8 +3,30 @@ lappend auto_path [file dirname [file normalize [info script]]]
 package require squirl
 
 proc usage {} {
-    puts stderr "usage: tclsh squirl/squirl.tcl run DECK ?--include NETLIST? ?--expect NAMES? ?--may-fail NAMES? ?--bench NAME?"
+    puts stderr "usage: tclsh squirl/squirl.tcl COMMAND ?options?
+  run DECK ?--include NETLIST? ?--expect NAMES? ?--may-fail NAMES? ?--bench NAME?
+  size ?--design FILE? ?--sizes FILE?       size the block and write the sizes file
+  apply ?--sizes FILE?                      write the sizes into the xschem schematics
+  predict ?--design FILE? ?--sizes FILE?    predicted frequency, TC, current and code
+  tcsweep ?--design FILE? ?--sizes FILE?    frequency TC of the core against the comparison L
+  check ?--design FILE? ?--sizes FILE?      prediction against the clock bench at fixed codes"
     exit 2
+}
+
+proc option_values {arguments defaults} {
+    set values $defaults
+    foreach {key value} $arguments {
+        set name [string range $key 2 end]
+        if {![string match --* $key] || ![dict exists $defaults $name] || $value eq ""} usage
+        dict set values $name $value
+    }
+    return $values
+}
+
+proc design_defaults {} {
+    return [dict create \
+        design [file join $::squirl::root design latch_osc.design.tcl] \
+        sizes [file join $::squirl::root design latch_osc.sizes.tcl]]
 }
 
 # RUN
@@ -43,8 +65,80 @@ proc command_run {arguments} {
     }
 }
 
+# SIZE
+proc command_size {arguments} {
+    set options [option_values $arguments [design_defaults]]
+    set design [squirl::size::read_design [dict get $options design]]
+    set sizes [squirl::size::run $design]
+    squirl::schematic::write_sizes [dict get $options sizes] $sizes "squirl size (squirl/size.tcl)"
+    puts "\nwrote [dict get $options sizes]"
+}
+
+# APPLY
+proc command_apply {arguments} {
+    set options [option_values $arguments [dict remove [design_defaults] design]]
+    set sizes [squirl::schematic::read_sizes [dict get $options sizes]]
+    set changed [squirl::schematic::apply [file join $::squirl::root xschem] $sizes]
+    puts "squirl apply: [expr {$changed eq {} ? {no schematic changed} : "changed [join $changed {, }]"}]"
+}
+
+# PREDICT
+proc command_predict {arguments} {
+    set options [option_values $arguments [design_defaults]]
+    set design [squirl::size::read_design [dict get $options design]]
+    set sizes [squirl::schematic::read_sizes [dict get $options sizes]]
+    set result [squirl::predict::run $design $sizes]
+    squirl::predict::report $design $sizes $result
+}
+
+# TC SWEEP
+proc command_tcsweep {arguments} {
+    set options [option_values $arguments [design_defaults]]
+    set design [squirl::size::read_design [dict get $options design]]
+    set sizes [squirl::schematic::read_sizes [dict get $options sizes]]
+    set rows [squirl::size::tc_sweep $design $sizes]
+    set temps [dict get $design temperatures]
+    puts [format "| %6s | %6s | %9s | %9s | %9s | %11s |" W L "f [lindex $temps 0]" "f [lindex $temps 1]" \
+        "f [lindex $temps 2]" "slope ppm/C"]
+    puts "|--------|--------|-----------|-----------|-----------|-------------|"
+    foreach row $rows {
+        puts [format "| %6s | %6s | %9.4f | %9.4f | %9.4f | %11.1f |" {*}$row]
+    }
+}
+
+# CHECK
+# Fails with "prediction off" when frequency or current at any fixed code is
+# more than 10% from the clock bench of the schematic.
+proc command_check {arguments} {
+    set options [option_values $arguments [dict merge [design_defaults] \
+        [dict create bench [file join $::squirl::root build netlist tb_clock.spice]]]]
+    set design [squirl::size::read_design [dict get $options design]]
+    set sizes [squirl::schematic::read_sizes [dict get $options sizes]]
+    set check [squirl::predict::check $design $sizes [dict get $options bench]]
+    puts "| code | predicted MHz | simulated MHz | predicted uA | simulated uA | within 10% |"
+    puts "|------|---------------|---------------|--------------|--------------|------------|"
+    set failed 0
+    foreach row [dict get $check rows] {
+        lassign $row code freq sim_freq current sim_current ok
+        puts [format "| %4d | %13.3f | %13.3f | %12.2f | %12.2f | %-10s |" $code $freq $sim_freq \
+            $current $sim_current [expr {$ok ? "yes" : "no"}]]
+        if {!$ok} {set failed 1}
+    }
+    puts "predicted best code = [dict get $check best]"
+    if {$failed} {
+        puts "prediction off by more than 10% of the clock bench"
+        exit 1
+    }
+}
+
 set command [lindex $argv 0]
+set arguments [lrange $argv 1 end]
 switch -- $command {
-    run { command_run [lrange $argv 1 end] }
+    run { command_run $arguments }
+    size { command_size $arguments }
+    apply { command_apply $arguments }
+    predict { command_predict $arguments }
+    tcsweep { command_tcsweep $arguments }
+    check { command_check $arguments }
     default usage
 }

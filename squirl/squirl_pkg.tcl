@@ -2,6 +2,8 @@ namespace eval ::squirl {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
 
-source [file join [file dirname [info script]] spice.tcl]
+foreach module {spice schematic sweep size predict} {
+    source [file join [file dirname [info script]] $module.tcl]
+}
 
 package provide squirl 0.1

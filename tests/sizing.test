@@ -1,0 +1,221 @@
+source [file join [file dirname [info script]] common.tcl]
+
+proc good_sizes {} {
+    return [squirl::schematic::read_sizes [case_file sizes_good.tcl]]
+}
+
+# SIZES FILE
+test sizing-1.1 {a sizes file is read into its groups} -body {
+    set sizes [good_sizes]
+    list [dict get $sizes comparator w] [dict get $sizes capacitor l]
+} -result {1.15 1.4}
+
+test sizing-1.2 {a missing sizes file is an error} -body {
+    squirl::schematic::read_sizes [case_file no_such_sizes.tcl]
+} -returnCodes error -match glob -result {*cannot read*}
+
+test sizing-1.3 {a garbled sizes file is an error} -body {
+    squirl::schematic::read_sizes [case_file sizes_garbled.tcl]
+} -returnCodes error -match glob -result {*does not parse*}
+
+test sizing-1.4 {a group without L is an error} -body {
+    squirl::schematic::read_sizes [case_file sizes_no_length.tcl]
+} -returnCodes error -match glob -result {*sizes(comparator)*has no l*}
+
+test sizing-1.5 {a width that is not a number is an error} -body {
+    squirl::schematic::read_sizes [case_file sizes_text_width.tcl]
+} -returnCodes error -match glob -result {*not a positive number: wide*}
+
+test sizing-1.6 {a missing group is an error} -body {
+    squirl::schematic::read_sizes [case_file sizes_no_capacitor.tcl]
+} -returnCodes error -match glob -result {*no sizes(capacitor)*}
+
+test sizing-1.7 {written sizes read back the same} -body {
+    file mkdir [scratch_dir]
+    set path [file join [scratch_dir] sizes_written.tcl]
+    squirl::schematic::write_sizes $path [good_sizes] "the sizing test"
+    expr {[squirl::schematic::read_sizes $path] eq [good_sizes]}
+} -result 1
+
+test sizing-1.8 {the project's sizes file reads} -body {
+    dict keys [squirl::schematic::read_sizes [file join $::repository design latch_osc.sizes.tcl]]
+} -result {comparator capacitor}
+
+# DESIGN FILE
+test sizing-2.1 {the project's design file reads} -body {
+    dict get [squirl::size::read_design [file join $::repository design latch_osc.design.tcl]] frequency_mhz
+} -result 10.0
+
+test sizing-2.2 {a design file without a code is an error} -body {
+    squirl::size::read_design [case_file design_no_code.tcl]
+} -returnCodes error -match glob -result {*no design(code)*}
+
+# NETLIST AND SCHEMATIC
+test sizing-3.1 {sizes are written into the named netlist instances} -body {
+    set text [squirl::schematic::resize_netlist [read_file [case_file osc_core_part.spice]] [good_sizes]]
+    list [regexp {XM4 B AN VSS VSS \S+ L=1 W=1.15 nf=2 } $text] \
+        [regexp {XCB3 \S+ \S+ \S+ \S+ \S+ L=1.4 W=1.71 nf=1 } $text] \
+        [regexp {XMLB \S+ \S+ \S+ \S+ \S+ L=0.15 W=0.42 nf=1 } $text]
+} -result {1 1 1}
+
+test sizing-3.2 {wiring capacitance is added inside osc_core} -body {
+    set text [squirl::schematic::resize_netlist [read_file [case_file osc_core_part.spice]] [good_sizes] 11]
+    regexp {CWIREA AN VSS 11f\nCWIREB BN VSS 11f\n\.ends} $text
+} -result 1
+
+test sizing-3.3 {a netlist without one of the instances is an error} -body {
+    regsub -line {^XM4 .*$} [read_file [case_file osc_core_part.spice]] {} text
+    squirl::schematic::resize_netlist $text [good_sizes]
+} -returnCodes error -match glob -result {*instance M4 of osc_core not found*}
+
+test sizing-3.4 {sizes are written into the schematic instances} -body {
+    set text [squirl::schematic::apply_text [read_file [case_file osc_core_part.sch]] osc_core [good_sizes]]
+    list [regexp {name=M1 W=1.15 L=1 nf=2 } $text] [regexp {name=CA4 W=1.71 L=1.4 nf=1 } $text] \
+        [regexp {name=MLB W=0.42 L=0.15 nf=1 } $text]
+} -result {1 1 1}
+
+test sizing-3.5 {a schematic without one of the instances is an error} -body {
+    regsub -line {^.*name=CB2 .*$} [read_file [case_file osc_core_part.sch]] {} text
+    squirl::schematic::apply_text $text osc_core [good_sizes]
+} -returnCodes error -match glob -result {*instance CB2 not found*}
+
+test sizing-3.6 {an instance drawn twice is an error} -body {
+    set text [read_file [case_file osc_core_part.sch]]
+    regexp -line {^.*name=M1 .*$} $text line
+    squirl::schematic::apply_text "$text\n$line" osc_core [good_sizes]
+} -returnCodes error -match glob -result {*M1 appears twice*}
+
+test sizing-3.7 {the committed schematic carries the committed sizes} -body {
+    set text [read_file [file join $::repository xschem osc_core.sch]]
+    set sizes [squirl::schematic::read_sizes [file join $::repository design latch_osc.sizes.tcl]]
+    expr {[squirl::schematic::apply_text $text osc_core $sizes] eq $text}
+} -result 1
+
+# ZERO CROSSING
+test sizing-4.1 {a sign change is found on a log scale} -body {
+    format %.4f [dict get [squirl::size::zero_crossing {1 4} {10 -10}] size]
+} -result 2.0000
+
+test sizing-4.2 {the points may come in either order} -body {
+    list [format %.3f [dict get [squirl::size::zero_crossing {1 2 4} {30 10 -30}] size]] \
+        [format %.3f [dict get [squirl::size::zero_crossing {4 2 1} {-30 10 30}] size]]
+} -result {2.378 2.378}
+
+test sizing-4.3 {without a sign change the least magnitude is taken, in either order} -body {
+    list [squirl::size::zero_crossing {1 2 4} {60 20 90}] [squirl::size::zero_crossing {4 2 1} {90 20 60}] \
+        [squirl::size::zero_crossing {1 2 4} {-60 -90 -20}]
+} -result {{size 2 found 0} {size 2 found 0} {size 4 found 0}}
+
+test sizing-4.4 {a garbled point is an error} -body {
+    squirl::size::zero_crossing {1 two} {10 -10}
+} -returnCodes error -match glob -result {*unusable point*}
+
+test sizing-4.5 {one point is an error} -body {
+    squirl::size::zero_crossing {1} {10}
+} -returnCodes error -match glob -result {*two or more points*}
+
+# TEMPERATURE COEFFICIENT
+test sizing-5.1 {the box takes the widest pair, in any order} -body {
+    list [format %.1f [squirl::size::box_ppm {-40 27 125} {10.1 10.0 9.9}]] \
+        [format %.1f [squirl::size::box_ppm {-40 27 125} {9.9 10.0 10.1}]] \
+        [format %.1f [squirl::size::box_ppm {-40 27 125} {10.0 9.9 10.1}]]
+} -result {121.2 121.2 122.4}
+
+test sizing-5.2 {the slope keeps its sign} -body {
+    list [format %.1f [squirl::size::slope_ppm {-40 27 125} {10.1 10.0 9.9}]] \
+        [format %.1f [squirl::size::slope_ppm {-40 27 125} {9.9 10.0 10.1}]]
+} -result {-121.2 121.2}
+
+# MODEL
+test sizing-6.1 {the half period is C V / I plus the delay} -body {
+    format %.4e [squirl::size::half_period 60e-15 0.8 2e-6 3e-9]
+} -result 2.7000e-08
+
+test sizing-6.2 {the output runs at a quarter of the half period's rate} -body {
+    format %.3f [squirl::size::frequency_mhz 25e-9]
+} -result 10.000
+
+test sizing-6.3 {interpolation inside and past the ends} -body {
+    list [format %.3f [squirl::size::interpolate {0.8 0.9 1.0} {2.0 1.9 1.7} 0.95]] \
+        [format %.3f [squirl::size::interpolate {0.8 0.9 1.0} {2.0 1.9 1.7} 0.7]]
+} -result {1.800 2.100}
+
+test sizing-6.4 {a comparison device below the minimum width grows L} -body {
+    list [squirl::size::aspect_entry 2 1] [squirl::size::aspect_entry 0.5 1]
+} -result {{w 2 l 1 nf 2} {w 1 l 2 nf 2}}
+
+# BEST CODE
+proc falling_view {} {
+    set view [dict create]
+    for {set code 0} {$code < 32} {incr code} {
+        dict set view freq_1_$code [expr {10.5 - 0.05 * $code}]
+    }
+    return $view
+}
+
+test sizing-7.1 {the best code is the one nearest the target} -body {
+    squirl::predict::best_code [falling_view] 10.0
+} -result 10
+
+test sizing-7.2 {the best code is found whichever way the frequency runs} -body {
+    set view [dict create]
+    for {set code 0} {$code < 32} {incr code} {
+        dict set view freq_1_$code [expr {9.5 + 0.05 * $code}]
+    }
+    squirl::predict::best_code $view 10.0
+} -result 10
+
+test sizing-7.3 {a code without a frequency is an error} -body {
+    squirl::predict::best_code [dict remove [falling_view] freq_1_17] 10.0
+} -returnCodes error -match glob -result {*no frequency at code 17*}
+
+# PREDICTION AGAINST SIMULATION
+test sizing-8.1 {a prediction within 10% agrees, just inside each side} -body {
+    list [squirl::predict::agrees 10.999 10.0] [squirl::predict::agrees 9.001 10.0]
+} -result {1 1}
+
+test sizing-8.2 {a prediction just past 10% on either side does not agree} -body {
+    list [squirl::predict::agrees 11.001 10.0] [squirl::predict::agrees 8.999 10.0]
+} -result {0 0}
+
+test sizing-8.3 {a missing simulated value is an error} -body {
+    squirl::predict::agrees 10.0 0
+} -returnCodes error -match glob -result {*no simulated value*}
+
+test sizing-8.4 {a garbled value is an error} -body {
+    squirl::predict::agrees 10.0 ten
+} -returnCodes error -match glob -result {*not a number: ten*}
+
+test sizing-8.5 {the bench deck is set to a fixed code} -body {
+    squirl::predict::bench_deck "title\n.param vdd=1.8 iref=2u code=9 ten=50n\n" 31
+} -result "title\n.param vdd=1.8 iref=2u code=31 ten=50n\n"
+
+test sizing-8.6 {a bench without a code parameter is an error} -body {
+    squirl::predict::bench_deck "title\n.param vdd=1.8\n" 31
+} -returnCodes error -match glob -result {*no code parameter*}
+
+# PARALLEL RUNS
+test sizing-9.1 {parallel runs keep the order of the jobs} -body {
+    set deck [read_file [case_file figures.spice]]
+    regsub {gain = 2.5} $deck {gain = 4} other
+    set results [squirl::spice::run_many [list [dict create deck $other expect gain] \
+        [dict create deck $deck expect gain]] -dir [scratch_dir] -workers 2]
+    lmap figures $results {expr {[dict get $figures gain]}}
+} -result {4.0 2.5}
+
+test sizing-9.2 {a failing run among parallel runs is an error} -body {
+    squirl::spice::run_many [list [dict create deck [read_file [case_file figures.spice]]] \
+        [dict create deck [read_file [case_file garbled.spice]]]] -dir [scratch_dir] -workers 2
+} -returnCodes error -match glob -result {*unparsed value*}
+
+test sizing-9.3 {a missing ngspice is an error for parallel runs} -body {
+    squirl::spice::run_many [list [dict create deck [read_file [case_file figures.spice]]]] \
+        -dir [scratch_dir] -ngspice /nonexistent/ngspice
+} -returnCodes error -match glob -result {*ngspice not found*}
+
+test sizing-9.4 {a figure missing from one parallel run is an error} -body {
+    squirl::spice::run_many [list [dict create deck [read_file [case_file figures.spice]] expect freq_mhz]] \
+        -dir [scratch_dir]
+} -returnCodes error -match glob -result {*missing figure freq_mhz*}
+
+cleanupTests

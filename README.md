@@ -38,7 +38,11 @@ The schematics are in `xschem/`, with the cell hierarchy below.
 | `bias_trim` | reference diode, mirrors, charging source, trim legs and their input inverters | not yet |
 | `div2` | divide-by-2 flip-flop with reset | not yet |
 
-The sizes are a first cut. Squirl takes over the sizing in its next release.
+Squirl sizes the comparison devices and the timing capacitors from ngspice
+runs of the block (`make size`), writes `design/latch_osc.sizes.tcl`, and
+copies the sizes into the schematics (`make apply`). The layout generator of
+`osc_core` reads the same file. `doc/sizing.md` gives the model and what the
+sizing run found. The mirrors and the trim legs are still the first cut.
 
 ## Set-up
 
@@ -50,34 +54,51 @@ SIGNOFF PASS is signed off.
     make          # netlists and layout from source, then signoff run
     make test     # Tcl tests, then signoff run and the open list
 
+Squirl runs with `tclsh squirl/squirl.tcl COMMAND`, or through make:
+
+| target | does |
+|---|---|
+| `make size` | sizes the comparison devices and timing capacitors, writes the sizes file |
+| `make apply` | writes the sizes into `xschem/osc_core.sch` |
+| `make predict` | prints the predicted frequency, TC, supply current and best code |
+| `make tcsweep` | frequency TC of the core against the comparison device's L |
+| `make check-prediction` | prediction against the clock bench of the schematic at fixed codes |
+
+Squirl runs as many ngspice processes as `nproc` gives, one thread each;
+`SQUIRL_JOBS` sets another number.
+
 `.ci/run` installs what a fresh machine lacks and calls `make test`.
 
 ## Results
 
 Figures of `signoff run signoff/latch_osc.toml` at the commit that wrote this
-table (signoff 1.6c, first-cut sizes, clock bench at the fixed code 9). The
+table (signoff 1.6c, Squirl's sizes, clock bench at the fixed code 9). The
 block is not laid out, so the rows are judged on the schematic of
 `latch_osc` only.
 
 | check or row | result |
 |---|---|
-| drc, lvs, pex of `osc_core` | pass, 694.6 um2 |
-| a) frequency at tt, 27 C, 1.8 V | 12.97 MHz on the schematic (no trim search yet) |
-| b) spread over corners, -40 to 125 C, 1.62 to 1.98 V | 11.13 to 14.37 MHz on the schematic (fixed code) |
-| c) supply current at tt, 1.8 V | 19.7 uA on the schematic |
+| drc, lvs, pex of `osc_core` | pass, 644.6 um2 |
+| a) frequency at tt, 27 C, 1.8 V | 11.91 MHz on the schematic (no trim search yet) |
+| b) spread over corners, -40 to 125 C, 1.62 to 1.98 V | 10.81 to 13.39 MHz on the schematic (fixed code) |
+| c) supply current at tt, 1.8 V | 19.1 uA on the schematic |
 | d) duty cycle | 49.8 to 50.0% on the schematic |
 | e) yield at ss, 1.62 V | not measured, bench not built |
 | f) area | not measured, block not laid out |
+| fault `double_model_cap` | caught: `squirl check` fails on the patched copy |
 
-The schematic runs fast because the layout of `osc_core` adds about 11 fF of
-wiring to each timing node (AN, BN), and the timing capacitors (W=2 L=1.4) are
-sized for the extracted cell. `make core-extracted` runs the same clock bench
-at tt with the extracted `osc_core` inside the schematic of `latch_osc` and
-gives 10.00 MHz, 50.0% and 21.2 uA at code 9. Of the 19.7 uA on the
-schematic, the bias branches take 12.7 uA: IREF (2 uA), the two mirror legs
-(2.5 uA), one latch pull-up (6 uA) and the charging source (2.2 uA). The
-remaining 7 uA is switching current, equal to 0.19 pF charged to 1.8 V at
-20 MHz.
+The schematic runs fast because Squirl sizes the timing capacitors for the
+layout, which adds about 11 fF of wiring to each timing node (AN, BN).
+`make predict` at the same commit gives:
+
+| view | best code | frequency | supply current | TC (box, -40 to 125 C) |
+|---|---|---|---|---|
+| layout (11 fF on AN and BN) | 10 | 10.00 MHz | 18.3 uA | 92 ppm/C |
+| schematic | 10 | 12.02 MHz | 19.2 uA | 82 ppm/C |
+
+The comparison devices are W = 1.15 um, L = 1 um (two fingers) and the
+timing capacitors four units of W = 1.71 um, L = 1.4 um on each node.
+`doc/sizing.md` explains why the TC has no zero along the 10 MHz target.
 
 Every row that is not met stands in `signoff/pending` with its reason.
 
@@ -87,7 +108,8 @@ Every row that is not met stands in `signoff/pending` with its reason.
 |---|---|
 | `xschem/` | schematics, symbols and the `tb_clock` testbench |
 | `layout/` | Magic Tcl generator of `osc_core` |
-| `squirl/` | the Tcl package (so far its ngspice runner) |
+| `squirl/` | the Tcl package: ngspice runner, sweeps, sizing, prediction, schematic writer |
+| `design/` | sizing targets (`latch_osc.design.tcl`) and the generated sizes |
 | `signoff/` | `latch_osc.toml`, the copied limits and the open list |
-| `doc/` | design review table |
+| `doc/` | design review table, sizing notes |
 | `tests/` | Tcl tests, with inputs written here in `tests/cases/` |
