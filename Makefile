@@ -17,7 +17,8 @@ SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)
 XSCHEM_TCL := set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem
 XSCHEM := mkdir -p $(HOME)/.xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC)
 
-.PHONY: all netlist layout signoff test clean size apply predict tcsweep check-prediction
+.PHONY: all netlist layout signoff test clean size apply predict tcsweep check-prediction \
+	trim mismatch mirrors
 
 all: netlist layout signoff
 
@@ -50,6 +51,15 @@ SQUIRL := tclsh squirl/squirl.tcl
 size: $(BUILD)/netlist/latch_osc.spice
 	$(SQUIRL) size
 
+trim: $(BUILD)/netlist/latch_osc.spice
+	$(SQUIRL) trim
+
+mismatch: $(BUILD)/netlist/latch_osc.spice
+	$(SQUIRL) mismatch
+
+mirrors: $(BUILD)/netlist/latch_osc.spice
+	$(SQUIRL) mirrors
+
 apply:
 	$(SQUIRL) apply
 
@@ -81,6 +91,7 @@ core-extracted: netlist layout
 # budget of 40 s.
 test: netlist layout
 	tclsh tests/all.tcl
+	tclsh tests/misses.tcl
 	TIMEFORMAT='clock point tt, 27 C, 1.8 V on the schematic: %U s user, %S s system, %R s real'; \
 		time $(SQUIRL) run $(BUILD)/netlist/tb_clock.spice $(CLOCK_FIGURES)
 	TIMEFORMAT='signoff run: %R s real, %U s user'; \

@@ -1,6 +1,5 @@
 # SIZING TARGETS
 set design(frequency_mhz) 10.0     ;# CLK, after the divide-by-2
-set design(code) 10                ;# code that the typical corner should trim to
 set design(corner) tt
 set design(vdd) 1.8
 set design(iref) 2e-6
@@ -16,6 +15,22 @@ set design(comparator_grid) {1 2 4 8}      ;# W for the operating-point search
 set design(tc_lengths) {0.5 1.0 2.0 4.0}   ;# L for the TC sign sweep
 
 # TIMING CAPACITORS
-set design(capacitor_l) 1.4
-set design(capacitor_w) 2.0                ;# starting unit width
+set design(capacitor_l) 2.0
+set design(capacitor_w) 3.0                ;# starting unit width
 set design(capacitor_count) 4
+
+# TRIM
+set design(charging_ua) 4.5                ;# charging current of the typical case at its code
+set design(iref_range) {1.9e-6 2.1e-6}
+set design(mismatch_sigma) 0.01            ;# frequency sigma that the range must cover three times
+set design(spare_codes) 1                  ;# codes to spare at each end
+set design(step_coarse) 0.016              ;# largest step at any code
+set design(step_fine) 0.01                 ;# largest step at the codes of tt and ss at 1.62 V
+
+# MIRRORS
+set design(units) {MNR 4 MN1 12 MPD 3 MPA 3 MPB 3}
+set design(mismatch_target) 0.006          ;# frequency sigma at tt, code fixed
+set design(mismatch_samples) 48
+# Unit devices that the mirror sizing starts from; their W/L keeps them in
+# strong inversion (gm/Id near 9 for the NMOS unit at 0.5 uA).
+set design(mirror_start) {nmirror {w 1 l 12.5} pmirror {w 0.42 l 10.5} pullup {w 4.2 l 2.1}}

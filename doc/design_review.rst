@@ -2,9 +2,10 @@ Design review
 =============
 
 These are the findings against the plan of the latch oscillator, R1 to R11
-from the design review before any design work and S1 and S2 from a second
-review of the plan. Each finding that held for the plan is kept here with the
-check that covers it. A check named as not built yet stands as a row of
+from the design review before any design work, S1 and S2 from a second
+review of the plan, and S3 from a mismatch run of the first-cut schematic.
+Each finding that held for the plan is kept here with the check that covers
+it. A check named as not built yet stands as a row of
 ``signoff/pending`` until it exists.
 
 .. list-table::
@@ -130,10 +131,12 @@ check that covers it. A check named as not built yet stands as a row of
      - high
      - Squirl sizes Iu and N0 for 3-sigma mismatch at all five corners with
        IREF at 1.9 and 2.1 uA, keeping one spare code at each end.
-     - Trim sizing in Squirl, not built yet. A run outside CI with the
-       extracted ``osc_core`` at code 9 gave 10.78 MHz at ff and 9.11 MHz at
-       fs (27 C, 1.8 V), so the first cut trims ff at about code 1 and leaves
-       no room for the fast cases of S1.
+     - ``squirl trim`` plans N0 and the unit current from core transients at
+       the five corners and at ss, 1.62 V, with IREF at 1.9 and 2.1 uA and a
+       3-sigma mismatch of 1%, and checks one spare code at each end.
+       ``tests/trim.test`` holds a case one code short at each end, steps
+       just past 1.6% and 1%, and cases fed in both orders. The trim run of
+       this commit met every rule (``doc/sizing.md``).
    * - S2
      - No gating check covers power-up with EN high or the escape from the
        both-low state, because every bench starts from EN rising, which forces
@@ -146,3 +149,16 @@ check that covers it. A check named as not built yet stands as a row of
        released and ran, and with the detector's input tied inactive it stayed
        at A = B = low with CLK stopped. The start-up bench is not built
        yet.
+   * - S3
+     - A 24-sample mismatch run of the first-cut schematic at tt with the code
+       fixed gave a frequency sigma of 3.85%. With the corner spread and IREF
+       at 5%, no five-bit trim with a fine step covers that.
+     - high
+     - A mismatch budget of 1% at tt with the code fixed, met by sizing the
+       mirror chain, and a range-first trim rule.
+     - ``squirl mismatch`` splits the sigma into device groups by turning one
+       group's threshold offsets on at a time, and ``squirl mirrors`` sizes
+       the mirror units for 0.6% (``doc/sizing.md``).
+       ``tests/mismatch.test`` compares the PMOS diode's share with Pelgrom
+       and checks that the shares add in quadrature. The kit's own mismatch
+       in a 24-sample ``signoff sim`` of the schematic is in the README.

@@ -59,6 +59,30 @@ if {$cap_fingers != 1 || $cap_count != 4} {
 check_range "capacitor w" $cap_width 0.5 4
 check_range "capacitor l" $cap_length 0.5 2
 
+# Pull-ups are unit devices, one finger of w by l per unit. MPD of the
+# group is drawn in bias_trim.
+set pullup_width [size_of pullup w]
+set pullup_length [size_of pullup l]
+set pullup_units [size_of pullup units]
+if {[catch {dict size $pullup_units}]} {
+    fail "sizes(pullup) units in $sizes_file is not a key-value list"
+}
+foreach instance {MPA MPB} {
+    if {[catch {dict get $pullup_units $instance} count]} {
+        fail "sizes(pullup) has no units for $instance in $sizes_file"
+    }
+    if {![string is integer -strict $count] || $count < 2 || $count > 6} {
+        fail "pull-up units of $instance = $count, the row takes 2 to 6"
+    }
+}
+set pullup_count [dict get $pullup_units MPA]
+if {[dict get $pullup_units MPB] != $pullup_count} {
+    fail "pull-up units MPA = $pullup_count, MPB = [dict get $pullup_units MPB], the latch takes equal counts"
+}
+check_range "pull-up w" $pullup_width 1 6
+check_range "pull-up l" $pullup_length 0.5 4
+set pullup_total [expr {$pullup_count * $pullup_width}]
+
 drc off
 load osc_core -silent
 box values 0 0 0 0
@@ -408,7 +432,7 @@ set nmos [subst {
     {XMDB  nfet 0.42 0.15 1 BN   DB   VSS}
 }]
 
-set pmos {
+set pmos [subst {
     {XICP  pfet 0.84 0.15 1 CLRB CLR  VDD}
     {XGCP2 pfet 0.84 0.15 1 CLR  EN   VDD}
     {XGCP1 pfet 0.84 0.15 1 CLR  SDN  VDD}
@@ -421,14 +445,14 @@ set pmos {
     {XIA2P pfet 0.84 0.15 1 ABUF AB   VDD}
     {XMSA  pfet 1    0.15 1 AN   ABUF CS}
     {XIAP  pfet 0.84 0.15 1 AB   A    VDD}
-    {XMPA  pfet 6    1    3 A    PBIAS VDD}
-    {XMPB  pfet 6    1    3 B    PBIAS VDD}
+    {XMPA  pfet $pullup_total $pullup_length $pullup_count A PBIAS VDD}
+    {XMPB  pfet $pullup_total $pullup_length $pullup_count B PBIAS VDD}
     {XIBP  pfet 0.84 0.15 1 BB   B    VDD}
     {XMSB  pfet 1    0.15 1 BN   BBUF CS}
     {XIB2P pfet 0.84 0.15 1 BBUF BB   VDD}
     {XGDBP1 pfet 0.84 0.15 1 DB  BB   VDD}
     {XGDBP2 pfet 0.84 0.15 1 DB  CLRB VDD}
-}
+}]
 
 # FLOORPLAN
 # Rows are planned from x = 0 and then shifted so that the latch pair
@@ -595,7 +619,10 @@ foreach column $ncolumns {
     lappend drops [list $net $x $yrail]
 }
 # A long comparator puts its gate drop under the spine of the other
-# node, so that spine lands on its track to one side of the drop.
+# node, so that spine lands on its track to one side of the drop. A
+# spine within 0.7 of a drop of its own node lands on that drop instead,
+# because the pull-up size slides the spines along the nmos row and two
+# separate metal3 pads there would break the spacing rule.
 set spines {}
 foreach column $pcolumns {
     lassign $column net x y
@@ -603,7 +630,10 @@ foreach column $pcolumns {
     set xland $x
     foreach drop $drops {
         lassign $drop other xdrop
-        if {$other ne $net && abs($xdrop - $x) < 0.7} {
+        if {abs($xdrop - $x) >= 0.7} continue
+        if {$other eq $net} {
+            set xland $xdrop
+        } else {
             set xland [expr {$xdrop + ($x > $xdrop ? 0.7 : -0.7)}]
         }
     }

@@ -14,7 +14,7 @@ proc ::squirl::predict::run {design sizes} {
     set conditions [::squirl::size::conditions $design]
     set wirings [list schematic 0 layout [dict get $design wiring_ff]]
 
-    set jobs [list [::squirl::sweep::trip [list [dict get $sizes comparator]] $temps {*}$conditions] \
+    set jobs [list [::squirl::sweep::trip $sizes [list [dict get $sizes comparator]] $temps {*}$conditions] \
         [::squirl::sweep::currents $sizes $temps {*}$conditions]]
     set figures [::squirl::spice::run_many $jobs]
     set trip_figures [lindex $figures 0]

@@ -1,6 +1,8 @@
 namespace eval ::squirl::size {
-    variable design_keys {frequency_mhz code corner vdd iref temperatures wiring_ff
-        comparator_l comparator_grid tc_lengths capacitor_l capacitor_w capacitor_count}
+    variable design_keys {frequency_mhz corner vdd iref temperatures wiring_ff
+        comparator_l comparator_grid tc_lengths capacitor_l capacitor_w capacitor_count
+        charging_ua iref_range mismatch_sigma mismatch_target mismatch_samples spare_codes
+        step_coarse step_fine units mirror_start}
 }
 
 # DESIGN TARGETS
@@ -26,19 +28,23 @@ proc ::squirl::size::read_design {path} {
         dict set design $key $value
     }
     interp delete $interp
-    foreach key {frequency_mhz vdd iref wiring_ff comparator_l capacitor_l capacitor_w} {
+    foreach key {frequency_mhz vdd iref wiring_ff comparator_l capacitor_l capacitor_w charging_ua
+            mismatch_sigma mismatch_target step_coarse step_fine} {
         if {![string is double -strict [dict get $design $key]]} {
             error "squirl design: design($key) in $path is not a number"
         }
-    }
-    set code [dict get $design code]
-    if {![string is integer -strict $code] || $code < 0 || $code > 31} {
-        error "squirl design: design(code) in $path is not a code from 0 to 31"
     }
     set temps [dict get $design temperatures]
     if {[llength $temps] != 3 || [lsort -real $temps] ne $temps} {
         error "squirl design: design(temperatures) in $path must be three rising temperatures"
     }
+    return $design
+}
+
+# The design's targets with the code that the typical case trims to, from
+# the trim plan in the sizes.
+proc ::squirl::size::with_code {design sizes} {
+    dict set design code [dict get $sizes trim code]
     return $design
 }
 
@@ -199,9 +205,9 @@ proc ::squirl::size::with_capacitor {sizes entry} {
     return $sizes
 }
 
-proc ::squirl::size::trips {design entries} {
+proc ::squirl::size::trips {design sizes entries} {
     set temps [dict get $design temperatures]
-    set job [::squirl::sweep::trip $entries $temps {*}[conditions $design]]
+    set job [::squirl::sweep::trip $sizes $entries $temps {*}[conditions $design]]
     set figures [lindex [::squirl::spice::run_many [list $job]] 0]
     set result {}
     foreach k [::squirl::sweep::range [llength $entries]] {
@@ -274,7 +280,7 @@ proc ::squirl::size::estimate {design sizes currents} {
         lappend entries $entry
         lappend sizes_list [with_comparator $sizes $entry]
     }
-    set trips_list [trips $design $entries]
+    set trips_list [trips $design $sizes $entries]
     set charge_list [charges $design $sizes_list $code [dict get $design wiring_ff]]
     set rows {}
     set widths {}
@@ -305,7 +311,7 @@ proc ::squirl::size::middle_point {design sizes_list {stop 600n}} {
     set code [dict get $design code]
     set middle [lindex [dict get $design temperatures] 1]
     set entries [lmap sizes $sizes_list {dict get $sizes comparator}]
-    set trips [lmap row [trips $design $entries] {lindex $row 1}]
+    set trips [lmap row [trips $design [lindex $sizes_list 0] $entries] {lindex $row 1}]
     set jobs [lmap sizes $sizes_list vtrip $trips {
         ::squirl::sweep::core $sizes [list $middle] $code [dict get $design wiring_ff] \
             [list $vtrip] {*}[conditions $design] -stop $stop
@@ -380,7 +386,7 @@ proc ::squirl::size::contour {design sizes currents start factors cap_slope dela
         lappend sized [with_capacitor $candidate $unit]
     }
 
-    set trips_list [trips $design $entries]
+    set trips_list [trips $design $sizes $entries]
     set results [transients $design $sized $trips_list $code [dict get $design wiring_ff]]
     set temps [dict get $design temperatures]
     set rows {}
@@ -404,11 +410,12 @@ proc ::squirl::size::contour {design sizes currents start factors cap_slope dela
 }
 
 # SIZING RUN
-proc ::squirl::size::run {design {report stdout}} {
-    set sizes [dict create \
+# The mirrors and the trim array are taken as they are in the sizes given.
+proc ::squirl::size::run {design given {report stdout}} {
+    set sizes [dict merge $given [dict create \
         comparator [comparator_entry [lindex [dict get $design comparator_grid] 0] [dict get $design comparator_l]] \
         capacitor [capacitor_entry [dict get $design capacitor_w] [dict get $design capacitor_l] \
-            [dict get $design capacitor_count]]]
+            [dict get $design capacitor_count]]]]
     set temps [dict get $design temperatures]
     set code [dict get $design code]
     set currents [currents $design $sizes]
@@ -433,7 +440,7 @@ proc ::squirl::size::run {design {report stdout}} {
     puts $report [format "%6s %6s %6s %9s %9s %9s %9s %9s %8s %8s" W L "C W" "f [lindex $temps 0]" \
         "f [lindex $temps 1]" "f [lindex $temps 2]" "slope" "box" "t_d ns" "Vtrip"]
     set contour [contour $design $sizes $currents [aspect [dict get $sizes comparator]] \
-        {0.35 0.5 0.71 1 1.41 2} [dict get $capacitor cap_slope] [dict get $capacitor delay_slope]]
+        {0.35 0.5 0.71 1 1.41 2 2.83} [dict get $capacitor cap_slope] [dict get $capacitor delay_slope]]
     foreach row [dict get $contour rows] {
         lassign $row w l unit f0 f1 f2 slope box delay vtrip
         puts $report [format "%6s %6s %6s %9.4f %9.4f %9.4f %9.1f %9.1f %8.3f %8.4f" $w $l $unit $f0 $f1 $f2 \
@@ -468,7 +475,7 @@ proc ::squirl::size::report_capacitor {report sizes capacitor} {
 proc ::squirl::size::tc_sweep {design sizes} {
     set width [dict get [dict get $sizes comparator] w]
     set entries [lmap length [dict get $design tc_lengths] {comparator_entry $width $length}]
-    set trips_list [trips $design $entries]
+    set trips_list [trips $design $sizes $entries]
     set sizes_list [lmap entry $entries {with_comparator $sizes $entry}]
     set results [transients $design $sizes_list $trips_list [dict get $design code] \
         [dict get $design wiring_ff] 1000n]

@@ -5,11 +5,15 @@ package require squirl
 proc usage {} {
     puts stderr "usage: tclsh squirl/squirl.tcl COMMAND ?options?
   run DECK ?--include NETLIST? ?--expect NAMES? ?--may-fail NAMES? ?--bench NAME?
-  size ?--design FILE? ?--sizes FILE?       size the block and write the sizes file
+  size ?--design FILE? ?--sizes FILE? ?--from FILE?
+                                            size comparison devices and capacitors, write the sizes file
   apply ?--sizes FILE?                      write the sizes into the xschem schematics
   predict ?--design FILE? ?--sizes FILE?    predicted frequency, TC, current and code
   tcsweep ?--design FILE? ?--sizes FILE?    frequency TC of the core against the comparison L
-  check ?--design FILE? ?--sizes FILE?      prediction against the clock bench at fixed codes"
+  check ?--design FILE? ?--sizes FILE?      prediction against the clock bench at fixed codes
+  trim ?--design FILE? ?--sizes FILE?       size the five-bit trim from the spread of the cases
+  mismatch ?--samples N?                    frequency sigma and each device group's share
+  mirrors ?--design FILE? ?--sizes FILE?    size the mirror units for the mismatch target"
     exit 2
 }
 
@@ -21,6 +25,12 @@ proc option_values {arguments defaults} {
         dict set values $name $value
     }
     return $values
+}
+
+proc load {options} {
+    set sizes [squirl::schematic::read_sizes [dict get $options sizes]]
+    set design [squirl::size::with_code [squirl::size::read_design [dict get $options design]] $sizes]
+    return [list $design $sizes]
 }
 
 proc design_defaults {} {
@@ -67,10 +77,12 @@ proc command_run {arguments} {
 
 # SIZE
 proc command_size {arguments} {
-    set options [option_values $arguments [design_defaults]]
-    set design [squirl::size::read_design [dict get $options design]]
-    set sizes [squirl::size::run $design]
-    squirl::schematic::write_sizes [dict get $options sizes] $sizes "squirl size (squirl/size.tcl)"
+    set options [option_values $arguments [dict merge [design_defaults] \
+        [dict create from [file join $::squirl::root design latch_osc.sizes.tcl]]]]
+    set given [squirl::schematic::read_sizes [dict get $options from]]
+    set design [squirl::size::with_code [squirl::size::read_design [dict get $options design]] $given]
+    set sizes [squirl::size::run $design $given]
+    squirl::schematic::write_sizes [dict get $options sizes] $sizes
     puts "\nwrote [dict get $options sizes]"
 }
 
@@ -85,8 +97,7 @@ proc command_apply {arguments} {
 # PREDICT
 proc command_predict {arguments} {
     set options [option_values $arguments [design_defaults]]
-    set design [squirl::size::read_design [dict get $options design]]
-    set sizes [squirl::schematic::read_sizes [dict get $options sizes]]
+    lassign [load $options] design sizes
     set result [squirl::predict::run $design $sizes]
     squirl::predict::report $design $sizes $result
 }
@@ -94,8 +105,7 @@ proc command_predict {arguments} {
 # TC SWEEP
 proc command_tcsweep {arguments} {
     set options [option_values $arguments [design_defaults]]
-    set design [squirl::size::read_design [dict get $options design]]
-    set sizes [squirl::schematic::read_sizes [dict get $options sizes]]
+    lassign [load $options] design sizes
     set rows [squirl::size::tc_sweep $design $sizes]
     set temps [dict get $design temperatures]
     puts [format "| %6s | %6s | %9s | %9s | %9s | %11s |" W L "f [lindex $temps 0]" "f [lindex $temps 1]" \
@@ -112,8 +122,7 @@ proc command_tcsweep {arguments} {
 proc command_check {arguments} {
     set options [option_values $arguments [dict merge [design_defaults] \
         [dict create bench [file join $::squirl::root build netlist tb_clock.spice]]]]
-    set design [squirl::size::read_design [dict get $options design]]
-    set sizes [squirl::schematic::read_sizes [dict get $options sizes]]
+    lassign [load $options] design sizes
     set check [squirl::predict::check $design $sizes [dict get $options bench]]
     puts "| code | predicted MHz | simulated MHz | predicted uA | simulated uA | within 10% |"
     puts "|------|---------------|---------------|--------------|--------------|------------|"
@@ -131,6 +140,44 @@ proc command_check {arguments} {
     }
 }
 
+# TRIM
+# Sizes the trim from the spread of the cases and rewrites the counts of
+# the mirrors and the trim array. Exits 1 when a range or step rule is not
+# met, after writing what it reached.
+proc command_trim {arguments} {
+    set options [option_values $arguments [dict merge [design_defaults] \
+        [dict create sweep [file join $::squirl::root build squirl trim_sweep.txt]]]]
+    lassign [load $options] design sizes
+    file mkdir [file dirname [dict get $options sweep]]
+    set result [squirl::trim::run $design $sizes [dict get $options sweep]]
+    squirl::schematic::write_sizes [dict get $options sizes] [dict get $result sizes]
+    puts "wrote [dict get $options sizes]"
+    if {[dict get $result failures] ne {}} {
+        exit 1
+    }
+}
+
+# MISMATCH
+proc command_mismatch {arguments} {
+    set options [option_values $arguments [dict merge [design_defaults] [dict create samples {}]]]
+    lassign [load $options] design sizes
+    set samples [dict get $options samples]
+    if {$samples eq {}} {
+        set samples [dict get $design mismatch_samples]
+    }
+    set result [squirl::mismatch::shares $design $sizes $samples]
+    squirl::mismatch::report $result $samples
+}
+
+# MIRRORS
+proc command_mirrors {arguments} {
+    set options [option_values $arguments [design_defaults]]
+    lassign [load $options] design sizes
+    set sizes [squirl::mismatch::size_mirrors $design $sizes]
+    squirl::schematic::write_sizes [dict get $options sizes] $sizes
+    puts "wrote [dict get $options sizes]"
+}
+
 set command [lindex $argv 0]
 set arguments [lrange $argv 1 end]
 switch -- $command {
@@ -140,5 +187,8 @@ switch -- $command {
     predict { command_predict $arguments }
     tcsweep { command_tcsweep $arguments }
     check { command_check $arguments }
+    trim { command_trim $arguments }
+    mismatch { command_mismatch $arguments }
+    mirrors { command_mirrors $arguments }
     default usage
 }

@@ -80,10 +80,10 @@ proc ::squirl::sweep::comparator_line {name nodes entry} {
 # the real reference chain. The trip voltage is the gate voltage at which the
 # pull-up and the comparison device hold B at half the supply. One deck
 # takes every candidate size at every temperature.
-proc ::squirl::sweep::trip {candidates temps args} {
+proc ::squirl::sweep::trip {sizes candidates temps args} {
     array set option {-corner tt -vdd 1.8 -iref 2e-6}
     array set option $args
-    set text [netlist_text]
+    set text [::squirl::schematic::resize_netlist [netlist_text] $sizes]
     set lines [list "squirl trip voltage sweep" [models $option(-corner)] $text]
     lappend lines "XB VDD 0 IREF PBIAS CS T4 T3 T2 T1 T0 bias_trim" \
         "VSUPPLY VDD 0 DC $option(-vdd)" "IREF VDD IREF DC $option(-iref)" "VCS CS 0 DC 0.9" \

@@ -1,7 +1,8 @@
 source [file join [file dirname [info script]] common.tcl]
 
 proc project_design {} {
-    return [squirl::size::read_design [file join $::repository design latch_osc.design.tcl]]
+    return [squirl::size::with_code [squirl::size::read_design \
+        [file join $::repository design latch_osc.design.tcl]] [project_sizes]]
 }
 
 proc project_sizes {} {

@@ -33,22 +33,22 @@ test sizing-1.6 {a missing group is an error} -body {
 test sizing-1.7 {written sizes read back the same} -body {
     file mkdir [scratch_dir]
     set path [file join [scratch_dir] sizes_written.tcl]
-    squirl::schematic::write_sizes $path [good_sizes] "the sizing test"
+    squirl::schematic::write_sizes $path [good_sizes]
     expr {[squirl::schematic::read_sizes $path] eq [good_sizes]}
 } -result 1
 
 test sizing-1.8 {the project's sizes file reads} -body {
     dict keys [squirl::schematic::read_sizes [file join $::repository design latch_osc.sizes.tcl]]
-} -result {comparator capacitor}
+} -result {trim comparator capacitor nmirror pmirror pullup}
 
 # DESIGN FILE
 test sizing-2.1 {the project's design file reads} -body {
     dict get [squirl::size::read_design [file join $::repository design latch_osc.design.tcl]] frequency_mhz
 } -result 10.0
 
-test sizing-2.2 {a design file without a code is an error} -body {
-    squirl::size::read_design [case_file design_no_code.tcl]
-} -returnCodes error -match glob -result {*no design(code)*}
+test sizing-2.2 {a design file without the mirror units is an error} -body {
+    squirl::size::read_design [case_file design_no_units.tcl]
+} -returnCodes error -match glob -result {*no design(units)*}
 
 # NETLIST AND SCHEMATIC
 test sizing-3.1 {sizes are written into the named netlist instances} -body {
@@ -57,6 +57,21 @@ test sizing-3.1 {sizes are written into the named netlist instances} -body {
         [regexp {XCB3 \S+ \S+ \S+ \S+ \S+ L=1.4 W=1.71 nf=1 } $text] \
         [regexp {XMLB \S+ \S+ \S+ \S+ \S+ L=0.15 W=0.42 nf=1 } $text]
 } -result {1 1 1}
+
+test sizing-3.1b {a unit group gives each instance its count of unit fingers} -body {
+    set sizes [good_sizes]
+    dict set sizes pmirror {w 0.42 l 8 units {MPC 78 MC0 66 ML0 1 ML1 2 ML2 4 ML3 8 ML4 16}}
+    set text [squirl::schematic::resize_netlist [read_file [case_file osc_core_part.spice]] $sizes]
+    list [regexp {XMC0 CS PC VDD VDD \S+ L=8 W=27.72 nf=66 } $text] [regexp {XML4 CS PC S4 VDD \S+ L=8 W=6.72 nf=16 } $text]
+} -result {1 1}
+
+test sizing-1.9 {a unit group without a count for one instance is an error} -body {
+    squirl::schematic::check_group pmirror {w 0.42 l 8 units {MPC 78 MC0 66 ML0 1 ML1 2 ML2 4 ML3 8}} here
+} -returnCodes error -match glob -result {*no units for ML4*}
+
+test sizing-1.10 {a unit count that is not whole is an error} -body {
+    squirl::schematic::check_group nmirror {w 1 l 4 units {MNR 4 MN1 4 MN2 1.5}} here
+} -returnCodes error -match glob -result {*units of MN2*not a whole number: 1.5*}
 
 test sizing-3.2 {wiring capacitance is added inside osc_core} -body {
     set text [squirl::schematic::resize_netlist [read_file [case_file osc_core_part.spice]] [good_sizes] 11]

@@ -17,32 +17,32 @@ C {devices/ipin.sym} -360 -260 0 0 {name=p7 lab=T3}
 C {devices/ipin.sym} -360 -230 0 0 {name=p8 lab=T2}
 C {devices/ipin.sym} -360 -200 0 0 {name=p9 lab=T1}
 C {devices/ipin.sym} -360 -170 0 0 {name=p10 lab=T0}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -160 0 0 {name=MNR W=4 L=4 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -160 0 0 {name=MNR W=2.92 L=9.2 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -190 0 1 {name=l1 lab=IREF}
 C {devices/lab_pin.sym} -20 -160 0 0 {name=l2 lab=IREF}
 C {devices/lab_pin.sym} 20 -130 0 1 {name=l3 lab=VSS}
 C {devices/lab_pin.sym} 20 -160 0 1 {name=l4 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 160 -160 0 0 {name=MN1 W=4 L=4 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 160 -160 0 0 {name=MN1 W=8.76 L=9.2 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 180 -190 0 1 {name=l5 lab=PBIAS}
 C {devices/lab_pin.sym} 140 -160 0 0 {name=l6 lab=IREF}
 C {devices/lab_pin.sym} 180 -130 0 1 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 180 -160 0 1 {name=l8 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 320 -160 0 0 {name=MN2 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 320 -160 0 0 {name=MN2 W=6.57 L=9.2 nf=9 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 340 -190 0 1 {name=l9 lab=PC}
 C {devices/lab_pin.sym} 300 -160 0 0 {name=l10 lab=IREF}
 C {devices/lab_pin.sym} 340 -130 0 1 {name=l11 lab=VSS}
 C {devices/lab_pin.sym} 340 -160 0 1 {name=l12 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 160 -400 0 0 {name=MPD W=2 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 160 -400 0 0 {name=MPD W=7.32 L=1.2 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 180 -430 0 1 {name=l13 lab=VDD}
 C {devices/lab_pin.sym} 140 -400 0 0 {name=l14 lab=PBIAS}
 C {devices/lab_pin.sym} 180 -370 0 1 {name=l15 lab=PBIAS}
 C {devices/lab_pin.sym} 180 -400 0 1 {name=l16 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 320 -400 0 0 {name=MPC W=12.5 L=4 nf=25 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 320 -400 0 0 {name=MPC W=52.5 L=10.5 nf=125 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 340 -430 0 1 {name=l17 lab=VDD}
 C {devices/lab_pin.sym} 300 -400 0 0 {name=l18 lab=PC}
 C {devices/lab_pin.sym} 340 -370 0 1 {name=l19 lab=PC}
 C {devices/lab_pin.sym} 340 -400 0 1 {name=l20 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 560 -440 0 0 {name=MC0 W=50 L=4 nf=100 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 560 -440 0 0 {name=MC0 W=46.62 L=10.5 nf=111 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 580 -470 0 1 {name=l21 lab=VDD}
 C {devices/lab_pin.sym} 540 -440 0 0 {name=l22 lab=PC}
 C {devices/lab_pin.sym} 580 -410 0 1 {name=l23 lab=CS}
@@ -52,7 +52,7 @@ C {devices/lab_pin.sym} 740 -470 0 1 {name=l25 lab=VDD}
 C {devices/lab_pin.sym} 700 -440 0 0 {name=l26 lab=TB0}
 C {devices/lab_pin.sym} 740 -410 0 1 {name=l27 lab=S0}
 C {devices/lab_pin.sym} 740 -440 0 1 {name=l28 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 720 -320 0 0 {name=ML0 W=0.5 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 720 -320 0 0 {name=ML0 W=0.42 L=10.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 -350 0 1 {name=l29 lab=S0}
 C {devices/lab_pin.sym} 700 -320 0 0 {name=l30 lab=PC}
 C {devices/lab_pin.sym} 740 -290 0 1 {name=l31 lab=CS}
@@ -62,7 +62,7 @@ C {devices/lab_pin.sym} 900 -470 0 1 {name=l33 lab=VDD}
 C {devices/lab_pin.sym} 860 -440 0 0 {name=l34 lab=TB1}
 C {devices/lab_pin.sym} 900 -410 0 1 {name=l35 lab=S1}
 C {devices/lab_pin.sym} 900 -440 0 1 {name=l36 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 880 -320 0 0 {name=ML1 W=1 L=4 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 880 -320 0 0 {name=ML1 W=0.84 L=10.5 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -350 0 1 {name=l37 lab=S1}
 C {devices/lab_pin.sym} 860 -320 0 0 {name=l38 lab=PC}
 C {devices/lab_pin.sym} 900 -290 0 1 {name=l39 lab=CS}
@@ -72,7 +72,7 @@ C {devices/lab_pin.sym} 1060 -470 0 1 {name=l41 lab=VDD}
 C {devices/lab_pin.sym} 1020 -440 0 0 {name=l42 lab=TB2}
 C {devices/lab_pin.sym} 1060 -410 0 1 {name=l43 lab=S2}
 C {devices/lab_pin.sym} 1060 -440 0 1 {name=l44 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 -320 0 0 {name=ML2 W=2 L=4 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 -320 0 0 {name=ML2 W=1.68 L=10.5 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 -350 0 1 {name=l45 lab=S2}
 C {devices/lab_pin.sym} 1020 -320 0 0 {name=l46 lab=PC}
 C {devices/lab_pin.sym} 1060 -290 0 1 {name=l47 lab=CS}
@@ -82,7 +82,7 @@ C {devices/lab_pin.sym} 1220 -470 0 1 {name=l49 lab=VDD}
 C {devices/lab_pin.sym} 1180 -440 0 0 {name=l50 lab=TB3}
 C {devices/lab_pin.sym} 1220 -410 0 1 {name=l51 lab=S3}
 C {devices/lab_pin.sym} 1220 -440 0 1 {name=l52 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -320 0 0 {name=ML3 W=4 L=4 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -320 0 0 {name=ML3 W=3.36 L=10.5 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -350 0 1 {name=l53 lab=S3}
 C {devices/lab_pin.sym} 1180 -320 0 0 {name=l54 lab=PC}
 C {devices/lab_pin.sym} 1220 -290 0 1 {name=l55 lab=CS}
@@ -92,7 +92,7 @@ C {devices/lab_pin.sym} 1380 -470 0 1 {name=l57 lab=VDD}
 C {devices/lab_pin.sym} 1340 -440 0 0 {name=l58 lab=TB4}
 C {devices/lab_pin.sym} 1380 -410 0 1 {name=l59 lab=S4}
 C {devices/lab_pin.sym} 1380 -440 0 1 {name=l60 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1360 -320 0 0 {name=ML4 W=8 L=4 nf=16 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1360 -320 0 0 {name=ML4 W=6.72 L=10.5 nf=16 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1380 -350 0 1 {name=l61 lab=S4}
 C {devices/lab_pin.sym} 1340 -320 0 0 {name=l62 lab=PC}
 C {devices/lab_pin.sym} 1380 -290 0 1 {name=l63 lab=CS}

@@ -1,0 +1,364 @@
+namespace eval ::squirl::mismatch {
+    # device groups whose share of the frequency sigma is taken
+    variable groups {
+        reference {bias_trim {MNR MN1 MN2}}
+        pmos_diode {bias_trim {MPC}}
+        charging {bias_trim {MC0 ML0 ML1 ML2 ML3 ML4}}
+        pullups {bias_trim {MPD} osc_core {MPA MPB}}
+        comparators {osc_core {M1 M4}}
+        capacitors {osc_core {CA1 CA2 CA3 CA4 CB1 CB2 CB3 CB4}}
+        switches {osc_core {MLA MLB MR MSA MSB MDA MDB} bias_trim {MS0 MS1 MS2 MS3 MS4}}
+    }
+    # The kit's threshold matching constants (V um), per device, as in its
+    # models_global.spice. The nfet's is scaled by the same geometry factor
+    # as its threshold, the pfet's is not.
+    variable matching {nfet 3.356e-3 pfet 5.856e-3}
+    variable seed 130
+}
+
+# DEVICES
+# Type, W, L and mult of every device of the groups, from the netlist.
+proc ::squirl::mismatch::devices {text {names {}}} {
+    variable groups
+    if {$names eq {}} {
+        set names [dict keys $groups]
+    }
+    set joined {}
+    foreach line [split $text \n] {
+        if {[string match +* $line] && $joined ne {}} {
+            lset joined end "[lindex $joined end] [string range $line 1 end]"
+        } else {
+            lappend joined $line
+        }
+    }
+    set found [dict create]
+    set cell ""
+    foreach line $joined {
+        if {[regexp {^\.subckt\s+(\S+)} $line -> name]} {
+            set cell $name
+            continue
+        }
+        if {![regexp {^X(\S+)\s+\S+\s+\S+\s+\S+\s+\S+\s+sky130_fd_pr__([np]fet)_01v8\s} $line -> instance type]} continue
+        foreach {key pattern} {w { W=(\S+) } l { L=(\S+) } mult { mult=(\S+) }} {
+            if {![regexp $pattern $line -> $key]} {
+                error "squirl mismatch: no [string toupper $key] on X$instance of $cell"
+            }
+        }
+        dict set found $cell/$instance [dict create cell $cell instance $instance type $type w $w l $l mult $mult]
+    }
+    set result [dict create]
+    foreach group $names {
+        if {![dict exists $groups $group]} {
+            error "squirl mismatch: no device group $group"
+        }
+        foreach {cell instances} [dict get $groups $group] {
+            foreach instance $instances {
+                if {![dict exists $found $cell/$instance]} {
+                    error "squirl mismatch: instance $instance of $cell not found in the netlist"
+                }
+                dict lappend result $group [dict get $found $cell/$instance]
+            }
+        }
+    }
+    return $result
+}
+
+# Threshold sigma of one device (V), as the kit's mismatch model gives it.
+proc ::squirl::mismatch::sigma_vt {device} {
+    variable matching
+    set w [dict get $device w]
+    set l [dict get $device l]
+    set sigma [expr {[dict get $matching [dict get $device type]] / sqrt($l * $w * [dict get $device mult])}]
+    if {[dict get $device type] eq "nfet"} {
+        set sigma [expr {$sigma * (0.008 * 8 / $l + 0.992) * (0.035 * 7 / $w + 0.965) \
+            * (0.001 * 56 / ($w * $l) + 0.999)}]
+    }
+    return $sigma
+}
+
+# SAMPLES
+# Normal draws from Tcl's own generator with a fixed seed, so a sample
+# gives every device the same offset whichever groups are switched on.
+proc ::squirl::mismatch::draws {devices samples seed} {
+    expr {srand($seed)}
+    set names {}
+    dict for {group list} $devices {
+        foreach device $list {
+            lappend names [parameter $device]
+        }
+    }
+    set names [lsort $names]
+    set table {}
+    for {set k 0} {$k < $samples} {incr k} {
+        set sample [dict create]
+        foreach name $names {
+            set u1 [expr {1.0 - rand()}]
+            set u2 [expr {rand()}]
+            dict set sample $name [expr {sqrt(-2.0 * log($u1)) * cos(2.0 * acos(-1) * $u2)}]
+        }
+        lappend table $sample
+    }
+    return $table
+}
+
+proc ::squirl::mismatch::parameter {device} {
+    return [string tolower "mm_[dict get $device cell]_[dict get $device instance]"]
+}
+
+# Gate offsets: a threshold shift of a MOS device equals a source of the
+# same value in series with its gate, taken off the gate voltage.
+proc ::squirl::mismatch::insert_offsets {text devices} {
+    set wanted [dict create]
+    dict for {group list} $devices {
+        foreach device $list {
+            dict set wanted [dict get $device cell]/[dict get $device instance] [parameter $device]
+        }
+    }
+    set cell ""
+    set out {}
+    set done 0
+    foreach line [split $text \n] {
+        if {[regexp {^\.subckt\s+(\S+)} $line -> name]} {
+            set cell $name
+        } elseif {[regexp {^X(\S+)\s+(\S+)\s+(\S+)\s+(.*)$} $line -> instance drain gate rest]
+                && [dict exists $wanted $cell/$instance]} {
+            set name [dict get $wanted $cell/$instance]
+            lappend out "V$name ${name}_gate $gate DC {-$name}"
+            set line "X$instance $drain ${name}_gate $rest"
+            incr done
+        }
+        lappend out $line
+    }
+    if {$done != [dict size $wanted]} {
+        error "squirl mismatch: $done of [dict size $wanted] gate offsets placed"
+    }
+    return [join $out \n]
+}
+
+# DECK
+# Core transients of one sized block at one temperature, one per sample,
+# with the offsets of the listed devices set before each run.
+proc ::squirl::mismatch::deck {sizes devices table code wiring_ff args} {
+    array set option {-corner tt -vdd 1.8 -iref 2e-6 -temp 27 -step 0.2n -stop 400n}
+    array set option $args
+    set text [::squirl::schematic::resize_netlist [::squirl::sweep::netlist_text] $sizes $wiring_ff]
+    set text [insert_offsets $text $devices]
+    set lines [list "squirl mismatch samples" [::squirl::sweep::models $option(-corner)] $text]
+    set params {}
+    dict for {group list} $devices {
+        foreach device $list {
+            lappend params [parameter $device]
+        }
+    }
+    foreach name $params {
+        lappend lines ".param $name = 0"
+    }
+    lappend lines "XDUT VDD 0 IREF EN T4 T3 T2 T1 T0 CLK latch_osc" \
+        "VSUPPLY VDD 0 DC $option(-vdd)" "IREF VDD IREF DC $option(-iref)" \
+        "VEN EN 0 PWL(0 0 10n 0 10.1n $option(-vdd))" "CLOAD CLK 0 50f"
+    lappend lines {*}[::squirl::sweep::trim_sources $code $option(-vdd)]
+    lappend lines .control [::squirl::sweep::temperature $option(-temp)]
+    set expect {}
+    set sigmas [dict create]
+    dict for {group list} $devices {
+        foreach device $list {
+            dict set sigmas [parameter $device] [sigma_vt $device]
+        }
+    }
+    # AN is timed at 0.4 V, on the ramp, below every trip voltage
+    foreach sample $table k [::squirl::sweep::range [llength $table]] {
+        foreach name $params {
+            lappend lines "alterparam $name = [format %.6e [expr {[dict get $sigmas $name] * [dict get $sample $name]}]]"
+        }
+        if {$params ne {}} {
+            lappend lines reset
+        }
+        lappend lines "tran $option(-step) $option(-stop)" \
+            "meas tran first_$k when v(xdut.an)=0.4 rise=3" \
+            "meas tran last_$k when v(xdut.an)=0.4 rise=5" \
+            "let freq_$k = 1e-6 / (last_$k - first_$k)" \
+            "print freq_$k"
+        lappend expect freq_$k
+    }
+    lappend lines .endc .end
+    return [dict create deck [join $lines \n] expect $expect]
+}
+
+# STATISTICS
+proc ::squirl::mismatch::relative_sigma {values} {
+    set count [llength $values]
+    if {$count < 2} {
+        error "squirl mismatch: a sigma needs two or more samples"
+    }
+    foreach value $values {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "squirl mismatch: not a frequency: $value"
+        }
+    }
+    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + ($value - $mean) ** 2}]
+    }
+    return [expr {sqrt($sum / ($count - 1)) / $mean}]
+}
+
+proc ::squirl::mismatch::quadrature {values} {
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value * $value}]
+    }
+    return [expr {sqrt($sum)}]
+}
+
+# SHARES
+# The frequency sigma with every group's mismatch on, and with one group's
+# on at a time, from the same draws. Returns a dict: total, shares (group to
+# sigma), and the nominal frequency.
+proc ::squirl::mismatch::shares {design sizes samples args} {
+    variable seed
+    variable groups
+    array set option [list -seed $seed -code [dict get $design code] -wiring [dict get $design wiring_ff] \
+        -groups [dict keys $groups]]
+    array set option $args
+    set text [::squirl::schematic::resize_netlist [::squirl::sweep::netlist_text] $sizes]
+    set all [devices $text $option(-groups)]
+    set table [draws $all $samples $option(-seed)]
+    set conditions [::squirl::size::conditions $design]
+    set jobs [list [deck $sizes {} [list [dict create]] $option(-code) $option(-wiring) {*}$conditions] \
+        [deck $sizes $all $table $option(-code) $option(-wiring) {*}$conditions]]
+    set names [dict keys $all]
+    foreach group $names {
+        lappend jobs [deck $sizes [dict create $group [dict get $all $group]] $table \
+            $option(-code) $option(-wiring) {*}$conditions]
+    }
+    set results [::squirl::spice::run_many $jobs]
+    set frequency [dict get [lindex $results 0] freq_0]
+    set values [lmap figures [lrange $results 1 end] {
+        lmap k [::squirl::sweep::range $samples] {dict get $figures freq_$k}
+    }]
+    set shares [dict create]
+    foreach group $names list [lrange $values 1 end] {
+        dict set shares $group [relative_sigma $list]
+    }
+    return [dict create nominal $frequency total [relative_sigma [lindex $values 0]] \
+        shares $shares samples [lindex $values 0]]
+}
+
+proc ::squirl::mismatch::report {result samples {channel stdout}} {
+    puts $channel [format "%d samples, seed %d, nominal %.4f MHz" $samples $::squirl::mismatch::seed \
+        [dict get $result nominal]]
+    puts $channel "| group | frequency sigma |"
+    puts $channel "|-------|-----------------|"
+    dict for {group sigma} [dict get $result shares] {
+        puts $channel [format "| %-11s | %14.3f%% |" $group [expr {100 * $sigma}]]
+    }
+    puts $channel [format "| %-11s | %14.3f%% |" "quadrature" \
+        [expr {100 * [quadrature [dict values [dict get $result shares]]]}]]
+    puts $channel [format "| %-11s | %14.3f%% |" "all on" [expr {100 * [dict get $result total]}]]
+}
+
+# MIRROR SIZING
+# The mirror groups start from the design's unit devices, whose W/L sets
+# their inversion level, and are scaled in area at that W/L to bring the
+# quadrature sum of the shares to the target. For a share s at area A, the
+# least total area gives each group an area factor in proportion to
+# s / sqrt(A). A unit at the minimum width keeps its area by its length.
+variable ::squirl::mismatch::sized {
+    nmirror {reference}
+    pmirror {pmos_diode charging}
+    pullup {pullups}
+}
+
+proc ::squirl::mismatch::group_area {entry} {
+    set count [tcl::mathop::+ {*}[dict values [dict get $entry units]]]
+    return [expr {$count * [dict get $entry w] * [dict get $entry l]}]
+}
+
+# Widths are given so that a group whose unit would have to narrow past
+# the minimum width is held at its start, because a shorter unit would leave
+# strong inversion.
+proc ::squirl::mismatch::allocate {shares areas widths fixed target} {
+    set budget [expr {$target * $target - $fixed * $fixed}]
+    if {$budget <= 0} {
+        error "squirl mirrors: the fixed groups alone take [format %.3f%% [expr {100 * $fixed}]], more than the target"
+    }
+    set held [dict create]
+    while 1 {
+        set left $budget
+        set sum 0.0
+        dict for {group share} $shares {
+            if {[dict exists $held $group]} {
+                set left [expr {$left - $share * $share}]
+            } else {
+                set sum [expr {$sum + $share * sqrt([dict get $areas $group])}]
+            }
+        }
+        if {$left <= 0} {
+            error "squirl mirrors: the groups held at their start take the whole budget"
+        }
+        set factors [dict create]
+        set again 0
+        dict for {group share} $shares {
+            if {[dict exists $held $group]} {
+                dict set factors $group 1.0
+                continue
+            }
+            set factor [expr {$share * $sum / ($left * sqrt([dict get $areas $group]))}]
+            dict set factors $group $factor
+            if {$factor < 1.0 && [dict get $widths $group] * sqrt($factor) < 0.42} {
+                dict set held $group 1
+                set again 1
+            }
+        }
+        if {!$again} break
+    }
+    return $factors
+}
+
+proc ::squirl::mismatch::scaled_unit {entry factor} {
+    set area [expr {[dict get $entry w] * [dict get $entry l] * $factor}]
+    set width [expr {[dict get $entry w] * sqrt($factor)}]
+    if {$width < 0.42} {
+        set width 0.42
+    }
+    dict set entry w [::squirl::size::number [::squirl::size::round_to $width 0.01]]
+    dict set entry l [::squirl::size::number [::squirl::size::round_to [expr {$area / [dict get $entry w]}] 0.05]]
+    return $entry
+}
+
+proc ::squirl::mismatch::size_mirrors {design sizes {report stdout}} {
+    variable sized
+    set samples [dict get $design mismatch_samples]
+    dict for {group unit} [dict get $design mirror_start] {
+        dict set sizes $group w [dict get $unit w]
+        dict set sizes $group l [dict get $unit l]
+    }
+    set before [shares $design $sizes $samples]
+    puts $report "BEFORE"
+    report $before $samples $report
+    set shares [dict create]
+    set areas [dict create]
+    set covered {}
+    dict for {group parts} $sized {
+        dict set shares $group [quadrature [lmap part $parts {dict get $before shares $part}]]
+        dict set areas $group [group_area [dict get $sizes $group]]
+        lappend covered {*}$parts
+    }
+    set rest {}
+    dict for {part share} [dict get $before shares] {
+        if {$part ni $covered} {lappend rest $share}
+    }
+    set widths [dict map {group entry} [dict filter $sizes key {*}[dict keys $sized]] {dict get $entry w}]
+    set factors [allocate $shares $areas $widths [quadrature $rest] [dict get $design mismatch_target]]
+    dict for {group factor} $factors {
+        set entry [scaled_unit [dict get $sizes $group] $factor]
+        dict set sizes $group $entry
+        puts $report [format "%s: area factor %.2f, unit W = %s L = %s" $group $factor \
+            [dict get $entry w] [dict get $entry l]]
+    }
+    set after [shares $design $sizes $samples]
+    puts $report "AFTER"
+    report $after $samples $report
+    return $sizes
+}

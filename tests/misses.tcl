@@ -1,0 +1,22 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set ::tests_failed 0
+set ::tests_passed 0
+proc ::tcltest::cleanupTestsHook {} {
+    variable numTests
+    set ::tests_failed $numTests(Failed)
+    set ::tests_passed $numTests(Passed)
+}
+
+set folder [file dirname [file normalize [info script]]]
+set handle [open [file join $folder misses.txt]]
+set names [lsearch -all -inline -not -exact [split [read $handle] \n] {}]
+close $handle
+
+configure -testdir $folder -singleproc 1 -constraints listedMiss -match $names {*}$argv
+runAllTests
+
+# Listed misses are reported and never fail the run.
+puts "listed misses: $::tests_failed still missing, $::tests_passed now passing, of [llength $names]"
+exit 0

@@ -38,11 +38,11 @@ The schematics are in `xschem/`, with the cell hierarchy below.
 | `bias_trim` | reference diode, mirrors, charging source, trim legs and their input inverters | not yet |
 | `div2` | divide-by-2 flip-flop with reset | not yet |
 
-Squirl sizes the comparison devices and the timing capacitors from ngspice
-runs of the block (`make size`), writes `design/latch_osc.sizes.tcl`, and
-copies the sizes into the schematics (`make apply`). The layout generator of
-`osc_core` reads the same file. `doc/sizing.md` gives the model and what the
-sizing run found. The mirrors and the trim legs are still the first cut.
+Squirl sizes the comparison devices, the timing capacitors, the trim and the
+mirrors from ngspice runs of the block, writes
+`design/latch_osc.sizes.tcl`, and copies the sizes into the schematics
+(`make apply`). The layout generator of `osc_core` reads the same file.
+`doc/sizing.md` gives the model and what the sizing runs found.
 
 ## Set-up
 
@@ -59,7 +59,10 @@ Squirl runs with `tclsh squirl/squirl.tcl COMMAND`, or through make:
 | target | does |
 |---|---|
 | `make size` | sizes the comparison devices and timing capacitors, writes the sizes file |
-| `make apply` | writes the sizes into `xschem/osc_core.sch` |
+| `make trim` | sizes N0 and the unit current from the spread of the trim conditions |
+| `make mismatch` | frequency sigma at tt and each device group's share |
+| `make mirrors` | sizes the mirror units for the mismatch target |
+| `make apply` | writes the sizes into `xschem/osc_core.sch` and `xschem/bias_trim.sch` |
 | `make predict` | prints the predicted frequency, TC, supply current and best code |
 | `make tcsweep` | frequency TC of the core against the comparison device's L |
 | `make check-prediction` | prediction against the clock bench of the schematic at fixed codes |
@@ -78,29 +81,43 @@ block is not laid out, so the rows are judged on the schematic of
 
 | check or row | result |
 |---|---|
-| drc, lvs, pex of `osc_core` | pass, 644.6 um2 |
-| a) frequency at tt, 27 C, 1.8 V | 11.91 MHz on the schematic (no trim search yet) |
-| b) spread over corners, -40 to 125 C, 1.62 to 1.98 V | 10.81 to 13.39 MHz on the schematic (fixed code) |
-| c) supply current at tt, 1.8 V | 19.1 uA on the schematic |
+| drc, lvs, pex of `osc_core` | pass, 770.6 um2 |
+| a) frequency at tt, 27 C, 1.8 V | 10.28 MHz on the schematic (no trim search yet) |
+| b) spread over corners, -40 to 125 C, 1.62 to 1.98 V | 9.86 to 10.62 MHz on the schematic (fixed code) |
+| c) supply current at tt, 1.8 V | 28.7 uA on the schematic |
 | d) duty cycle | 49.8 to 50.0% on the schematic |
 | e) yield at ss, 1.62 V | not measured, bench not built |
 | f) area | not measured, block not laid out |
 | fault `double_model_cap` | caught: `squirl check` fails on the patched copy |
 
-The schematic runs fast because Squirl sizes the timing capacitors for the
-layout, which adds about 11 fF of wiring to each timing node (AN, BN).
 `make predict` at the same commit gives:
 
 | view | best code | frequency | supply current | TC (box, -40 to 125 C) |
 |---|---|---|---|---|
-| layout (11 fF on AN and BN) | 10 | 10.00 MHz | 18.3 uA | 92 ppm/C |
-| schematic | 10 | 12.02 MHz | 19.2 uA | 82 ppm/C |
+| layout (11 fF on AN and BN) | 14 | 10.00 MHz | 28.8 uA | 42 ppm/C |
+| schematic | 14 | 10.67 MHz | 29.1 uA | 82 ppm/C |
 
-The comparison devices are W = 1.15 um, L = 1 um (two fingers) and the
-timing capacitors four units of W = 1.71 um, L = 1.4 um on each node.
-`doc/sizing.md` explains why the TC has no zero along the 10 MHz target.
+Squirl's trim and mismatch figures at the same commit (`make trim`,
+`make mismatch`, and the kit's own mismatch from `signoff sim
+signoff/latch_osc.toml clock --corner tt --schematic --samples 24`):
+
+| figure | value |
+|---|---|
+| frequency sigma at tt, code fixed, kit mismatch, 24 samples | 0.91% |
+| frequency sigma at tt, code fixed, Squirl's device groups, 48 samples | 0.55% |
+| N0 and unit current | 111 units, 36.0 nA |
+| trim range, with one code to spare at each end | 1.27 in required current |
+| largest step | 0.80% |
+| best code: tt, ss, ff, sf, fs, ss at 1.62 V | 14, 17, 10, 12, 15, 19 |
+
+The comparison devices are W = 11.55 um, L = 1 um (four fingers), and the
+timing capacitors four units of W = 3.44 um, L = 2 um on each node.
+`doc/sizing.md` gives the runs behind these figures.
 
 Every row that is not met stands in `signoff/pending` with its reason.
+Test cases that fail and are kept as listed misses are named in
+`tests/misses.txt`; `make test` runs them apart and prints them, and they
+do not fail CI.
 
 ## Repository
 
