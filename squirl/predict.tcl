@@ -19,7 +19,7 @@ proc ::squirl::predict::run {design sizes} {
     set figures [::squirl::spice::run_many $jobs]
     set trip_figures [lindex $figures 0]
     set currents [lindex $figures 1]
-    dict set currents levels {0.8 0.9 1.0}
+    dict set currents levels $::squirl::sweep::cs_levels
     set trips [lmap tindex [::squirl::sweep::range [llength $temps]] {dict get $trip_figures vtrip_${tindex}_0}]
 
     set jobs {}

@@ -223,12 +223,12 @@ proc ::squirl::size::trips {design sizes entries} {
 proc ::squirl::size::currents {design sizes} {
     set job [::squirl::sweep::currents $sizes [dict get $design temperatures] {*}[conditions $design]]
     set figures [lindex [::squirl::spice::run_many [list $job]] 0]
-    dict set figures levels {0.8 0.9 1.0}
+    dict set figures levels $::squirl::sweep::cs_levels
     return $figures
 }
 
 # Core transients of several sizes, each at every temperature. Returns per
-# size the frequency, delay and supply current lists.
+# size the frequency and delay lists.
 proc ::squirl::size::transients {design sizes_list trips_list code wiring_ff {stop 600n}} {
     set temps [dict get $design temperatures]
     set jobs {}
@@ -240,14 +240,11 @@ proc ::squirl::size::transients {design sizes_list trips_list code wiring_ff {st
     foreach figures [::squirl::spice::run_many $jobs] {
         set freqs {}
         set delays {}
-        set supplies {}
         foreach tindex [::squirl::sweep::range [llength $temps]] {
             lappend freqs [frequency_mhz [dict get $figures thalf_$tindex]]
             lappend delays [dict get $figures delay_$tindex]
-            lappend supplies [dict get $figures idd_$tindex]
         }
-        lappend results [dict create freqs $freqs delays $delays supplies $supplies \
-            thalfs [lmap t [::squirl::sweep::range [llength $temps]] {dict get $figures thalf_$t}]]
+        lappend results [dict create freqs $freqs delays $delays]
     }
     return $results
 }

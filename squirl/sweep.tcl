@@ -1,5 +1,6 @@
 namespace eval ::squirl::sweep {
     variable step_ns 0.1
+    variable cs_levels {0.8 0.9 1.0}    ;# CS voltages of the charging current sweep
 }
 
 # DECK PIECES
@@ -120,7 +121,8 @@ proc ::squirl::sweep::range {count} {
 # and the whole block with EN low, whose supply current is the static part of
 # the supply current at that code.
 proc ::squirl::sweep::currents {sizes temps args} {
-    array set option {-corner tt -vdd 1.8 -iref 2e-6 -levels {0.8 0.9 1.0}}
+    variable cs_levels
+    array set option [list -corner tt -vdd 1.8 -iref 2e-6 -levels $cs_levels]
     array set option $args
     set text [::squirl::schematic::resize_netlist [netlist_text] $sizes]
     set lines [list "squirl current sweep" [models $option(-corner)] $text]

@@ -41,7 +41,7 @@ proc ::squirl::trim::sweep {design sizes} {
     dict for {name condition} $cases {
         lassign $condition corner vdd
         set currents [lindex $first [expr {2 * $index + 1}]]
-        dict set currents levels {0.8 0.9 1.0}
+        dict set currents levels $::squirl::sweep::cs_levels
         set core [lindex $cores $index]
         set current [::squirl::size::charging_current $currents 0 $code [dict get $core vcs_0] \
             [dict get $currents levels]]

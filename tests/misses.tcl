@@ -1,13 +1,4 @@
-package require tcltest
-namespace import ::tcltest::*
-
-set ::tests_failed 0
-set ::tests_passed 0
-proc ::tcltest::cleanupTestsHook {} {
-    variable numTests
-    set ::tests_failed $numTests(Failed)
-    set ::tests_passed $numTests(Passed)
-}
+source [file join [file dirname [file normalize [info script]]] runner.tcl]
 
 set folder [file dirname [file normalize [info script]]]
 set handle [open [file join $folder misses.txt]]

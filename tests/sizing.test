@@ -47,7 +47,13 @@ test sizing-2.1 {the project's design file reads} -body {
 } -result 10.0
 
 test sizing-2.2 {a design file without the mirror units is an error} -body {
-    squirl::size::read_design [case_file design_no_units.tcl]
+    regsub -line {^set design\(units\) .*$} [read_file [file join $::repository design latch_osc.design.tcl]] {} text
+    file mkdir [scratch_dir]
+    set path [file join [scratch_dir] design_no_units.tcl]
+    set handle [open $path w]
+    puts $handle $text
+    close $handle
+    squirl::size::read_design $path
 } -returnCodes error -match glob -result {*no design(units)*}
 
 # NETLIST AND SCHEMATIC
