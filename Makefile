@@ -9,7 +9,7 @@ BUILD := build
 SIZES := design/latch_osc.sizes.tcl
 
 CELLS := latch_osc osc_core
-BENCHES := tb_clock
+BENCHES := tb_clock tb_lowv tb_tempco tb_startup tb_supply tb_iref tb_trimcode
 SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)
 
 # xschem exits 1 with no netlist where HOME has no .xschem folder, and runs
@@ -86,9 +86,41 @@ core-extracted: netlist layout
 	signoff extract signoff/latch_osc.toml osc_core
 	$(SQUIRL) run $(BUILD)/netlist/tb_clock.spice --include $(BUILD)/extracted/osc_core.spice $(CLOCK_FIGURES)
 
+# Each bench runs at the five corners, one corner a job. The measures that
+# may fail are those of clock_run.spice, which the clock bench lists.
+.PHONY: supply iref trimcodes report
+CHARACTERISE := $(BUILD)/characterise
+BENCH_CORNERS := --corners tt,ss,ff,sf,fs --bench clock
+comma := ,
+space := $(subst ,, )
+SUPPLY_FIGURES := $(subst $(space),$(comma),$(strip \
+	$(foreach v,1v62 1v71 1v80 1v89 1v98,freq_$(v)_mhz idd_$(v)_ua) code))
+IREF_FIGURES := $(subst $(space),$(comma),$(strip $(foreach i,i1u9 i2u0 i2u1,freq_$(i)_mhz) code))
+TRIMCODE_FIGURES := $(subst $(space),$(comma),$(strip $(foreach c,$(shell seq -w 0 31),freq_c$(c)_mhz)))
+
+supply: $(BUILD)/netlist/tb_supply.spice
+	@mkdir -p $(CHARACTERISE)
+	$(SQUIRL) bench $< $(BENCH_CORNERS) --temp 27 --expect $(SUPPLY_FIGURES) > $(CHARACTERISE)/$@.part
+	mv $(CHARACTERISE)/$@.part $(CHARACTERISE)/$@.txt
+
+iref: $(BUILD)/netlist/tb_iref.spice
+	@mkdir -p $(CHARACTERISE)
+	$(SQUIRL) bench $< $(BENCH_CORNERS) --temp 27 --vdd 1.8 --expect $(IREF_FIGURES) > $(CHARACTERISE)/$@.part
+	mv $(CHARACTERISE)/$@.part $(CHARACTERISE)/$@.txt
+
+trimcodes: $(BUILD)/netlist/tb_trimcode.spice
+	@mkdir -p $(CHARACTERISE)
+	$(SQUIRL) bench $< $(BENCH_CORNERS) --temp 27 --vdd 1.8 --expect $(TRIMCODE_FIGURES) > $(CHARACTERISE)/$@.part
+	mv $(CHARACTERISE)/$@.part $(CHARACTERISE)/$@.txt
+
+# The tables in doc/sweeps.md come from the last saved runs of the three.
+report:
+	$(SQUIRL) report
+
 # TESTS
 # The timed point shows the CPU time of one clock bench point against its
-# budget of 40 s.
+# budget of 40 s. squirl times then gives the wall time of every point of
+# the sign-off run, which bounds each point's CPU time from above.
 test: netlist layout
 	tclsh tests/all.tcl
 	tclsh tests/misses.tcl
@@ -96,6 +128,7 @@ test: netlist layout
 		time $(SQUIRL) run $(BUILD)/netlist/tb_clock.spice $(CLOCK_FIGURES)
 	TIMEFORMAT='signoff run: %R s real, %U s user'; \
 		time signoff run signoff/latch_osc.toml
+	$(SQUIRL) times
 	@echo "Open items (signoff/pending):"
 	@grep -v '^#' signoff/pending
 

@@ -25,12 +25,13 @@ it. A check named as not built yet stands as a row of
      - One trimmed charging source that always conducts. A complementary
        PMOS pair steers it to AN or BN, so its drain node CS never floats.
        Trim legs switch at their sources and stay static during operation.
-     - ``clock`` bench over supply in ``spec:spread`` (fixed code so far).
-       Squirl's ``C_eff`` is the ramp time of the running core at a known
-       current, so the charge of CS and of both switches is counted, and the
-       prediction test compares the model with the clock bench at codes 0,
-       10 and 31 (``tests/prediction.test``). The supply sweep bench is not
-       built yet.
+     - ``clock`` bench over supply in ``spec:spread``, each corner trimmed
+       at 27 C and 1.8 V. Squirl's ``C_eff`` is the ramp time of the running
+       core at a known current, so the charge of CS and of both switches is
+       counted, and the prediction test compares the model with the clock
+       bench at fixed codes (``tests/prediction.test``). The ``supply``
+       bench gives the frequency at 1.62 to 1.98 V at the five corners
+       (``make supply``, ``doc/sweeps.md``).
    * - R2
      - The latch delay is slope limited. With 10 to 15 fF on node B it is 3 to
        4 ns and moves with VDD and temperature.
@@ -66,30 +67,44 @@ it. A check named as not built yet stands as a row of
      - ``tests/prediction.test`` compares Squirl with the clock bench of the
        schematic at codes 0, 31 and the predicted best code, and the sign-off
        fault ``double_model_cap`` doubles ``C_eff`` in a copy of Squirl,
-       where ``squirl check`` must fail. The printout of the searched code
-       beside the predicted one waits for the trim search of the clock bench.
+       where ``squirl check`` must fail. ``squirl check`` prints the
+       predicted best code beside the code that the clock bench searches.
    * - R5
      - A dead oscillator gives no edges, failed measures void the run and a
        fault run counts as no catch.
      - high
      - Period measures listed in the bench's ``may_fail``. With too few CLK
-       edges the deck prints ``freq_mhz = 0``, ``duty_pct = 0`` and
-       ``code = -1``.
-     - ``tests/bench_clock.test`` runs the ``clock`` deck with EN held low and
-       expects those figures.
+       edges the decks print failing figures (``freq_mhz = 0``,
+       ``duty_pct = 0``, ``code = -1``, ``trimmed_ok = 0``, and -1 for the
+       figures under a lone maximum), and the trim search steps code by code
+       when its probes are flat or dead.
+     - ``tests/bench_dead.test`` runs the ``clock``, ``lowv`` and ``tempco``
+       decks with EN held low, and ``tests/bench_startup.test`` the
+       ``startup`` deck, and expects those figures. ``tests/search.test``
+       runs the search on a stand-in clock that never runs. The open mirror
+       drain fault waits for the layout of ``bias_trim``.
    * - R6
      - ``.ic`` on inner nets cannot be reached under a layout fault.
      - medium
      - Every transient starts from EN rising. A, B, AN and BN are ports of
        ``osc_core`` and nets of the top cell.
-     - ``clock`` deck (no ``.ic``). The layout fault runs are not built yet.
+     - The ``clock``, ``lowv`` and ``tempco`` decks start every transient
+       from EN rising and use no ``.ic``. The ``startup`` deck holds A, B, AN
+       and BN at its operating point without ``uic``, which the sign-off tool
+       says reaches every piece of an extracted net. The layout fault runs
+       are not built yet.
    * - R7
      - Tying the TRIM[4] pin to a rail loops two ideal sources, and the run
        stops on a singular matrix.
      - medium
      - The bit-4 patch shorts the internal enable ``TB4`` behind the input
        inverter in ``bias_trim``.
-     - Bit-4 fault entry, not built yet.
+     - Fault ``trim_bit4_on`` ties the gate of the bit-4 leg switch ``MS4``
+       to VSS behind ``XI4``. In the sign-off run of this commit the clock
+       bench of the schematic trimmed to code 0 at 10.76 MHz and row a failed,
+       so it is caught. The typical corner's own best code on the schematic
+       is 5 (``squirl check`` predicts 14 for the layout view, the last code
+       at which the fault is caught).
    * - R8
      - A and B both low with AN and BN above the trip point is a stable state,
        because each discharge switch is driven by its own side.
@@ -101,17 +116,19 @@ it. A check named as not built yet stands as a row of
        0.86 V during normal flips at fs, 125 C, 1.98 V, close to the threshold
        of the next inverter. With W=2 L=2 it stays below 0.35 V at ff and fs,
        125 C, 1.98 V.
-     - Runs outside CI on the schematic: power-up with EN high started, and
-       the detector never asserted CLR in normal operation at the five
-       corners, -40 and 125 C, 1.62 and 1.98 V. The start-up bench is not built
-       yet (see S2).
+     - The ``startup`` bench (see S2). Earlier runs outside CI on the
+       schematic showed that the detector never asserted CLR in normal
+       operation at the five corners, -40 and 125 C, 1.62 and 1.98 V.
    * - R9
      - Trimmed at 1.8 V and measured at 1.62 V, only about 70% of samples land
        within 1%.
      - high
      - Row e is the yield at 1.62 V with each sample's own code. The
        low-voltage bench trims at its own condition.
-     - ``lowv`` bench, not built yet.
+     - The ``lowv`` bench trims each mismatch sample at ss, 27 C, 1.62 V and
+       prints ``trimmed_ok``. Row e in the sign-off run of this commit: 40 of
+       40 samples on the schematic. The bench also prints the error at 1.62 V
+       with the code trimmed at 1.8 V (``error_1v8_pct``).
    * - R10
      - The Pierce gm budget left out C0, which halves the negative resistance.
      - medium
@@ -122,8 +139,13 @@ it. A check named as not built yet stands as a row of
      - medium
      - One run per bench point serves every row, and points run in parallel.
        Every point must stay under 40 s of CPU.
-     - The CI log prints the whole signoff time and the CPU time of one
-       ``clock`` point on the schematic.
+     - The CI log prints the whole signoff time, and ``squirl times`` prints
+       the wall time of every bench point of that run, which bounds its CPU
+       time from above because each run is one ngspice thread. In the
+       sign-off run of this commit on 8 shared cores the longest point took
+       33 s (a ``lowv`` sample) and the mean ``clock`` point 18 s. A ``lowv``
+       sample alone took 25 s of CPU. A dead clock costs a short run at each
+       code that the search steps through.
    * - S1
      - The trim range rule adds mismatch only at ss and 1.62 V. A fast die
        with 3% mismatch, or with IREF 5% high, falls below code 0 and cannot be
@@ -145,10 +167,14 @@ it. A check named as not built yet stands as a row of
      - A gating start-up bench on the extracted netlist at every corner: a
        supply ramp with EN high, and a forced and released both-low state
        with EN high, each of which must reach the settled frequency.
-     - Runs outside CI on the schematic at tt: a both-low start with EN high
-       released and ran, and with the detector's input tied inactive it stayed
-       at A = B = low with CLK stopped. The start-up bench is not built
-       yet.
+     - The ``startup`` bench runs a supply ramp with EN high and a forced
+       and released both-low state at every corner, and prints
+       ``powerup_ok`` and ``release_ok``. Both are 1 at the six corners of
+       the sign-off run on the schematic. They are rows of our own
+       configuration, printed only until ``latch_osc`` is laid out, because
+       a binding row fails while the block has no layout.
+       ``tests/bench_startup.test`` applies ``tests/faults/detector_off.patch``
+       (the detector tied inactive) to a copy and expects ``release_ok = 0``.
    * - S3
      - A 24-sample mismatch run of the first-cut schematic at tt with the code
        fixed gave a frequency sigma of 3.85%. With the corner spread and IREF

@@ -153,11 +153,20 @@ proc ::squirl::predict::report {design sizes result {channel stdout}} {
 # CHECK AGAINST THE SCHEMATIC
 # The clock bench of the schematic at fixed codes (the predicted best, 0
 # and 31), never at a searched code, against the schematic view of the
-# prediction. Returns rows of {code predicted_mhz simulated_mhz
-# predicted_ua simulated_ua ok}.
+# prediction. The bench's own control block, which searches the code, is
+# swapped for one run of the shared clock measurement at the code, 27 C and
+# 1.8 V. The searched bench runs once beside them for its code. Returns rows
+# of {code predicted_mhz simulated_mhz predicted_ua simulated_ua ok}, the
+# predicted and the searched best code.
 proc ::squirl::predict::bench_deck {text code} {
-    if {[regsub -line {^(\.param .*\m)code=\S+} $text "\\1code=$code" deck] != 1} {
-        error "squirl predict: the clock bench has no code parameter"
+    set fixed [join [list .control \
+        "let run_code = $code" "let run_vdd = 1.8" "let run_temp = 27" \
+        {.include $ROOT/xschem/spice/clock_run.spice} \
+        "setplot const" "let freq_mhz = run_freq" "let idd_ua = run_idd" \
+        "let code = run_freq gt 0 ? run_code : -1" \
+        "print freq_mhz idd_ua code" .endc] \n]
+    if {[regsub {(?w)^\.control$.*?^\.endc$} $text $fixed deck] != 1} {
+        error "squirl predict: the clock bench has no control block"
     }
     return $deck
 }
@@ -171,12 +180,15 @@ proc ::squirl::predict::check {design sizes bench} {
     close $handle
     set result [run $design $sizes]
     set codes [lsort -unique -integer [list [dict get $result best] 0 31]]
+    set may_fail {rise2 rise6 rise7 fall2 fall6 search_rise}
     set jobs [lmap code $codes {
-        dict create deck [bench_deck $text $code] expect {freq_mhz idd_ua code} \
-            may_fail {rise2 rise6 rise7 fall2 fall6}
+        dict create deck [bench_deck $text $code] expect {freq_mhz idd_ua code} may_fail $may_fail
     }]
+    lappend jobs [dict create deck $text expect {code} may_fail $may_fail]
+    set results [::squirl::spice::run_many $jobs]
+    set searched [dict get [lindex $results end] code]
     set rows {}
-    foreach code $codes figures [::squirl::spice::run_many $jobs] {
+    foreach code $codes figures [lrange $results 0 end-1] {
         if {[dict get $figures code] != $code} {
             error "squirl predict: the clock bench ran at code [dict get $figures code], not $code"
         }
@@ -185,5 +197,5 @@ proc ::squirl::predict::check {design sizes bench} {
         set ok [expr {[agrees $freq [dict get $figures freq_mhz]] && [agrees $current [dict get $figures idd_ua]]}]
         lappend rows [list $code $freq [dict get $figures freq_mhz] $current [dict get $figures idd_ua] $ok]
     }
-    return [dict create rows $rows best [dict get $result best]]
+    return [dict create rows $rows best [dict get $result best] searched $searched]
 }

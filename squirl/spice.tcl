@@ -61,6 +61,7 @@ proc ::squirl::spice::run {deck args} {
     return [finish $folder $status $result $option(-expect) $option(-may_fail)]
 }
 
+# A deck names the project's files from $ROOT, as the sign-off runs do.
 proc ::squirl::spice::prepare {deck base ngspice} {
     if {[auto_execok $ngspice] eq ""} {
         error "squirl spice: ngspice not found ($ngspice)"
@@ -68,7 +69,7 @@ proc ::squirl::spice::prepare {deck base ngspice} {
     set folder [run_folder $base]
     write_spiceinit $folder
     set handle [open [file join $folder deck.spice] w]
-    puts $handle $deck
+    puts $handle [string map [list {$ROOT} $::squirl::root] $deck]
     close $handle
     return $folder
 }
@@ -202,7 +203,10 @@ proc ::squirl::spice::parse {output expect may_fail {where output}} {
             lappend failed [string tolower $name]
             continue
         }
-        if {[regexp -nocase {^\s*(fatal|error)\M} $line] || [regexp {^\s*\*\*\* ERROR} $line]} {
+        # A control line with < or > outside an if is read as a redirection,
+        # and ngspice skips the line with no error.
+        if {[regexp -nocase {^\s*(fatal|error)\M} $line] || [regexp {^\s*\*\*\* ERROR} $line]
+                || [regexp {: No such file or directory} $line]} {
             error "squirl spice: ngspice error in $where: [string trim $line]"
         }
         if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)} $line -> name value]} {

@@ -5,6 +5,10 @@ package require squirl
 proc usage {} {
     puts stderr "usage: tclsh squirl/squirl.tcl COMMAND ?options?
   run DECK ?--include NETLIST? ?--expect NAMES? ?--may-fail NAMES? ?--bench NAME?
+  bench DECK ?--corners tt,ss,ff,sf,fs? ?--temp T? ?--vdd V? ?--expect NAMES? ?--bench NAME?
+                                            run a bench at each corner in parallel
+  report ?--dir FOLDER? ?--out FILE? ?--design FILE?
+                                            write the characterisation tables from saved bench runs
   size ?--design FILE? ?--sizes FILE? ?--from FILE?
                                             size comparison devices and capacitors, write the sizes file
   apply ?--sizes FILE?                      write the sizes into the xschem schematics
@@ -13,7 +17,8 @@ proc usage {} {
   check ?--design FILE? ?--sizes FILE?      prediction against the clock bench at fixed codes
   trim ?--design FILE? ?--sizes FILE?       size the five-bit trim from the spread of the cases
   mismatch ?--samples N?                    frequency sigma and each device group's share
-  mirrors ?--design FILE? ?--sizes FILE?    size the mirror units for the mismatch target"
+  mirrors ?--design FILE? ?--sizes FILE?    size the mirror units for the mismatch target
+  times ?FOLDER?                            wall time of every bench point of a sign-off run"
     exit 2
 }
 
@@ -75,6 +80,59 @@ proc command_run {arguments} {
     }
 }
 
+# BENCH AT CORNERS
+proc command_bench {arguments} {
+    if {[llength $arguments] < 1} usage
+    set deck_path [lindex $arguments 0]
+    set options [option_values [lrange $arguments 1 end] \
+        [dict create corners tt,ss,ff,sf,fs temp "" vdd "" expect "" bench ""]]
+    if {![file readable $deck_path]} {
+        error "squirl bench: cannot read $deck_path"
+    }
+    set may_fail {}
+    if {[dict get $options bench] ne ""} {
+        set may_fail [squirl::spice::bench_may_fail [file join $::squirl::root signoff latch_osc.toml] \
+            [dict get $options bench]]
+    }
+    set corners [split [dict get $options corners] ,]
+    set expect [split [dict get $options expect] ,]
+    set handle [open $deck_path]
+    set deck [read $handle]
+    close $handle
+    set started [clock seconds]
+    set results [squirl::characterise::run $deck $corners -temp [dict get $options temp] \
+        -vdd [dict get $options vdd] -expect $expect -may_fail $may_fail]
+    puts "# command: squirl bench [join $arguments { }]"
+    puts "# date: [clock format $started -format {%Y-%m-%d %H:%M UTC} -gmt 1]"
+    dict for {corner figures} $results {
+        set names [expr {$expect eq {} ? [dict keys $figures] : $expect}]
+        foreach name $names {
+            puts "$corner $name = [dict get $figures $name]"
+        }
+    }
+}
+
+# REPORT
+# The tables of the characterisation benches, from the saved outputs of
+# make supply, iref and trimcodes.
+proc command_report {arguments} {
+    set options [option_values $arguments [dict create \
+        dir [file join $::squirl::root build characterise] \
+        out [file join $::squirl::root doc sweeps.md] \
+        design [file join $::squirl::root design latch_osc.design.tcl]]]
+    set design [squirl::size::read_design [dict get $options design]]
+    set outputs {}
+    foreach bench {supply iref trimcodes} {
+        lappend outputs [squirl::characterise::read_output [file join [dict get $options dir] $bench.txt]]
+    }
+    set text [squirl::characterise::report {*}$outputs [dict get $design frequency_mhz] \
+        "`make report` (`tclsh squirl/squirl.tcl report`)"]
+    set handle [open [dict get $options out] w]
+    puts -nonewline $handle $text
+    close $handle
+    puts "wrote [dict get $options out]"
+}
+
 # SIZE
 proc command_size {arguments} {
     set options [option_values $arguments [dict merge [design_defaults] \
@@ -133,7 +191,8 @@ proc command_check {arguments} {
             $current $sim_current [expr {$ok ? "yes" : "no"}]]
         if {!$ok} {set failed 1}
     }
-    puts "predicted best code = [dict get $check best]"
+    puts "predicted best code = [dict get $check best] (layout view)"
+    puts "searched best code = [expr {int([dict get $check searched])}] (clock bench of the schematic)"
     if {$failed} {
         puts "prediction off by more than 10% of the clock bench"
         exit 1
@@ -178,6 +237,23 @@ proc command_mirrors {arguments} {
     puts "wrote [dict get $options sizes]"
 }
 
+# TIMES
+proc command_times {arguments} {
+    if {[llength $arguments] > 1} usage
+    set folder [file join $::squirl::root build signoff latch_osc spec]
+    if {[llength $arguments] == 1} {
+        set folder [lindex $arguments 0]
+    }
+    set rows [squirl::runtime::summary [squirl::runtime::points $folder]]
+    puts "Wall time of each bench point, one ngspice thread each, so at least its CPU time:"
+    puts "| bench | points | mean s | longest s | longest at |"
+    puts "|---|---|---|---|---|"
+    foreach row $rows {
+        lassign $row bench count mean longest where
+        puts [format "| %s | %d | %.1f | %d | %s |" $bench $count $mean $longest $where]
+    }
+}
+
 set command [lindex $argv 0]
 set arguments [lrange $argv 1 end]
 switch -- $command {
@@ -190,5 +266,8 @@ switch -- $command {
     trim { command_trim $arguments }
     mismatch { command_mismatch $arguments }
     mirrors { command_mirrors $arguments }
+    times { command_times $arguments }
+    bench { command_bench $arguments }
+    report { command_report $arguments }
     default usage
 }

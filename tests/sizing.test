@@ -207,13 +207,15 @@ test sizing-8.4 {a garbled value is an error} -body {
     squirl::predict::agrees 10.0 ten
 } -returnCodes error -match glob -result {*not a number: ten*}
 
-test sizing-8.5 {the bench deck is set to a fixed code} -body {
-    squirl::predict::bench_deck "title\n.param vdd=1.8 iref=2u code=9 ten=50n\n" 31
-} -result "title\n.param vdd=1.8 iref=2u code=31 ten=50n\n"
+test sizing-8.5 {the bench deck runs one fixed code in place of its search} -body {
+    set deck [squirl::predict::bench_deck "title\n.param code=16\n.control\nop\nlet search = 1\n.endc\n.end\n" 31]
+    list [regexp {let run_code = 31\n} $deck] [regexp {search} $deck] [regexp {clock_run\.spice} $deck] \
+        [regexp {^title\n\.param code=16\n\.control\n} $deck] [regexp {\.endc\n\.end\n$} $deck]
+} -result {1 0 1 1 1}
 
-test sizing-8.6 {a bench without a code parameter is an error} -body {
+test sizing-8.6 {a bench without a control block is an error} -body {
     squirl::predict::bench_deck "title\n.param vdd=1.8\n" 31
-} -returnCodes error -match glob -result {*no code parameter*}
+} -returnCodes error -match glob -result {*no control block*}
 
 # PARALLEL RUNS
 test sizing-9.1 {parallel runs keep the order of the jobs} -body {

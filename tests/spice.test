@@ -37,6 +37,10 @@ test spice-2.5 {a failed measure that may fail keeps its default} -body {
     expr {[dict get $figures edge] == 0}
 } -result 1
 
+test spice-2.6 {a let line skipped as a redirection is an error} -body {
+    squirl::spice::run [read_file [case_file redirected_let.spice]] -dir [scratch_dir] -expect {sign}
+} -returnCodes error -match glob -result {*No such file or directory*}
+
 # PARSER ALONE
 test spice-3.1 {an empty output has no figures} -body {
     squirl::spice::parse "" {freq_mhz} {}
@@ -69,6 +73,6 @@ test spice-4.5 {a missing configuration is an error} -body {
 
 test spice-4.6 {the project's clock bench lists its period measures} -body {
     squirl::spice::bench_may_fail [file join $::repository signoff latch_osc.toml] clock
-} -result {rise2 rise6 rise7 fall2 fall6}
+} -result {rise2 rise6 rise7 fall2 fall6 search_rise}
 
 cleanupTests

@@ -27,7 +27,7 @@ C {devices/lab_pin.sym} 180 -190 0 1 {name=l5 lab=PBIAS}
 C {devices/lab_pin.sym} 140 -160 0 0 {name=l6 lab=IREF}
 C {devices/lab_pin.sym} 180 -130 0 1 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 180 -160 0 1 {name=l8 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 320 -160 0 0 {name=MN2 W=6.57 L=9.2 nf=9 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 320 -160 0 0 {name=MN2 W=5.84 L=9.2 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 340 -190 0 1 {name=l9 lab=PC}
 C {devices/lab_pin.sym} 300 -160 0 0 {name=l10 lab=IREF}
 C {devices/lab_pin.sym} 340 -130 0 1 {name=l11 lab=VSS}
@@ -37,12 +37,12 @@ C {devices/lab_pin.sym} 180 -430 0 1 {name=l13 lab=VDD}
 C {devices/lab_pin.sym} 140 -400 0 0 {name=l14 lab=PBIAS}
 C {devices/lab_pin.sym} 180 -370 0 1 {name=l15 lab=PBIAS}
 C {devices/lab_pin.sym} 180 -400 0 1 {name=l16 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 320 -400 0 0 {name=MPC W=52.5 L=10.5 nf=125 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 320 -400 0 0 {name=MPC W=47.04 L=10.5 nf=112 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 340 -430 0 1 {name=l17 lab=VDD}
 C {devices/lab_pin.sym} 300 -400 0 0 {name=l18 lab=PC}
 C {devices/lab_pin.sym} 340 -370 0 1 {name=l19 lab=PC}
 C {devices/lab_pin.sym} 340 -400 0 1 {name=l20 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 560 -440 0 0 {name=MC0 W=46.62 L=10.5 nf=111 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 560 -440 0 0 {name=MC0 W=47.04 L=10.5 nf=112 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 580 -470 0 1 {name=l21 lab=VDD}
 C {devices/lab_pin.sym} 540 -440 0 0 {name=l22 lab=PC}
 C {devices/lab_pin.sym} 580 -410 0 1 {name=l23 lab=CS}
@@ -57,7 +57,7 @@ C {devices/lab_pin.sym} 740 -350 0 1 {name=l29 lab=S0}
 C {devices/lab_pin.sym} 700 -320 0 0 {name=l30 lab=PC}
 C {devices/lab_pin.sym} 740 -290 0 1 {name=l31 lab=CS}
 C {devices/lab_pin.sym} 740 -320 0 1 {name=l32 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 880 -440 0 0 {name=MS1 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 880 -440 0 0 {name=MS1 W=0.84 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -470 0 1 {name=l33 lab=VDD}
 C {devices/lab_pin.sym} 860 -440 0 0 {name=l34 lab=TB1}
 C {devices/lab_pin.sym} 900 -410 0 1 {name=l35 lab=S1}
@@ -67,7 +67,7 @@ C {devices/lab_pin.sym} 900 -350 0 1 {name=l37 lab=S1}
 C {devices/lab_pin.sym} 860 -320 0 0 {name=l38 lab=PC}
 C {devices/lab_pin.sym} 900 -290 0 1 {name=l39 lab=CS}
 C {devices/lab_pin.sym} 900 -320 0 1 {name=l40 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 -440 0 0 {name=MS2 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 -440 0 0 {name=MS2 W=1.68 L=0.15 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 -470 0 1 {name=l41 lab=VDD}
 C {devices/lab_pin.sym} 1020 -440 0 0 {name=l42 lab=TB2}
 C {devices/lab_pin.sym} 1060 -410 0 1 {name=l43 lab=S2}
@@ -77,7 +77,7 @@ C {devices/lab_pin.sym} 1060 -350 0 1 {name=l45 lab=S2}
 C {devices/lab_pin.sym} 1020 -320 0 0 {name=l46 lab=PC}
 C {devices/lab_pin.sym} 1060 -290 0 1 {name=l47 lab=CS}
 C {devices/lab_pin.sym} 1060 -320 0 1 {name=l48 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -440 0 0 {name=MS3 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -440 0 0 {name=MS3 W=3.36 L=0.15 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -470 0 1 {name=l49 lab=VDD}
 C {devices/lab_pin.sym} 1180 -440 0 0 {name=l50 lab=TB3}
 C {devices/lab_pin.sym} 1220 -410 0 1 {name=l51 lab=S3}
@@ -87,7 +87,7 @@ C {devices/lab_pin.sym} 1220 -350 0 1 {name=l53 lab=S3}
 C {devices/lab_pin.sym} 1180 -320 0 0 {name=l54 lab=PC}
 C {devices/lab_pin.sym} 1220 -290 0 1 {name=l55 lab=CS}
 C {devices/lab_pin.sym} 1220 -320 0 1 {name=l56 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1360 -440 0 0 {name=MS4 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1360 -440 0 0 {name=MS4 W=6.72 L=0.15 nf=16 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1380 -470 0 1 {name=l57 lab=VDD}
 C {devices/lab_pin.sym} 1340 -440 0 0 {name=l58 lab=TB4}
 C {devices/lab_pin.sym} 1380 -410 0 1 {name=l59 lab=S4}

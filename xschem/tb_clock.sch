@@ -41,40 +41,58 @@ C {devices/lab_pin.sym} 600 -140 0 1 {name=l24 lab=0}
 C {devices/code_shown.sym} 760 -420 0 0 {name=MODELS only_toplevel=true
 format="tcleval( @value )"
 value=".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt"}
+C {devices/bsource.sym} 240 -40 0 0 {name=BTEMP VAR=V FUNC=temper m=1}
+C {devices/lab_pin.sym} 240 -70 0 0 {name=l25 lab=TSENSE}
+C {devices/lab_pin.sym} 240 -10 0 0 {name=l26 lab=0}
 C {devices/code_shown.sym} 760 -340 0 0 {name=BENCH only_toplevel=true value="
-.param vdd=1.8 iref=2u code=9 ten=50n
-.csparam trim_code=\{code\}
+.param vdd=1.8 iref=2u code=16 ten=10n
 .control
-* Keep the step at 0.2 ns or less. With 1 ns this deck ran 18% fast.
-tran 0.1n 1u
+* Vectors are made before the first analysis, in the constants plot.
+let search_target = 10
+let search_slope = 0
+let search_start = 0
+let trim_vdd = 1.8
+let trim_temp = 27
+let meas_vdd = 0
+let meas_temp = 0
+let run_reuse = 0
 let freq_mhz = 0
 let duty_pct = 0
+let idd_ua = 0
 let code = -1
-let rise2 = 0
-let rise6 = 0
-let rise7 = 0
-let fall2 = 0
-let fall6 = 0
-let vmid = @vsupply[dc] / 2
-meas tran rise2 when v(clk)=$&vmid rise=2
-meas tran rise7 when v(clk)=$&vmid rise=7
-meas tran fall2 when v(clk)=$&vmid fall=2
-meas tran rise6 when v(clk)=$&vmid rise=6
-meas tran fall6 when v(clk)=$&vmid fall=6
-let window_start = 300n
-let window_stop = 1u
-if rise7 > rise2
-  if fall6 > fall2
-    let period = (rise7 - rise2) / 5
-    let freq_mhz = 1e-6 / period
-    let duty_pct = 100 * ((fall2 - rise2) + (fall6 - rise6)) / (2 * period)
-    let code = trim_code
-    let window_start = rise2
-    let window_stop = rise7
+* RUN CONDITION
+op
+let meas_vdd = @vsupply[dc]
+let meas_temp = v(tsense)
+* TRIM AT 27 C AND 1.8 V
+.include $ROOT/xschem/spice/trim_search.spice
+* MEASUREMENT AT THE RUN'S OWN SUPPLY AND TEMPERATURE
+let run_code = best_code lt 0 ? 16 : best_code
+let run_vdd = meas_vdd
+let run_temp = meas_temp
+if best_code >= 0
+  if abs(meas_vdd - trim_vdd) < 1m
+    if abs(meas_temp - trim_temp) < 1m
+      let run_reuse = 1
+    end
   end
 end
-meas tran supply_avg avg i(vsupply) from=$&window_start to=$&window_stop
-let idd_ua = -1e6 * supply_avg
+if run_reuse
+  let run_freq = code_freq[best_code]
+  let run_duty = code_duty[best_code]
+  let run_idd = code_idd[best_code]
+else
+.include $ROOT/xschem/spice/clock_run.spice
+end
+setplot const
+if best_code >= 0
+  if run_freq > 0
+    let freq_mhz = run_freq
+    let duty_pct = run_duty
+    let code = best_code
+  end
+end
+let idd_ua = run_idd
 print freq_mhz duty_pct idd_ua code
 .endc
 "}

@@ -1,0 +1,70 @@
+namespace eval ::squirl::yield {}
+
+# NaN and Inf pass string is double, so they are turned away here.
+proc ::squirl::yield::finite {value} {
+    return [expr {[string is double -strict $value] && ![catch {expr {abs($value) < Inf}} finite] && $finite}]
+}
+
+# TRIM
+# The code whose frequency lies nearest to the target, of the codes that
+# run (frequency above 0). The lower code wins a tie. Returns -1 where no
+# code runs.
+proc ::squirl::yield::best_code {pairs target} {
+    if {![finite $target]} {
+        error "squirl yield: target $target is not a number"
+    }
+    if {[llength $pairs] == 0} {
+        error "squirl yield: no codes given"
+    }
+    if {[llength $pairs] % 2} {
+        error "squirl yield: odd list of codes and frequencies: $pairs"
+    }
+    set seen {}
+    set best -1
+    set error_best 0.0
+    foreach {code frequency} $pairs {
+        if {![regexp {^[0-9]+$} $code] || [scan $code %d] > 31} {
+            error "squirl yield: code $code is not in 0..31"
+        }
+        set code [scan $code %d]
+        if {$code in $seen} {
+            error "squirl yield: code $code given twice"
+        }
+        lappend seen $code
+        if {![finite $frequency] || $frequency < 0} {
+            error "squirl yield: frequency $frequency of code $code is not a frequency"
+        }
+        if {$frequency == 0} continue
+        set error [expr {abs($frequency - $target)}]
+        if {$best < 0 || $error < $error_best || ($error == $error_best && $code < $best)} {
+            set best $code
+            set error_best $error
+        }
+    }
+    return $best
+}
+
+proc ::squirl::yield::trimmed_ok {frequency target tolerance_pct} {
+    foreach value [list $frequency $target $tolerance_pct] {
+        if {![finite $value]} {
+            error "squirl yield: $value is not a number"
+        }
+    }
+    return [expr {abs($frequency - $target) <= $target * $tolerance_pct / 100.0}]
+}
+
+# YIELD
+# Fraction of the mismatch samples that trim inside the tolerance.
+proc ::squirl::yield::tally {outcomes} {
+    if {[llength $outcomes] == 0} {
+        error "squirl yield: no samples to tally"
+    }
+    set good 0
+    foreach outcome $outcomes {
+        if {![finite $outcome] || ($outcome != 0 && $outcome != 1)} {
+            error "squirl yield: sample outcome $outcome is neither 0 nor 1"
+        }
+        if {$outcome == 1} {incr good}
+    }
+    return [expr {double($good) / [llength $outcomes]}]
+}

@@ -1,0 +1,116 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {latch_osc.sym} 400 -200 0 0 {name=XDUT}
+C {devices/lab_pin.sym} 400 -300 0 1 {name=l1 lab=VDD}
+C {devices/lab_pin.sym} 400 -100 0 1 {name=l2 lab=0}
+C {devices/lab_pin.sym} 300 -240 0 0 {name=l3 lab=IREF}
+C {devices/lab_pin.sym} 300 -200 0 0 {name=l4 lab=EN}
+C {devices/lab_pin.sym} 300 -160 0 0 {name=l5 lab=TRIM[4:0]}
+C {devices/lab_pin.sym} 500 -200 0 1 {name=l6 lab=CLK}
+C {devices/vsource.sym} 0 -200 0 0 {name=VSUPPLY value="DC \{vdd\}" savecurrent=false}
+C {devices/lab_pin.sym} 0 -230 0 0 {name=l7 lab=VDD}
+C {devices/lab_pin.sym} 0 -170 0 0 {name=l8 lab=0}
+C {devices/isource.sym} 120 -200 0 0 {name=IREF value="DC \{iref\}"}
+C {devices/lab_pin.sym} 120 -230 0 0 {name=l9 lab=VDD}
+C {devices/lab_pin.sym} 120 -170 0 0 {name=l10 lab=IREF}
+C {devices/vsource.sym} 0 -40 0 0 {name=VEN value="pwl(0 0 \{ten\} 0 \{ten+1n\} \{vdd\})" savecurrent=false}
+C {devices/lab_pin.sym} 0 -70 0 0 {name=l11 lab=EN}
+C {devices/lab_pin.sym} 0 -10 0 0 {name=l12 lab=0}
+C {devices/vsource.sym} 100 80 0 0 {name=VT4 value="DC \{vdd*(floor(code/16)-2*floor(code/32))\}" savecurrent=false}
+C {devices/lab_pin.sym} 100 50 0 0 {name=l13 lab=TRIM[4]}
+C {devices/lab_pin.sym} 100 110 0 0 {name=l14 lab=0}
+C {devices/vsource.sym} 200 80 0 0 {name=VT3 value="DC \{vdd*(floor(code/8)-2*floor(code/16))\}" savecurrent=false}
+C {devices/lab_pin.sym} 200 50 0 0 {name=l15 lab=TRIM[3]}
+C {devices/lab_pin.sym} 200 110 0 0 {name=l16 lab=0}
+C {devices/vsource.sym} 300 80 0 0 {name=VT2 value="DC \{vdd*(floor(code/4)-2*floor(code/8))\}" savecurrent=false}
+C {devices/lab_pin.sym} 300 50 0 0 {name=l17 lab=TRIM[2]}
+C {devices/lab_pin.sym} 300 110 0 0 {name=l18 lab=0}
+C {devices/vsource.sym} 400 80 0 0 {name=VT1 value="DC \{vdd*(floor(code/2)-2*floor(code/4))\}" savecurrent=false}
+C {devices/lab_pin.sym} 400 50 0 0 {name=l19 lab=TRIM[1]}
+C {devices/lab_pin.sym} 400 110 0 0 {name=l20 lab=0}
+C {devices/vsource.sym} 500 80 0 0 {name=VT0 value="DC \{vdd*(code-2*floor(code/2))\}" savecurrent=false}
+C {devices/lab_pin.sym} 500 50 0 0 {name=l21 lab=TRIM[0]}
+C {devices/lab_pin.sym} 500 110 0 0 {name=l22 lab=0}
+C {devices/capa.sym} 600 -170 0 0 {name=CLOAD value=50f m=1}
+C {devices/lab_pin.sym} 600 -200 0 1 {name=l23 lab=CLK}
+C {devices/lab_pin.sym} 600 -140 0 1 {name=l24 lab=0}
+C {devices/code_shown.sym} 760 -420 0 0 {name=MODELS only_toplevel=true
+format="tcleval( @value )"
+value=".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt"}
+C {devices/bsource.sym} 240 -40 0 0 {name=BTEMP VAR=V FUNC=temper m=1}
+C {devices/lab_pin.sym} 240 -70 0 0 {name=l25 lab=TSENSE}
+C {devices/lab_pin.sym} 240 -10 0 0 {name=l26 lab=0}
+C {devices/code_shown.sym} 760 -340 0 0 {name=BENCH only_toplevel=true value="
+.param vdd=1.62 iref=2u code=16 ten=10n
+.control
+* Vectors are made before the first analysis, in the constants plot.
+let search_target = 10
+let search_slope = 0
+let search_start = 0
+let trim_vdd = 0
+let trim_temp = 0
+let meas_vdd = 0
+let meas_temp = 0
+let lowv_freq = vector(32) * 0
+let lowv_ran = vector(32) * 0
+let lowv_slope = 0
+let lowv_error = 0
+let trimmed_ok = 0
+let freq_mhz = 0
+let code = -1
+let code_1v8 = -1
+let error_1v8_pct = -100
+* RUN CONDITION
+op
+let meas_vdd = @vsupply[dc]
+let meas_temp = v(tsense)
+* TRIM AT THE RUN'S OWN CONDITION
+* A tester sets the code of each die at this supply, so the sample is judged
+* with its own best code here.
+let trim_vdd = meas_vdd
+let trim_temp = meas_temp
+.include $ROOT/xschem/spice/trim_search.spice
+setplot const
+if best_code >= 0
+  let code = best_code
+  let freq_mhz = code_freq[best_code]
+  let lowv_error = abs(freq_mhz - search_target)
+  if lowv_error <= 0.01 * search_target
+    let trimmed_ok = 1
+  end
+  let lowv_freq = code_freq
+  let lowv_ran = code_ran
+  if code_freq[8] > 0
+    if code_freq[24] > code_freq[8]
+      let lowv_slope = (code_freq[24] - code_freq[8]) / 16
+    end
+  end
+* TRIMMED AT 1.8 V, MEASURED HERE
+* For the datasheet only. The search starts from this sample's own code
+* with the slope of its probes.
+  let trim_vdd = 1.8
+  let search_slope = lowv_slope
+  let search_start = best_code
+.include $ROOT/xschem/spice/trim_search.spice
+  setplot const
+  let code_1v8 = best_code
+  if code_1v8 >= 0
+    if lowv_ran[code_1v8]
+      let run_freq = lowv_freq[code_1v8]
+    else
+      let run_code = code_1v8
+      let run_vdd = meas_vdd
+      let run_temp = meas_temp
+.include $ROOT/xschem/spice/clock_run.spice
+      setplot const
+    end
+    let error_1v8_pct = 100 * (run_freq - search_target) / search_target
+  end
+end
+print trimmed_ok freq_mhz code error_1v8_pct code_1v8
+.endc
+"}

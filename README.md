@@ -35,7 +35,7 @@ The schematics are in `xschem/`, with the cell hierarchy below.
 |---|---|---|
 | `latch_osc` | the whole block | not yet |
 | `osc_core` | latch, pull-ups, comparison devices, timing capacitors, steering pair, discharge switches, both-low detector, clear logic | `layout/osc_core.tcl` |
-| `bias_trim` | reference diode, mirrors, charging source, trim legs and their input inverters | not yet |
+| `bias_trim` | reference diode, mirrors, charging source, trim legs with switches scaled to their legs, and their input inverters | not yet |
 | `div2` | divide-by-2 flip-flop with reset | not yet |
 
 Squirl sizes the comparison devices, the timing capacitors, the trim and the
@@ -66,53 +66,87 @@ Squirl runs with `tclsh squirl/squirl.tcl COMMAND`, or through make:
 | `make predict` | prints the predicted frequency, TC, supply current and best code |
 | `make tcsweep` | frequency TC of the core against the comparison device's L |
 | `make check-prediction` | prediction against the clock bench of the schematic at fixed codes |
+| `make supply`, `make iref`, `make trimcodes` | own sweeps at the five corners into `build/characterise/` |
+| `make report` | writes `doc/sweeps.md` from the saved sweeps |
 
 Squirl runs as many ngspice processes as `nproc` gives, one thread each;
 `SQUIRL_JOBS` sets another number.
 
 `.ci/run` installs what a fresh machine lacks and calls `make test`.
 
+## Testbenches
+
+| bench | figures | rows |
+|---|---|---|
+| `clock` | frequency, duty cycle, supply current and code, trimmed at 27 C and 1.8 V for the run's process | a, b, c, d, spread to 150 C |
+| `lowv` | `trimmed_ok` of a mismatch sample trimmed at ss, 27 C, 1.62 V | e |
+| `tempco` | box TC over -40 to 125 C, trimmed at 27 C | TC (stretch) |
+| `startup` | start-up time, power-up with EN high, release of the both-low state | start-up (stretch), our own gates |
+| `supply`, `iref`, `trimcode` | sweeps at the five corners | none, `doc/sweeps.md` |
+
+Every bench searches the trim code as a tester would, from two probe codes,
+and prints failing figures (frequency 0, code -1) when the clock stops.
+`doc/testbenches.md` describes them.
+
 ## Results
 
 Figures of `signoff run signoff/latch_osc.toml` at the commit that wrote this
-table (signoff 1.6c, Squirl's sizes, clock bench at the fixed code 9). The
-block is not laid out, so the rows are judged on the schematic of
-`latch_osc` only.
+table (signoff 1.6c, run on 8 cores). The block is not laid out, so the rows
+are judged on the schematic of `latch_osc`, which has none of the wiring
+that Squirl sized the capacitors for and runs about 7% fast before trim.
 
 | check or row | result |
 |---|---|
-| drc, lvs, pex of `osc_core` | pass, 770.6 um2 |
-| a) frequency at tt, 27 C, 1.8 V | 10.28 MHz on the schematic (no trim search yet) |
-| b) spread over corners, -40 to 125 C, 1.62 to 1.98 V | 9.86 to 10.62 MHz on the schematic (fixed code) |
-| c) supply current at tt, 1.8 V | 28.7 uA on the schematic |
-| d) duty cycle | 49.8 to 50.0% on the schematic |
-| e) yield at ss, 1.62 V | not measured, bench not built |
+| drc, lvs, pex of `osc_core` | pass, 772.9 um2 |
+| a) frequency at tt, 27 C, 1.8 V | 9.969 MHz (searched code 5) |
+| b) spread, each corner's own code, -40 to 125 C, 1.62 to 1.98 V | 9.825 to 10.157 MHz |
+| c) supply current at tt, 1.8 V | 27.9 uA |
+| d) duty cycle | 49.9 to 50.2% |
+| e) yield at ss, 1.62 V, own code | 40 of 40 samples |
 | f) area | not measured, block not laid out |
-| fault `double_model_cap` | caught: `squirl check` fails on the patched copy |
+| TC at tt (stretch) | 76.3 ppm/C |
+| spread to 150 C (stretch) | missed: 10.291 MHz at fs, 150 C, 1.8 V (limit 10.2) |
+| start-up time (stretch) | 0.025 to 0.026 us |
+| power-up with EN high, release of both-low (our own rows) | 1 at all six corners |
+
+| fault | result |
+|---|---|
+| `half_timing_cap` | caught: 15.11 MHz at tt with the best code (0) |
+| `double_comparison_w` | caught: 2 of 45 points outside row b, the lowest 9.699 MHz at ss, -40 C, 1.62 V, 0.01% past the limit |
+| `trim_bit4_on` | caught: 10.81 MHz at tt with the best code (0); the typical best code is 5 on the schematic, 14 predicted after layout |
+| `double_model_cap` | caught: `squirl check` fails on the patched copy |
+
+The whole run took 11.8 min of wall time and 56 min of CPU on 8 cores that
+other runs shared. `squirl times` gave the wall time of each point, which
+bounds its CPU time: a `clock` point 18.2 s on average (25 s at most), a
+`lowv` sample 27.2 s (33 s), a `startup` point 27.3 s (29 s), the `tempco`
+point 28 s. Alone on an idle machine, two `lowv` samples took 25 s of CPU
+each.
 
 `make predict` at the same commit gives:
 
 | view | best code | frequency | supply current | TC (box, -40 to 125 C) |
 |---|---|---|---|---|
-| layout (11 fF on AN and BN) | 14 | 10.00 MHz | 28.8 uA | 42 ppm/C |
-| schematic | 14 | 10.67 MHz | 29.1 uA | 82 ppm/C |
+| layout (11 fF on AN and BN) | 14 | 9.99 MHz | 28.2 uA | 36 ppm/C |
+| schematic | 14 | 10.67 MHz | 28.6 uA | 77 ppm/C |
 
 Squirl's trim and mismatch figures at the same commit (`make trim`,
-`make mismatch`, and the kit's own mismatch from `signoff sim
-signoff/latch_osc.toml clock --corner tt --schematic --samples 24`):
+`make mismatch`):
 
 | figure | value |
 |---|---|
-| frequency sigma at tt, code fixed, kit mismatch, 24 samples | 0.91% |
-| frequency sigma at tt, code fixed, Squirl's device groups, 48 samples | 0.55% |
-| N0 and unit current | 111 units, 36.0 nA |
-| trim range, with one code to spare at each end | 1.27 in required current |
-| largest step | 0.80% |
+| frequency sigma at tt, code fixed, Squirl's device groups, 48 samples | 0.57% |
+| N0 and unit current | 112 units, 35.7 nA |
+| trim range, with one code to spare at each end | 1.26 in required current |
+| largest step | 0.79% |
 | best code: tt, ss, ff, sf, fs, ss at 1.62 V | 14, 17, 10, 12, 15, 19 |
 
-The comparison devices are W = 11.55 um, L = 1 um (four fingers), and the
-timing capacitors four units of W = 3.44 um, L = 2 um on each node.
-`doc/sizing.md` gives the runs behind these figures.
+The comparison devices are W = 10.75 um, L = 1 um (four fingers), and the
+timing capacitors four units of W = 3.49 um, L = 2 um on each node.
+`doc/sizing.md` gives the runs behind these figures. The kit's own mismatch
+was last run on the sizing before the trim switches were scaled (W =
+11.55 um, N0 = 111), with 0.91% at tt and code 9 in 24 samples; it has not
+been run on the present sizes, whose clock bench now searches its code.
 
 Every row that is not met stands in `signoff/pending` with its reason.
 Test cases that fail and are kept as listed misses are named in
@@ -123,10 +157,10 @@ do not fail CI.
 
 | folder | contents |
 |---|---|
-| `xschem/` | schematics, symbols and the `tb_clock` testbench |
+| `xschem/` | schematics, symbols, testbenches, and in `xschem/spice/` the control lines that the testbenches share |
 | `layout/` | Magic Tcl generator of `osc_core` |
 | `squirl/` | the Tcl package: ngspice runner, sweeps, sizing, prediction, schematic writer |
 | `design/` | sizing targets (`latch_osc.design.tcl`) and the generated sizes |
 | `signoff/` | `latch_osc.toml`, the copied limits and the open list |
-| `doc/` | design review table, sizing notes |
+| `doc/` | design review table, sizing notes, testbench notes, generated sweep tables |
 | `tests/` | Tcl tests, with inputs written here in `tests/cases/` |

@@ -55,27 +55,27 @@ trim code (14).
 
 1. Operating points. For W = 1, 2, 4 and 8 um at L = 1 um, Squirl takes
    `V_trip` at -40, 27 and 125 C and the first-ramp charge, and finds the
-   W/L at which the ramp alone has no frequency slope (W/L = 5.14).
+   W/L at which the ramp alone has no frequency slope (W/L = 4.83).
 2. Core transients. Around that W/L (0.35 to 2.83 times), each candidate
    first gets the capacitor width that puts it on 10 MHz, and is then run at
    the three temperatures. The candidate list is held along the target
    frequency because the TC depends as much on the capacitor size as on the
    comparison device.
 
-`make size` at the commit of the committed sizes gave:
+`make size` on the committed sizes gave:
 
 | W | L | capacitor W | f at -40 C | f at 27 C | f at 125 C | slope (ppm/C) | box (ppm/C) | t_d (ns) | V_trip (V) |
 |---|---|---|---|---|---|---|---|---|---|
-| 1.8 | 1 | 3.02 | 10.244 | 10.106 | 10.000 | -146.6 | 146.6 | 3.084 | 0.7520 |
-| 2.6 | 1 | 3.27 | 10.119 | 10.012 | 9.868 | -152.3 | 152.3 | 3.032 | 0.7168 |
-| 3.65 | 1 | 3.44 | 10.079 | 9.983 | 9.795 | -172.8 | 172.8 | 3.030 | 0.6888 |
-| 5.15 | 1 | 3.54 | 10.058 | 9.981 | 9.779 | -169.1 | 169.1 | 3.052 | 0.6647 |
-| 7.25 | 1 | 3.54 | 10.032 | 9.998 | 9.856 | -106.7 | 106.7 | 3.145 | 0.6434 |
-| 10.3 | 1 | 3.49 | 9.946 | 9.984 | 9.900 | -28.1 | 50.9 | 3.326 | 0.6248 |
-| 14.55 | 1 | 3.27 | 9.878 | 9.967 | 9.973 | 57.6 | 57.6 | 3.565 | 0.6062 |
+| 1.7 | 1 | 3.00 | 10.253 | 10.100 | 10.002 | -150.2 | 150.2 | 3.088 | 0.7572 |
+| 2.4 | 1 | 3.23 | 10.139 | 10.026 | 9.918 | -133.3 | 133.3 | 3.030 | 0.7242 |
+| 3.45 | 1 | 3.42 | 10.103 | 10.002 | 9.841 | -158.6 | 158.6 | 3.025 | 0.6931 |
+| 4.85 | 1 | 3.53 | 10.086 | 9.999 | 9.822 | -160.0 | 160.0 | 3.051 | 0.6686 |
+| 6.85 | 1 | 3.56 | 10.045 | 9.996 | 9.860 | -112.1 | 112.1 | 3.112 | 0.6468 |
+| 9.7 | 1 | 3.52 | 9.955 | 9.987 | 9.922 | -20.4 | 39.5 | 3.294 | 0.6282 |
+| 13.75 | 1 | 3.33 | 9.906 | 9.980 | 9.984 | 47.7 | 47.7 | 3.511 | 0.6091 |
 
-The slope changes sign between W = 10.3 and 14.55 um, and Squirl chose
-W = 11.55 um, L = 1 um (four fingers). The zero-TC device is wide and short,
+The slope changes sign between W = 9.7 and 13.75 um, and Squirl chose
+W = 10.75 um, L = 1 um (four fingers). The zero-TC device is wide and short,
 as the plan found on the first core: the trip voltage must fall with
 temperature, at about the rate at which the capacitors' charge grows. The
 curvature remains. The frequency is highest near 27 C, so the box TC is
@@ -90,14 +90,17 @@ time, but the delay's share is smaller.
 
 The frequencies move by up to 0.2% from candidate to candidate with no
 trend, so slopes that differ by less than about 20 ppm/C are not told apart.
+The choice moves with small changes of the charging current. The sizing
+before the trim switches were scaled with their legs chose W = 11.55 um,
+with capacitors of 3.44 um, at about 0.3% less current at code 14.
 
 ## Timing capacitors
 
 `C_eff` and `t_d` are linear in the unit width, so two core transients at
 27 C (the present width and twice it) fix both. The unit width is then
-solved for `T_half` = 25 ns at the typical code. The run gave 155.52 fF and
-3.393 ns at W = 3.42 um, and 263.58 fF and 4.234 ns at W = 6.84 um, with
-`V_trip` = 0.6186 V and `Ic` = 4.4711 uA, so the unit is W = 3.44 um,
+solved for `T_half` = 25 ns at the typical code. The run gave 155.15 fF and
+3.339 ns at W = 3.46 um, and 264.78 fF and 4.187 ns at W = 6.92 um, with
+`V_trip` = 0.6225 V and `Ic` = 4.4831 uA, so the unit is W = 3.49 um,
 L = 2 um, four units a node.
 
 ## Trim
@@ -115,34 +118,45 @@ The sweep of the committed sizes (`build/squirl/trim_sweep.txt`):
 
 | case | ramp (ns) | t_d (ns) | Ic at code 14 (uA) |
 |---|---|---|---|
-| tt | 21.60 | 3.385 | 4.471 |
-| ss | 22.10 | 3.520 | 4.480 |
-| ff | 21.09 | 3.300 | 4.462 |
-| sf | 21.18 | 3.522 | 4.403 |
-| fs | 21.98 | 3.251 | 4.540 |
-| ss, 1.62 V | 22.33 | 3.559 | 4.451 |
+| tt | 21.67 | 3.356 | 4.483 |
+| ss | 22.16 | 3.473 | 4.492 |
+| ff | 21.18 | 3.248 | 4.473 |
+| sf | 21.27 | 3.492 | 4.416 |
+| fs | 22.05 | 3.207 | 4.551 |
+| ss, 1.62 V | 22.39 | 3.518 | 4.465 |
 
-The corners alone move the required current by only 1.06 times, because
-the wide comparison device and the capacitors track the nfet threshold
-together. With IREF and mismatch the spread is 1.27, and the plan is
-N0 = 111 with `Iu` = 36.0 nA (MN2 = 9 units of MNR's 4, MPC = 125 units):
+The corners alone move the required current by only about 1.06 times,
+because the wide comparison device and the capacitors track the nfet
+threshold together. With IREF and mismatch the spread is 1.26, and the plan
+is N0 = 112 with `Iu` = 35.7 nA (MN2 = 8 units of MNR's 4, MPC = 112 units):
 
 | case | best code | step at that code | codes to spare below | codes to spare above | largest step |
 |---|---|---|---|---|---|
-| tt | 14 | 0.69% | 4 | 6 | 0.79% |
-| ss | 17 | 0.67% | 7 | 2 | 0.79% |
-| ff | 10 | 0.72% | 1 | 10 | 0.79% |
-| sf | 12 | 0.70% | 2 | 8 | 0.78% |
-| fs | 15 | 0.69% | 5 | 5 | 0.80% |
-| ss, 1.62 V | 19 | 0.66% | 9 | 1 | 0.79% |
+| tt | 14 | 0.69% | 4 | 6 | 0.78% |
+| ss | 17 | 0.67% | 7 | 2 | 0.78% |
+| ff | 10 | 0.71% | 1 | 10 | 0.78% |
+| sf | 12 | 0.69% | 2 | 8 | 0.78% |
+| fs | 15 | 0.69% | 5 | 5 | 0.79% |
+| ss, 1.62 V | 19 | 0.66% | 8 | 1 | 0.78% |
 
 Every rule holds: one code to spare at each end, every step under 1.6%,
 and under 1% at the codes of tt and of ss at 1.62 V. The frequency step is
 smaller than the current step because the delay does not scale. Trim and
 capacitor sizing depend on each other, so they were run in turn until the
-capacitors and the comparison device stopped moving. N0 then alternates
-between 111 and 112 with the unit current, which leaves the typical
-current at 4.5 uA and the codes unchanged.
+capacitors and the comparison device stopped moving. With the scaled trim
+switches `squirl size` and `squirl trim` each give the committed sizes file
+again. Before that, N0 alternated between 111 and 112 with the unit current.
+
+These steps are of the current, from the sweep. The frequency against the
+code at the five corners comes from the `trimcode` bench (`make
+trimcodes`, `doc/sweeps.md`). It showed that the bit-4 leg gave about 0.7
+of a unit too little while every leg switch was a single 0.42 um device:
+the step from code 15 to 16 was 0.020 MHz at tt and -0.019 MHz at fs,
+against about 0.073 MHz on average, so the trim was not monotonic at fs.
+The 16-unit leg drew 0.57 uA through one switch, and the drop across it
+degenerated the leg's source. Each switch now has as many fingers as its
+leg has units (MS0 one, MS4 sixteen), so every unit sees about the same
+drop.
 
 ## Mismatch
 
@@ -169,21 +183,24 @@ MN1.
 
 | group | devices | frequency sigma (48 samples) |
 |---|---|---|
-| reference | MNR, MN1, MN2 | 0.464% |
-| pmos_diode | MPC | 0.220% |
-| charging | MC0, ML0 to ML4 | 0.248% |
-| pullups | MPD, MPA, MPB | 0.206% |
-| comparators | M1, M4 | 0.154% |
-| capacitors | CA1 to CB4 | 0.071% |
-| switches | MLA, MLB, MR, MSA, MSB, MDA, MDB, MS0 to MS4 | 0.050% |
-| quadrature sum | | 0.632% |
-| every group on | | 0.551% |
+| reference | MNR, MN1, MN2 | 0.479% |
+| pmos_diode | MPC | 0.222% |
+| charging | MC0, ML0 to ML4 | 0.231% |
+| pullups | MPD, MPA, MPB | 0.211% |
+| comparators | M1, M4 | 0.166% |
+| capacitors | CA1 to CB4 | 0.051% |
+| switches | MLA, MLB, MR, MSA, MSB, MDA, MDB, MS0 to MS4 | 0.056% |
+| quadrature sum | | 0.640% |
+| every group on | | 0.567% |
 
-These are the figures of `make mismatch` on the committed sizes. The
-first-cut schematic gave 3.85% in 24 samples of the kit's own mismatch, and
-the same run on the present schematic (`signoff sim signoff/latch_osc.toml
-clock --corner tt --schematic --samples 24`, code 9) gave 0.094 MHz on
-about 10.3 MHz, which is 0.91%. The kit's run covers every device, gate cells
+These are the figures of `make mismatch` on the committed sizes (48
+samples, seed 130, 9.979 MHz nominal). The first-cut schematic gave 3.85%
+in 24 samples of the kit's own mismatch, and the same run on the schematic
+of the sizing before the trim switches were scaled (W = 11.55 um, N0 = 111;
+`signoff sim signoff/latch_osc.toml clock --corner tt --schematic
+--samples 24`, when the clock bench still ran at the fixed code 9) gave
+0.094 MHz on about 10.3 MHz, which is 0.91%. That run has not been repeated
+on the committed sizes, because the clock bench now trims each sample. The kit's run covers every device, gate cells
 included, and 24 samples know a sigma only to about 15%. A run of the kit's
 mismatch on Squirl's core deck gave 1.16% and 0.87% for two sets of 24
 seeds before the last mirror sizing, against Squirl's 0.78% from 48
@@ -205,23 +222,30 @@ positive and the last negative.
 
 | W | L | f at -40 C | f at 27 C | f at 125 C | slope (ppm/C) |
 |---|---|---|---|---|---|
-| 11.55 | 0.5 | 10.866 | 11.061 | 11.210 | 188.4 |
-| 11.55 | 1 | 9.941 | 9.986 | 9.913 | -16.6 |
-| 11.55 | 2 | 7.568 | 7.556 | 7.509 | -47.6 |
-| 11.55 | 4 | 5.224 | 5.150 | 5.035 | -222.4 |
+| 10.75 | 0.5 | 10.803 | 10.983 | 11.133 | 181.7 |
+| 10.75 | 1 | 9.941 | 9.977 | 9.918 | -13.6 |
+| 10.75 | 2 | 7.661 | 7.643 | 7.605 | -44.8 |
+| 10.75 | 4 | 5.347 | 5.264 | 5.150 | -226.0 |
 
 ## Prediction against the schematic
 
 `make check-prediction` runs the clock bench of the schematic at fixed codes
 (Squirl's predicted best code, 0 and 31) and compares it with the schematic
 view of the model, which has no wiring. The check fails beyond 10% in
-frequency or current. The run of the prediction test at this commit gave:
+frequency or current. `squirl check` on the committed sizes gave:
 
 | code | predicted (MHz) | simulated (MHz) | predicted (uA) | simulated (uA) |
 |---|---|---|---|---|
-| 0 | 9.659 | 9.600 | 28.03 | 28.10 |
-| 14 | 10.673 | 10.663 | 29.09 | 29.04 |
-| 31 | 11.816 | 11.877 | 30.31 | 30.13 |
+| 0 | 9.641 | 9.579 | 27.48 | 27.57 |
+| 14 | 10.672 | 10.653 | 28.56 | 28.53 |
+| 31 | 11.882 | 11.938 | 29.84 | 29.68 |
+
+The bench's own fixed-code run replaces the search for these codes, and
+the searching bench runs once beside them. It trims the schematic to code
+5, where the model, with its 11 fF of layout wiring, predicts code 14 for
+the block after layout. The schematic view of the model gives 76.7 ppm/C
+(box, -40 to 125 C) at code 14, and the `tempco` bench of the sign-off run
+76.3 ppm/C at its searched code 5.
 
 The ramp and delay of the model come from the typical code, so the figures
 at codes 0 and 31 test how the model scales with the charging current. The

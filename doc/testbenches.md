@@ -1,0 +1,129 @@
+# Testbenches
+
+Every bench is an xschem testbench (`xschem/tb_*.sch`) netlisted into a plain
+ngspice deck. The sign-off tool runs the decks of the specification rows
+with its own models, temperature, supply and mismatch seed, and Squirl runs
+the same decks for its own sweeps. The control blocks share two files of
+ngspice control lines in `xschem/spice/`, which the decks include with
+`.include $ROOT/xschem/spice/NAME.spice`.
+
+| bench | prints | rows | trims at |
+|---|---|---|---|
+| `clock` | `freq_mhz`, `duty_pct`, `idd_ua`, `code` | a, b, c, d, spread to 150 C | 27 C, 1.8 V, run's own process |
+| `lowv` | `trimmed_ok`, `freq_mhz`, `code`, `error_1v8_pct`, `code_1v8` | e | its own condition (ss, 27 C, 1.62 V) |
+| `tempco` | `tc_ppm`, `code`, frequency at each temperature | TC (stretch) | 27 C, run's own supply |
+| `startup` | `startup_us`, `powerup_ok`, `release_ok` | start-up (stretch), start-up gates | no search, code 16 |
+| `supply` | frequency and current at 1.62 to 1.98 V | none | 27 C, 1.8 V |
+| `iref` | frequency at IREF 1.9, 2.0 and 2.1 uA | none | 27 C, 1.8 V, 2 uA |
+| `trimcode` | frequency at every code | none | every code is run |
+
+## One clock run
+
+`clock_run.spice` sets the supply and the code with `alterparam`, resets
+the circuit, sets the temperature, and runs 900 ns from EN rising with a
+0.2 ns step. The frequency is the mean over the five CLK periods from the
+second rising edge, the duty cycle the mean of the second and sixth
+periods, and the supply current the mean of `i(vsupply)` over the same
+window. Where fewer than seven rising edges appear, the frequency and duty
+cycle are 0.
+
+The step matters. With 1 ns the clock ran 43% fast at tt, and with 0.4 ns
+the divider dropped one edge at fs, -40 C, 1.98 V, which read 9% slow.
+Over the 60 points of the row b grid at code 14, 0.2 ns and 0.1 ns agree
+within 0.1%, and 0.2 ns costs about 60% of the CPU time.
+
+The run's own supply and temperature are read once at the start, from
+`@vsupply[dc]` and from a B source with `V=temper`.
+
+## Trim search
+
+`trim_search.spice` searches the code as a tester would. Frequency rises
+with the code, so two probes (codes 8 and 24) predict the code by linear
+interpolation, the predicted code is run, and the search walks towards the
+target until the target lies between two codes that were run. The code
+nearest to 10 MHz among all codes run is chosen, the lower one on a tie.
+A search takes three or four transients. Where the probes give the same
+frequency (within 2%) or none, the search steps code by code up from 0
+until a code reaches the target, which takes up to 32 transients. A probe
+with a known slope (the `lowv` bench's second search) starts from one code.
+
+Every vector that must outlive an analysis is made in the constants plot
+before the first analysis, because ngspice gives each analysis a plot of its
+own and a vector made there is lost with the next analysis.
+
+`tests/search.test` runs the search on a stand-in deck, an ideal pulse
+whose frequency follows a law of the code, and compares the searched code
+with the nearest code of the same law for linear, curved, flat (bit 4 stuck)
+and dead laws.
+
+## Dead clock
+
+A dead or stuck oscillator must fail its rows, not void the run. The
+period measures of every transient bench are listed in its `may_fail`, and
+a dead clock prints failing figures:
+
+| bench | figures of a dead clock |
+|---|---|
+| `clock` | `freq_mhz = 0`, `duty_pct = 0`, `code = -1` |
+| `lowv` | `trimmed_ok = 0`, `freq_mhz = 0`, `code = -1`, `error_1v8_pct = -100` |
+| `tempco` | `tc_ppm = -1`, `code = -1` |
+| `startup` | `startup_us = -1`, `powerup_ok = 0`, `release_ok = 0` |
+
+A negative figure fails a lone maximum in the sign-off tool, so the -1 of
+`tc_ppm` and `startup_us` fails those rows. `tests/bench_dead.test` runs
+each bench with EN held low and expects these figures.
+
+## Low-voltage yield
+
+Row e is the share of mismatch samples at ss, 27 C, 1.62 V that trim to
+within 1% of 10 MHz with their own best code, because a tester sets the code
+of each die at that condition. The `lowv` bench searches at the run's own
+condition and prints `trimmed_ok`. For the datasheet it then searches at
+1.8 V, starting from the sample's own code with the slope of its probes,
+and prints the error at 1.62 V with that code (`error_1v8_pct`).
+
+## Start-up
+
+The `startup` bench runs at code 16 with no search, because the start-up
+time hardly depends on the code. It runs three cases, each its own
+transient, switched by parameters of the sources:
+
+| case | supply | EN | figure |
+|---|---|---|---|
+| enable | settled | rises at 20 ns | `startup_us`, from EN rising to the start of the first CLK period within 1% of the settled period (the mean of periods 10 to 15) |
+| powerup | ramps from 0 in 1 us | tied to the supply | `powerup_ok`, 1 when the mean of the last five periods lies within 1% of the settled period |
+| release | settled | tied to the supply | `release_ok`, the same after A and B are held low and AN and BN high at the operating point |
+
+The state of the release case is set by `.ic` on the latch and timing
+nodes without `uic`, so it holds only at the operating point. The power-up
+run lasts 3 us because the gate of the charging mirror (PC) settles slowly
+after the ramp, and the clock first rises at about 1.5 us.
+
+During that settling the charging node CS dips to -3.87 V at 1.2 us (tt,
+27 C, 1.8 V, the same with a 0.05 ns step). Both steering switches are off
+then, so CS floats, and the gate of the charging mirror falls by about
+0.3 V while the mirror's channel charge grows. For about 200 ns this puts
+5.7 V across the drain junctions on CS and 3.9 V across the gate oxide of
+the steering switches. No row covers it, and it is open for the next
+design pass (a path for CS while EN is high and the mirror settles).
+
+## Own sweeps
+
+`make supply`, `make iref` and `make trimcodes` run their benches at the
+five corners with `squirl bench`, and `make report` writes the tables of
+`doc/sweeps.md` from the saved outputs. `squirl bench` swaps the corner into
+the deck's `.lib` line and appends the temperature and supply, as the
+sign-off tool does.
+
+Two checks against second figures:
+
+- The trim search and the full code sweep agree at every corner: the
+  search code of the supply bench equals the nearest code of the sweep at
+  tt, ss, ff, sf and fs (`doc/sweeps.md`). At tt both give code 5, as the
+  clock bench of the sign-off run does (9.969 MHz in both).
+- IREF moves the ramp but not the delay, so the frequency sensitivity to
+  IREF is the ramp's share of the half period. At tt that is
+  (25 - 3.36) / 25 = 0.87, or 8.7% for a 10% change, against 8.3% from the
+  `iref` bench. The rest is the drop of the charging current through the
+  mirror chain at the new current.
+
