@@ -117,6 +117,16 @@ trimcodes: $(BUILD)/netlist/tb_trimcode.spice
 report:
 	$(SQUIRL) report
 
+# YIELD
+# 500 mismatch samples of the lowv bench at ss, 27 C, 1.62 V, seeds 1 to
+# 500, so the first 40 are those of the sign-off run. Not run in CI.
+.PHONY: yield500
+YIELD_RUNS := $(BUILD)/signoff/latch_osc.sim.lowv/spec/lowv
+yield500: netlist
+	TIMEFORMAT='signoff sim of 500 lowv samples: %R s real, %U s user'; \
+		time signoff sim signoff/latch_osc.toml lowv --corner ss_1v62 --schematic --samples 500
+	$(SQUIRL) yield $(YIELD_RUNS) --samples 500
+
 # TESTS
 # The timed point shows the CPU time of one clock bench point against its
 # budget of 40 s. squirl times then gives the wall time of every point of

@@ -128,7 +128,10 @@ it. A check named as not built yet stands as a row of
      - The ``lowv`` bench trims each mismatch sample at ss, 27 C, 1.62 V and
        prints ``trimmed_ok``. Row e in the sign-off run of this commit: 40 of
        40 samples on the schematic. The bench also prints the error at 1.62 V
-       with the code trimmed at 1.8 V (``error_1v8_pct``).
+       with the code trimmed at 1.8 V (``error_1v8_pct``). ``make yield500``
+       on the schematic: 500 of 500 samples within 1% with their own code
+       (Wilson 95% lower bound 0.992), and only 49.2% with the code trimmed
+       at 1.8 V, fewer than the review's estimate of about 70%.
    * - R10
      - The Pierce gm budget left out C0, which halves the negative resistance.
      - medium

@@ -18,7 +18,8 @@ proc usage {} {
   trim ?--design FILE? ?--sizes FILE?       size the five-bit trim from the spread of the cases
   mismatch ?--samples N?                    frequency sigma and each device group's share
   mirrors ?--design FILE? ?--sizes FILE?    size the mirror units for the mismatch target
-  times ?FOLDER?                            wall time of every bench point of a sign-off run"
+  times ?FOLDER?                            wall time of every bench point of a sign-off run
+  yield FOLDER --samples N                  yield of the lowv samples of a signoff sim, with its 95% bounds"
     exit 2
 }
 
@@ -254,6 +255,38 @@ proc command_times {arguments} {
     }
 }
 
+# YIELD
+# The lowv samples of a signoff sim: the yield of row e with its Wilson
+# bounds, and the share that the code trimmed at 1.8 V would keep within 1%.
+proc command_yield {arguments} {
+    if {[llength $arguments] < 1} usage
+    set folder [lindex $arguments 0]
+    set options [option_values [lrange $arguments 1 end] [dict create samples ""]]
+    set may_fail [squirl::spice::bench_may_fail [file join $::squirl::root signoff latch_osc.toml] lowv]
+    set results [squirl::yield::samples $folder [dict get $options samples] $may_fail]
+    set outcomes [lmap figures $results {dict get $figures trimmed_ok}]
+    set count [llength $results]
+    set share [squirl::yield::tally $outcomes]
+    set good [expr {round($share * $count)}]
+    lassign [squirl::yield::wilson $good $count] low high
+    set kept 0
+    foreach figures $results {
+        if {abs([dict get $figures error_1v8_pct]) <= 1.0} {incr kept}
+    }
+    puts [format "samples = %d" $count]
+    puts [format "trimmed_ok = %d" $good]
+    puts [format "yield = %.4f" $share]
+    puts [format "yield_low_95 = %.4f" $low]
+    puts [format "yield_high_95 = %.4f" $high]
+    puts [format "kept_with_1v8_code = %.4f" [expr {double($kept) / $count}]]
+    set times [squirl::runtime::summary [squirl::runtime::points [file dirname $folder]]]
+    foreach row $times {
+        lassign $row bench points mean longest where
+        puts [format "wall_per_sample_s = %.1f" $mean]
+        puts [format "wall_longest_sample_s = %d" $longest]
+    }
+}
+
 set command [lindex $argv 0]
 set arguments [lrange $argv 1 end]
 switch -- $command {
@@ -267,6 +300,7 @@ switch -- $command {
     mismatch { command_mismatch $arguments }
     mirrors { command_mirrors $arguments }
     times { command_times $arguments }
+    yield { command_yield $arguments }
     bench { command_bench $arguments }
     report { command_report $arguments }
     default usage

@@ -68,3 +68,56 @@ proc ::squirl::yield::tally {outcomes} {
     }
     return [expr {double($good) / [llength $outcomes]}]
 }
+
+# CONFIDENCE
+# Wilson score interval of a yield of good samples out of count, at 95%
+# (z = 1.959964). Returns {low high}.
+proc ::squirl::yield::wilson {good count {z 1.959964}} {
+    foreach value [list $good $count] {
+        if {![string is integer -strict $value] || $value < 0} {
+            error "squirl yield: $value is not a count"
+        }
+    }
+    if {$count == 0 || $good > $count} {
+        error "squirl yield: $good good samples of $count"
+    }
+    set share [expr {double($good) / $count}]
+    set spread [expr {$z * $z / $count}]
+    set centre [expr {($share + $spread / 2.0) / (1.0 + $spread)}]
+    set half [expr {$z / (1.0 + $spread) * sqrt($share * (1.0 - $share) / $count + $spread / (4.0 * $count))}]
+    return [list [expr {max(0.0, $centre - $half)}] [expr {min(1.0, $centre + $half)}]]
+}
+
+# SAMPLE RUNS
+# The logs of a signoff sim of the lowv bench, one folder a sample named
+# CORNER_sample_N. Every sample from 1 to count must be there and print its
+# figures. Returns a list of figure dicts in the order of the samples.
+proc ::squirl::yield::samples {folder count may_fail} {
+    if {![file isdirectory $folder]} {
+        error "squirl yield: no run folder $folder"
+    }
+    if {![string is integer -strict $count] || $count < 1} {
+        error "squirl yield: $count is not a sample count"
+    }
+    set found [glob -nocomplain -types d -directory $folder *_sample_*]
+    if {[llength $found] != $count} {
+        error "squirl yield: [llength $found] sample folders in $folder, not $count"
+    }
+    set results {}
+    for {set sample 1} {$sample <= $count} {incr sample} {
+        set matches [lsearch -all -inline -glob $found *_sample_$sample]
+        if {[llength $matches] != 1} {
+            error "squirl yield: no single folder of sample $sample in $folder"
+        }
+        set log [file join [lindex $matches 0] run.log]
+        if {![file readable $log]} {
+            error "squirl yield: no run.log of sample $sample"
+        }
+        set handle [open $log]
+        set output [read $handle]
+        close $handle
+        lappend results [::squirl::spice::parse $output \
+            {trimmed_ok freq_mhz code error_1v8_pct} $may_fail $log]
+    }
+    return $results
+}

@@ -83,4 +83,85 @@ test yield-3.3 {a 2 in a tally is an error} -body {
     squirl::yield::tally {1 2 0}
 } -returnCodes error -match glob -result {*outcome 2 is neither 0 nor 1*}
 
+# CONFIDENCE
+# 40 of 40 at z = 1.959964: z^2/n = 0.0960, centre (1 + 0.0480) / 1.0960 =
+# 0.95623, half 1.959964 / 1.0960 * sqrt(0.0960 / 160) = 0.04380, so the
+# interval is 0.9124 to 1.
+test yield-4.1 {the Wilson interval of 40 good samples of 40} -body {
+    lmap bound [squirl::yield::wilson 40 40] {format %.4f $bound}
+} -result {0.9124 1.0000}
+
+# 475 of 500 (p = 0.95): z^2/n = 0.0076829, centre 0.9538415 / 1.0076829 =
+# 0.946569, half 1.945021 * sqrt(0.000095 + 0.0000038415) = 0.019337, so
+# 0.9272 to 0.9659.
+test yield-4.2 {the Wilson interval of 475 good samples of 500} -body {
+    lmap bound [squirl::yield::wilson 475 500] {format %.4f $bound}
+} -result {0.9272 0.9659}
+
+test yield-4.3 {no good sample puts the lower bound at 0, one just above it} -body {
+    set none [squirl::yield::wilson 0 500]
+    set one [squirl::yield::wilson 1 500]
+    list [expr {[lindex $none 0] == 0.0}] [expr {[lindex $one 0] > 0.0}] \
+        [expr {[lindex $one 1] > [lindex $none 1]}]
+} -result {1 1 1}
+
+test yield-4.4 {every sample good puts the upper bound at 1, one bad just below it} -body {
+    set all [squirl::yield::wilson 500 500]
+    set less [squirl::yield::wilson 499 500]
+    list [expr {[lindex $all 1] == 1.0}] [expr {[lindex $less 1] < 1.0}] \
+        [expr {[lindex $less 0] < [lindex $all 0]}]
+} -result {1 1 1}
+
+test yield-4.5 {more good samples than samples is an error} -body {
+    squirl::yield::wilson 41 40
+} -returnCodes error -match glob -result {*41 good samples of 40*}
+
+test yield-4.6 {a garbled count is an error} -body {
+    squirl::yield::wilson 40 forty
+} -returnCodes error -match glob -result {*not a count*}
+
+# SAMPLE RUNS
+proc sample_tree {name logs} {
+    set root [file join [scratch_dir] yield $name]
+    file delete -force $root
+    set index 0
+    foreach log $logs {
+        incr index
+        set folder [file join $root ss_1v62_sample_$index]
+        file mkdir $folder
+        set handle [open [file join $folder run.log] w]
+        puts $handle $log
+        close $handle
+    }
+    return $root
+}
+
+proc sample_log {ok freq} {
+    return "trimmed_ok = $ok\nfreq_mhz = $freq\ncode = 12\nerror_1v8_pct = -1.2"
+}
+
+test yield-5.1 {every sample's figures are read in sample order} -body {
+    set root [sample_tree good [list [sample_log 1 10.02] [sample_log 0 10.31] [sample_log 1 9.95]]]
+    lmap figures [squirl::yield::samples $root 3 {}] {dict get $figures trimmed_ok}
+} -result {1 0 1}
+
+test yield-5.2 {a sample short of the count is an error} -body {
+    set root [sample_tree short [list [sample_log 1 10.02] [sample_log 1 9.95]]]
+    squirl::yield::samples $root 3 {}
+} -returnCodes error -match glob -result {*2 sample folders*not 3*}
+
+test yield-5.3 {a sample without its figure is an error} -body {
+    set root [sample_tree missing [list [sample_log 1 10.02] "freq_mhz = 10.0\ncode = 3"]]
+    squirl::yield::samples $root 2 {}
+} -returnCodes error -match glob -result {*missing figure trimmed_ok*}
+
+test yield-5.4 {a garbled figure is an error} -body {
+    set root [sample_tree garbled [list [sample_log 1 10.02] [sample_log one 10.0]]]
+    squirl::yield::samples $root 2 {}
+} -returnCodes error -match glob -result {*unparsed value*}
+
+test yield-5.5 {a missing folder is an error} -body {
+    squirl::yield::samples [file join [scratch_dir] yield no_such] 40 {}
+} -returnCodes error -match glob -result {*no run folder*}
+
 cleanupTests

@@ -68,6 +68,7 @@ Squirl runs with `tclsh squirl/squirl.tcl COMMAND`, or through make:
 | `make check-prediction` | prediction against the clock bench of the schematic at fixed codes |
 | `make supply`, `make iref`, `make trimcodes` | own sweeps at the five corners into `build/characterise/` |
 | `make report` | writes `doc/sweeps.md` from the saved sweeps |
+| `make yield500` | the `lowv` bench on 500 mismatch samples, with the yield and its 95% bounds |
 
 Squirl runs as many ngspice processes as `nproc` gives, one thread each;
 `SQUIRL_JOBS` sets another number.
@@ -84,8 +85,9 @@ Squirl runs as many ngspice processes as `nproc` gives, one thread each;
 | `startup` | start-up time, power-up with EN high, release of the both-low state | start-up (stretch), our own gates |
 | `supply`, `iref`, `trimcode` | sweeps at the five corners | none, `doc/sweeps.md` |
 
-Every bench searches the trim code as a tester would, from two probe codes,
-and prints failing figures (frequency 0, code -1) when the clock stops.
+The benches that trim search the code as a tester would, from two probe
+codes, and every bench prints failing figures (frequency 0, code -1) when
+the clock stops.
 `doc/testbenches.md` describes them.
 
 ## Results
@@ -147,6 +149,22 @@ timing capacitors four units of W = 3.49 um, L = 2 um on each node.
 was last run on the sizing before the trim switches were scaled (W =
 11.55 um, N0 = 111), with 0.91% at tt and code 9 in 24 samples; it has not
 been run on the present sizes, whose clock bench now searches its code.
+
+## Low-voltage yield
+
+`make yield500` runs the `lowv` bench on 500 mismatch samples at ss, 27 C,
+1.62 V with seeds 1 to 500 (`signoff sim ... --samples 500`), so its first
+40 samples are those of the sign-off run, and `squirl yield` tallies them.
+Its commands at the commit that wrote this table, on the schematic:
+
+| figure | value |
+|---|---|
+| samples within 1% of 10 MHz with their own code | 500 of 500 (9.960 to 10.040 MHz) |
+| yield, 95% Wilson interval | 1.000, 0.992 to 1.000 |
+| samples within 1% at 1.62 V with the code trimmed at 1.8 V | 49.2% (largest error 1.52%) |
+| time on 6 cores (2 more busy with CI) | 36.1 min wall, 213 min of CPU, 25.6 s of CPU a sample |
+
+The yield target is not in CI.
 
 Every row that is not met stands in `signoff/pending` with its reason.
 Test cases that fail and are kept as listed misses are named in

@@ -95,7 +95,12 @@ transient, switched by parameters of the sources:
 | release | settled | tied to the supply | `release_ok`, the same after A and B are held low and AN and BN high at the operating point |
 
 The state of the release case is set by `.ic` on the latch and timing
-nodes without `uic`, so it holds only at the operating point. The power-up
+nodes without `uic`, so it holds only at the operating point. At that
+operating point the detector has already fired (X and CLR are high at
+t = 0), so the case shows the clear and the exit from the both-low state,
+not the detector's delay from idle. `tests/bench_startup.test` ties the
+detector inactive in a copy (`tests/faults/detector_off.patch`), and the
+release case then stays stuck while the power-up case still runs. The power-up
 run lasts 3 us because the gate of the charging mirror (PC) settles slowly
 after the ramp, and the clock first rises at about 1.5 us.
 
