@@ -9,7 +9,7 @@ BUILD := build
 SIZES := design/latch_osc.sizes.tcl
 
 CELLS := latch_osc osc_core
-BENCHES := tb_clock tb_lowv tb_tempco tb_startup tb_supply tb_iref tb_trimcode
+BENCHES := tb_clock tb_lowv tb_tempco tb_startup tb_supply tb_iref tb_trimcode tb_jitter
 SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)
 
 # xschem exits 1 with no netlist where HOME has no .xschem folder, and runs
@@ -116,6 +116,19 @@ trimcodes: $(BUILD)/netlist/tb_trimcode.spice
 # The tables in doc/sweeps.md come from the last saved runs of the three.
 report:
 	$(SQUIRL) report
+
+# JITTER
+# The period-jitter bench over 200 periods at tt, ss and ff, and once at tt
+# with its sources silent, for the bench's own numerical floor. Not run in CI.
+.PHONY: jitter
+JITTER := $(SQUIRL) jitter $(BUILD)/netlist/tb_jitter.spice --periods 200
+jitter: $(BUILD)/netlist/tb_jitter.spice
+	@mkdir -p $(CHARACTERISE)
+	TIMEFORMAT='jitter at tt, ss and ff: %R s real, %U s user'; \
+		time $(JITTER) --corners tt,ss,ff > $(CHARACTERISE)/jitter.part
+	$(JITTER) --corners tt --gain 0 > $(CHARACTERISE)/jitter_floor.part
+	mv $(CHARACTERISE)/jitter.part $(CHARACTERISE)/jitter.txt
+	mv $(CHARACTERISE)/jitter_floor.part $(CHARACTERISE)/jitter_floor.txt
 
 # YIELD
 # 500 mismatch samples of the lowv bench at ss, 27 C, 1.62 V, seeds 1 to

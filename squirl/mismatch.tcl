@@ -111,28 +111,12 @@ proc ::squirl::mismatch::insert_offsets {text devices} {
     set wanted [dict create]
     dict for {group list} $devices {
         foreach device $list {
-            dict set wanted [dict get $device cell]/[dict get $device instance] [parameter $device]
+            set name [parameter $device]
+            dict set wanted [dict get $device cell]/[dict get $device instance] \
+                [list V$name ${name}_gate "DC {-$name}"]
         }
     }
-    set cell ""
-    set out {}
-    set done 0
-    foreach line [split $text \n] {
-        if {[regexp {^\.subckt\s+(\S+)} $line -> name]} {
-            set cell $name
-        } elseif {[regexp {^X(\S+)\s+(\S+)\s+(\S+)\s+(.*)$} $line -> instance drain gate rest]
-                && [dict exists $wanted $cell/$instance]} {
-            set name [dict get $wanted $cell/$instance]
-            lappend out "V$name ${name}_gate $gate DC {-$name}"
-            set line "X$instance $drain ${name}_gate $rest"
-            incr done
-        }
-        lappend out $line
-    }
-    if {$done != [dict size $wanted]} {
-        error "squirl mismatch: $done of [dict size $wanted] gate offsets placed"
-    }
-    return [join $out \n]
+    return [::squirl::sweep::gate_sources $text $wanted "squirl mismatch: gate offsets"]
 }
 
 # DECK

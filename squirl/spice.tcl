@@ -41,7 +41,7 @@ proc ::squirl::spice::pdk_root {} {
 proc ::squirl::spice::run {deck args} {
     variable ngspice
     array set option [list -dir [file join $::squirl::root build squirl] \
-        -expect {} -may_fail {} -ngspice $ngspice]
+        -expect {} -may_fail {} -ngspice $ngspice -files {}]
     foreach {key value} $args {
         if {![info exists option($key)]} {
             error "squirl spice: unknown option $key"
@@ -49,7 +49,7 @@ proc ::squirl::spice::run {deck args} {
         set option($key) $value
     }
 
-    set folder [prepare $deck $option(-dir) $option(-ngspice)]
+    set folder [prepare $deck $option(-dir) $option(-ngspice) $option(-files)]
     # ngspice reads .spiceinit from the working folder only
     set here [pwd]
     cd $folder
@@ -62,7 +62,8 @@ proc ::squirl::spice::run {deck args} {
 }
 
 # A deck names the project's files from $ROOT, as the sign-off runs do.
-proc ::squirl::spice::prepare {deck base ngspice} {
+# Files that the deck reads, a dict of name and text, go beside it.
+proc ::squirl::spice::prepare {deck base ngspice {files {}}} {
     if {[auto_execok $ngspice] eq ""} {
         error "squirl spice: ngspice not found ($ngspice)"
     }
@@ -71,6 +72,14 @@ proc ::squirl::spice::prepare {deck base ngspice} {
     set handle [open [file join $folder deck.spice] w]
     puts $handle [string map [list {$ROOT} $::squirl::root] $deck]
     close $handle
+    dict for {name text} $files {
+        if {$name ne [file tail $name] || $name eq "deck.spice"} {
+            error "squirl spice: file name $name is not a plain name beside the deck"
+        }
+        set handle [open [file join $folder $name] w]
+        puts -nonewline $handle $text
+        close $handle
+    }
     return $folder
 }
 
@@ -89,7 +98,7 @@ proc ::squirl::spice::finish {folder status result expect may_fail} {
 }
 
 # PARALLEL RUNS
-# Each job is a dict with deck, and optionally expect and may_fail. Up to
+# Each job is a dict with deck, and optionally expect, may_fail and files. Up to
 # jobs decks run at once, one ngspice thread each, and the figures come back
 # in the order of the jobs. Every run is waited for before the first failure
 # is raised, so no ngspice is left running.
@@ -118,7 +127,8 @@ proc ::squirl::spice::run_many {jobs args} {
 
     set folders {}
     foreach job $jobs {
-        lappend folders [prepare [dict get $job deck] $option(-dir) $option(-ngspice)]
+        set files [expr {[dict exists $job files] ? [dict get $job files] : {}}]
+        lappend folders [prepare [dict get $job deck] $option(-dir) $option(-ngspice) $files]
     }
     set program [auto_execok $option(-ngspice)]
     set count [llength $jobs]

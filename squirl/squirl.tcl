@@ -18,6 +18,8 @@ proc usage {} {
   trim ?--design FILE? ?--sizes FILE?       size the five-bit trim from the spread of the cases
   mismatch ?--samples N?                    frequency sigma and each device group's share
   mirrors ?--design FILE? ?--sizes FILE?    size the mirror units for the mismatch target
+  jitter DECK ?--corners tt,ss,ff? ?--periods N? ?--code C? ?--seed S? ?--gain 0|1?
+                                            period jitter from .noise-sized sources, with the hand figure
   times ?FOLDER?                            wall time of every bench point of a sign-off run
   yield FOLDER --samples N                  yield of the lowv samples of a signoff sim, with its 95% bounds"
     exit 2
@@ -287,6 +289,33 @@ proc command_yield {arguments} {
     }
 }
 
+# JITTER
+# The period-jitter bench at each corner, with its hand figure, the figures
+# of its .noise runs and every period.
+proc command_jitter {arguments} {
+    if {[llength $arguments] < 1} usage
+    set deck_path [lindex $arguments 0]
+    set options [option_values [lrange $arguments 1 end] \
+        [dict create corners tt periods 200 code -1 seed 1 gain 1]]
+    if {![file readable $deck_path]} {
+        error "squirl jitter: cannot read $deck_path"
+    }
+    set handle [open $deck_path]
+    set text [read $handle]
+    close $handle
+    set started [clock seconds]
+    set results [squirl::jitter::run $text [split [dict get $options corners] ,] \
+        [dict get $options periods] -code [dict get $options code] \
+        -seed [dict get $options seed] -gain [dict get $options gain]]
+    puts "# command: squirl jitter [join $arguments { }]"
+    puts "# date: [clock format $started -format {%Y-%m-%d %H:%M UTC} -gmt 1]"
+    dict for {corner result} $results {
+        foreach line [squirl::jitter::report_lines $result] {
+            puts "$corner $line"
+        }
+    }
+}
+
 set command [lindex $argv 0]
 set arguments [lrange $argv 1 end]
 switch -- $command {
@@ -303,5 +332,6 @@ switch -- $command {
     yield { command_yield $arguments }
     bench { command_bench $arguments }
     report { command_report $arguments }
+    jitter { command_jitter $arguments }
     default usage
 }

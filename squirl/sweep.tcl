@@ -71,6 +71,35 @@ proc ::squirl::sweep::device_line {text cell instance name nodes} {
     return [join [concat [list $name] $nodes $words] " "]
 }
 
+# A source in series with the gate of each wanted device: wanted maps
+# cell/instance to the source's element name, its new gate node and the
+# rest of its line. The source sits between the new node and the old gate
+# node. Every wanted device must be found once.
+proc ::squirl::sweep::gate_sources {text wanted what} {
+    set cell ""
+    set out {}
+    set done {}
+    foreach line [split $text \n] {
+        if {[regexp {^\.subckt\s+(\S+)} $line -> name]} {
+            set cell $name
+        } elseif {[regexp {^X(\S+)\s+(\S+)\s+(\S+)\s+(.*)$} $line -> instance drain gate rest]
+                && [dict exists $wanted $cell/$instance]} {
+            if {"$cell/$instance" in $done} {
+                error "$what: $instance of $cell found twice"
+            }
+            lassign [dict get $wanted $cell/$instance] element node value
+            lappend out "$element $node $gate $value"
+            set line "X$instance $drain $node $rest"
+            lappend done $cell/$instance
+        }
+        lappend out $line
+    }
+    if {[llength $done] != [dict size $wanted]} {
+        error "$what: [llength $done] of [dict size $wanted] gate sources placed"
+    }
+    return [join $out \n]
+}
+
 proc ::squirl::sweep::comparator_line {name nodes entry} {
     return [format "%s %s sky130_fd_pr__nfet_01v8 L=%s W=%s nf=%s mult=1 m=1" $name $nodes \
         [dict get $entry l] [dict get $entry w] [dict get $entry nf]]

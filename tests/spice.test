@@ -75,4 +75,18 @@ test spice-4.6 {the project's clock bench lists its period measures} -body {
     squirl::spice::bench_may_fail [file join $::repository signoff latch_osc.toml] clock
 } -result {rise2 rise6 rise7 fall2 fall6 search_rise}
 
+# FILES BESIDE A DECK
+test spice-5.1 {a file given with the deck lies beside it in the run folder} -body {
+    set folder [squirl::spice::prepare "t\n.end" [scratch_dir] ngspice {data.txt "0 1\n"}]
+    read_file [file join $folder data.txt]
+} -result "0 1\n"
+
+test spice-5.2 {a file name with a folder fails} -body {
+    squirl::spice::prepare "t\n.end" [scratch_dir] ngspice {../data.txt "0 1\n"}
+} -returnCodes error -match glob -result {*not a plain name*}
+
+test spice-5.3 {a file named as the deck fails} -body {
+    squirl::spice::prepare "t\n.end" [scratch_dir] ngspice {deck.spice "t\n.end\n"}
+} -returnCodes error -match glob -result {*not a plain name*}
+
 cleanupTests

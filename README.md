@@ -69,6 +69,7 @@ Squirl runs with `tclsh squirl/squirl.tcl COMMAND`, or through make:
 | `make supply`, `make iref`, `make trimcodes` | own sweeps at the five corners into `build/characterise/` |
 | `make report` | writes `doc/sweeps.md` from the saved sweeps |
 | `make yield500` | the `lowv` bench on 500 mismatch samples, with the yield and its 95% bounds |
+| `make jitter` | the period-jitter bench over 200 periods at tt, ss and ff, and once with its sources silent |
 
 Squirl runs as many ngspice processes as `nproc` gives, one thread each;
 `SQUIRL_JOBS` sets another number.
@@ -84,6 +85,7 @@ Squirl runs as many ngspice processes as `nproc` gives, one thread each;
 | `tempco` | box TC over -40 to 125 C, trimmed at 27 C | TC (stretch) |
 | `startup` | start-up time, power-up with EN high, release of the both-low state | start-up (stretch), our own gates |
 | `supply`, `iref`, `trimcode` | sweeps at the five corners | none, `doc/sweeps.md` |
+| `jitter` | rms period and cycle-to-cycle jitter from noise sources sized by `.noise`, with a hand figure | none, own characterisation |
 
 The benches that trim search the code as a tester would, from two probe
 codes, and every bench prints failing figures (frequency 0, code -1) when
@@ -149,6 +151,33 @@ timing capacitors four units of W = 3.49 um, L = 2 um on each node.
 was last run on the sizing before the trim switches were scaled (W =
 11.55 um, N0 = 111), with 0.91% at tt and code 9 in 24 samples; it has not
 been run on the present sizes, whose clock bench now searches its code.
+
+## Period jitter
+
+`make jitter` runs the jitter bench (`squirl jitter`) at 27 C, 1.8 V, each
+corner trimmed to its own code. It runs 200 CLK periods with noise sources
+sized from `.noise` of the charging source (with its mirror chain) and of
+the comparison devices, drawn with seed 1. `doc/testbenches.md` gives the
+method. Figures of the run at the commit that wrote this table, on the
+schematic of `latch_osc`:
+
+| corner | code | frequency | rms period jitter | cycle-to-cycle (rms) | hand figure | periods, shortest to longest |
+|---|---|---|---|---|---|---|
+| tt | 5 | 9.967 MHz | 73.9 ps | 83.9 ps | 85.9 ps | 100.167 to 100.521 ns |
+| ss | 9 | 10.033 MHz | 68.4 ps | 76.8 ps | 79.7 ps | 99.518 to 99.886 ns |
+| ff | 2 | 9.962 MHz | 77.1 ps | 87.5 ps | 90.9 ps | 100.168 to 100.584 ns |
+
+- Silent sources: the same run at tt with every gain at zero gives 3.6 ps
+  rms. That is the bench's own numerical floor.
+- Hand figure at tt: 45.2 ps from the white floor of the charging source
+  (0.70e-24 A^2/Hz, 4.16 uA, four ramps) and 73.1 ps from its mirror chain
+  (4.46e-24 A^2/Hz below 1.31 MHz). The hand figure leaves out the
+  comparison devices.
+- Time: the three corners took 271 s of wall time and 795 s of CPU, about
+  265 s of CPU a corner, on 8 cores that other runs shared.
+- The short form in `make test`, 30 periods at tt with the code of the
+  sizes file (14, 10.66 MHz), gave 94.0 ps against a hand figure of
+  79.6 ps.
 
 ## Low-voltage yield
 

@@ -16,6 +16,7 @@ ngspice control lines in `xschem/spice/`, which the decks include with
 | `supply` | frequency and current at 1.62 to 1.98 V | none | 27 C, 1.8 V |
 | `iref` | frequency at IREF 1.9, 2.0 and 2.1 uA | none | 27 C, 1.8 V, 2 uA |
 | `trimcode` | frequency at every code | none | every code is run |
+| `jitter` | rms period and cycle-to-cycle jitter, the hand figure, the noise densities, every period | none | 27 C, 1.8 V, run's own process |
 
 ## One clock run
 
@@ -111,6 +112,94 @@ then, so CS floats, and the gate of the charging mirror falls by about
 5.7 V across the drain junctions on CS and 3.9 V across the gate oxide of
 the steering switches. No row covers it, and it is open for the next
 design pass (a path for CS while EN is high and the mirror settles).
+
+## Period jitter
+
+`tb_jitter` runs through `squirl jitter` (`make jitter`, and a 30-period
+short form in `make test`), because Squirl places its noise sources inside
+`latch_osc` and `osc_core` before the run. One ngspice run per corner does
+the following:
+
+1. It searches the code at 27 C and 1.8 V, as the clock bench does, or
+   takes the code that it is given.
+2. It runs the clock at that code and reads CS and AN at the instant when B
+   falls through half the supply, which is when the ramp on AN trips M4.
+3. A copy of `bias_trim` drives JCS, which is held at that CS voltage.
+   `HJS` turns the copy's output current into a voltage, and `.noise` gives
+   the output current density of the charging source and its mirror chain.
+   Squirl adds copies of M4 and MPB of `osc_core`, taken from the netlist.
+   A DC sweep finds their static trip point (B at half the supply), and
+   `.noise` gives the noise of the comparison device and its pull-up,
+   referred to its gate.
+4. It turns the densities into noise sources and runs the clock for the
+   asked number of periods plus three, with a 0.1 ns step. Each period,
+   from the second CLK rising edge on, is one trig-targ measure.
+
+The current density has two parts, seen at tt:
+
+- a white floor, 8.4 pA/rtHz from 10 to 100 MHz, from the charging
+  mirror's own channel noise;
+- the mirror chain's noise, 2.3 pA/rtHz at 316 kHz, which falls above a
+  pole at about 1.3 MHz (the large gate of the charging mirror).
+
+Below 300 kHz flicker noise rises, to 8.9 pA/rtHz at 1 kHz.
+
+The floor density is read at 31.6 MHz. The chain's density is the value at
+316 kHz less the floor, and its corner is where that excess falls to half,
+interpolated on the log axis. The gate density is read at 31.6 MHz.
+
+**From density to source.** Unit gaussian samples every NT, linear in
+between, have the one-sided density 2 NT below 1/(2 NT). A gain
+sqrt(S / (2 NT)) therefore gives the density S. This is trnoise's
+amplitude NA = sqrt(S / (2 NT)) for a source sampled every NT. With
+NT = 1 ns the samples are white to well past the latch's pole and the
+25 ns ramps. Each source is a unit sample source scaled by that gain:
+
+- the floor, a current source at CS;
+- the chain, a current source at CS whose samples pass first through one
+  pole at the chain's corner (1 ohm and 1 / (2 pi fc)), so its density
+  falls as the `.noise` curve does;
+- at each comparison device (M1, M4), a voltage source in series with the
+  gate.
+
+We do not use ngspice's trnoise itself. In ngspice 45, setseed, `set
+rndseed` in `.spiceinit` and `.options seed` all leave two runs of the same
+trnoise deck with different samples. The project needs fixed seeds, so
+Squirl draws the samples from Tcl's seeded generator (seed 1 unless given)
+and an XSPICE filesource plays them, linear between samples. A PWL source
+would carry the same samples, but its breakpoint at every sample gave the
+noise-free clock 142 ps rms of period jitter of its own (40 periods, tt,
+1 ns samples, 0.2 ns step). The filesource sets no breakpoints. The
+remaining numerical floor is the run with every gain at zero
+(`make jitter`, `--gain 0`).
+
+**Hand figure.** For white current noise on a ramp, sigma_T =
+sqrt(S_I * T_half / 2) / Ic per ramp. A CLK period holds four ramps, so its
+sigma is twice that, with T_half a quarter of the period. The chain's
+noise changes little within a period and moves the whole period by
+T dI / Ic, where dI^2 = S_chain * pi * fc / 2 is the noise of one pole. The
+two parts add in quadrature. The comparison devices' part is left out of
+the hand figure.
+
+**Tests.** `tests/jitter.test` runs the short form (30 periods at tt, with
+the code of the sizes file). It checks that the rms period jitter lies
+within 1.5 times the hand figure from the same run's densities, which
+catches a factor of 2 in a density, a gain or the ramp count. It also runs
+the floor source alone, with the gain that the run sized from `.noise`,
+and compares the density of its 200 window means with the `.noise`
+density, within 25%.
+
+Not modelled:
+
+- flicker noise below 316 kHz, which moves the frequency over more than
+  30 periods and is taken out by the calibration against the crystal;
+- the noise of IREF, which comes from outside the block;
+- supply noise;
+- the noise of the buffers, the detector and the divider;
+- the change of the floor density along the ramp, as CS rises with AN.
+
+The copies of `bias_trim`, M4 and MPB hang on VDD, so the bench's supply
+current is not the block's, and the bench prints none.
 
 ## Own sweeps
 
