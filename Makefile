@@ -86,49 +86,24 @@ core-extracted: netlist layout
 	signoff extract signoff/latch_osc.toml osc_core
 	$(SQUIRL) run $(BUILD)/netlist/tb_clock.spice --include $(BUILD)/extracted/osc_core.spice $(CLOCK_FIGURES)
 
-# Each bench runs at the five corners, one corner a job. The measures that
-# may fail are those of clock_run.spice, which the clock bench lists.
-.PHONY: supply iref trimcodes report
-CHARACTERISE := $(BUILD)/characterise
-BENCH_CORNERS := --corners tt,ss,ff,sf,fs --bench clock
-comma := ,
-space := $(subst ,, )
-SUPPLY_FIGURES := $(subst $(space),$(comma),$(strip \
-	$(foreach v,1v62 1v71 1v80 1v89 1v98,freq_$(v)_mhz idd_$(v)_ua) code))
-IREF_FIGURES := $(subst $(space),$(comma),$(strip $(foreach i,i1u9 i2u0 i2u1,freq_$(i)_mhz) code))
-TRIMCODE_FIGURES := $(subst $(space),$(comma),$(strip $(foreach c,$(shell seq -w 0 31),freq_c$(c)_mhz)))
+# The Tcl driver runs every characterisation bench in one pool of workers
+# and saves the runs in doc/runs, which make datasheet reads together with
+# signoff's tables. Not run in CI.
+.PHONY: characterise jitter datasheet
+characterise: netlist
+	TIMEFORMAT='squirl characterise: %R s real, %U s user'; \
+		time $(SQUIRL) characterise
 
-supply: $(BUILD)/netlist/tb_supply.spice
-	@mkdir -p $(CHARACTERISE)
-	$(SQUIRL) bench $< $(BENCH_CORNERS) --temp 27 --expect $(SUPPLY_FIGURES) > $(CHARACTERISE)/$@.part
-	mv $(CHARACTERISE)/$@.part $(CHARACTERISE)/$@.txt
+jitter: netlist
+	TIMEFORMAT='squirl characterise, jitter: %R s real, %U s user'; \
+		time $(SQUIRL) characterise --benches jitter,jitter_floor
 
-iref: $(BUILD)/netlist/tb_iref.spice
-	@mkdir -p $(CHARACTERISE)
-	$(SQUIRL) bench $< $(BENCH_CORNERS) --temp 27 --vdd 1.8 --expect $(IREF_FIGURES) > $(CHARACTERISE)/$@.part
-	mv $(CHARACTERISE)/$@.part $(CHARACTERISE)/$@.txt
+# After a sign-off run. The driver's clock at tt must agree with row a.
+datasheet:
+	$(SQUIRL) datasheet
 
-trimcodes: $(BUILD)/netlist/tb_trimcode.spice
-	@mkdir -p $(CHARACTERISE)
-	$(SQUIRL) bench $< $(BENCH_CORNERS) --temp 27 --vdd 1.8 --expect $(TRIMCODE_FIGURES) > $(CHARACTERISE)/$@.part
-	mv $(CHARACTERISE)/$@.part $(CHARACTERISE)/$@.txt
-
-# The tables in doc/sweeps.md come from the last saved runs of the three.
-report:
-	$(SQUIRL) report
-
-# JITTER
-# The period-jitter bench over 200 periods at tt, ss and ff, and once at tt
-# with its sources silent, for the bench's own numerical floor. Not run in CI.
-.PHONY: jitter
-JITTER := $(SQUIRL) jitter $(BUILD)/netlist/tb_jitter.spice --periods 200
-jitter: $(BUILD)/netlist/tb_jitter.spice
-	@mkdir -p $(CHARACTERISE)
-	TIMEFORMAT='jitter at tt, ss and ff: %R s real, %U s user'; \
-		time $(JITTER) --corners tt,ss,ff > $(CHARACTERISE)/jitter.part
-	$(JITTER) --corners tt --gain 0 > $(CHARACTERISE)/jitter_floor.part
-	mv $(CHARACTERISE)/jitter.part $(CHARACTERISE)/jitter.txt
-	mv $(CHARACTERISE)/jitter_floor.part $(CHARACTERISE)/jitter_floor.txt
+# CACE
+include cace/cace.mk
 
 # YIELD
 # 500 mismatch samples of the lowv bench at ss, 27 C, 1.62 V, seeds 1 to
@@ -138,7 +113,7 @@ YIELD_RUNS := $(BUILD)/signoff/latch_osc.sim.lowv/spec/lowv
 yield500: netlist
 	TIMEFORMAT='signoff sim of 500 lowv samples: %R s real, %U s user'; \
 		time signoff sim signoff/latch_osc.toml lowv --corner ss_1v62 --schematic --samples 500
-	$(SQUIRL) yield $(YIELD_RUNS) --samples 500
+	$(SQUIRL) yield $(YIELD_RUNS) --samples 500 --save doc/runs/yield500.txt
 
 # TESTS
 # The timed point shows the CPU time of one clock bench point against its
@@ -152,6 +127,7 @@ test: netlist layout
 	TIMEFORMAT='signoff run: %R s real, %U s user'; \
 		time signoff run signoff/latch_osc.toml
 	$(SQUIRL) times
+	$(SQUIRL) datasheet
 	@echo "Open items (signoff/pending):"
 	@grep -v '^#' signoff/pending
 

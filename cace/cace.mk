@@ -1,17 +1,11 @@
-# CACE 2.13.0 on latch_osc, included by the Makefile (needs BUILD, PDK_ROOT
-# and PDK). The datasheet is cace/latch_osc.yaml and its templates are in
-# cace/templates/; everything CACE writes goes to $(BUILD)/cace/.
-#
-#   make cace-venv    venv under $(BUILD)/cace-venv with cace==2.13.0 from PyPI
-#   make cace-clock   the clock bench at tt, 27 C, 1.8 V (parameter clock_tt)
-
+# CACE
 CACE_VERSION := 2.13.0
 CACE_VENV := $(BUILD)/cace-venv
 CACE_STAMP := $(CACE_VENV)/cace-$(CACE_VERSION).stamp
 CACE := $(CACE_VENV)/bin/cace
 CACE_OUT := $(BUILD)/cace
 
-.PHONY: cace-venv cace-clock
+.PHONY: cace-venv cace-clock cace-spread
 
 cace-venv: $(CACE_STAMP)
 
@@ -22,20 +16,46 @@ $(CACE_STAMP):
 		'cace==$(CACE_VERSION)'
 	touch $@
 
-# CACE runs from the project root (paths.root in the datasheet), writes its
-# netlist of latch_osc to $(CACE_OUT)/netlist and the run to
-# $(CACE_OUT)/runs/RUN_*. The template includes the bench netlist of make
-# netlist, whose control lines include $ROOT/xschem/spice/*.spice: ngspice
-# takes ROOT from the environment. CACE exits 0 when it cannot read the
-# datasheet, so a run without summary.md fails here too.
-cace-clock: $(CACE_STAMP) $(BUILD)/netlist/tb_clock.spice
+# One ngspice thread a run: with the kit's own init file the startup and
+# tempco benches had not finished after 500 s on two cores. The file is
+# made from the kit's at run time.
+$(CACE_OUT)/spiceinit: $(PDK_ROOT)/$(PDK)/libs.tech/combined/spinit
+	@mkdir -p $(@D)
+	cat $< > $@
+	echo 'set num_threads=1' >> $@
+
+# The bench decks include $ROOT/xschem/spice/*.spice, and ngspice takes ROOT
+# from the environment. CACE exits 0 when it cannot read the datasheet, so a
+# run counts only with a summary.md. Each trial saves its outcome in
+# doc/runs for the datasheet: CACE's figures where it ran, its ERROR lines
+# where it failed.
+CACE_RUN := COLUMNS=400 ROOT=$(CURDIR) PDK_ROOT=$(PDK_ROOT) PDK=$(PDK) $(CACE) cace/latch_osc.yaml \
+	--source schematic --jobs 1 --no-progress-bar --no-plot --parameter
+
+define cace_record
+{ echo "# command: make $(1)"; \
+	  echo "# date: $$(date -u '+%Y-%m-%d %H:%M UTC')"; \
+	  echo "# tool: CACE $(CACE_VERSION)"; \
+	  summary=$$(ls -d $(CACE_OUT)/runs/RUN_*/summary.md 2>/dev/null | tail -n 1); \
+	  if [ $$status -eq 0 ] && [ -n "$$summary" ]; then echo "outcome: ran"; \
+	  else echo "outcome: failed"; fi; \
+	  for data in $(CACE_OUT)/runs/RUN_*/parameters/$(2)/run_*/*.data; do \
+	    [ -f "$$data" ] && echo "result: $(3) = $$(cat $$data)"; done; \
+	  grep -o 'ERROR .*' $(CACE_OUT)/$(1).log | sed 's/^ERROR *//; s/ \{2,\}/ /g; s/ *[a-z_]*\.py:[0-9]*$$//' \
+	    | grep -v '^$$' | sort -u | sed 's/^/error: /'; \
+	  true; } > doc/runs/$(1).txt.part && mv doc/runs/$(1).txt.part doc/runs/$(1).txt
+endef
+
+# clock_tt is the clock bench at tt, 27 C, 1.8 V (rows a, c and d), and
+# clock_spread is row b over the five corners. The decks fix the tt models,
+# so every other corner stops at the guard of cace/templates/corner.lib.
+CACE_PARAMETER_clock := clock_tt
+CACE_PARAMETER_spread := clock_spread
+
+cace-clock cace-spread: cace-%: $(CACE_STAMP) $(CACE_OUT)/spiceinit $(BUILD)/netlist/tb_clock.spice
 	rm -rf $(CACE_OUT)/runs
-	@mkdir -p $(CACE_OUT)
-	TIMEFORMAT='cace clock_tt: %R s real, %U s user'; time \
-		ROOT=$(CURDIR) PDK_ROOT=$(PDK_ROOT) PDK=$(PDK) $(CACE) cace/latch_osc.yaml \
-		--source schematic --parameter clock_tt --jobs 1 --no-progress-bar --no-plot \
-		2>&1 | tee $(CACE_OUT)/clock.log; test $${PIPESTATUS[0]} -eq 0
-	@summary=$$(ls -d $(CACE_OUT)/runs/RUN_*/summary.md 2>/dev/null | tail -n 1); \
-		if [ -z "$$summary" ]; then \
-			echo "cace-clock: CACE wrote no summary.md (see $(CACE_OUT)/clock.log)"; exit 1; fi; \
-		cat $(CACE_OUT)/runs/RUN_*/parameters/clock_tt/run_*/tb_clock_*.data
+	@mkdir -p $(CACE_OUT) doc/runs
+	TIMEFORMAT='cace $(CACE_PARAMETER_$*): %R s real, %U s user'; time \
+		$(CACE_RUN) $(CACE_PARAMETER_$*) > $(CACE_OUT)/cace-$*.log 2>&1; status=$$?; \
+		$(call cace_record,cace-$*,$(CACE_PARAMETER_$*),freq Hz / duty / idd A / code); \
+		cat doc/runs/cace-$*.txt; test $$status -eq 0

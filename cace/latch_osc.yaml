@@ -1,21 +1,9 @@
-# CACE datasheet of latch_osc (format 5.2, read by CACE 2.13.0).
-#
-# The sign-off of record is `signoff run signoff/latch_osc.toml`; this file
-# describes the same benches for CACE. Each parameter names one bench of
-# doc/testbenches.md, with the conditions and limits of
-# signoff/latch_osc.limits.toml. Rows that bind there fail here; stretch rows
-# and the own sweeps are measured with no limit (fail: false or value: any).
-#
-# A template in cace/templates/ is a one-block xschem schematic that includes
-# CACE's netlist of latch_osc and then the project's bench netlist from
-# build/netlist/ (make netlist), so no circuit is copied. The bench decks
-# include xschem/spice/*.spice from $ROOT, which ngspice takes from the
-# environment: run CACE with ROOT set to the project (cace/cace.mk does).
-# The decks fix the tt models, so the templates run tt only (see
-# cace/templates/corner.lib); the other corners stop with an ngspice error.
-#
-# Results are written in SI units (Hz, A, s, fraction) because CACE scales
-# every limit by its unit (9.9 MHz is compared as 9.9e6).
+# CACE datasheet of latch_osc, format 5.2 (CACE 2.13.0). Each template in
+# cace/templates/ includes CACE's netlist of latch_osc, then the project's
+# bench netlist from build/netlist/, so no circuit is copied. The decks fix
+# the tt models, so every other corner stops at cace/templates/corner.lib.
+# Results are written in SI units, because CACE scales each limit by its
+# unit (9.9 MHz is compared as 9.9e6).
 
 name: latch_osc
 description: >-
@@ -141,6 +129,7 @@ parameters:
       ngspice:
         template: tb_clock.sch
         format: ascii
+        spiceinit_path: build/cace/spiceinit
         suffix: .data
         variables: [freq, duty, idd, code]
     conditions:
@@ -178,6 +167,7 @@ parameters:
       ngspice:
         template: tb_clock.sch
         format: ascii
+        spiceinit_path: build/cace/spiceinit
         suffix: .data
         variables: [freq, duty, null, null]
     conditions:
@@ -207,6 +197,7 @@ parameters:
       ngspice:
         template: tb_clock.sch
         format: ascii
+        spiceinit_path: build/cace/spiceinit
         suffix: .data
         variables: [freq, null, null, null]
     conditions:
@@ -247,6 +238,7 @@ parameters:
       ngspice:
         template: tb_lowv.sch
         format: ascii
+        spiceinit_path: build/cace/spiceinit
         suffix: .data
         collate: iterations
         variables: [trimmed_ok, null, null, error_1v8, null]
@@ -283,6 +275,7 @@ parameters:
       ngspice:
         template: tb_tempco.sch
         format: ascii
+        spiceinit_path: build/cace/spiceinit
         suffix: .data
         variables: [tc, null]
     conditions:
@@ -321,6 +314,7 @@ parameters:
       ngspice:
         template: tb_startup.sch
         format: ascii
+        spiceinit_path: build/cace/spiceinit
         suffix: .data
         variables: [startup_time, powerup_ok, release_ok]
     conditions:
@@ -331,12 +325,12 @@ parameters:
       vdd:
         typical: 1.8
 
-  # OWN SWEEPS (squirl bench ... --corners tt,ss,ff,sf,fs --temp 27), no limits
+  # OWN SWEEPS, made by the Tcl driver (make characterise), no limits
 
   supply_sweep:
     display: Supply sweep
     description: >-
-      Own sweep (make supply): frequency and supply current at 1.62, 1.71,
+      Own sweep (make characterise): frequency and supply current at 1.62, 1.71,
       1.80, 1.89 and 1.98 V with the code trimmed at 27 C, 1.8 V, five
       corners at 27 C. The bench steps the supply itself. No limit.
     spec:
@@ -355,6 +349,7 @@ parameters:
       ngspice:
         template: tb_supply.sch
         format: ascii
+        spiceinit_path: build/cace/spiceinit
         suffix: .data
         variables: [freq_1v62, idd_1v62, freq_1v71, idd_1v71, freq_1v80,
           idd_1v80, freq_1v89, idd_1v89, freq_1v98, idd_1v98, code]
@@ -367,7 +362,7 @@ parameters:
   iref_sweep:
     display: Reference current sweep
     description: >-
-      Own sweep (make iref): frequency at IREF 1.9, 2.0 and 2.1 uA with the
+      Own sweep (make characterise): frequency at IREF 1.9, 2.0 and 2.1 uA with the
       code trimmed at 2 uA, 27 C, 1.8 V, five corners. The bench steps IREF
       itself. No limit.
     spec:
@@ -379,6 +374,7 @@ parameters:
       ngspice:
         template: tb_iref.sch
         format: ascii
+        spiceinit_path: build/cace/spiceinit
         suffix: .data
         variables: [freq_i1u9, freq_i2u0, freq_i2u1, code]
     conditions:
@@ -392,7 +388,7 @@ parameters:
   trimcode_sweep:
     display: Trim code sweep
     description: >-
-      Own sweep (make trimcodes): frequency at every code 0 to 31, 27 C,
+      Own sweep (make characterise): frequency at every code 0 to 31, 27 C,
       1.8 V, five corners. Written one row per code (code, frequency). No
       limit.
     spec:
@@ -405,6 +401,7 @@ parameters:
       ngspice:
         template: tb_trimcode.sch
         format: ascii
+        spiceinit_path: build/cace/spiceinit
         suffix: .data
         variables: [code, freq]
     plot:
@@ -420,12 +417,12 @@ parameters:
       vdd:
         typical: 1.8
 
-  # JITTER BENCH (tb_jitter), run only by `squirl jitter`
+  # JITTER BENCH (tb_jitter), run only by Squirl
 
   jitter:
     display: Period jitter
     description: >-
-      Own characterisation (make jitter): rms period and cycle-to-cycle
+      Own characterisation (make jitter, or make characterise): rms period and cycle-to-cycle
       jitter over 200 periods at tt, ss and ff, 27 C, 1.8 V, with the hand
       figure. Squirl sizes the noise sources from .noise and places them
       inside latch_osc and osc_core before the run, so the bench is run by
@@ -441,6 +438,7 @@ parameters:
       ngspice:
         template: tb_jitter.sch
         format: ascii
+        spiceinit_path: build/cace/spiceinit
         suffix: .data
         variables: [rms_jitter, c2c_jitter, hand_jitter]
     conditions:

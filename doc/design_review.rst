@@ -31,7 +31,7 @@ it. A check named as not built yet stands as a row of
        counted, and the prediction test compares the model with the clock
        bench at fixed codes (``tests/prediction.test``). The ``supply``
        bench gives the frequency at 1.62 to 1.98 V at the five corners
-       (``make supply``, ``doc/sweeps.md``).
+       (``make characterise``, ``doc/datasheet.md``).
    * - R2
      - The latch delay is slope limited. With 10 to 15 fF on node B it is 3 to
        4 ns and moves with VDD and temperature.

@@ -370,7 +370,7 @@ proc ::squirl::jitter::run {text corners periods args} {
     set jobs {}
     foreach corner $corners {
         lappend jobs [dict create deck [::squirl::characterise::corner_deck [dict get $deck deck] $corner] \
-            files [dict get $deck files] expect $expect may_fail $may_fail]
+            files [dict get $deck files] expect $expect may_fail $may_fail strict 1]
     }
     set results [dict create]
     foreach corner $corners run [::squirl::spice::run_many $jobs -dir $option(-dir)] {

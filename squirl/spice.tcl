@@ -3,6 +3,17 @@ namespace eval ::squirl::spice {
     variable run_count 0
 }
 
+# The text of a file that must be there; who names the caller in the error.
+proc ::squirl::file_text {path who} {
+    if {![file readable $path]} {
+        error "$who: cannot read $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
 # RUN FOLDERS
 proc ::squirl::spice::run_folder {base} {
     variable run_count
@@ -83,7 +94,7 @@ proc ::squirl::spice::prepare {deck base ngspice {files {}}} {
     return $folder
 }
 
-proc ::squirl::spice::finish {folder status result expect may_fail} {
+proc ::squirl::spice::finish {folder status result expect may_fail {strict 0}} {
     set log [file join $folder deck.log]
     if {![file readable $log]} {
         error "squirl spice: no log in $folder"
@@ -94,11 +105,11 @@ proc ::squirl::spice::finish {folder status result expect may_fail} {
     if {$status} {
         error "squirl spice: ngspice failed in $folder: [first_error $output $result]"
     }
-    return [parse $output $expect $may_fail $folder]
+    return [parse $output $expect $may_fail $folder $strict]
 }
 
 # PARALLEL RUNS
-# Each job is a dict with deck, and optionally expect, may_fail and files. Up to
+# Each job is a dict with deck, and optionally expect, may_fail, strict and files. Up to
 # jobs decks run at once, one ngspice thread each, and the figures come back
 # in the order of the jobs. Every run is waited for before the first failure
 # is raised, so no ngspice is left running.
@@ -161,7 +172,8 @@ proc ::squirl::spice::run_many {jobs args} {
         lassign $entry status result
         set expect [expr {[dict exists $job expect] ? [dict get $job expect] : {}}]
         set may_fail [expr {[dict exists $job may_fail] ? [dict get $job may_fail] : {}}]
-        if {[catch {finish $folder $status $result $expect $may_fail} figures]} {
+        set strict [expr {[dict exists $job strict] && [dict get $job strict]}]
+        if {[catch {finish $folder $status $result $expect $may_fail $strict} figures]} {
             if {$failure eq ""} {set failure $figures}
             lappend results {}
         } else {
@@ -201,7 +213,9 @@ proc ::squirl::spice::first_error {output fallback} {
 }
 
 # OUTPUT PARSING
-proc ::squirl::spice::parse {output expect may_fail {where output}} {
+# The driver's runs are strict: an expected figure printed twice fails. The
+# sizing decks print a measure again after a default, so they are not.
+proc ::squirl::spice::parse {output expect may_fail {where output} {strict 0}} {
     set figures [dict create]
     set failed {}
     foreach line [split $output \n] {
@@ -225,7 +239,11 @@ proc ::squirl::spice::parse {output expect may_fail {where output}} {
         if {![string is double -strict $value]} {
             error "squirl spice: unparsed value in $where: [string trim $line]"
         }
-        dict set figures [string tolower $name] $value
+        set name [string tolower $name]
+        if {$strict && $name in $expect && [dict exists $figures $name]} {
+            error "squirl spice: figure $name printed twice in $where"
+        }
+        dict set figures $name $value
     }
     foreach name [lsort -unique $failed] {
         if {$name ni $may_fail} {

@@ -7,8 +7,10 @@ proc usage {} {
   run DECK ?--include NETLIST? ?--expect NAMES? ?--may-fail NAMES? ?--bench NAME?
   bench DECK ?--corners tt,ss,ff,sf,fs? ?--temp T? ?--vdd V? ?--expect NAMES? ?--bench NAME?
                                             run a bench at each corner in parallel
-  report ?--dir FOLDER? ?--out FILE? ?--design FILE?
-                                            write the characterisation tables from saved bench runs
+  characterise ?--benches B1,B2? ?--periods N? ?--netlists DIR? ?--out DIR?
+                                            the Tcl driver: characterisation benches, saved runs in doc/runs
+  datasheet ?--runs DIR? ?--signoff DIR? ?--out FILE? ?--plots DIR?
+                                            write doc/datasheet.md and its plots from the saved runs
   size ?--design FILE? ?--sizes FILE? ?--from FILE?
                                             size comparison devices and capacitors, write the sizes file
   apply ?--sizes FILE?                      write the sizes into the xschem schematics
@@ -21,7 +23,7 @@ proc usage {} {
   jitter DECK ?--corners tt,ss,ff? ?--periods N? ?--code C? ?--seed S? ?--gain 0|1?
                                             period jitter from .noise-sized sources, with the hand figure
   times ?FOLDER?                            wall time of every bench point of a sign-off run
-  yield FOLDER --samples N                  yield of the lowv samples of a signoff sim, with its 95% bounds"
+  yield FOLDER --samples N ?--save FILE?    yield of the lowv samples of a signoff sim, with its 95% bounds"
     exit 2
 }
 
@@ -115,25 +117,45 @@ proc command_bench {arguments} {
     }
 }
 
-# REPORT
-# The tables of the characterisation benches, from the saved outputs of
-# make supply, iref and trimcodes.
-proc command_report {arguments} {
+# CHARACTERISATION
+# The Tcl driver: every characterisation bench in one pool of workers, each
+# bench's saved run written to the output folder.
+proc command_characterise {arguments} {
+    set all {clock tempco supply iref trimcodes jitter jitter_floor}
+    set options [option_values $arguments [dict create benches [join $all ,] periods 200 \
+        netlists [file join $::squirl::root build netlist] out [file join $::squirl::root doc runs]]]
+    set benches [split [dict get $options benches] ,]
+    set started [clock seconds]
+    set results [squirl::characterise::drive [dict get $options netlists] $benches \
+        -periods [dict get $options periods]]
+    set seconds [expr {[clock seconds] - $started}]
+    set date [clock format $started -format {%Y-%m-%d %H:%M UTC} -gmt 1]
+    set workers [squirl::spice::workers]
+    set tool "Tcl driver (squirl characterise), plain ngspice, one thread a run, $workers workers"
+    file mkdir [dict get $options out]
+    dict for {bench corners} $results {
+        set command "squirl characterise --benches [join $benches ,] --periods [dict get $options periods]"
+        squirl::characterise::save [file join [dict get $options out] $bench.txt] $command $date $tool $corners
+    }
+    puts "characterise: [join $benches {, }] in $seconds s of wall time on $workers workers"
+}
+
+# DATASHEET
+proc command_datasheet {arguments} {
     set options [option_values $arguments [dict create \
-        dir [file join $::squirl::root build characterise] \
-        out [file join $::squirl::root doc sweeps.md] \
+        runs [file join $::squirl::root doc runs] \
+        signoff [file join $::squirl::root build signoff latch_osc] \
+        out [file join $::squirl::root doc datasheet.md] \
+        plots [file join $::squirl::root doc datasheet] \
         design [file join $::squirl::root design latch_osc.design.tcl]]]
     set design [squirl::size::read_design [dict get $options design]]
-    set outputs {}
-    foreach bench {supply iref trimcodes} {
-        lappend outputs [squirl::characterise::read_output [file join [dict get $options dir] $bench.txt]]
-    }
-    set text [squirl::characterise::report {*}$outputs [dict get $design frequency_mhz] \
-        "`make report` (`tclsh squirl/squirl.tcl report`)"]
-    set handle [open [dict get $options out] w]
-    puts -nonewline $handle $text
-    close $handle
-    puts "wrote [dict get $options out]"
+    set scratch [file join $::squirl::root build datasheet]
+    set cace [squirl::datasheet::build [dict get $options runs] [dict get $options signoff] \
+        [dict get $options out] [dict get $options plots] $scratch [dict get $design frequency_mhz] \
+        "`make datasheet` (`tclsh squirl/squirl.tcl datasheet`)"]
+    puts "datasheet: [dict get $options out], tables by the Tcl driver (squirl characterise) and signoff;\
+        [dict get $cace clock tool] [dict get $cace clock outcome] on the clock bench at tt and\
+        [dict get $cace spread outcome] on row b at the five corners, and made no table"
 }
 
 # SIZE
@@ -263,7 +285,7 @@ proc command_times {arguments} {
 proc command_yield {arguments} {
     if {[llength $arguments] < 1} usage
     set folder [lindex $arguments 0]
-    set options [option_values [lrange $arguments 1 end] [dict create samples ""]]
+    set options [option_values [lrange $arguments 1 end] [dict create samples "" save ""]]
     set may_fail [squirl::spice::bench_may_fail [file join $::squirl::root signoff latch_osc.toml] lowv]
     set results [squirl::yield::samples $folder [dict get $options samples] $may_fail]
     set outcomes [lmap figures $results {dict get $figures trimmed_ok}]
@@ -275,17 +297,35 @@ proc command_yield {arguments} {
     foreach figures $results {
         if {abs([dict get $figures error_1v8_pct]) <= 1.0} {incr kept}
     }
-    puts [format "samples = %d" $count]
-    puts [format "trimmed_ok = %d" $good]
-    puts [format "yield = %.4f" $share]
-    puts [format "yield_low_95 = %.4f" $low]
-    puts [format "yield_high_95 = %.4f" $high]
-    puts [format "kept_with_1v8_code = %.4f" [expr {double($kept) / $count}]]
     set times [squirl::runtime::summary [squirl::runtime::points [file dirname $folder]]]
+    set lines [list "samples = $count" "trimmed_ok = $good" [format "yield = %.4f" $share] \
+        [format "yield_low_95 = %.4f" $low] [format "yield_high_95 = %.4f" $high] \
+        [format "kept_with_1v8_code = %.4f" [expr {double($kept) / $count}]]]
     foreach row $times {
         lassign $row bench points mean longest where
-        puts [format "wall_per_sample_s = %.1f" $mean]
-        puts [format "wall_longest_sample_s = %d" $longest]
+        lappend lines [format "wall_per_sample_s = %.1f" $mean] \
+            [format "wall_longest_sample_s = %d" $longest]
+    }
+    foreach line $lines {
+        puts $line
+    }
+    # The saved run keeps every sample, under the corner of the run.
+    if {[dict get $options save] ne ""} {
+        set sample 0
+        foreach figures $results {
+            incr sample
+            foreach name {freq_mhz code error_1v8_pct} {
+                lappend lines "sample_${sample}_$name = [dict get $figures $name]"
+            }
+        }
+        set newest 0
+        foreach log [glob -nocomplain [file join $folder * run.log]] {
+            set newest [expr {max($newest, [file mtime $log])}]
+        }
+        squirl::characterise::save [dict get $options save] \
+            "squirl yield $folder --samples [dict get $options samples]" \
+            [clock format $newest -format {%Y-%m-%d %H:%M UTC} -gmt 1] \
+            "signoff sim of the lowv bench, tallied by squirl yield" [dict create ss $lines]
     }
 }
 
@@ -331,7 +371,8 @@ switch -- $command {
     times { command_times $arguments }
     yield { command_yield $arguments }
     bench { command_bench $arguments }
-    report { command_report $arguments }
+    characterise { command_characterise $arguments }
+    datasheet { command_datasheet $arguments }
     jitter { command_jitter $arguments }
     default usage
 }

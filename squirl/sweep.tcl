@@ -10,14 +10,8 @@ proc ::squirl::sweep::models {corner} {
 }
 
 proc ::squirl::sweep::netlist_text {} {
-    set path [file join $::squirl::root build netlist latch_osc.spice]
-    if {![file readable $path]} {
-        error "squirl sweep: cannot read $path (run make netlist)"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
+    return [::squirl::file_text [file join $::squirl::root build netlist latch_osc.spice] \
+        "squirl sweep (run make netlist)"]
 }
 
 # Trim pins as DC sources that alter can set.

@@ -251,8 +251,8 @@ proc saved_benches {} {
     return $outputs
 }
 
-test bench-7.1 {the report gives each corner's sensitivities, best code and steps} -body {
-    set text [squirl::characterise::report {*}[saved_benches] 10.0 "make report"]
+test bench-7.1 {the sweep tables give each corner's sensitivities, best code and steps} -body {
+    set text [join [squirl::characterise::sweep_sections {*}[saved_benches] 10.0] \n]
     set rows {}
     foreach line [split $text \n] {
         if {[regexp {^\| (tt|ss) \|} $line]} {
@@ -262,10 +262,10 @@ test bench-7.1 {the report gives each corner's sensitivities, best code and step
     set rows
 } -result {{| tt | 10 | 9.800 | 9.900 | 10.000 | 10.100 | 10.200 | +2.00 |} {| ss | 10 | 9.800 | 9.900 | 10.000 | 10.100 | 10.200 | +2.00 |} {| tt | 30.00 | 30.00 | 30.00 | 30.00 | 30.00 |} {| ss | 30.00 | 30.00 | 30.00 | 30.00 | 30.00 |} {| tt | 10 | 9.500 | 10.000 | 10.500 | +10.00 |} {| ss | 10 | 9.500 | 10.000 | 10.500 | +10.00 |} {| tt | 10 | 10 | 10.000 | 0.1000 | +0.1500 (15 to 16) | +0.0500 (16 to 17) |} {| ss | none | 10 | dead | dead | dead | dead |}}
 
-test bench-7.2 {the report command fails on a missing saved run} -body {
+test bench-7.2 {the datasheet command fails on a missing saved run} -body {
     file delete -force [file join [scratch_dir] report]
     file mkdir [file join [scratch_dir] report]
-    squirl_cli report --dir [file join [scratch_dir] report] --out [file join [scratch_dir] report sweeps.md]
-} -returnCodes error -match glob -result {*cannot read*supply.txt*}
+    squirl_cli datasheet --runs [file join [scratch_dir] report] --out [file join [scratch_dir] report datasheet.md]
+} -returnCodes error -match glob -result {*cannot read*clock.txt*}
 
 cleanupTests

@@ -140,7 +140,8 @@ proc faulty_netlist {fault bench} {
     set folder [file join [scratch_dir] $fault]
     file delete -force $folder
     file mkdir $folder
-    file copy [file join $::repository xschem] [file join $::repository Makefile] $folder
+    file copy [file join $::repository xschem] [file join $::repository Makefile] \
+        [file join $::repository cace] $folder
     exec patch -p1 -s -d $folder -i [file join $::repository tests faults $fault.patch]
     exec -ignorestderr make -s -C $folder build/netlist/$bench.spice
     return [read_file [file join $folder build netlist $bench.spice]]

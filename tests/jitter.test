@@ -9,7 +9,7 @@ proc near {value expected tolerance} {
 }
 
 # STATISTICS
-test jitter-1.1 {mean, rms and cycle-to-cycle jitter of four periods worked by hand} -body {
+test jitter-1.1 {mean, rms and cycle-to-cycle jitter of four periods against their closed-form values} -body {
     set stats [squirl::jitter::statistics {100 102 98 100}]
     list [dict get $stats mean] [format %.5f [dict get $stats rms]] [format %.5f [dict get $stats c2c]] \
         [dict get $stats shortest] [dict get $stats longest]
@@ -88,7 +88,7 @@ test jitter-4.2 {a garbled density fails} -body {
 
 # WINDOW DENSITY
 # Window means 1, -1, 1, -1 over 2 s: variance 4/3, density 2 * 2 * 4/3.
-test jitter-5.1 {the density of four windows worked by hand} -body {
+test jitter-5.1 {the density of four windows against its closed form} -body {
     format %.5f [squirl::jitter::window_density {window_0 1 window_1 -1 window_2 1 window_3 -1} 4 2.0]
 } -result 5.33333
 

@@ -89,4 +89,22 @@ test spice-5.3 {a file named as the deck fails} -body {
     squirl::spice::prepare "t\n.end" [scratch_dir] ngspice {deck.spice "t\n.end\n"}
 } -returnCodes error -match glob -result {*not a plain name*}
 
+# STRICT FIGURES
+test spice-6.1 {an expected figure printed twice fails a strict run} -body {
+    squirl::spice::parse "freq_mhz = 9.97\nfreq_mhz = 9.98\n" freq_mhz {} output 1
+} -returnCodes error -match glob -result {*freq_mhz printed twice*}
+
+test spice-6.2 {a measure repeated by a loop, and not expected, is kept as its last value} -body {
+    squirl::spice::parse "rise2 = 1e-7\nrise2 = 2e-7\nfreq_mhz = 9.97\n" freq_mhz {} output 1
+} -result {rise2 2e-7 freq_mhz 9.97}
+
+test spice-6.3 {a sizing deck may print a measure again after its default} -body {
+    squirl::spice::parse "reach_0 = 1e-8\nreach_0 = 1e-8\n" reach_0 {}
+} -result {reach_0 1e-8}
+
+test spice-6.4 {a strict run fails on a missing figure and on a garbled one} -body {
+    list [catch {squirl::spice::parse "code = 5\n" {freq_mhz code} {} output 1}] \
+        [catch {squirl::spice::parse "freq_mhz = 9.9x\n" freq_mhz {} output 1}]
+} -result {1 1}
+
 cleanupTests

@@ -1,0 +1,472 @@
+package require csv
+
+namespace eval ::squirl::datasheet {
+    variable table_header {Row Limit Worst Unit Where Least Greatest Status}
+    variable temperatures {m40 -40 0 0 27 27 85 85 125 125}
+    variable plots {freq_temperature freq_supply freq_code jitter_histogram yield_histogram}
+}
+
+# SIGN-OFF TABLE
+# signoff's spec/table.md: its header, then one row a line with as many
+# cells. Returns the rows as lists of cells.
+proc ::squirl::datasheet::read_table {path} {
+    variable table_header
+    set lines [split [string trimright [::squirl::file_text $path "squirl datasheet"]] \n]
+    set rows {}
+    set number 0
+    foreach line $lines {
+        incr number
+        if {![regexp {^\|(.*)\|$} $line -> inside]} {
+            error "squirl datasheet: unparsed line $number of $path: $line"
+        }
+        set cells [lmap cell [split $inside |] {string trim $cell}]
+        if {$number == 1} {
+            if {$cells ne $table_header} {
+                error "squirl datasheet: $path has the header {$cells}, not {$table_header}"
+            }
+            continue
+        }
+        if {$number == 2} continue
+        if {[llength $cells] != [llength $table_header]} {
+            error "squirl datasheet: line $number of $path has [llength $cells] cells"
+        }
+        lappend rows $cells
+    }
+    if {$rows eq {}} {
+        error "squirl datasheet: $path holds no rows"
+    }
+    return $rows
+}
+
+# One figure of signoff's spec/values.csv, found by row and place.
+proc ::squirl::datasheet::signoff_value {path row where} {
+    set lines [split [string trimright [::squirl::file_text $path "squirl datasheet"]] \n]
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        error "squirl datasheet: $path does not start with its header"
+    }
+    set found {}
+    foreach line [lrange $lines 1 end] {
+        if {[catch {::csv::split $line} cells] || [llength $cells] != 5} {
+            error "squirl datasheet: unparsed line of $path: $line"
+        }
+        if {[lindex $cells 0] eq $row && [lindex $cells 1] eq $where} {
+            lappend found [lindex $cells 2]
+        }
+    }
+    if {[llength $found] != 1} {
+        error "squirl datasheet: $path has [llength $found] values of $row at $where, not one"
+    }
+    set value [lindex $found 0]
+    if {![string is double -strict $value]} {
+        error "squirl datasheet: $row at $where is $value in $path"
+    }
+    return $value
+}
+
+# DRIVER AGAINST SIGN-OFF
+# ngspice prints a figure with seven significant digits, so two runs of the
+# same point agree when they differ by at most half a unit of the seventh.
+proc ::squirl::datasheet::agree {driver signoff} {
+    foreach value [list $driver $signoff] {
+        if {![string is double -strict $value] || $value == 0} {
+            error "squirl datasheet: $value cannot be compared"
+        }
+    }
+    set unit [expr {10.0 ** (floor(log10(abs($signoff))) - 6)}]
+    return [expr {abs($driver - $signoff) <= 0.5 * $unit * (1 + 1e-9)}]
+}
+
+# CACE OUTCOME
+# The saved outcome of the CACE trial: command, date and tool lines, then
+# `outcome: ran` with CACE's result lines, or `outcome: failed` with its
+# error lines.
+proc ::squirl::datasheet::read_cace {path} {
+    set text [::squirl::file_text $path "squirl datasheet"]
+    set result [dict create command "" date "" tool "" outcome "" error {} result {}]
+    set number 0
+    foreach line [split [string trimright $text] \n] {
+        incr number
+        if {[regexp {^# (command|date|tool): (.+)$} $line -> key value]} {
+            dict set result $key $value
+        } elseif {[regexp {^outcome: (ran|failed)$} $line -> value]} {
+            dict set result outcome $value
+        } elseif {[regexp {^(error|result): (.+)$} $line -> key value]} {
+            dict lappend result $key $value
+        } else {
+            error "squirl datasheet: unparsed line $number of $path: $line"
+        }
+    }
+    foreach key {command date tool outcome} {
+        if {[dict get $result $key] eq ""} {
+            error "squirl datasheet: no $key line in $path"
+        }
+    }
+    if {[dict get $result outcome] eq "failed" && [dict get $result error] eq {}} {
+        error "squirl datasheet: $path says CACE failed but gives no error"
+    }
+    if {[dict get $result outcome] eq "ran" && [dict get $result result] eq {}} {
+        error "squirl datasheet: $path says CACE ran but gives no result"
+    }
+    return $result
+}
+
+# PLOTS
+# Data files and one gnuplot script in a scratch folder, PNG files in the
+# plot folder. Every PNG must come out.
+proc ::squirl::datasheet::write_data {folder name rows} {
+    set handle [open [file join $folder $name.dat] w]
+    foreach row $rows {
+        puts $handle [join $row " "]
+    }
+    close $handle
+    return [file join $folder $name.dat]
+}
+
+proc ::squirl::datasheet::plot_script {data plots corners jitter_corners} {
+    set lines [list "set terminal png size 720,480 font ',11'" "set grid" "set key outside right"]
+    set style "with linespoints pointtype 7 pointsize 0.8"
+
+    lappend lines "set output '[file join $plots freq_temperature.png]'" \
+        "set xlabel 'temperature (C)'" "set ylabel 'frequency (MHz)'" \
+        "set title 'Frequency against temperature, trimmed at 27 C, 1.8 V'"
+    set parts {}
+    set column 2
+    foreach corner $corners {
+        lappend parts "'[dict get $data temperature]' using 1:$column $style title '$corner'"
+        incr column
+    }
+    lappend lines "plot [join $parts {, }]"
+
+    lappend lines "set output '[file join $plots freq_supply.png]'" \
+        "set xlabel 'VDD (V)'" "set title 'Frequency against supply, trimmed at 27 C, 1.8 V'"
+    set parts {}
+    set column 2
+    foreach corner $corners {
+        lappend parts "'[dict get $data supply]' using 1:$column $style title '$corner'"
+        incr column
+    }
+    lappend lines "plot [join $parts {, }]"
+
+    lappend lines "set output '[file join $plots freq_code.png]'" \
+        "set xlabel 'trim code'" "set title 'Frequency against trim code, 27 C, 1.8 V'"
+    set parts {}
+    set column 2
+    foreach corner $corners {
+        lappend parts "'[dict get $data code]' using 1:$column $style title '$corner'"
+        incr column
+    }
+    lappend lines "plot [join $parts {, }]"
+
+    lappend lines "set output '[file join $plots jitter_histogram.png]'" \
+        "set xlabel 'period minus mean period (ps)'" "set ylabel 'periods'" \
+        "set title 'Period histogram, 200 periods each, 10 ps bins'" \
+        "set style fill transparent solid 0.35" "binwidth = 10" "set boxwidth binwidth" \
+        "bin(x) = binwidth * floor(x / binwidth) + binwidth / 2.0"
+    set parts {}
+    set column 1
+    foreach corner $jitter_corners {
+        lappend parts "'[dict get $data jitter]' using (bin(\$$column)):(1.0) smooth frequency with boxes title '$corner'"
+        incr column
+    }
+    lappend lines "plot [join $parts {, }]"
+
+    lappend lines "set output '[file join $plots yield_histogram.png]'" \
+        "set xlabel 'frequency with its own code (MHz)'" "set ylabel 'samples'" \
+        "set xrange \[9.88:10.12\]" \
+        "set title 'Mismatch samples at ss, 27 C, 1.62 V, 2 kHz bins, limits of row e dashed'" \
+        "set style fill solid 0.5" "binwidth = 0.002" "set boxwidth binwidth" \
+        "set arrow 1 from 9.9, graph 0 to 9.9, graph 1 nohead dashtype 2" \
+        "set arrow 2 from 10.1, graph 0 to 10.1, graph 1 nohead dashtype 2" \
+        "plot '[dict get $data yield]' using (bin(\$1)):(1.0) smooth frequency with boxes notitle" \
+        "unset output"
+    return [join $lines \n]\n
+}
+
+proc ::squirl::datasheet::run_gnuplot {script folder} {
+    set program [auto_execok gnuplot]
+    if {$program eq ""} {
+        error "squirl datasheet: gnuplot not found"
+    }
+    set path [file join $folder plots.gp]
+    set handle [open $path w]
+    puts -nonewline $handle $script
+    close $handle
+    if {[catch {exec -ignorestderr -- {*}$program $path 2>@1} output]} {
+        error "squirl datasheet: gnuplot failed: $output"
+    }
+}
+
+# TABLE HELPERS
+proc ::squirl::datasheet::row {cells} {
+    return "| [join $cells { | }] |"
+}
+
+proc ::squirl::datasheet::rule {count} {
+    return [row [lrepeat $count ---]]
+}
+
+proc ::squirl::datasheet::run_line {output} {
+    return "`[dict get $output command]`, [dict get $output date]"
+}
+
+# DATASHEET
+# The saved runs of one folder: each file, and the corners it must hold.
+proc ::squirl::datasheet::read_runs {folder} {
+    set corners $::squirl::characterise::corners
+    set runs [dict create]
+    foreach {name wanted} [list clock tt tempco $corners supply $corners iref $corners \
+            trimcodes $corners jitter {tt ss ff} jitter_floor tt yield500 ss] {
+        dict set runs $name [::squirl::characterise::read_output [file join $folder $name.txt] $wanted]
+    }
+    return $runs
+}
+
+proc ::squirl::datasheet::signoff_run {folder} {
+    set path [file join $folder report.json]
+    set text [::squirl::file_text $path "squirl datasheet"]
+    foreach key {version verdict} {
+        if {![regexp "\"$key\": \"(\[^\"\]+)\"" $text -> value]} {
+            error "squirl datasheet: no $key in $path"
+        }
+        dict set result $key $value
+    }
+    dict set result date [clock format [file mtime $path] -format {%Y-%m-%d %H:%M UTC} -gmt 1]
+    return $result
+}
+
+proc ::squirl::datasheet::cace_lines {trial what} {
+    set lines [list "[dict get $trial tool] on $what (`[dict get $trial command]`,\
+        [dict get $trial date]): [dict get $trial outcome]." ""]
+    foreach line [concat [dict get $trial result] [dict get $trial error]] {
+        lappend lines "    $line"
+    }
+    return [concat $lines [list ""]]
+}
+
+proc ::squirl::datasheet::text {runs rows signoff cace agreement plots target generator} {
+    variable temperatures
+    set corners $::squirl::characterise::corners
+    set figure ::squirl::characterise::figure
+    set lines {}
+
+    lappend lines "# latch_osc datasheet" ""
+    lappend lines "Generated by $generator from the sign-off tables and the saved runs in\
+        `doc/runs/`. Rerun it rather than edit this file." ""
+    lappend lines "latch_osc is a trimmed $target MHz relaxation clock for SKY130 1.8 V devices. A trimmed\
+        current charges two timing capacitors in turn, a latch compares each ramp with the\
+        threshold of its comparison device, and a divider gives CLK a 50% duty cycle. A tester\
+        sets the five-bit code at 27 C and 1.8 V, and the clock is later calibrated against a\
+        crystal." ""
+    lappend lines "## Pins" ""
+    lappend lines [row {Pin Direction Function}] [rule 3]
+    foreach pin {
+        {VDD supply {1.8 V, 1.62 to 1.98 V}}
+        {VSS ground {}}
+        {IREF input {reference current, 2 uA into the pin}}
+        {EN input {high runs the clock, low holds it}}
+        {TRIM[4:0] input {trim code, 0 to 31, higher is faster}}
+        {CLK output {clock, 50% duty cycle, 50 fF load in the benches}}} {
+        lappend lines [row $pin]
+    }
+
+    # SPECIFICATION
+    lappend lines "" "## Specification" ""
+    lappend lines "Figures of `signoff run signoff/latch_osc.toml` (signoff\
+        [dict get $signoff version], verdict [dict get $signoff verdict], report of\
+        [dict get $signoff date]). The block is not laid out yet, so every row is judged on the\
+        schematic of latch_osc." ""
+    lappend lines [row {Row Limit Figure Unit Where Status}] [rule 6]
+    foreach cells $rows {
+        lassign $cells name limit worst unit where least greatest status
+        lappend lines [row [list $name $limit $worst $unit $where $status]]
+    }
+
+    # TOOLS
+    lappend lines "" "## Tools" ""
+    lappend lines [row {Table {Made by}}] [rule 2]
+    lappend lines [row {Specification {signoff run, with its own ngspice runs of the benches}}]
+    lappend lines [row {{Temperature, supply, reference current, trim code, period jitter}\
+        {Tcl driver (`squirl characterise`), plain ngspice, one thread a run}}]
+    lappend lines [row {{Low-voltage yield} {signoff sim of the lowv bench, tallied by `squirl yield`}}]
+    lappend lines ""
+    lappend lines {*}[cace_lines [dict get $cace clock] "the clock bench at tt, 27 C, 1.8 V"]
+    lappend lines {*}[cace_lines [dict get $cace spread] "row b at the five corners, whose tt\
+        points come first"]
+    lappend lines "The bench decks fix the tt models, which a CACE template cannot swap, and\
+        the jitter bench needs Squirl to place its noise sources, so the driver makes\
+        every table but the specification." "" "The Tcl driver's clock bench at tt gives [format %.7g [dict get $agreement driver]] MHz and\
+        signoff's row a [dict get $agreement signoff] MHz. They agree to the seven digits that\
+        ngspice prints." ""
+
+    # TEMPERATURE
+    set tempco [dict get $runs tempco]
+    lappend lines "## Temperature" ""
+    lappend lines "Each corner is trimmed at 27 C and 1.8 V and runs with that code from -40 to\
+        125 C. TC is the box coefficient over that range. Run: [run_line $tempco]." ""
+    lappend lines [row [list Corner Code {*}[lmap {name celsius} $temperatures {set _ "$celsius C"}] {TC ppm/C}]]
+    lappend lines [rule [expr {3 + [llength $temperatures] / 2}]]
+    foreach corner $corners {
+        set cells [list $corner [expr {int([$figure $tempco $corner code])}]]
+        foreach {name celsius} $temperatures {
+            lappend cells [::squirl::characterise::mhz [$figure $tempco $corner freq_${name}_mhz]]
+        }
+        lappend cells [format %.1f [$figure $tempco $corner tc_ppm]]
+        lappend lines [row $cells]
+    }
+    set pairs {}
+    foreach corner $corners {
+        foreach {name celsius} $temperatures {
+            lappend pairs "$corner, $celsius C" [$figure $tempco $corner freq_${name}_mhz]
+        }
+    }
+    lassign [::squirl::characterise::extreme $pairs least] low_where low
+    lassign [::squirl::characterise::extreme $pairs greatest] high_where high
+    lappend lines "" "Over the five corners from -40 to 125 C the frequency stays within\
+        [format %.3f $low] MHz ($low_where) and [format %.3f $high] MHz ($high_where)." ""
+    lappend lines "!\[Frequency against temperature\]([file join $plots freq_temperature.png])" ""
+
+    # SWEEPS
+    lappend lines {*}[::squirl::characterise::sweep_sections [dict get $runs supply] \
+        [dict get $runs iref] [dict get $runs trimcodes] $target]
+    lappend lines "" "Runs: supply [run_line [dict get $runs supply]], reference current\
+        [run_line [dict get $runs iref]], trim code [run_line [dict get $runs trimcodes]]." ""
+    lappend lines "!\[Frequency against supply\]([file join $plots freq_supply.png])" ""
+    lappend lines "!\[Frequency against trim code\]([file join $plots freq_code.png])" ""
+
+    # JITTER
+    set jitter [dict get $runs jitter]
+    set silent [dict get $runs jitter_floor]
+    lappend lines "## Period jitter" ""
+    lappend lines "Each corner is trimmed at 27 C and 1.8 V and runs\
+        [expr {int([$figure $jitter tt periods])}] CLK periods with noise sources sized from the\
+        `.noise` densities of the charging source and the comparison devices (seed 1). The hand\
+        figure is that of the charging source alone. Run: [run_line $jitter]." ""
+    lappend lines [row {Corner Code MHz {rms period jitter ps} {cycle-to-cycle ps} {hand figure ps} \
+        {shortest ns} {longest ns}}] [rule 8]
+    foreach corner {tt ss ff} {
+        lappend lines [row [list $corner [expr {int([$figure $jitter $corner code])}] \
+            [format %.3f [$figure $jitter $corner freq_mhz]] [$figure $jitter $corner rms_ps] \
+            [$figure $jitter $corner c2c_ps] [$figure $jitter $corner hand_ps] \
+            [$figure $jitter $corner shortest_ns] [$figure $jitter $corner longest_ns]]]
+    }
+    lassign [::squirl::characterise::extreme [concat {*}[lmap corner {tt ss ff} {
+        list $corner [$figure $jitter $corner rms_ps]}]] greatest] worst_corner worst
+    lappend lines "" "The largest rms period jitter is $worst ps at $worst_corner, [format %.3f \
+        [expr {$worst / [$figure $jitter $worst_corner mean_ns] / 10.0}]]% of the period."
+    lappend lines "" "With its sources silent the bench gives [$figure $silent tt rms_ps] ps rms at tt, its\
+        own numerical floor (run: [run_line $silent])." ""
+    lappend lines "!\[Period histogram\]([file join $plots jitter_histogram.png])" ""
+
+    # YIELD
+    set yield [dict get $runs yield500]
+    set samples [expr {int([$figure $yield ss samples])}]
+    lappend lines "## Low-voltage yield" ""
+    lappend lines "Mismatch samples at ss, 27 C, 1.62 V, each trimmed to its own best code as a tester\
+        sets it. Run: [run_line $yield]." ""
+    lappend lines [row {Figure Value}] [rule 2]
+    lappend lines [row [list {samples within 1% of 10 MHz with their own code} \
+        "[expr {int([$figure $yield ss trimmed_ok])}] of $samples"]]
+    lappend lines [row [list {yield, 95% Wilson interval} [format "%.3f, %.3f to %.3f" \
+        [$figure $yield ss yield] [$figure $yield ss yield_low_95] [$figure $yield ss yield_high_95]]]]
+    lappend lines [row [list {kept within 1% at 1.62 V with the code trimmed at 1.8 V} \
+        [format %.1f%% [expr {100.0 * [$figure $yield ss kept_with_1v8_code]}]]]]
+    lappend lines "" "!\[Yield histogram\]([file join $plots yield_histogram.png])" ""
+
+    # RUNS
+    lappend lines "## Runs" ""
+    lappend lines [row {Run Command Date Tool}] [rule 4]
+    lappend lines [row [list signoff "`signoff run signoff/latch_osc.toml`" [dict get $signoff date] \
+        "signoff [dict get $signoff version]"]]
+    dict for {name output} $runs {
+        lappend lines [row [list $name "`[dict get $output command]`" [dict get $output date] \
+            [dict get $output tool]]]
+    }
+    foreach trial {clock spread} {
+        set record [dict get $cace $trial]
+        lappend lines [row [list cace-$trial "`[dict get $record command]`" [dict get $record date] \
+            [dict get $record tool]]]
+    }
+    return [join $lines \n]\n
+}
+
+# One row a point: its x value, then the figure of each corner. points
+# pairs each name that the figure's pattern takes with its x value.
+proc ::squirl::datasheet::corner_rows {output points pattern} {
+    set rows {}
+    foreach {name x} $points {
+        set cells [list $x]
+        foreach corner $::squirl::characterise::corners {
+            lappend cells [::squirl::characterise::figure $output $corner [format $pattern $name]]
+        }
+        lappend rows $cells
+    }
+    return $rows
+}
+
+# The plot data of the saved runs, one file a plot.
+proc ::squirl::datasheet::plot_data {runs folder} {
+    variable temperatures
+    set figure ::squirl::characterise::figure
+    set data [dict create]
+
+    dict set data temperature [write_data $folder temperature \
+        [corner_rows [dict get $runs tempco] $temperatures freq_%s_mhz]]
+    dict set data supply [write_data $folder supply \
+        [corner_rows [dict get $runs supply] $::squirl::characterise::supplies freq_%s_mhz]]
+    set codes {}
+    for {set code 0} {$code < 32} {incr code} {
+        lappend codes [format %02d $code] $code
+    }
+    dict set data code [write_data $folder code [corner_rows [dict get $runs trimcodes] $codes freq_c%s_mhz]]
+
+    set jitter [dict get $runs jitter]
+    set count [expr {int([$figure $jitter tt periods])}]
+    set rows {}
+    for {set k 1} {$k <= $count} {incr k} {
+        set cells {}
+        foreach corner {tt ss ff} {
+            lappend cells [format %.2f [expr {1000.0 * ([$figure $jitter $corner period_$k] \
+                - [$figure $jitter $corner mean_ns])}]]
+        }
+        lappend rows $cells
+    }
+    dict set data jitter [write_data $folder jitter $rows]
+
+    set yield [dict get $runs yield500]
+    set rows {}
+    for {set k 1} {$k <= int([$figure $yield ss samples])} {incr k} {
+        lappend rows [list [$figure $yield ss sample_${k}_freq_mhz]]
+    }
+    dict set data yield [write_data $folder yield $rows]
+    return $data
+}
+
+proc ::squirl::datasheet::build {runs_folder signoff_folder out plots scratch target generator} {
+    set runs [read_runs $runs_folder]
+    set rows [read_table [file join $signoff_folder spec table.md]]
+    set signoff [signoff_run $signoff_folder]
+    set cace [dict create clock [read_cace [file join $runs_folder cace-clock.txt]] \
+        spread [read_cace [file join $runs_folder cace-spread.txt]]]
+    set driver [::squirl::characterise::figure [dict get $runs clock] tt freq_mhz]
+    set reference [signoff_value [file join $signoff_folder spec values.csv] freq_tt tt]
+    if {![agree $driver $reference]} {
+        error "squirl datasheet: the driver's clock at tt ($driver MHz) and signoff's row a\
+            ($reference MHz) differ; rerun make characterise"
+    }
+    file mkdir $scratch $plots
+    set data [plot_data $runs $scratch]
+    run_gnuplot [plot_script $data $plots $::squirl::characterise::corners {tt ss ff}] $scratch
+    foreach name $::squirl::datasheet::plots {
+        set path [file join $plots $name.png]
+        if {![file exists $path] || [file size $path] == 0} {
+            error "squirl datasheet: gnuplot wrote no $path"
+        }
+    }
+    set relative [string range $plots [string length [file dirname $out]/] end]
+    set text [text $runs $rows $signoff $cace [dict create driver $driver signoff $reference] \
+        $relative $target $generator]
+    set handle [open $out w]
+    puts -nonewline $handle $text
+    close $handle
+    return $cace
+}

@@ -1,0 +1,196 @@
+source [file join [file dirname [info script]] common.tcl]
+
+proc scratch_file {name text} {
+    set path [file join [scratch_dir] $name]
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+set table_head "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
+
+# SIGN-OFF TABLE
+test datasheet-1.1 {a row of the sign-off table reads as its eight cells} -body {
+    squirl::datasheet::read_table [scratch_file table_good.md \
+        "$table_head| a) frequency | at least 9.9 | 9.97 | MHz | tt | 9.97 | 9.97 | met |\n"]
+} -result {{{a) frequency} {at least 9.9} 9.97 MHz tt 9.97 9.97 met}}
+
+test datasheet-1.2 {another header fails} -body {
+    squirl::datasheet::read_table [scratch_file table_header.md \
+        "| Row | Limit | Figure |\n|---|---|---|\n| a | 1 | 2 |\n"]
+} -returnCodes error -match glob -result {*has the header*}
+
+test datasheet-1.3 {a row with a cell missing fails} -body {
+    squirl::datasheet::read_table [scratch_file table_short.md \
+        "$table_head| a) frequency | at least 9.9 | 9.97 | MHz | tt | 9.97 | met |\n"]
+} -returnCodes error -match glob -result {*line 3 * has 7 cells*}
+
+test datasheet-1.4 {a line that is not a table row fails} -body {
+    squirl::datasheet::read_table [scratch_file table_text.md "${table_head}no rows today\n"]
+} -returnCodes error -match glob -result {*unparsed line 3*}
+
+test datasheet-1.5 {a missing table fails} -body {
+    squirl::datasheet::read_table [file join [scratch_dir] no_table.md]
+} -returnCodes error -match glob -result {*cannot read*}
+
+# SIGN-OFF VALUES
+set values_head "row,where,value,unit,netlist\n"
+
+test datasheet-2.1 {a value is found by row and place} -body {
+    squirl::datasheet::signoff_value [scratch_file values_good.csv \
+        "${values_head}freq_tt,tt,9.9685869887,MHz,schematic\nspread,tt temp=-40 vdd=1.62,9.82,MHz,schematic\n"] \
+        freq_tt tt
+} -result 9.9685869887
+
+test datasheet-2.6 {a quoted place with a comma reads whole} -body {
+    squirl::datasheet::signoff_value [scratch_file values_quoted.csv \
+        "${values_head}yield_ss_1v62,\"ss_1v62, mean of 40 samples\",1.0,,schematic\n"] \
+        yield_ss_1v62 {ss_1v62, mean of 40 samples}
+} -result 1.0
+
+test datasheet-2.7 {a line with a field too many fails} -body {
+    squirl::datasheet::signoff_value [scratch_file values_long.csv \
+        "${values_head}freq_tt,tt,9.96,MHz,schematic,extra\n"] freq_tt tt
+} -returnCodes error -match glob -result {*unparsed line*}
+
+test datasheet-2.2 {a value given twice fails} -body {
+    squirl::datasheet::signoff_value [scratch_file values_twice.csv \
+        "${values_head}freq_tt,tt,9.96,MHz,schematic\nfreq_tt,tt,9.97,MHz,schematic\n"] freq_tt tt
+} -returnCodes error -match glob -result {*2 values of freq_tt at tt*}
+
+test datasheet-2.3 {a missing value fails} -body {
+    squirl::datasheet::signoff_value [scratch_file values_none.csv \
+        "${values_head}spread,tt,9.82,MHz,schematic\n"] freq_tt tt
+} -returnCodes error -match glob -result {*0 values of freq_tt at tt*}
+
+test datasheet-2.4 {a garbled value fails} -body {
+    squirl::datasheet::signoff_value [scratch_file values_garbled.csv \
+        "${values_head}freq_tt,tt,fast,MHz,schematic\n"] freq_tt tt
+} -returnCodes error -match glob -result {*freq_tt at tt is fast*}
+
+test datasheet-2.5 {a file without the header fails} -body {
+    squirl::datasheet::signoff_value [scratch_file values_headless.csv \
+        "freq_tt,tt,9.96,MHz,schematic\n"] freq_tt tt
+} -returnCodes error -match glob -result {*does not start with its header*}
+
+# AGREEMENT
+# Seven digits of 9.968587 end at 1e-6, so the two agree within 0.5e-6.
+test datasheet-3.1 {the driver's printed figure agrees with signoff's longer one} -body {
+    squirl::datasheet::agree 9.968587 9.9685869887
+} -result 1
+
+test datasheet-3.2 {a figure one unit of the seventh digit off disagrees, in either order} -body {
+    list [squirl::datasheet::agree 9.968588 9.968587] [squirl::datasheet::agree 9.968587 9.968588]
+} -result {0 0}
+
+test datasheet-3.3 {a figure just inside half a unit agrees} -body {
+    squirl::datasheet::agree 9.9685874 9.968587
+} -result 1
+
+test datasheet-3.4 {a garbled figure fails} -body {
+    squirl::datasheet::agree 9.97x 9.968587
+} -returnCodes error -match glob -result {*cannot be compared*}
+
+# CACE OUTCOME
+test datasheet-4.1 {a failed trial reads with its error lines} -body {
+    set cace [squirl::datasheet::read_cace [scratch_file cace_failed.txt \
+        "# command: make cace-clock\n# date: 2000-01-01 00:00 UTC\n# tool: CACE 2.13.0\noutcome: failed\nerror: no such file\nerror: second line\n"]]
+    list [dict get $cace outcome] [dict get $cace error]
+} -result {failed {{no such file} {second line}}}
+
+test datasheet-4.2 {a failed trial with no error fails} -body {
+    squirl::datasheet::read_cace [scratch_file cace_silent.txt \
+        "# command: make cace-clock\n# date: 2000-01-01 00:00 UTC\n# tool: CACE 2.13.0\noutcome: failed\n"]
+} -returnCodes error -match glob -result {*gives no error*}
+
+test datasheet-4.4 {a trial that ran reads with its results} -body {
+    set cace [squirl::datasheet::read_cace [scratch_file cace_ran.txt \
+        "# command: make cace-clock\n# date: 2000-01-01 00:00 UTC\n# tool: CACE 2.13.0\noutcome: ran\nresult: freq = 9.97E+06\n"]]
+    list [dict get $cace outcome] [dict get $cace result]
+} -result {ran {{freq = 9.97E+06}}}
+
+test datasheet-4.5 {a trial that ran with no result fails} -body {
+    squirl::datasheet::read_cace [scratch_file cace_empty.txt \
+        "# command: make cace-clock\n# date: 2000-01-01 00:00 UTC\n# tool: CACE 2.13.0\noutcome: ran\n"]
+} -returnCodes error -match glob -result {*gives no result*}
+
+test datasheet-4.3 {a garbled line fails} -body {
+    squirl::datasheet::read_cace [scratch_file cace_garbled.txt \
+        "# command: make cace-clock\n# date: 2000-01-01 00:00 UTC\n# tool: CACE 2.13.0\noutcome: maybe\n"]
+} -returnCodes error -match glob -result {*unparsed line 4*}
+
+# WORST OF A TABLE
+test datasheet-5.1 {the least and greatest of unequal values, in both orders} -body {
+    list [squirl::characterise::extreme {tt 9.97 ss 9.82 ff 10.16} least] \
+        [squirl::characterise::extreme {ff 10.16 ss 9.82 tt 9.97} least] \
+        [squirl::characterise::extreme {tt 9.97 ss 9.82 ff 10.16} greatest] \
+        [squirl::characterise::extreme {ff 10.16 ss 9.82 tt 9.97} greatest]
+} -result {{ss 9.82} {ss 9.82} {ff 10.16} {ff 10.16}}
+
+test datasheet-5.2 {the first of equal values is kept} -body {
+    squirl::characterise::extreme {tt 9.9 ss 9.9} least
+} -result {tt 9.9}
+
+test datasheet-5.3 {a garbled value fails} -body {
+    squirl::characterise::extreme {tt 9.97 ss slow} least
+} -returnCodes error -match glob -result {*value slow at ss*}
+
+test datasheet-5.4 {no values fail} -body {
+    squirl::characterise::extreme {} greatest
+} -returnCodes error -match glob -result {*no pairs*}
+
+# DRIVER
+test datasheet-6.1 {an unknown bench fails} -body {
+    squirl::characterise::drive [file join $::repository build netlist] {clock nokit}
+} -returnCodes error -match glob -result {*unknown bench nokit*}
+
+test datasheet-6.2 {a bench given twice fails} -body {
+    squirl::characterise::drive [file join $::repository build netlist] {clock clock}
+} -returnCodes error -match glob -result {*once each*}
+
+test datasheet-6.3 {a saved run reads only the corners asked for} -body {
+    set path [scratch_file corners_ss.txt "# command: squirl yield\n# date: 2000-01-01 00:00 UTC\n# tool: signoff\nss samples = 500\n"]
+    dict get [squirl::characterise::read_output $path ss] figures
+} -result {ss {samples 500}}
+
+# DATASHEET FROM THE SAVED RUNS
+# The committed runs of doc/runs with the spec table and values of a
+# sign-off run (tests/fixtures/signoff_run) and a report naming its verdict.
+proc datasheet_case {} {
+    set folder [file join [scratch_dir] datasheet_case]
+    file delete -force $folder
+    file mkdir [file join $folder signoff]
+    file copy [file join $::repository tests fixtures signoff_run spec] [file join $folder signoff spec]
+    file copy [case_file signoff_report.json] [file join $folder signoff report.json]
+    return $folder
+}
+
+test datasheet-7.1 {the datasheet holds every section and its five plots} -body {
+    set folder [datasheet_case]
+    squirl::datasheet::build [file join $::repository doc runs] [file join $folder signoff] \
+        [file join $folder datasheet.md] [file join $folder plots] [file join $folder scratch] 10 test
+    set text [read_file [file join $folder datasheet.md]]
+    set found {}
+    foreach heading {Pins Specification Tools Temperature Supply {Reference current} {Trim code}
+            {Period jitter} {Low-voltage yield} Runs} {
+        lappend found [regexp -line "^## $heading\$" $text]
+    }
+    foreach name $::squirl::datasheet::plots {
+        lappend found [expr {[file size [file join $folder plots $name.png]] > 0}]
+    }
+    set found
+} -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}
+
+test datasheet-7.2 {a driver clock that differs from row a stops the datasheet} -body {
+    set folder [datasheet_case]
+    set values [file join $folder signoff spec values.csv]
+    set text [read_file $values]
+    regsub -line {^freq_tt,tt,[^,]+,} $text {freq_tt,tt,9.9700000000,} text
+    scratch_file datasheet_case/signoff/spec/values.csv $text
+    squirl::datasheet::build [file join $::repository doc runs] [file join $folder signoff] \
+        [file join $folder datasheet.md] [file join $folder plots] [file join $folder scratch] 10 test
+} -returnCodes error -match glob -result {*differ; rerun make characterise*}
+
+cleanupTests

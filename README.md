@@ -66,10 +66,10 @@ Squirl runs with `tclsh squirl/squirl.tcl COMMAND`, or through make:
 | `make predict` | prints the predicted frequency, TC, supply current and best code |
 | `make tcsweep` | frequency TC of the core against the comparison device's L |
 | `make check-prediction` | prediction against the clock bench of the schematic at fixed codes |
-| `make supply`, `make iref`, `make trimcodes` | own sweeps at the five corners into `build/characterise/` |
-| `make report` | writes `doc/sweeps.md` from the saved sweeps |
+| `make characterise` | the Tcl driver: `tempco`, `supply`, `iref` and `trimcode` at the five corners, `clock` at tt and the jitter runs, saved in `doc/runs/` |
+| `make jitter` | the jitter runs of the driver alone |
+| `make datasheet` | writes `doc/datasheet.md` and its plots from `doc/runs/` and the last sign-off run |
 | `make yield500` | the `lowv` bench on 500 mismatch samples, with the yield and its 95% bounds |
-| `make jitter` | the period-jitter bench over 200 periods at tt, ss and ff, and once with its sources silent |
 
 Squirl runs as many ngspice processes as `nproc` gives, one thread each;
 `SQUIRL_JOBS` sets another number.
@@ -84,7 +84,7 @@ Squirl runs as many ngspice processes as `nproc` gives, one thread each;
 | `lowv` | `trimmed_ok` of a mismatch sample trimmed at ss, 27 C, 1.62 V | e |
 | `tempco` | box TC over -40 to 125 C, trimmed at 27 C | TC (stretch) |
 | `startup` | start-up time, power-up with EN high, release of the both-low state | start-up (stretch), our own gates |
-| `supply`, `iref`, `trimcode` | sweeps at the five corners | none, `doc/sweeps.md` |
+| `supply`, `iref`, `trimcode` | sweeps at the five corners | none, `doc/datasheet.md` |
 | `jitter` | rms period and cycle-to-cycle jitter from noise sources sized by `.noise`, with a hand figure | none, own characterisation |
 
 The benches that trim search the code as a tester would, from two probe
@@ -154,12 +154,13 @@ been run on the present sizes, whose clock bench now searches its code.
 
 ## Period jitter
 
-`make jitter` runs the jitter bench (`squirl jitter`) at 27 C, 1.8 V, each
-corner trimmed to its own code. It runs 200 CLK periods with noise sources
-sized from `.noise` of the charging source (with its mirror chain) and of
-the comparison devices, drawn with seed 1. `doc/testbenches.md` gives the
-method. Figures of the run at the commit that wrote this table, on the
-schematic of `latch_osc`:
+The jitter bench (`squirl jitter`, or the jitter runs of `make
+characterise`) runs at 27 C, 1.8 V, each corner trimmed to its own code.
+It runs 200 CLK periods with noise sources sized from `.noise` of the
+charging source (with its mirror chain) and of the comparison devices,
+drawn with seed 1. `doc/testbenches.md` gives the method. Figures of the
+`make characterise` run saved in `doc/runs/jitter.txt` (2026-12-24 08:35
+UTC), on the schematic of `latch_osc`:
 
 | corner | code | frequency | rms period jitter | cycle-to-cycle (rms) | hand figure | periods, shortest to longest |
 |---|---|---|---|---|---|---|
@@ -173,8 +174,9 @@ schematic of `latch_osc`:
   (0.70e-24 A^2/Hz, 4.16 uA, four ramps) and 73.1 ps from its mirror chain
   (4.46e-24 A^2/Hz below 1.31 MHz). The hand figure leaves out the
   comparison devices.
-- Time: the three corners took 271 s of wall time and 795 s of CPU, about
-  265 s of CPU a corner, on 8 cores that other runs shared.
+- Time: the three corners alone (`squirl jitter --corners tt,ss,ff`, the
+  same figures) took 271 s of wall time and 795 s of CPU, about 265 s of
+  CPU a corner, on 8 cores that other runs shared.
 - The short form in `make test`, 30 periods at tt with the code of the
   sizes file (14, 10.66 MHz), gave 94.0 ps against a hand figure of
   79.6 ps.
@@ -193,7 +195,61 @@ Its commands at the commit that wrote this table, on the schematic:
 | samples within 1% at 1.62 V with the code trimmed at 1.8 V | 49.2% (largest error 1.52%) |
 | time on 6 cores (2 more busy with CI) | 36.1 min wall, 213 min of CPU, 25.6 s of CPU a sample |
 
-The yield target is not in CI.
+The yield target is not in CI. `make yield500` saves every sample in
+`doc/runs/yield500.txt` for the datasheet.
+
+## Datasheet
+
+`doc/datasheet.md` gives every bench's figures with the run that made
+each. It holds the specification rows with their limits, the tables over
+temperature, supply, reference current and trim code at the five corners,
+the jitter and the 500-sample yield. Its plots are in `doc/datasheet/`. It
+is generated from the sign-off run and the saved runs in `doc/runs/`. To
+rebuild it:
+
+    make characterise   # Tcl driver: saves doc/runs/*.txt
+    make yield500       # saves doc/runs/yield500.txt
+    make signoff        # or make test
+    make datasheet      # doc/datasheet.md and doc/datasheet/*.png
+
+| step | time on this machine |
+|---|---|
+| `make characterise` | 552 s of wall time, 1901 s of CPU, on 4 workers (2026-12-24 08:35 UTC) |
+| `make yield500` | 36.1 min of wall time on 6 cores, 213 min of CPU |
+| `signoff run` | 29.3 min on 2 cores in CI, 11.8 min on 8 shared cores |
+| `make datasheet` | a few seconds, with gnuplot |
+
+`make test` writes the datasheet again after its sign-off run. The CI log
+line that starts with `datasheet:` says which tool made its tables. The
+driver's clock at tt must agree with signoff's row a to the seven digits
+that ngspice prints, or the datasheet is not written, because the saved
+runs no longer match the design.
+
+CACE 2.13.0 runs from a venv under `build/` (`make cace-venv`, pinned,
+from PyPI, 16 s to install). `cace/latch_osc.yaml` describes every bench,
+and its templates include CACE's netlist of `latch_osc`, then the
+project's bench netlist. What ran and what failed, in `doc/runs/`:
+
+- `make cace-clock` ran the clock bench at tt, 27 C, 1.8 V in 19 s and
+  passed rows a, c and d with 9.96859 MHz, a 50.05% duty cycle, 27.93 uA
+  and code 5, the driver's figures to the digits CACE prints
+  (2026-12-24 09:02 UTC).
+- `make cace-spread` (row b at the five corners) ran the nine tt points and
+  failed at every other corner with `ERROR, library file
+  .../cace/templates/corner.lib, section definition ss not found` (and sf,
+  ff, fs). The bench decks fix the tt models in their `.lib` line, which a
+  CACE template cannot swap. The guard file stops such a run rather than
+  let it run the tt models under another corner's name (2026-12-24
+  09:01 UTC).
+- The jitter bench needs Squirl to place its noise sources, and CACE has no
+  tool that runs a command, so it stops with `Could not find template file
+  cace/templates/tb_jitter.sch` (a trial run outside the make targets).
+- CACE needs one ngspice thread a run. With the kit's init file, the
+  startup and tempco benches had not finished after 500 s on two cores.
+  With `set num_threads=1` both took 30 s.
+
+So the Tcl driver makes every table of the datasheet but the
+specification, which comes from signoff.
 
 Every row that is not met stands in `signoff/pending` with its reason.
 Test cases that fail and are kept as listed misses are named in
@@ -209,5 +265,6 @@ do not fail CI.
 | `squirl/` | the Tcl package: ngspice runner, sweeps, sizing, prediction, schematic writer |
 | `design/` | sizing targets (`latch_osc.design.tcl`) and the generated sizes |
 | `signoff/` | `latch_osc.toml`, the copied limits and the open list |
-| `doc/` | design review table, sizing notes, testbench notes, generated sweep tables |
-| `tests/` | Tcl tests, with inputs written here in `tests/cases/` |
+| `cace/` | CACE datasheet, its templates and make targets |
+| `doc/` | design review table, sizing notes, testbench notes, the generated datasheet with its plots, and in `doc/runs/` the saved characterisation runs |
+| `tests/` | Tcl tests, with inputs written here in `tests/cases/` and sign-off outputs in `tests/fixtures/` |

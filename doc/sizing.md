@@ -149,7 +149,7 @@ again. Before that, N0 alternated between 111 and 112 with the unit current.
 
 These steps are of the current, from the sweep. The frequency against the
 code at the five corners comes from the `trimcode` bench (`make
-trimcodes`, `doc/sweeps.md`). It showed that the bit-4 leg gave about 0.7
+characterise`, `doc/datasheet.md`). It showed that the bit-4 leg gave about 0.7
 of a unit too little while every leg switch was a single 0.42 um device:
 the step from code 15 to 16 was 0.020 MHz at tt and -0.019 MHz at fs,
 against about 0.073 MHz on average, so the trim was not monotonic at fs.

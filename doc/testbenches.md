@@ -115,8 +115,8 @@ design pass (a path for CS while EN is high and the mirror settles).
 
 ## Period jitter
 
-`tb_jitter` runs through `squirl jitter` (`make jitter`, and a 30-period
-short form in `make test`), because Squirl places its noise sources inside
+`tb_jitter` runs through `squirl jitter`, or the Tcl driver (`make jitter`
+for the jitter runs alone, and a 30-period short form in `make test`), because Squirl places its noise sources inside
 `latch_osc` and `osc_core` before the run. One ngspice run per corner does
 the following:
 
@@ -171,7 +171,7 @@ would carry the same samples, but its breakpoint at every sample gave the
 noise-free clock 142 ps rms of period jitter of its own (40 periods, tt,
 1 ns samples, 0.2 ns step). The filesource sets no breakpoints. The
 remaining numerical floor is the run with every gain at zero
-(`make jitter`, `--gain 0`).
+(`jitter_floor` of `make characterise`, `--gain 0` of `squirl jitter`).
 
 **Hand figure.** For white current noise on a ramp, sigma_T =
 sqrt(S_I * T_half / 2) / Ic per ramp. A CLK period holds four ramps, so its
@@ -203,17 +203,16 @@ current is not the block's, and the bench prints none.
 
 ## Own sweeps
 
-`make supply`, `make iref` and `make trimcodes` run their benches at the
-five corners with `squirl bench`, and `make report` writes the tables of
-`doc/sweeps.md` from the saved outputs. `squirl bench` swaps the corner into
-the deck's `.lib` line and appends the temperature and supply, as the
-sign-off tool does.
+The `supply`, `iref` and `trimcode` benches, and `tempco` at every corner,
+run in the Tcl driver (`make characterise`, see Characterisation below).
+Like `squirl bench`, it swaps the corner into the deck's `.lib` line and
+appends the temperature and supply, as the sign-off tool does.
 
 Two checks against second figures:
 
 - The trim search and the full code sweep agree at every corner: the
   search code of the supply bench equals the nearest code of the sweep at
-  tt, ss, ff, sf and fs (`doc/sweeps.md`). At tt both give code 5, as the
+  tt, ss, ff, sf and fs (`doc/datasheet.md`). At tt both give code 5, as the
   clock bench of the sign-off run does (9.969 MHz in both).
 - IREF moves the ramp but not the delay, so the frequency sensitivity to
   IREF is the ramp's share of the half period. At tt that is
@@ -221,3 +220,34 @@ Two checks against second figures:
   `iref` bench. The rest is the drop of the charging current through the
   mirror chain at the new current.
 
+
+## Characterisation
+
+The Tcl driver (`squirl characterise`, `make characterise`) runs every
+characterisation bench in one pool of workers. Each worker has a run folder
+of its own and runs one ngspice thread, and there are as many workers as
+`nproc` gives (`SQUIRL_JOBS` sets another number).
+
+| run | bench | corners | condition |
+|---|---|---|---|
+| `clock` | `clock` | tt | 27 C, 1.8 V |
+| `tempco` | `tempco` | all five | 1.8 V, -40 to 125 C |
+| `supply` | `supply` | all five | 27 C, 1.62 to 1.98 V |
+| `iref` | `iref` | all five | 27 C, 1.8 V, 1.9 to 2.1 uA |
+| `trimcodes` | `trimcode` | all five | 27 C, 1.8 V, every code |
+| `jitter`, `jitter_floor` | `jitter`, 200 periods | tt, ss, ff; tt silent | 27 C, 1.8 V |
+
+It saves each run in `doc/runs/` with its command, date and tool.
+`make yield500` adds `doc/runs/yield500.txt` with every sample.
+
+The driver reads a figure only when the bench prints it once. A figure
+that is missing, garbled or printed twice fails the run. A measure that a
+loop repeats, and that is not a figure of the bench, keeps its last value.
+
+`make datasheet` writes `doc/datasheet.md` and its plots (gnuplot) from the
+saved runs and from the last sign-off run's `spec/table.md` and
+`spec/values.csv`. `make test` writes it again after the sign-off run, so
+the CI log shows which tool made each table. The driver's clock at tt must
+agree with signoff's figure of row a to the seven digits that ngspice
+prints, or the datasheet is not written. The saved runs then no longer
+match the design, and `make characterise` must run again.
