@@ -43,6 +43,12 @@ $(BUILD)/layout/osc_core.gds: layout/osc_core.tcl $(SIZES)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/osc_core.tcl
 	@test -s $@
 
+# The footprint of the mirror fingers, from the kit's generator, against
+# row f before the bias block is laid out.
+.PHONY: mirror-area
+mirror-area:
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/mirror_area.tcl
+
 # SIZING
 # Squirl sizes the block from simulation and writes the sizes file, which
 # apply copies into the schematics and the layout generator reads.

@@ -103,12 +103,7 @@ proc ::squirl::characterise::read_output {path {wanted {}}} {
     if {$corners eq {}} {
         set corners $::squirl::characterise::corners
     }
-    if {![file readable $path]} {
-        error "squirl report: cannot read $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    set text [::squirl::file_text $path "squirl report"]
     set output [dict create command "" date "" tool "" figures [dict create]]
     set number 0
     foreach line [split $text \n] {

@@ -8,12 +8,7 @@ namespace eval ::squirl::size {
 # DESIGN TARGETS
 proc ::squirl::size::read_design {path} {
     variable design_keys
-    if {![file readable $path]} {
-        error "squirl design: cannot read $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    set text [::squirl::file_text $path "squirl design"]
     set interp [interp create -safe]
     if {[catch {$interp eval $text} message]} {
         interp delete $interp

@@ -1,13 +1,5 @@
 source [file join [file dirname [info script]] common.tcl]
 
-proc hold_enable_low {deck} {
-    set count [regsub -line {^VEN EN 0 .*$} $deck {VEN EN 0 DC 0} deck]
-    if {$count != 1} {
-        error "the enable source VEN was not found in the deck"
-    }
-    return $deck
-}
-
 # DEAD CLOCK
 # Every transient bench runs with EN held low, all in parallel, and must print
 # its failing figures rather than void the run.

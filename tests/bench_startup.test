@@ -117,14 +117,6 @@ test startup-1.5 {a dead clock or one below mid-supply gives the failing figures
 # The schematic bench, a copy with the both-low detector tied inactive, and
 # the bench with EN held low, two at a time.
 
-proc hold_enable_low {deck} {
-    set count [regsub -line {^VEN .*$} $deck {VEN EN 0 DC 0} deck]
-    if {$count != 1} {
-        error "the enable source VEN was not found in the deck"
-    }
-    return $deck
-}
-
 proc subcircuit {netlist name} {
     set start [string first "\n.subckt $name " $netlist]
     set end [string first "\n.ends" $netlist $start]

@@ -16,3 +16,12 @@ proc case_file {name} {
 proc scratch_dir {} {
     return [file join $::repository build tests]
 }
+
+# The deck with its enable source VEN tied low.
+proc hold_enable_low {deck} {
+    set count [regsub -line {^VEN .*$} $deck {VEN EN 0 DC 0} deck]
+    if {$count != 1} {
+        error "the enable source VEN was not found in the deck"
+    }
+    return $deck
+}

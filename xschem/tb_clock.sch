@@ -55,7 +55,7 @@ let trim_vdd = 1.8
 let trim_temp = 27
 let meas_vdd = 0
 let meas_temp = 0
-let run_reuse = 0
+let run_same = 1
 let freq_mhz = 0
 let duty_pct = 0
 let idd_ua = 0
@@ -70,20 +70,7 @@ let meas_temp = v(tsense)
 let run_code = best_code lt 0 ? 16 : best_code
 let run_vdd = meas_vdd
 let run_temp = meas_temp
-if best_code >= 0
-  if abs(meas_vdd - trim_vdd) < 1m
-    if abs(meas_temp - trim_temp) < 1m
-      let run_reuse = 1
-    end
-  end
-end
-if run_reuse
-  let run_freq = code_freq[best_code]
-  let run_duty = code_duty[best_code]
-  let run_idd = code_idd[best_code]
-else
-.include $ROOT/xschem/spice/clock_run.spice
-end
+.include $ROOT/xschem/spice/clock_at.spice
 setplot const
 if best_code >= 0
   if run_freq > 0

@@ -60,7 +60,7 @@ let run_code = 0
 let run_vdd = 0
 let run_temp = 0
 let run_iref = 0
-let run_reuse = 0
+let run_same = 0
 compose iref_ua values 1.9 2.0 2.1
 let iref_freq = vector(3) * 0
 let iref_k = 0
@@ -80,20 +80,12 @@ if best_code >= 0
     let run_iref = iref_ua[iref_k] * 1u
     let run_vdd = meas_vdd
     let run_temp = meas_temp
-    let run_reuse = 0
+    let run_same = 0
     if abs(run_iref - trim_iref) < 1p
-      if abs(run_vdd - trim_vdd) < 1m
-        if abs(run_temp - trim_temp) < 1m
-          let run_reuse = 1
-        end
-      end
+      let run_same = 1
     end
-    if run_reuse
-      let run_freq = code_freq[best_code]
-    else
-      alterparam iref = $&run_iref
-.include $ROOT/xschem/spice/clock_run.spice
-    end
+    alterparam iref = $&run_iref
+.include $ROOT/xschem/spice/clock_at.spice
     let iref_freq[iref_k] = run_freq
     let iref_k = iref_k + 1
   end

@@ -57,7 +57,7 @@ let meas_temp = 0
 let run_code = 0
 let run_vdd = 0
 let run_temp = 0
-let run_reuse = 0
+let run_same = 1
 compose supply_vdd values 1.62 1.71 1.8 1.89 1.98
 let supply_freq = vector(5) * 0
 let supply_idd = vector(5) * 0
@@ -78,20 +78,7 @@ end
 while supply_k < 5
   let run_vdd = supply_vdd[supply_k]
   let run_temp = meas_temp
-  let run_reuse = 0
-  if best_code >= 0
-    if abs(run_vdd - trim_vdd) < 1m
-      if abs(run_temp - trim_temp) < 1m
-        let run_reuse = 1
-      end
-    end
-  end
-  if run_reuse
-    let run_freq = code_freq[best_code]
-    let run_idd = code_idd[best_code]
-  else
-.include $ROOT/xschem/spice/clock_run.spice
-  end
+.include $ROOT/xschem/spice/clock_at.spice
   let supply_freq[supply_k] = run_freq
   let supply_idd[supply_k] = run_idd
   let supply_k = supply_k + 1

@@ -60,6 +60,7 @@ let tempco_min = 0
 let tempco_max = 0
 let tc_ppm = -1
 let code = -1
+let run_same = 1
 * RUN SUPPLY
 op
 let meas_vdd = @vsupply[dc]
@@ -71,15 +72,11 @@ setplot const
 if best_code >= 0
   let code = best_code
   foreach tempco_temp -40 0 27 85 125
-    if $tempco_temp = 27
-      let run_freq = code_freq[best_code]
-    else
-      let run_code = best_code
-      let run_vdd = meas_vdd
-      let run_temp = $tempco_temp
-.include $ROOT/xschem/spice/clock_run.spice
-      setplot const
-    end
+    let run_code = best_code
+    let run_vdd = meas_vdd
+    let run_temp = $tempco_temp
+.include $ROOT/xschem/spice/clock_at.spice
+    setplot const
     let tempco_freq[tempco_index] = run_freq
     let tempco_index = tempco_index + 1
   end

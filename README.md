@@ -63,6 +63,7 @@ Squirl runs with `tclsh squirl/squirl.tcl COMMAND`, or through make:
 | `make mismatch` | frequency sigma at tt and each device group's share |
 | `make mirrors` | sizes the mirror units for the mismatch target |
 | `make apply` | writes the sizes into `xschem/osc_core.sch` and `xschem/bias_trim.sch` |
+| `make mirror-area` | footprint of the charging and reference mirror fingers from the kit's generator |
 | `make predict` | prints the predicted frequency, TC, supply current and best code |
 | `make tcsweep` | frequency TC of the core against the comparison device's L |
 | `make check-prediction` | prediction against the clock bench of the schematic at fixed codes |
@@ -107,7 +108,7 @@ that Squirl sized the capacitors for and runs about 7% fast before trim.
 | c) supply current at tt, 1.8 V | 27.9 uA |
 | d) duty cycle | 49.9 to 50.2% |
 | e) yield at ss, 1.62 V, own code | 40 of 40 samples |
-| f) area | not measured, block not laid out |
+| f) area | not measured, block not laid out; `make mirror-area` gives 3266 um2 for the mirror fingers alone, so the present sizing cannot meet 3000 um2 |
 | TC at tt (stretch) | 76.3 ppm/C |
 | spread to 150 C (stretch) | missed: 10.291 MHz at fs, 150 C, 1.8 V (limit 10.2) |
 | start-up time (stretch) | 0.025 to 0.026 us |

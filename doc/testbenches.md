@@ -3,7 +3,7 @@
 Every bench is an xschem testbench (`xschem/tb_*.sch`) netlisted into a plain
 ngspice deck. The sign-off tool runs the decks of the specification rows
 with its own models, temperature, supply and mismatch seed, and Squirl runs
-the same decks for its own sweeps. The control blocks share two files of
+the same decks for its own sweeps. The control blocks share three files of
 ngspice control lines in `xschem/spice/`, which the decks include with
 `.include $ROOT/xschem/spice/NAME.spice`.
 
@@ -35,6 +35,11 @@ within 0.1%, and 0.2 ns costs about 60% of the CPU time.
 
 The run's own supply and temperature are read once at the start, from
 `@vsupply[dc]` and from a B source with `V=temper`.
+
+`clock_at.spice` runs the clock at the bench's own condition after a trim
+search. Where the code, supply and temperature are those of the search,
+and no other condition has changed (the `iref` bench clears `run_same` at
+other currents), it takes the search's own run instead.
 
 ## Trim search
 
