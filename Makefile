@@ -7,9 +7,10 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 BUILD := build
 SIZES := design/latch_osc.sizes.tcl
+SQUIRL := tclsh squirl/squirl.tcl
 
 CELLS := latch_osc osc_core
-BENCHES := tb_clock tb_lowv tb_tempco tb_startup tb_supply tb_iref tb_trimcode tb_jitter
+BENCHES := tb_clock tb_fixed tb_lowv tb_tempco tb_startup tb_supply tb_iref tb_trimcode tb_jitter
 SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)
 
 # xschem exits 1 with no netlist where HOME has no .xschem folder, and runs
@@ -43,6 +44,23 @@ $(BUILD)/layout/osc_core.gds: layout/osc_core.tcl $(SIZES)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/osc_core.tcl
 	@test -s $@
 
+# EXTRACTED CORE
+# osc_core is the one cell with a layout. Until latch_osc is laid out whole,
+# signoff simulates latch_osc from its schematic netlist with osc_core taken
+# from the extraction of osc_core's layout, so that the rows are judged with
+# the wiring that the design is centred for.
+MIXED := $(BUILD)/mixed/latch_osc.spice
+
+$(BUILD)/extracted/osc_core.spice: $(BUILD)/layout/osc_core.gds $(BUILD)/netlist/osc_core.spice
+	signoff extract signoff/latch_osc.toml osc_core
+	@test -s $@
+
+$(MIXED): $(BUILD)/netlist/latch_osc.spice $(BUILD)/extracted/osc_core.spice
+	$(SQUIRL) splice $^ $@
+
+.PHONY: mixed
+mixed: $(MIXED)
+
 # The footprint of the mirror fingers, from the kit's generator, against
 # row f before the bias block is laid out.
 .PHONY: mirror-area
@@ -52,8 +70,6 @@ mirror-area:
 # SIZING
 # Squirl sizes the block from simulation and writes the sizes file, which
 # apply copies into the schematics and the layout generator reads.
-SQUIRL := tclsh squirl/squirl.tcl
-
 size: $(BUILD)/netlist/latch_osc.spice
 	$(SQUIRL) size
 
@@ -79,7 +95,7 @@ check-prediction: netlist
 	$(SQUIRL) check
 
 # SIGN-OFF
-signoff: netlist layout
+signoff: netlist layout mixed
 	signoff run signoff/latch_osc.toml
 
 # CHARACTERISATION
@@ -88,15 +104,14 @@ CLOCK_FIGURES := --bench clock --expect freq_mhz,duty_pct,idd_ua,code
 # The clock bench at tt with the extracted osc_core inside the schematic of
 # latch_osc, while the rest of the block has no layout.
 .PHONY: core-extracted
-core-extracted: netlist layout
-	signoff extract signoff/latch_osc.toml osc_core
+core-extracted: netlist $(BUILD)/extracted/osc_core.spice
 	$(SQUIRL) run $(BUILD)/netlist/tb_clock.spice --include $(BUILD)/extracted/osc_core.spice $(CLOCK_FIGURES)
 
 # The Tcl driver runs every characterisation bench in one pool of workers
 # and saves the runs in doc/runs, which make datasheet reads together with
 # signoff's tables. Not run in CI.
 .PHONY: characterise jitter datasheet
-characterise: netlist
+characterise: netlist $(BUILD)/extracted/osc_core.spice
 	TIMEFORMAT='squirl characterise: %R s real, %U s user'; \
 		time $(SQUIRL) characterise
 
@@ -116,20 +131,30 @@ include cace/cace.mk
 # 500, so the first 40 are those of the sign-off run. Not run in CI.
 .PHONY: yield500
 YIELD_RUNS := $(BUILD)/signoff/latch_osc.sim.lowv/spec/lowv
-yield500: netlist
+yield500: netlist mixed
 	TIMEFORMAT='signoff sim of 500 lowv samples: %R s real, %U s user'; \
-		time signoff sim signoff/latch_osc.toml lowv --corner ss_1v62 --schematic --samples 500
+		time signoff sim signoff/latch_osc.toml lowv --corner ss_1v62 --schematic --samples 500 --at datasheet=1
 	$(SQUIRL) yield $(YIELD_RUNS) --samples 500 --save doc/runs/yield500.txt
+
+# TRIM EXTREMES
+# The rows trim_fast and trim_slow with 40 mismatch samples each in place
+# of their 8, and their runs without mismatch. Not run in CI.
+.PHONY: trim-extremes
+TRIM_RUNS := $(BUILD)/signoff/latch_osc.sim.trim/spec/trim
+trim-extremes: netlist mixed
+	TIMEFORMAT='signoff sim of the trim extremes: %R s real, %U s user'; \
+		time signoff sim signoff/latch_osc.toml trim --samples 40
+	$(SQUIRL) extremes $(TRIM_RUNS) --samples 40 --save doc/runs/trim_extremes.txt
 
 # TESTS
 # The timed point shows the CPU time of one clock bench point against its
 # budget of 40 s. squirl times then gives the wall time of every point of
 # the sign-off run, which bounds each point's CPU time from above.
-test: netlist layout
+test: netlist layout mixed
 	tclsh tests/all.tcl
 	tclsh tests/misses.tcl
-	TIMEFORMAT='clock point tt, 27 C, 1.8 V on the schematic: %U s user, %S s system, %R s real'; \
-		time $(SQUIRL) run $(BUILD)/netlist/tb_clock.spice $(CLOCK_FIGURES)
+	TIMEFORMAT='clock point tt, 27 C, 1.8 V with the extracted osc_core: %U s user, %S s system, %R s real'; \
+		time $(SQUIRL) run $(BUILD)/netlist/tb_clock.spice --include $(BUILD)/extracted/osc_core.spice $(CLOCK_FIGURES)
 	TIMEFORMAT='signoff run: %R s real, %U s user'; \
 		time signoff run signoff/latch_osc.toml
 	$(SQUIRL) times

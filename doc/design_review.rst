@@ -3,7 +3,9 @@ Design review
 
 These are the findings against the plan of the latch oscillator, R1 to R11
 from the design review before any design work, S1 and S2 from a second
-review of the plan, and S3 from a mismatch run of the first-cut schematic.
+review of the plan, S3 from a mismatch run of the first-cut schematic, and
+T1 to T7 from a third review that ran the committed design with the
+extracted ``osc_core`` in place and read the revised plan.
 Each finding that held for the plan is kept here with the check that covers
 it. A check named as not built yet stands as a row of
 ``signoff/pending`` until it exists.
@@ -43,11 +45,11 @@ it. A check named as not built yet stands as a row of
        NMOS and PMOS devices are set by the 4 um fingers of the comparison
        devices, and more fingers would shorten A and B.
      - ``clock`` bench after extraction once the block is laid out.
-       ``squirl size`` and ``squirl predict`` print ``t_d`` at tt: 3.37 ns at
-       27 C with 11 fF of wiring on each timing node, more than twice the
-       target. It is the main part of the frequency TC that Squirl cannot
-       null (``doc/sizing.md``). ``t_d`` at the worst corner is not printed
-       yet.
+       ``squirl size`` and ``squirl predict`` print ``t_d`` at tt, now on
+       the extracted core: 4.30 ns at 27 C, nearly three times the target
+       and 17% of the half period (2.96 ns on the schematic). It is the
+       main part of the frequency TC that Squirl cannot null
+       (``doc/sizing.md``). ``t_d`` at the worst corner is not printed yet.
    * - R3
      - The spread budget did not add up once two delays per period were
        counted.
@@ -64,11 +66,12 @@ it. A check named as not built yet stands as a row of
      - medium
      - Compare prediction and simulation at fixed codes (predicted best, 0
        and 31), and print the predicted code beside the searched one.
-     - ``tests/prediction.test`` compares Squirl with the clock bench of the
-       schematic at codes 0, 31 and the predicted best code, and the sign-off
-       fault ``double_model_cap`` doubles ``C_eff`` in a copy of Squirl,
-       where ``squirl check`` must fail. ``squirl check`` prints the
+     - ``squirl check`` compares Squirl with the clock bench of the same
+       view at codes 0, 31 and the predicted best code, and prints the
        predicted best code beside the code that the clock bench searches.
+       The sign-off fault ``double_model_cap`` runs it on a clean copy,
+       where it must pass, and with ``C_eff`` doubled in a copy of Squirl,
+       where it must fail (see T6).
    * - R5
      - A dead oscillator gives no edges, failed measures void the run and a
        fault run counts as no catch.
@@ -100,11 +103,11 @@ it. A check named as not built yet stands as a row of
      - The bit-4 patch shorts the internal enable ``TB4`` behind the input
        inverter in ``bias_trim``.
      - Fault ``trim_bit4_on`` ties the gate of the bit-4 leg switch ``MS4``
-       to VSS behind ``XI4``. In the sign-off run of this commit the clock
-       bench of the schematic trimmed to code 0 at 10.76 MHz and row a failed,
-       so it is caught. The typical corner's own best code on the schematic
-       is 5 (``squirl check`` predicts 14 for the layout view, the last code
-       at which the fault is caught).
+       to VSS behind ``XI4``. In the sign-off run with the sizes centred on
+       the extracted core, the clock bench trimmed to its lowest code at
+       10.22 MHz and row a failed, so it is caught. The typical corner's own
+       best code is 13 there (14 predicted by ``squirl check``), one code
+       below the last at which the fault is caught.
    * - R8
      - A and B both low with AN and BN above the trip point is a stable state,
        because each discharge switch is driven by its own side.
@@ -126,9 +129,11 @@ it. A check named as not built yet stands as a row of
      - Row e is the yield at 1.62 V with each sample's own code. The
        low-voltage bench trims at its own condition.
      - The ``lowv`` bench trims each mismatch sample at ss, 27 C, 1.62 V and
-       prints ``trimmed_ok``. Row e in the sign-off run of this commit: 40 of
-       40 samples on the schematic. The bench also prints the error at 1.62 V
-       with the code trimmed at 1.8 V (``error_1v8_pct``). ``make yield500``
+       prints ``trimmed_ok``. Row e in the sign-off run with the sizes centred
+       on the extracted core: 40 of 40 samples on ``latch_osc`` with its
+       ``osc_core`` extracted. In ``make yield500`` the bench also prints the
+       error at 1.62 V with the code trimmed at 1.8 V (``error_1v8_pct``).
+       ``make yield500``
        on the schematic: 500 of 500 samples within 1% with their own code
        (Wilson 95% lower bound 0.992), and only 49.2% with the code trimmed
        at 1.8 V, fewer than the review's estimate of about 70%.
@@ -191,3 +196,102 @@ it. A check named as not built yet stands as a row of
        ``tests/mismatch.test`` compares the PMOS diode's share with Pelgrom
        and checks that the shares add in quadrature. The kit's own mismatch
        in a 24-sample ``signoff sim`` of the schematic is in the README.
+
+Third review
+------------
+
+The third review placed the extracted ``osc_core`` in the schematic of
+``latch_osc``, ran the clock deck at fixed codes and with its search, and
+ran fresh mismatch samples at both ends of the trim range. The figures in
+the last column are from the sign-off run of the commit that re-centred the
+trim, where ``latch_osc`` is simulated with its ``osc_core`` extracted
+(``make mixed``), and from the runs named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+   * - T1
+     - The trim was centred with 11 fF of modelled wiring on each timing node
+       and none elsewhere. With the extracted core the typical corner trims
+       to code 30 where Squirl predicted 14, and ss cannot reach 10 MHz at
+       1.62 V, so rows b and e fail once the block is laid out.
+     - high
+     - Squirl draws and extracts ``osc_core`` for every set of sizes that it
+       tries and takes ``C_eff``, ``t_d`` and the charging current from the
+       block with that extraction. The wiring allowance is gone. Two passes
+       of ``make size`` and ``make trim`` converged (``doc/sizing.md``).
+     - ``make core-extracted`` trims tt to code 13 at 9.997 MHz and
+       ``squirl check`` predicts code 14. Row b gave 9.784 to 10.207 MHz and
+       row e 40 of 40 samples on ``latch_osc`` with its ``osc_core``
+       extracted. ``tests/prediction.test`` compares the layout view with the
+       clock bench of the same extraction, and ``tests/extraction.test``
+       draws and extracts the core at the committed sizes.
+   * - T2
+     - The range rule was shown only by arithmetic. On the schematic, 1 of 24
+       mismatch samples at ff, 1.8 V with IREF at 2.1 uA trimmed to within 1%.
+     - high
+     - Rows of our own at both extremes: mismatch samples at ff, 1.8 V with
+       IREF at 2.1 uA and at ss, 1.62 V with 1.9 uA, each with a run without
+       mismatch and IREF moved by the 3-sigma spread in current. ss is the
+       slowest corner at 1.8 V in Squirl's sweep, so no other slow extreme
+       is run.
+     - Rows ``trim_fast`` and ``trim_slow``, 8 of 8 samples each, and
+       ``trim_fast_3sigma`` and ``trim_slow_3sigma`` met in the sign-off run.
+       ``make trim-extremes`` runs 40 samples at each extreme
+       (``doc/runs/trim_extremes.txt``). The runs without mismatch are
+       printed only until the block is laid out.
+   * - T3
+     - The range need was counted in frequency, but the trim moves only the
+       ramp, so a frequency error needs about 1.1 times as much current.
+     - high
+     - ``squirl trim`` fits ``T_half = a / Ic + t_d`` through core transients
+       at codes 0 and 31 of each case and counts the 3-sigma mismatch in
+       current with ``T_half / (T_half - t_d)``. It chose N0 = 104, above the
+       90 to 100 that the review estimated, because the fitted delay (2.6 to
+       3.1 ns) is smaller than the delay that the core deck measures.
+     - ``tests/trim.test`` holds the fit against a known law in both orders,
+       equal currents and a half period that rises with the current, and
+       the current gain of a 5 ns delay against its closed form (1.25).
+   * - T4
+     - The mirror fingers of the committed sizing take 3266 um2 of the
+       3000 um2 of row f.
+     - high
+     - Drawn area as a bound in Squirl's mirror sizing, a quarter-size
+       diode, N0 near 92, one finger geometry for diode, base and legs.
+     - Not built yet. It comes with the layout of ``bias_trim``, and row f
+       stands on ``signoff/pending`` until then.
+   * - T5
+     - With EN high while VDD ramps, CS is coupled below ground while both
+       steering switches are off, down to -1.63 V with the extracted core.
+     - high
+     - A path that holds CS while the bias settles, and rows ``cs_low`` and
+       ``cs_high`` on the start-up bench.
+     - Not built yet. It comes with the layout of ``bias_trim``.
+   * - T6
+     - A layout-based model compared with the schematic fails a correct tool
+       (about 21% apart in charging current), and the doubled-capacitance
+       fault then catches nothing.
+     - high
+     - Each prediction is compared with the bench of the view its terms came
+       from, at codes 0 and 31 and the predicted code.
+     - ``squirl check`` against the clock bench with the same extracted
+       core: within 1.6% in frequency and 0.4% in current at codes 0, 14
+       and 31. The sign-off fault ``double_model_cap`` is caught
+       (``prediction off by more than 10%``).
+   * - T7
+     - The sign-off has about 200 bench points, the own tests took
+       27 CPU-minutes, and a search cut to two transients can report a code
+       0.8% from the best.
+     - medium
+     - The budget is the sum of every row's points times their measured CPU,
+       and the search keeps its check of both neighbours.
+     - The search still starts from two probes and checks the neighbours.
+       The CI log prints the time of ``signoff run`` and ``squirl times``
+       the wall time of each point. The own tests are still above the
+       10 CPU-minutes that the review asked for (README, section Results).

@@ -332,15 +332,23 @@ namespace eval ::squirl::characterise {
     variable jitter_runs {jitter {{tt ss ff} 1} jitter_floor {tt 0}}
 }
 
-proc ::squirl::characterise::read_deck {folder deck} {
-    return [::squirl::file_text [file join $folder $deck.spice] "squirl characterise"]
+# A bench deck, with its osc_core replaced by the extraction in core where
+# one is given, as the sign-off run simulates it.
+proc ::squirl::characterise::read_deck {folder deck {core ""}} {
+    set text [::squirl::file_text [file join $folder $deck.spice] "squirl characterise"]
+    if {$core eq ""} {
+        return $text
+    }
+    set extracted [::squirl::file_text $core "squirl characterise"]
+    ::squirl::layout::check_extracted $extracted $core
+    return [::squirl::layout::replace_subckt $text osc_core $extracted]
 }
 
 # Runs the chosen benches in one pool of workers and returns a dict of
 # bench to {corner lines} with the lines of each corner's saved run.
 proc ::squirl::characterise::drive {netlists benches args} {
     variable jitter_runs
-    array set option [list -periods 200 -dir [file join $::squirl::root build squirl]]
+    array set option [list -periods 200 -dir [file join $::squirl::root build squirl] -core ""]
     foreach {key value} $args {
         if {![info exists option($key)]} {
             error "squirl characterise: unknown option $key"
@@ -364,7 +372,7 @@ proc ::squirl::characterise::drive {netlists benches args} {
     foreach bench $benches {
         if {[dict exists $plan $bench]} {
             set entry [dict get $plan $bench]
-            set text [read_deck $netlists [dict get $entry deck]]
+            set text [read_deck $netlists [dict get $entry deck] $option(-core)]
             foreach corner [dict get $entry corners] {
                 lappend jobs [dict create deck [corner_deck $text $corner [dict get $entry temp] \
                     [dict get $entry vdd]] expect [dict get $entry figures] may_fail $may_fail \

@@ -121,11 +121,14 @@ proc ::squirl::mismatch::insert_offsets {text devices} {
 
 # DECK
 # Core transients of one sized block at one temperature, one per sample,
-# with the offsets of the listed devices set before each run.
-proc ::squirl::mismatch::deck {sizes devices table code wiring_ff args} {
+# with the offsets of the listed devices set before each run. The offsets
+# sit on the schematic's named devices, so the shares are taken on the
+# schematic view; the kit's own mismatch on the view that is signed off is
+# the sign-off row sigma_tt.
+proc ::squirl::mismatch::deck {sizes devices table code args} {
     array set option {-corner tt -vdd 1.8 -iref 2e-6 -temp 27 -step 0.2n -stop 400n}
     array set option $args
-    set text [::squirl::schematic::resize_netlist [::squirl::sweep::netlist_text] $sizes $wiring_ff]
+    set text [::squirl::schematic::resize_netlist [::squirl::sweep::netlist_text] $sizes]
     set text [insert_offsets $text $devices]
     set lines [list "squirl mismatch samples" [::squirl::sweep::models $option(-corner)] $text]
     set params {}
@@ -202,19 +205,18 @@ proc ::squirl::mismatch::quadrature {values} {
 proc ::squirl::mismatch::shares {design sizes samples args} {
     variable seed
     variable groups
-    array set option [list -seed $seed -code [dict get $design code] -wiring [dict get $design wiring_ff] \
-        -groups [dict keys $groups]]
+    array set option [list -seed $seed -code [dict get $design code] -groups [dict keys $groups]]
     array set option $args
     set text [::squirl::schematic::resize_netlist [::squirl::sweep::netlist_text] $sizes]
     set all [devices $text $option(-groups)]
     set table [draws $all $samples $option(-seed)]
     set conditions [::squirl::size::conditions $design]
-    set jobs [list [deck $sizes {} [list [dict create]] $option(-code) $option(-wiring) {*}$conditions] \
-        [deck $sizes $all $table $option(-code) $option(-wiring) {*}$conditions]]
+    set jobs [list [deck $sizes {} [list [dict create]] $option(-code) {*}$conditions] \
+        [deck $sizes $all $table $option(-code) {*}$conditions]]
     set names [dict keys $all]
     foreach group $names {
         lappend jobs [deck $sizes [dict create $group [dict get $all $group]] $table \
-            $option(-code) $option(-wiring) {*}$conditions]
+            $option(-code) {*}$conditions]
     }
     set results [::squirl::spice::run_many $jobs]
     set frequency [dict get [lindex $results 0] freq_0]

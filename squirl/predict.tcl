@@ -3,8 +3,8 @@ namespace eval ::squirl::predict {
 }
 
 # PREDICTION
-# The model of the sized block at every code, for the schematic (no wiring)
-# and for the layout (the design's wiring on each timing node). Trip voltage,
+# The model of the sized block at every code, for the schematic and for the
+# layout view (osc_core extracted from its layout at these sizes). Trip voltage,
 # charging current and node charge come from their sweeps, the latch delay
 # and the switching charge per core period from one core transient at the
 # design code. Returns a dict with a view for each of schematic and layout.
@@ -12,7 +12,7 @@ proc ::squirl::predict::run {design sizes} {
     set temps [dict get $design temperatures]
     set code [dict get $design code]
     set conditions [::squirl::size::conditions $design]
-    set wirings [list schematic 0 layout [dict get $design wiring_ff]]
+    set views {schematic layout}
 
     set jobs [list [::squirl::sweep::trip $sizes [list [dict get $sizes comparator]] $temps {*}$conditions] \
         [::squirl::sweep::currents $sizes $temps {*}$conditions]]
@@ -22,17 +22,12 @@ proc ::squirl::predict::run {design sizes} {
     dict set currents levels $::squirl::sweep::cs_levels
     set trips [lmap tindex [::squirl::sweep::range [llength $temps]] {dict get $trip_figures vtrip_${tindex}_0}]
 
-    set jobs {}
-    dict for {view wiring} $wirings {
-        lappend jobs [::squirl::sweep::core $sizes $temps $code $wiring $trips {*}$conditions]
-    }
+    set jobs [lmap view $views {::squirl::sweep::core $sizes $temps $code $view $trips {*}$conditions}]
     set cores [::squirl::spice::run_many $jobs]
 
     set result [dict create code $code trips $trips temps $temps]
-    set index 0
-    dict for {view wiring} $wirings {
-        dict set result $view [model $design $currents [lindex $cores $index] $trips]
-        incr index
+    foreach view $views core $cores {
+        dict set result $view [model $design $currents $core $trips]
     }
     set best [best_code [dict get $result layout] [dict get $design frequency_mhz]]
     dict set result best $best
@@ -114,6 +109,17 @@ proc ::squirl::predict::agrees {predicted simulated {tolerance {}}} {
     return [expr {abs($predicted / double($simulated) - 1.0) <= $tolerance}]
 }
 
+# True when the predicted best code lies within one code of the searched
+# one. A search that found no running code (-1) never agrees.
+proc ::squirl::predict::codes_agree {predicted searched} {
+    foreach value [list $predicted $searched] {
+        if {![string is integer -strict $value]} {
+            error "squirl predict: not a code: $value"
+        }
+    }
+    return [expr {$searched >= 0 && abs($predicted - $searched) <= 1}]
+}
+
 # REPORT
 proc ::squirl::predict::report {design sizes result {channel stdout}} {
     set temps [dict get $result temps]
@@ -150,14 +156,15 @@ proc ::squirl::predict::report {design sizes result {channel stdout}} {
     }
 }
 
-# CHECK AGAINST THE SCHEMATIC
-# The clock bench of the schematic at fixed codes (the predicted best, 0
-# and 31), never at a searched code, against the schematic view of the
-# prediction. The bench's own control block, which searches the code, is
-# swapped for one run of the shared clock measurement at the code, 27 C and
-# 1.8 V. The searched bench runs once beside them for its code. Returns rows
-# of {code predicted_mhz simulated_mhz predicted_ua simulated_ua ok}, the
-# predicted and the searched best code.
+# CHECK AGAINST THE CLOCK BENCH
+# The clock bench at fixed codes (the predicted best, 0 and 31), never at a
+# searched code, against the prediction of the same view: for the layout
+# view the bench's osc_core is replaced by the extraction that the model
+# was measured on. The bench's own control block, which searches the code,
+# is swapped for one run of the shared clock measurement at the code, 27 C
+# and 1.8 V. The searched bench runs once beside them for its code. Returns
+# rows of {code predicted_mhz simulated_mhz predicted_ua simulated_ua ok},
+# the predicted and the searched best code.
 proc ::squirl::predict::bench_deck {text code} {
     set fixed [join [list .control \
         "let run_code = $code" "let run_vdd = 1.8" "let run_temp = 27" \
@@ -171,13 +178,28 @@ proc ::squirl::predict::bench_deck {text code} {
     return $deck
 }
 
-proc ::squirl::predict::check {design sizes bench} {
+proc ::squirl::predict::bench_view {text sizes view} {
+    switch -- $view {
+        schematic {
+            return $text
+        }
+        layout {
+            return [::squirl::layout::replace_subckt $text osc_core [::squirl::layout::extracted $sizes]]
+        }
+        default {
+            error "squirl predict: no view $view (schematic or layout)"
+        }
+    }
+}
+
+proc ::squirl::predict::check {design sizes bench {view layout}} {
     if {![file readable $bench]} {
         error "squirl predict: cannot read $bench"
     }
     set handle [open $bench]
     set text [read $handle]
     close $handle
+    set text [bench_view $text $sizes $view]
     set result [run $design $sizes]
     set codes [lsort -unique -integer [list [dict get $result best] 0 31]]
     set may_fail {rise2 rise6 rise7 fall2 fall6 search_rise}
@@ -192,10 +214,10 @@ proc ::squirl::predict::check {design sizes bench} {
         if {[dict get $figures code] != $code} {
             error "squirl predict: the clock bench ran at code [dict get $figures code], not $code"
         }
-        set freq [dict get $result schematic freq_1_$code]
-        set current [expr {1e6 * [dict get $result schematic idd_1_$code]}]
+        set freq [dict get $result $view freq_1_$code]
+        set current [expr {1e6 * [dict get $result $view idd_1_$code]}]
         set ok [expr {[agrees $freq [dict get $figures freq_mhz]] && [agrees $current [dict get $figures idd_ua]]}]
         lappend rows [list $code $freq [dict get $figures freq_mhz] $current [dict get $figures idd_ua] $ok]
     }
-    return [dict create rows $rows best [dict get $result best] searched $searched]
+    return [dict create rows $rows best [dict get $result best] searched $searched view $view]
 }

@@ -7,6 +7,8 @@ namespace eval ::squirl::schematic {
         pmirror {bias_trim {MPC MC0 ML0 ML1 ML2 ML3 ML4}}
         pullup {bias_trim {MPD} osc_core {MPA MPB}}
     }
+    # testbenches that run at the typical corner's code of the trim plan
+    variable code_benches {tb_fixed}
 }
 
 # {group cell instance} for every instance that carries a group's size
@@ -137,9 +139,9 @@ proc ::squirl::schematic::write_sizes {path sizes} {
 }
 
 # NETLIST
-# Writes the sizes into the named instances of an xschem netlist, and can
-# add the wiring capacitance that the layout puts on each timing node.
-proc ::squirl::schematic::resize_netlist {text sizes {wiring_ff 0}} {
+# Writes the sizes into the named instances of an xschem netlist. Every
+# instance of the given cells (by default every sized cell) must be found.
+proc ::squirl::schematic::resize_netlist {text sizes {cells {}}} {
     variable groups
     set lines [split $text \n]
     set found [dict create]
@@ -149,9 +151,6 @@ proc ::squirl::schematic::resize_netlist {text sizes {wiring_ff 0}} {
         if {[regexp {^\.subckt\s+(\S+)} $line -> name]} {
             set cell $name
         } elseif {[regexp {^\.ends} $line]} {
-            if {$cell eq "osc_core" && $wiring_ff > 0} {
-                lappend out "CWIREA AN VSS ${wiring_ff}f" "CWIREB BN VSS ${wiring_ff}f"
-            }
             set cell ""
         } elseif {[regexp {^X(\S+)\s} $line -> instance]} {
             foreach placement [placements] {
@@ -169,6 +168,7 @@ proc ::squirl::schematic::resize_netlist {text sizes {wiring_ff 0}} {
     }
     foreach placement [placements] {
         lassign $placement group owner name
+        if {$cells ne {} && $owner ni $cells} continue
         if {![dict exists $found $owner/$name]} {
             error "squirl netlist: instance $name of $owner not found"
         }
@@ -211,11 +211,20 @@ proc ::squirl::schematic::apply_text {text cell sizes} {
     return [join $out \n]
 }
 
+# The line "let run_code = N" of a fixed-code testbench, set to the code.
+proc ::squirl::schematic::apply_code {text code where} {
+    if {[regsub -all -line {^let run_code = [0-9]+$} $text "let run_code = $code" new] != 1} {
+        error "squirl apply: $where has no single line \"let run_code = N\""
+    }
+    return $new
+}
+
 proc ::squirl::schematic::apply {folder sizes} {
     variable groups
+    variable code_benches
     set cells [lmap placement [placements] {lindex $placement 1}]
     set changed {}
-    foreach cell [lsort -unique $cells] {
+    foreach cell [lsort -unique [concat $cells $code_benches]] {
         set path [file join $folder $cell.sch]
         if {![file readable $path]} {
             error "squirl apply: cannot read $path"
@@ -223,7 +232,11 @@ proc ::squirl::schematic::apply {folder sizes} {
         set handle [open $path]
         set text [read $handle]
         close $handle
-        set new [apply_text $text $cell $sizes]
+        if {$cell in $code_benches} {
+            set new [apply_code $text [dict get $sizes trim code] $path]
+        } else {
+            set new [apply_text $text $cell $sizes]
+        }
         if {$new ne $text} {
             set handle [open $path w]
             puts -nonewline $handle $new

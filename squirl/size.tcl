@@ -1,5 +1,9 @@
 namespace eval ::squirl::size {
-    variable design_keys {frequency_mhz corner vdd iref temperatures wiring_ff
+    # sizes that the osc_core generator can draw (um)
+    variable capacitor_widths {0.5 4}
+    variable comparator_widths {1 16}
+    variable settle_passes 4
+    variable design_keys {frequency_mhz corner vdd iref temperatures
         comparator_l comparator_grid tc_lengths capacitor_l capacitor_w capacitor_count
         charging_ua iref_range mismatch_sigma mismatch_target mismatch_samples spare_codes
         step_coarse step_fine units mirror_start}
@@ -23,7 +27,7 @@ proc ::squirl::size::read_design {path} {
         dict set design $key $value
     }
     interp delete $interp
-    foreach key {frequency_mhz vdd iref wiring_ff comparator_l capacitor_l capacitor_w charging_ua
+    foreach key {frequency_mhz vdd iref comparator_l capacitor_l capacitor_w charging_ua
             mismatch_sigma mismatch_target step_coarse step_fine} {
         if {![string is double -strict [dict get $design $key]]} {
             error "squirl design: design($key) in $path is not a number"
@@ -153,6 +157,34 @@ proc ::squirl::size::zero_crossing {sizes values} {
     return [dict create size [lindex $best 0] found 0]
 }
 
+# Of several sign changes of the slope along the sizes, the one where the
+# box TC, interpolated between the two sizes around it, is least: the
+# slope is zero at each, and the box shows how much curvature is left.
+# Without a sign change, the size with the least slope magnitude.
+proc ::squirl::size::least_box_crossing {sizes slopes boxes} {
+    if {[llength $boxes] != [llength $sizes]} {
+        error "squirl size: [llength $sizes] sizes and [llength $boxes] box figures"
+    }
+    set first [zero_crossing $sizes $slopes]
+    if {![dict get $first found]} {
+        return $first
+    }
+    set points [lsort -real -index 0 [lmap size $sizes slope $slopes box $boxes {list $size $slope $box}]]
+    set best {}
+    for {set k 0} {$k < [llength $points] - 1} {incr k} {
+        lassign [lindex $points $k] s0 v0 b0
+        lassign [lindex $points [expr {$k + 1}]] s1 v1 b1
+        if {!($v0 == 0 || $v1 == 0 || ($v0 < 0) != ($v1 < 0))} continue
+        set size [dict get [zero_crossing [list $s0 $s1] [list $v0 $v1]] size]
+        set share [expr {log($size / $s0) / log($s1 / $s0)}]
+        set box [expr {$b0 + $share * ($b1 - $b0)}]
+        if {$best eq {} || $box < [lindex $best 1]} {
+            set best [list $size $box]
+        }
+    }
+    return [dict create size [lindex $best 0] found 1 box [lindex $best 1]]
+}
+
 # SIZE ROUNDING
 proc ::squirl::size::round_to {value grid} {
     return [expr {$grid * round($value / double($grid))}]
@@ -224,11 +256,11 @@ proc ::squirl::size::currents {design sizes} {
 
 # Core transients of several sizes, each at every temperature. Returns per
 # size the frequency and delay lists.
-proc ::squirl::size::transients {design sizes_list trips_list code wiring_ff {stop 600n}} {
+proc ::squirl::size::transients {design sizes_list trips_list code view {stop 600n}} {
     set temps [dict get $design temperatures]
     set jobs {}
     foreach sizes $sizes_list trips $trips_list {
-        lappend jobs [::squirl::sweep::core $sizes $temps $code $wiring_ff $trips \
+        lappend jobs [::squirl::sweep::core $sizes $temps $code $view $trips \
             {*}[conditions $design] -stop $stop]
     }
     set results {}
@@ -244,11 +276,11 @@ proc ::squirl::size::transients {design sizes_list trips_list code wiring_ff {st
     return $results
 }
 
-proc ::squirl::size::charges {design sizes_list code wiring_ff {temps {}}} {
+proc ::squirl::size::charges {design sizes_list code view {temps {}}} {
     if {$temps eq {}} {set temps [dict get $design temperatures]}
     set jobs {}
     foreach sizes $sizes_list {
-        lappend jobs [::squirl::sweep::charge $sizes $temps $code $wiring_ff {*}[conditions $design]]
+        lappend jobs [::squirl::sweep::charge $sizes $temps $code $view {*}[conditions $design]]
     }
     set results {}
     foreach job $jobs figures [::squirl::spice::run_many $jobs] {
@@ -273,7 +305,7 @@ proc ::squirl::size::estimate {design sizes currents} {
         lappend sizes_list [with_comparator $sizes $entry]
     }
     set trips_list [trips $design $sizes $entries]
-    set charge_list [charges $design $sizes_list $code [dict get $design wiring_ff]]
+    set charge_list [charges $design $sizes_list $code layout]
     set rows {}
     set widths {}
     set slopes {}
@@ -305,7 +337,7 @@ proc ::squirl::size::middle_point {design sizes_list {stop 600n}} {
     set entries [lmap sizes $sizes_list {dict get $sizes comparator}]
     set trips [lmap row [trips $design [lindex $sizes_list 0] $entries] {lindex $row 1}]
     set jobs [lmap sizes $sizes_list vtrip $trips {
-        ::squirl::sweep::core $sizes [list $middle] $code [dict get $design wiring_ff] \
+        ::squirl::sweep::core $sizes [list $middle] $code layout \
             [list $vtrip] {*}[conditions $design] -stop $stop
     }]
     return [list $trips [::squirl::spice::run_many $jobs]]
@@ -327,12 +359,13 @@ proc ::squirl::size::unit_width {design width point cap_slope delay_slope} {
 }
 
 proc ::squirl::size::capacitor {design sizes currents} {
+    variable capacitor_widths
     set code [dict get $design code]
     set length [dict get $design capacitor_l]
     set count [dict get $design capacitor_count]
     set width [dict get [dict get $sizes capacitor] w]
-    set entries [list [capacitor_entry $width $length $count] \
-        [capacitor_entry [expr {2.0 * $width}] $length $count]]
+    set other [expr {2.0 * $width <= [lindex $capacitor_widths 1] ? 2.0 * $width : 0.5 * $width}]
+    set entries [list [capacitor_entry $width $length $count] [capacitor_entry $other $length $count]]
     set sizes_list [lmap entry $entries {with_capacitor $sizes $entry}]
     lassign [middle_point $design $sizes_list 1000n] trips results
     set points [lmap vtrip $trips figures $results {operating $currents $code $vtrip $figures}]
@@ -341,8 +374,31 @@ proc ::squirl::size::capacitor {design sizes currents} {
     set cap_slope [expr {([dict get $p1 cap] - [dict get $p0 cap]) / ($w1 - $w0)}]
     set delay_slope [expr {([dict get $p1 delay] - [dict get $p0 delay]) / ($w1 - $w0)}]
     set unit [unit_width $design $w0 $p0 $cap_slope $delay_slope]
+    if {$unit < [lindex $capacitor_widths 0] || $unit > [lindex $capacitor_widths 1]} {
+        error "squirl size: the block needs capacitor units of W = [format %.2f $unit] um,\
+            outside the [join $capacitor_widths { to }] um that the osc_core generator draws"
+    }
     return [dict create entry [capacitor_entry $unit $length $count] points $points \
         widths [list $w0 $w1] cap_slope $cap_slope delay_slope $delay_slope]
+}
+
+# The capacitor step again from the width that it gave, each time on the
+# extraction of the layout drawn at that width, until the width stays on
+# its 0.01 um grid. The slopes come from the last pass.
+proc ::squirl::size::settle_capacitor {design sizes currents report} {
+    variable settle_passes
+    for {set pass 1} {$pass <= $settle_passes} {incr pass} {
+        set capacitor [capacitor $design $sizes $currents]
+        report_capacitor $report $sizes $capacitor
+        set before [dict get $sizes capacitor w]
+        set sizes [with_capacitor $sizes [dict get $capacitor entry]]
+        set after [dict get $sizes capacitor w]
+        puts $report "layout pass $pass: unit W $before -> $after um"
+        if {abs($after - $before) < 0.005} {
+            return [dict create sizes $sizes capacitor $capacitor passes $pass]
+        }
+    }
+    error "squirl size: the capacitor width still moves after $settle_passes layout passes"
 }
 
 # ZERO-TC CHOICE
@@ -352,6 +408,8 @@ proc ::squirl::size::capacitor {design sizes currents} {
 # The W/L at which the end-to-end slope crosses zero is chosen, with the
 # unit width interpolated between its neighbours.
 proc ::squirl::size::contour {design sizes currents start factors cap_slope delay_slope} {
+    variable comparator_widths
+    variable capacitor_widths
     set length [dict get $design comparator_l]
     set code [dict get $design code]
     set count [dict get $design capacitor_count]
@@ -361,6 +419,9 @@ proc ::squirl::size::contour {design sizes currents start factors cap_slope dela
     set seen {}
     foreach factor $factors {
         set entry [aspect_entry [expr {$start * $factor}] $length]
+        if {[dict get $entry w] < [lindex $comparator_widths 0] || [dict get $entry w] > [lindex $comparator_widths 1]} {
+            continue
+        }
         if {[list [dict get $entry w] [dict get $entry l]] in $seen} continue
         lappend seen [list [dict get $entry w] [dict get $entry l]]
         lappend entries $entry
@@ -370,16 +431,22 @@ proc ::squirl::size::contour {design sizes currents start factors cap_slope dela
     lassign [middle_point $design $sizes_list] middle_trips results
     set units {}
     set sized {}
+    set kept {}
     foreach entry $entries vtrip $middle_trips figures $results candidate $sizes_list {
         set point [operating $currents $code $vtrip $figures]
         set unit [capacitor_entry [unit_width $design $width $point $cap_slope $delay_slope] \
             $cap_length $count]
+        if {[dict get $unit w] < [lindex $capacitor_widths 0] || [dict get $unit w] > [lindex $capacitor_widths 1]} {
+            continue
+        }
+        lappend kept $entry
         lappend units [dict get $unit w]
         lappend sized [with_capacitor $candidate $unit]
     }
+    set entries $kept
 
     set trips_list [trips $design $sizes $entries]
-    set results [transients $design $sized $trips_list $code [dict get $design wiring_ff]]
+    set results [transients $design $sized $trips_list $code layout]
     set temps [dict get $design temperatures]
     set rows {}
     set ratios {}
@@ -392,7 +459,8 @@ proc ::squirl::size::contour {design sizes currents start factors cap_slope dela
             $slope [box_ppm $temps [dict get $result freqs]] [lindex [dict get $result delays] 1] \
             [lindex $trips 1]]
     }
-    set crossing [zero_crossing $ratios $slopes]
+    set crossing [least_box_crossing $ratios $slopes \
+        [lmap result $results {box_ppm $temps [dict get $result freqs]}]]
     set chosen [aspect_entry [dict get $crossing size] $length]
     set pairs [lsort -real -index 0 [lmap ratio $ratios unit $units {list [expr {log($ratio)}] $unit}]]
     set unit [interpolate [lmap pair $pairs {lindex $pair 0}] [lmap pair $pairs {lindex $pair 1}] \
@@ -428,7 +496,7 @@ proc ::squirl::size::run {design given {report stdout}} {
     report_capacitor $report $sizes $capacitor
     set sizes [with_capacitor $sizes [dict get $capacitor entry]]
 
-    puts $report "\nCORE TRANSIENTS ALONG THE TARGET (MHz at CLK, code $code, [dict get $design wiring_ff] fF wiring)"
+    puts $report "\nCORE TRANSIENTS ALONG THE TARGET (MHz at CLK, code $code, extracted osc_core)"
     puts $report [format "%6s %6s %6s %9s %9s %9s %9s %9s %8s %8s" W L "C W" "f [lindex $temps 0]" \
         "f [lindex $temps 1]" "f [lindex $temps 2]" "slope" "box" "t_d ns" "Vtrip"]
     set contour [contour $design $sizes $currents [aspect [dict get $sizes comparator]] \
@@ -442,9 +510,7 @@ proc ::squirl::size::run {design given {report stdout}} {
     set sizes [with_capacitor $sizes [dict get $contour unit]]
     puts $report "comparison device W = [dict get $contour entry w] um, L = [dict get $contour entry l] um, nf = [dict get $contour entry nf][expr {[dict get $contour found] ? {} : { (no sign change, nearest size)}}]"
 
-    set capacitor [capacitor $design $sizes $currents]
-    report_capacitor $report $sizes $capacitor
-    return [with_capacitor $sizes [dict get $capacitor entry]]
+    return [dict get [settle_capacitor $design $sizes $currents $report] sizes]
 }
 
 proc ::squirl::size::report_capacitor {report sizes capacitor} {
@@ -469,8 +535,7 @@ proc ::squirl::size::tc_sweep {design sizes} {
     set entries [lmap length [dict get $design tc_lengths] {comparator_entry $width $length}]
     set trips_list [trips $design $sizes $entries]
     set sizes_list [lmap entry $entries {with_comparator $sizes $entry}]
-    set results [transients $design $sizes_list $trips_list [dict get $design code] \
-        [dict get $design wiring_ff] 1000n]
+    set results [transients $design $sizes_list $trips_list [dict get $design code] layout 1000n]
     set rows {}
     foreach entry $entries result $results {
         set freqs [dict get $result freqs]

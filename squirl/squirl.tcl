@@ -7,7 +7,7 @@ proc usage {} {
   run DECK ?--include NETLIST? ?--expect NAMES? ?--may-fail NAMES? ?--bench NAME?
   bench DECK ?--corners tt,ss,ff,sf,fs? ?--temp T? ?--vdd V? ?--expect NAMES? ?--bench NAME?
                                             run a bench at each corner in parallel
-  characterise ?--benches B1,B2? ?--periods N? ?--netlists DIR? ?--out DIR?
+  characterise ?--benches B1,B2? ?--periods N? ?--netlists DIR? ?--core EXTRACTED? ?--out DIR?
                                             the Tcl driver: characterisation benches, saved runs in doc/runs
   datasheet ?--runs DIR? ?--signoff DIR? ?--out FILE? ?--plots DIR?
                                             write doc/datasheet.md and its plots from the saved runs
@@ -16,14 +16,17 @@ proc usage {} {
   apply ?--sizes FILE?                      write the sizes into the xschem schematics
   predict ?--design FILE? ?--sizes FILE?    predicted frequency, TC, current and code
   tcsweep ?--design FILE? ?--sizes FILE?    frequency TC of the core against the comparison L
-  check ?--design FILE? ?--sizes FILE?      prediction against the clock bench at fixed codes
+  check ?--design FILE? ?--sizes FILE? ?--view layout|schematic?
+                                            prediction against the clock bench at fixed codes
   trim ?--design FILE? ?--sizes FILE?       size the five-bit trim from the spread of the cases
   mismatch ?--samples N?                    frequency sigma and each device group's share
   mirrors ?--design FILE? ?--sizes FILE?    size the mirror units for the mismatch target
   jitter DECK ?--corners tt,ss,ff? ?--periods N? ?--code C? ?--seed S? ?--gain 0|1?
                                             period jitter from .noise-sized sources, with the hand figure
+  splice NETLIST CORE OUT                   the netlist with its osc_core taken from an extracted one
   times ?FOLDER?                            wall time of every bench point of a sign-off run
-  yield FOLDER --samples N ?--save FILE?    yield of the lowv samples of a signoff sim, with its 95% bounds"
+  yield FOLDER --samples N ?--save FILE?    yield of the lowv samples of a signoff sim, with its 95% bounds
+  extremes FOLDER --samples N ?--save FILE? every point of a signoff sim of the trim bench, samples tallied"
     exit 2
 }
 
@@ -123,18 +126,20 @@ proc command_bench {arguments} {
 proc command_characterise {arguments} {
     set all {clock tempco supply iref trimcodes jitter jitter_floor}
     set options [option_values $arguments [dict create benches [join $all ,] periods 200 \
-        netlists [file join $::squirl::root build netlist] out [file join $::squirl::root doc runs]]]
+        netlists [file join $::squirl::root build netlist] out [file join $::squirl::root doc runs] \
+        core [file join $::squirl::root build extracted osc_core.spice]]]
     set benches [split [dict get $options benches] ,]
     set started [clock seconds]
     set results [squirl::characterise::drive [dict get $options netlists] $benches \
-        -periods [dict get $options periods]]
+        -periods [dict get $options periods] -core [dict get $options core]]
     set seconds [expr {[clock seconds] - $started}]
     set date [clock format $started -format {%Y-%m-%d %H:%M UTC} -gmt 1]
     set workers [squirl::spice::workers]
     set tool "Tcl driver (squirl characterise), plain ngspice, one thread a run, $workers workers"
     file mkdir [dict get $options out]
     dict for {bench corners} $results {
-        set command "squirl characterise --benches [join $benches ,] --periods [dict get $options periods]"
+        set core [string map [list $::squirl::root/ ""] [dict get $options core]]
+        set command "squirl characterise --benches [join $benches ,] --periods [dict get $options periods] --core $core"
         squirl::characterise::save [file join [dict get $options out] $bench.txt] $command $date $tool $corners
     }
     puts "characterise: [join $benches {, }] in $seconds s of wall time on $workers workers"
@@ -201,12 +206,13 @@ proc command_tcsweep {arguments} {
 
 # CHECK
 # Fails with "prediction off" when frequency or current at any fixed code is
-# more than 10% from the clock bench of the schematic.
+# more than 10% from the clock bench of the same view, and when the
+# predicted best code is more than one code from the searched one.
 proc command_check {arguments} {
     set options [option_values $arguments [dict merge [design_defaults] \
-        [dict create bench [file join $::squirl::root build netlist tb_clock.spice]]]]
+        [dict create bench [file join $::squirl::root build netlist tb_clock.spice] view layout]]]
     lassign [load $options] design sizes
-    set check [squirl::predict::check $design $sizes [dict get $options bench]]
+    set check [squirl::predict::check $design $sizes [dict get $options bench] [dict get $options view]]
     puts "| code | predicted MHz | simulated MHz | predicted uA | simulated uA | within 10% |"
     puts "|------|---------------|---------------|--------------|--------------|------------|"
     set failed 0
@@ -216,10 +222,18 @@ proc command_check {arguments} {
             $current $sim_current [expr {$ok ? "yes" : "no"}]]
         if {!$ok} {set failed 1}
     }
+    set bench [expr {[dict get $options view] eq "layout" ? "with the extracted osc_core" : "of the schematic"}]
     puts "predicted best code = [dict get $check best] (layout view)"
-    puts "searched best code = [expr {int([dict get $check searched])}] (clock bench of the schematic)"
+    set searched [expr {int([dict get $check searched])}]
+    puts "searched best code = $searched (clock bench $bench)"
     if {$failed} {
         puts "prediction off by more than 10% of the clock bench"
+    }
+    if {![squirl::predict::codes_agree [dict get $check best] $searched]} {
+        puts "predicted best code more than one code from the searched one"
+        set failed 1
+    }
+    if {$failed} {
         exit 1
     }
 }
@@ -260,6 +274,20 @@ proc command_mirrors {arguments} {
     set sizes [squirl::mismatch::size_mirrors $design $sizes]
     squirl::schematic::write_sizes [dict get $options sizes] $sizes
     puts "wrote [dict get $options sizes]"
+}
+
+# SPLICE
+proc command_splice {arguments} {
+    if {[llength $arguments] != 3} usage
+    lassign $arguments netlist core out
+    set text [squirl::file_text $netlist "squirl splice"]
+    set extracted [squirl::file_text $core "squirl splice"]
+    squirl::layout::check_extracted $extracted $core
+    set spliced [squirl::layout::replace_subckt $text osc_core $extracted]
+    file mkdir [file dirname $out]
+    set handle [open $out w]
+    puts -nonewline $handle $spliced
+    close $handle
 }
 
 # TIMES
@@ -329,6 +357,52 @@ proc command_yield {arguments} {
     }
 }
 
+# TRIM EXTREMES
+# Every point of a signoff sim of the trim bench: the samples of each point
+# tallied with the spread of their frequencies and codes, and each run
+# without mismatch. Every sample point must hold the count asked for.
+proc command_extremes {arguments} {
+    if {[llength $arguments] < 1} usage
+    set folder [lindex $arguments 0]
+    set options [option_values [lrange $arguments 1 end] [dict create samples "" save ""]]
+    set may_fail [squirl::spice::bench_may_fail [file join $::squirl::root signoff latch_osc.toml] trim]
+    set report [dict create]
+    foreach group [squirl::yield::groups $folder] {
+        lassign $group point kind
+        if {$kind eq "plain"} {
+            set figures [squirl::yield::plain $folder $point $may_fail]
+            dict set report $point [list "trimmed_ok = [expr {int([dict get $figures trimmed_ok])}]" \
+                [format "freq_mhz = %.4f" [dict get $figures freq_mhz]] \
+                "code = [expr {int([dict get $figures code])}]"]
+            continue
+        }
+        set results [squirl::yield::samples $folder [dict get $options samples] $may_fail $point]
+        set outcomes [lmap figures $results {dict get $figures trimmed_ok}]
+        set freqs [lsort -real [lmap figures $results {dict get $figures freq_mhz}]]
+        set codes [lsort -integer [lmap figures $results {expr {int([dict get $figures code])}}]]
+        set good [expr {round([squirl::yield::tally $outcomes] * [llength $results])}]
+        dict set report $point [list "samples = [llength $results]" "trimmed_ok = $good" \
+            [format "freq_low_mhz = %.4f" [lindex $freqs 0]] [format "freq_high_mhz = %.4f" [lindex $freqs end]] \
+            "code_low = [lindex $codes 0]" "code_high = [lindex $codes end]"]
+    }
+    dict for {point lines} $report {
+        foreach line $lines {
+            puts "$point $line"
+        }
+    }
+    if {[dict get $options save] ne ""} {
+        set newest 0
+        foreach log [glob -nocomplain [file join $folder * run.log]] {
+            set newest [expr {max($newest, [file mtime $log])}]
+        }
+        squirl::characterise::save [dict get $options save] \
+            "squirl extremes $folder --samples [dict get $options samples]" \
+            [clock format $newest -format {%Y-%m-%d %H:%M UTC} -gmt 1] \
+            "signoff sim signoff/latch_osc.toml trim --samples [dict get $options samples] (seeds 1 to [dict get $options samples] of signoff's fixed draw), tallied by squirl extremes" \
+            $report
+    }
+}
+
 # JITTER
 # The period-jitter bench at each corner, with its hand figure, the figures
 # of its .noise runs and every period.
@@ -368,8 +442,10 @@ switch -- $command {
     trim { command_trim $arguments }
     mismatch { command_mismatch $arguments }
     mirrors { command_mirrors $arguments }
+    splice { command_splice $arguments }
     times { command_times $arguments }
     yield { command_yield $arguments }
+    extremes { command_extremes $arguments }
     bench { command_bench $arguments }
     characterise { command_characterise $arguments }
     datasheet { command_datasheet $arguments }

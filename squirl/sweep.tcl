@@ -14,6 +14,24 @@ proc ::squirl::sweep::netlist_text {} {
         "squirl sweep (run make netlist)"]
 }
 
+# The sized block in one of two views: the schematic, or the schematic with
+# osc_core replaced by the extraction of its layout drawn at the same sizes.
+# bias_trim and div2 have no layout yet, so they stay schematic in both.
+proc ::squirl::sweep::block_netlist {sizes view} {
+    set text [::squirl::schematic::resize_netlist [netlist_text] $sizes]
+    switch -- $view {
+        schematic {
+            return $text
+        }
+        layout {
+            return [::squirl::layout::replace_subckt $text osc_core [::squirl::layout::extracted $sizes]]
+        }
+        default {
+            error "squirl sweep: no view $view (schematic or layout)"
+        }
+    }
+}
+
 # Trim pins as DC sources that alter can set.
 proc ::squirl::sweep::trim_sources {code vdd} {
     set lines {}
@@ -177,19 +195,19 @@ proc ::squirl::sweep::currents {sizes temps args} {
 
 # TIMING NODE CHARGE
 # The first ramp of AN after EN rises, with the real charging source,
-# steering switch, discharge switch, comparison device and capacitors, and
-# the layout's wiring. The times at which AN passes each level, with the
+# steering switch, discharge switch, comparison device and capacitors, in
+# the given view. The times at which AN passes each level, with the
 # charging current at the mean CS voltage, give the charge that the source
 # has delivered to the node. The charging source's own drain node is counted
 # because the time, not the current into AN, is measured.
-proc ::squirl::sweep::charge {sizes temps code wiring_ff args} {
+proc ::squirl::sweep::charge {sizes temps code view args} {
     variable step_ns
     array set option {-corner tt -vdd 1.8 -iref 2e-6 -levels {}}
     array set option $args
     if {$option(-levels) eq {}} {
         for {set k 1} {$k <= 24} {incr k} {lappend option(-levels) [expr {0.05 * $k}]}
     }
-    set text [::squirl::schematic::resize_netlist [netlist_text] $sizes $wiring_ff]
+    set text [block_netlist $sizes $view]
     set lines [list "squirl timing node charge sweep" [models $option(-corner)] $text]
     lappend lines "XB VDD 0 IREF PBIAS CSB T4 T3 T2 T1 T0 bias_trim" \
         "XC VDD 0 PBIAS EN CS ABUF AB A B AN BN osc_core" \
@@ -220,7 +238,7 @@ proc ::squirl::sweep::charge {sizes temps code wiring_ff args} {
 }
 
 # CORE TRANSIENT
-# The whole block, sized and with the layout's wiring, started by EN. It
+# The whole block, sized and in the given view, started by EN. It
 # gives the half period, the ramp of AN from the steering flip that starts it
 # to the trip voltage, the latch delay from the trip voltage to the next
 # steering flip, and the mean supply current over whole core periods. It
@@ -228,11 +246,11 @@ proc ::squirl::sweep::charge {sizes temps code wiring_ff args} {
 # after some 400 ns of switching. The ramp is taken from the running core
 # because CS hands its charge over to the new node at each flip, which the
 # first ramp after EN lacks.
-proc ::squirl::sweep::core {sizes temps code wiring_ff trips args} {
+proc ::squirl::sweep::core {sizes temps code view trips args} {
     variable step_ns
     array set option {-corner tt -vdd 1.8 -iref 2e-6 -stop 600n}
     array set option $args
-    set text [::squirl::schematic::resize_netlist [netlist_text] $sizes $wiring_ff]
+    set text [block_netlist $sizes $view]
     set lines [list "squirl core transient" [models $option(-corner)] $text]
     lappend lines "XDUT VDD 0 IREF EN T4 T3 T2 T1 T0 CLK latch_osc" \
         "VSUPPLY VDD 0 DC $option(-vdd)" "IREF VDD IREF DC $option(-iref)" \

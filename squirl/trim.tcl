@@ -4,18 +4,21 @@ namespace eval ::squirl::trim {
     variable cases {tt {tt 1.8} ss {ss 1.8} ff {ff 1.8} sf {sf 1.8} fs {fs 1.8} ss_1v62 {ss 1.62}}
     variable fine_cases {tt ss_1v62}
     variable columns {case corner vdd ramp_ns delay_ns current_ua units code}
+    variable probe_codes {0 31}
 }
 
 # SWEEP
-# A core transient of the sized block at each case, 27 C, at the code of
-# the present trim. Each gives the ramp and delay of the model and the charging current
-# at that code, from which the current for the target follows.
+# Core transients of the sized block in the layout view at each case,
+# 27 C, at two codes. The half periods at the two charging currents give
+# the ramp term and the delay of T_half = a / Ic + t_d, so the frequency
+# against the current is measured, not assumed. The row keeps the ramp at
+# the present code and the fitted delay.
 proc ::squirl::trim::sweep {design sizes} {
     variable cases
+    variable probe_codes
     set code [dict get $sizes trim code]
     set units [expr {[dict get $sizes trim base] + $code}]
     set middle [lindex [dict get $design temperatures] 1]
-    set wiring [dict get $design wiring_ff]
     set conditions [list -iref [dict get $design iref]]
     set jobs {}
     dict for {name condition} $cases {
@@ -31,8 +34,10 @@ proc ::squirl::trim::sweep {design sizes} {
     dict for {name condition} $cases {
         lassign $condition corner vdd
         set vtrip [dict get [lindex $first [expr {2 * $index}]] vtrip_0_0]
-        lappend jobs [::squirl::sweep::core $sizes [list $middle] $code $wiring [list $vtrip] \
-            -corner $corner -vdd $vdd {*}$conditions]
+        foreach probe $probe_codes {
+            lappend jobs [::squirl::sweep::core $sizes [list $middle] $probe layout [list $vtrip] \
+                -corner $corner -vdd $vdd -stop 700n {*}$conditions]
+        }
         incr index
     }
     set cores [::squirl::spice::run_many $jobs]
@@ -42,14 +47,46 @@ proc ::squirl::trim::sweep {design sizes} {
         lassign $condition corner vdd
         set currents [lindex $first [expr {2 * $index + 1}]]
         dict set currents levels $::squirl::sweep::cs_levels
-        set core [lindex $cores $index]
-        set current [::squirl::size::charging_current $currents 0 $code [dict get $core vcs_0] \
-            [dict get $currents levels]]
-        lappend rows [list $name $corner $vdd [expr {1e9 * [dict get $core ramp_0]}] \
-            [expr {1e9 * [dict get $core delay_0]}] [expr {1e6 * $current}] $units $code]
+        set points {}
+        set levels {}
+        foreach probe $probe_codes core [lrange $cores [expr {2 * $index}] [expr {2 * $index + 1}]] {
+            set current [::squirl::size::charging_current $currents 0 $probe [dict get $core vcs_0] \
+                [dict get $currents levels]]
+            lappend points [list $current [dict get $core thalf_0]]
+            lappend levels [dict get $core vcs_0]
+        }
+        lassign [fit $points] ramp_charge delay
+        set level [expr {([lindex $levels 0] + [lindex $levels 1]) / 2.0}]
+        set current [::squirl::size::charging_current $currents 0 $code $level [dict get $currents levels]]
+        lappend rows [list $name $corner $vdd [expr {1e9 * $ramp_charge / $current}] [expr {1e9 * $delay}] \
+            [expr {1e6 * $current}] $units $code]
         incr index
     }
     return $rows
+}
+
+# The ramp term a and the delay d of T_half = a / I + d through two points
+# {I T_half}, in either order.
+proc ::squirl::trim::fit {points} {
+    if {[llength $points] != 2} {
+        error "squirl trim: a fit takes two points"
+    }
+    lassign $points p0 p1
+    lassign $p0 i0 t0
+    lassign $p1 i1 t1
+    foreach value [list $i0 $t0 $i1 $t1] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "squirl trim: unusable point $p0 or $p1"
+        }
+    }
+    if {abs($i1 / $i0 - 1.0) < 0.01} {
+        error "squirl trim: the two codes give the same current"
+    }
+    set ramp [expr {($t0 - $t1) / (1.0 / $i0 - 1.0 / $i1)}]
+    if {$ramp <= 0} {
+        error "squirl trim: the half period does not fall as the current rises"
+    }
+    return [list $ramp [expr {$t0 - $ramp / $i0}]]
 }
 
 proc ::squirl::trim::write_sweep {path rows} {
@@ -126,15 +163,29 @@ proc ::squirl::trim::required {row target_mhz} {
     return [expr {[dict get $row ramp] * [dict get $row units] / $ramp}]
 }
 
+# Charging current per frequency, as relative changes, at the target. The
+# trim moves only the ramp, so a frequency error takes T_half / ramp times
+# as much current to trim out.
+proc ::squirl::trim::current_gain {row target_mhz} {
+    set half [expr {1.0 / (4e6 * $target_mhz)}]
+    set ramp [expr {$half - [dict get $row delay]}]
+    if {$ramp <= 0} {
+        error "squirl trim: the delay alone exceeds the target half period"
+    }
+    return [expr {$half / $ramp}]
+}
+
 # Units a case needs with IREF at the high end and fast mismatch, and with
-# IREF at the low end and slow mismatch.
+# IREF at the low end and slow mismatch. The mismatch is a frequency sigma
+# at a fixed code, counted here in current.
 proc ::squirl::trim::extremes {row design} {
-    set needed [required $row [dict get $design frequency_mhz]]
-    set sigma [dict get $design mismatch_sigma]
+    set target [dict get $design frequency_mhz]
+    set needed [required $row $target]
+    set spread [expr {3.0 * [dict get $design mismatch_sigma] * [current_gain $row $target]}]
     lassign [dict get $design iref_range] low high
     set nominal [dict get $design iref]
-    return [list [expr {$needed * $nominal / $high / (1.0 + 3.0 * $sigma)}] \
-        [expr {$needed * $nominal / $low / (1.0 - 3.0 * $sigma)}]]
+    return [list [expr {$needed * $nominal / $high / (1.0 + $spread)}] \
+        [expr {$needed * $nominal / $low / (1.0 - $spread)}]]
 }
 
 # PLAN

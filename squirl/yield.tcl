@@ -92,14 +92,14 @@ proc ::squirl::yield::wilson {good count {z 1.959964}} {
 # The logs of a signoff sim of the lowv bench, one folder a sample named
 # CORNER_sample_N. Every sample from 1 to count must be there and print its
 # figures. Returns a list of figure dicts in the order of the samples.
-proc ::squirl::yield::samples {folder count may_fail} {
+proc ::squirl::yield::samples {folder count may_fail {prefix *}} {
     if {![file isdirectory $folder]} {
         error "squirl yield: no run folder $folder"
     }
     if {![string is integer -strict $count] || $count < 1} {
         error "squirl yield: $count is not a sample count"
     }
-    set found [glob -nocomplain -types d -directory $folder *_sample_*]
+    set found [glob -nocomplain -types d -directory $folder ${prefix}_sample_*]
     if {[llength $found] != $count} {
         error "squirl yield: [llength $found] sample folders in $folder, not $count"
     }
@@ -120,4 +120,39 @@ proc ::squirl::yield::samples {folder count may_fail} {
             {trimmed_ok freq_mhz code error_1v8_pct} $may_fail $log]
     }
     return $results
+}
+
+# RUN GROUPS
+# The runs of one bench in a signoff sim folder: each point's name, with
+# "sample" where it is a set of mismatch samples and "plain" where it is a
+# single run. Returns a sorted list of {point kind}.
+proc ::squirl::yield::groups {folder} {
+    if {![file isdirectory $folder]} {
+        error "squirl yield: no run folder $folder"
+    }
+    set groups {}
+    foreach path [glob -nocomplain -types d -directory $folder *] {
+        set name [file tail $path]
+        if {[regexp {^(.+)_sample_[0-9]+$} $name -> point]} {
+            lappend groups [list $point sample]
+        } else {
+            lappend groups [list $name plain]
+        }
+    }
+    if {$groups eq {}} {
+        error "squirl yield: no runs in $folder"
+    }
+    return [lsort -unique $groups]
+}
+
+# One plain run's figures.
+proc ::squirl::yield::plain {folder point may_fail} {
+    set log [file join $folder $point run.log]
+    if {![file readable $log]} {
+        error "squirl yield: no run.log of $point"
+    }
+    set handle [open $log]
+    set output [read $handle]
+    close $handle
+    return [::squirl::spice::parse $output {trimmed_ok freq_mhz code} $may_fail $log]
 }

@@ -8,6 +8,7 @@ set config [file join $::repository signoff latch_osc.toml]
 # and use the measures of the clock bench.
 set dead_expect {
     clock {freq_mhz 0 duty_pct 0 code -1}
+    fixed {freq_mhz 0 duty_pct 0 code -1}
     lowv {trimmed_ok 0 freq_mhz 0 code -1 error_1v8_pct -100}
     tempco {tc_ppm -1 code -1}
     supply {freq_1v62_mhz 0 freq_1v80_mhz 0 freq_1v98_mhz 0 code -1}

@@ -10,20 +10,10 @@ proc project_sizes {} {
 }
 
 # PREDICTION AGAINST THE CLOCK BENCH
-test prediction-1.1 {frequency and current agree with the schematic's clock bench at fixed codes} -body {
-    set check [squirl::predict::check [project_design] [project_sizes] \
-        [file join $::repository build netlist tb_clock.spice]]
-    set codes {}
-    set misses {}
-    foreach row [dict get $check rows] {
-        lassign $row code freq sim_freq current sim_current ok
-        lappend codes $code
-        puts [format "code %2d: %.3f MHz predicted, %.3f simulated; %.2f uA predicted, %.2f simulated" \
-            $code $freq $sim_freq $current $sim_current]
-        if {!$ok} {lappend misses $code}
-    }
-    list [expr {0 in $codes && 31 in $codes && [dict get $check best] in $codes}] $misses
-} -result {1 {}}
+# No test here: the sign-off fault double_model_cap runs squirl check on a
+# clean copy of the project, where it must pass (within 10% at codes 0, 31
+# and the predicted code, and the predicted code within one of the searched
+# one), and on the patched copy, where it must fail.
 
 # TC SIGN
 test prediction-2.1 {the frequency TC changes sign across the comparison device's L} -body {

@@ -79,9 +79,22 @@ test sizing-1.10 {a unit count that is not whole is an error} -body {
     squirl::schematic::check_group nmirror {w 1 l 4 units {MNR 4 MN1 4 MN2 1.5}} here
 } -returnCodes error -match glob -result {*units of MN2*not a whole number: 1.5*}
 
-test sizing-3.2 {wiring capacitance is added inside osc_core} -body {
-    set text [squirl::schematic::resize_netlist [read_file [case_file osc_core_part.spice]] [good_sizes] 11]
-    regexp {CWIREA AN VSS 11f\nCWIREB BN VSS 11f\n\.ends} $text
+test sizing-3.2 {the typical code is written into the fixed-code bench} -body {
+    set text "C {x}\nlet run_code = 14\nprint freq_mhz"
+    set new [squirl::schematic::apply_code $text 9 here]
+    list [regexp -line {^let run_code = 9$} $new] [expr {[squirl::schematic::apply_code $new 9 here] eq $new}]
+} -result {1 1}
+
+test sizing-3.2b {a bench without its code line, or with two, is an error} -body {
+    list [catch {squirl::schematic::apply_code "print freq_mhz" 9 here} one] \
+        [catch {squirl::schematic::apply_code "let run_code = 1\nlet run_code = 2" 9 here} two] \
+        [string match {*no single line*} $one] [string match {*no single line*} $two]
+} -result {1 1 1 1}
+
+test sizing-3.2c {the committed fixed-code bench carries the committed code} -body {
+    set text [read_file [file join $::repository xschem tb_fixed.sch]]
+    set sizes [squirl::schematic::read_sizes [file join $::repository design latch_osc.sizes.tcl]]
+    expr {[squirl::schematic::apply_code $text [dict get $sizes trim code] tb_fixed] eq $text}
 } -result 1
 
 test sizing-3.3 {a netlist without one of the instances is an error} -body {
@@ -113,6 +126,26 @@ test sizing-3.7 {the committed schematic carries the committed sizes} -body {
 } -result 1
 
 # ZERO CROSSING
+# Slopes of -20 to +30 between 2 and 4 (box 40 and 30) and +30 to -10
+# between 4 and 8 (box 30 and 90), at 2.639 and 6.727 on a log scale: the
+# first crossing has the smaller box.
+test sizing-4.6 {of two crossings the one with the least box is taken, in either order} -body {
+    set one [squirl::size::least_box_crossing {2 4 8} {-20 30 -10} {40 30 90}]
+    set two [squirl::size::least_box_crossing {8 4 2} {-10 30 -20} {90 30 40}]
+    list [format %.3f [dict get $one size]] [format %.3f [dict get $two size]] [format %.1f [dict get $one box]]
+} -result {2.639 2.639 36.0}
+
+test sizing-4.7 {the crossing with the least box is taken when it comes second} -body {
+    set one [squirl::size::least_box_crossing {2 4 8} {-20 30 -10} {90 30 40}]
+    set two [squirl::size::least_box_crossing {8 4 2} {-10 30 -20} {40 30 90}]
+    list [format %.3f [dict get $one size]] [format %.3f [dict get $two size]]
+} -result {6.727 6.727}
+
+test sizing-4.8 {without a sign change the least slope is taken, and a missing box is an error} -body {
+    list [squirl::size::least_box_crossing {2 4 8} {20 10 30} {40 30 90}] \
+        [catch {squirl::size::least_box_crossing {2 4 8} {20 10 30} {40 30}}]
+} -result {{size 4 found 0} 1}
+
 test sizing-4.1 {a sign change is found on a log scale} -body {
     format %.4f [dict get [squirl::size::zero_crossing {1 4} {10 -10}] size]
 } -result 2.0000
@@ -206,6 +239,16 @@ test sizing-8.3 {a missing simulated value is an error} -body {
 test sizing-8.4 {a garbled value is an error} -body {
     squirl::predict::agrees 10.0 ten
 } -returnCodes error -match glob -result {*not a number: ten*}
+
+test sizing-8.4b {the predicted code agrees one code either side of the searched one, not two} -body {
+    list [squirl::predict::codes_agree 14 13] [squirl::predict::codes_agree 13 14] \
+        [squirl::predict::codes_agree 14 12] [squirl::predict::codes_agree 12 14] \
+        [squirl::predict::codes_agree 0 -1]
+} -result {1 1 0 0 0}
+
+test sizing-8.4c {a garbled code is an error} -body {
+    squirl::predict::codes_agree 14 13.5
+} -returnCodes error -match glob -result {*not a code: 13.5*}
 
 test sizing-8.5 {the bench deck runs one fixed code in place of its search} -body {
     set deck [squirl::predict::bench_deck "title\n.param code=16\n.control\nop\nlet search = 1\n.endc\n.end\n" 31]

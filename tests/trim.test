@@ -75,6 +75,38 @@ test trim-2.4 {a delay longer than the half period is an error} -body {
     squirl::trim::required [dict create ramp 20e-9 delay 26e-9 units 100] 10.0
 } -returnCodes error -match glob -result {*delay alone*}
 
+# FIT OF THE RAMP AND DELAY
+# T_half = 1e-13 / I + 4 ns: 4.5 uA gives 26.2222 ns, 3.5 uA gives 32.5714 ns.
+test trim-2.5 {two half periods give the ramp term and the delay, in either order} -body {
+    set points {{4.5e-6 26.2222222e-9} {3.5e-6 32.5714286e-9}}
+    lassign [squirl::trim::fit $points] ramp delay
+    lassign [squirl::trim::fit [lreverse $points]] ramp2 delay2
+    list [format %.4e $ramp] [format %.4e $delay] [format %.4e $ramp2] [format %.4e $delay2]
+} -result {1.0000e-13 4.0000e-09 1.0000e-13 4.0000e-09}
+
+test trim-2.6 {two codes of the same current give no fit} -body {
+    squirl::trim::fit {{4.5e-6 26e-9} {4.51e-6 25.9e-9}}
+} -returnCodes error -match glob -result {*same current*}
+
+test trim-2.7 {a half period that rises with the current is an error} -body {
+    squirl::trim::fit {{4.5e-6 26e-9} {3.5e-6 25e-9}}
+} -returnCodes error -match glob -result {*does not fall*}
+
+test trim-2.8 {a garbled point is an error} -body {
+    squirl::trim::fit {{4.5e-6 fast} {3.5e-6 25e-9}}
+} -returnCodes error -match glob -result {*unusable point*}
+
+# MISMATCH IN CURRENT
+# Target 10 MHz: T_half 25 ns. With a 5 ns delay the ramp is 20 ns, so a
+# frequency error needs 25 / 20 = 1.25 times as much current, and 3 sigma
+# of 1% becomes 3.75% in current.
+test trim-2.9 {the mismatch is counted in current through the share of the ramp} -body {
+    set row [dict create ramp 20e-9 delay 5e-9 units 100]
+    set design [dict merge [bare_design] {mismatch_sigma 0.01}]
+    lassign [squirl::trim::extremes $row $design] least greatest
+    list [format %.4f [squirl::trim::current_gain $row 10.0]] [format %.3f $least] [format %.3f $greatest]
+} -result {1.2500 96.386 103.896}
+
 # RANGE
 test trim-3.1 {a case that needs code 1 keeps one code to spare} -body {
     failures [bare_rows sf 90 ff 71 ss 95] 70

@@ -164,4 +164,40 @@ test yield-5.5 {a missing folder is an error} -body {
     squirl::yield::samples [file join [scratch_dir] yield no_such] 40 {}
 } -returnCodes error -match glob -result {*no run folder*}
 
+# TRIM EXTREMES
+# tests/cases/trim_runs holds two sample points and one plain run at ff and
+# one sample point at ss, as a signoff sim of the trim bench leaves them.
+test yield-6.1 {the points of a run folder are told apart} -body {
+    squirl::yield::groups [case_file trim_runs]
+} -result {{ff_iref_2.17e-06 plain} {ff_iref_2.1e-06 sample} {ss_1v62_iref_1.9e-06 sample}}
+
+test yield-6.2 {each point is tallied on its own, with its lowest and highest frequency in either order} -body {
+    set output [exec tclsh [file join $::repository squirl squirl.tcl] extremes [case_file trim_runs] --samples 2]
+    list [regexp -line {^ff_iref_2.1e-06 trimmed_ok = 2$} $output] \
+        [regexp -line {^ff_iref_2.1e-06 freq_low_mhz = 9.9633$} $output] \
+        [regexp -line {^ff_iref_2.1e-06 freq_high_mhz = 10.0421$} $output] \
+        [regexp -line {^ss_1v62_iref_1.9e-06 trimmed_ok = 1$} $output] \
+        [regexp -line {^ss_1v62_iref_1.9e-06 freq_low_mhz = 9.8470$} $output] \
+        [regexp -line {^ss_1v62_iref_1.9e-06 code_high = 31$} $output] \
+        [regexp -line {^ff_iref_2.17e-06 trimmed_ok = 0$} $output]
+} -result {1 1 1 1 1 1 1}
+
+test yield-6.3 {a point short of the samples asked for is an error} -body {
+    exec tclsh [file join $::repository squirl squirl.tcl] extremes [case_file trim_runs] --samples 3
+} -returnCodes error -match glob -result {*2 sample folders*not 3*}
+
+test yield-6.4 {a plain run without its figures is an error} -body {
+    set root [sample_tree plain_garbled [list [sample_log 1 10.02] [sample_log 1 9.98]]]
+    file mkdir [file join $root ff_iref_2.17e-06]
+    set handle [open [file join $root ff_iref_2.17e-06 run.log] w]
+    puts $handle "freq_mhz = 10.1"
+    close $handle
+    exec tclsh [file join $::repository squirl squirl.tcl] extremes $root --samples 2
+} -returnCodes error -match glob -result {*missing figure trimmed_ok*}
+
+test yield-6.5 {an empty run folder is an error} -body {
+    file mkdir [file join [scratch_dir] yield empty]
+    squirl::yield::groups [file join [scratch_dir] yield empty]
+} -returnCodes error -match glob -result {*no runs*}
+
 cleanupTests

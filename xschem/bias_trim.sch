@@ -27,7 +27,7 @@ C {devices/lab_pin.sym} 180 -190 0 1 {name=l5 lab=PBIAS}
 C {devices/lab_pin.sym} 140 -160 0 0 {name=l6 lab=IREF}
 C {devices/lab_pin.sym} 180 -130 0 1 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 180 -160 0 1 {name=l8 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 320 -160 0 0 {name=MN2 W=5.84 L=9.2 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 320 -160 0 0 {name=MN2 W=6.57 L=9.2 nf=9 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 340 -190 0 1 {name=l9 lab=PC}
 C {devices/lab_pin.sym} 300 -160 0 0 {name=l10 lab=IREF}
 C {devices/lab_pin.sym} 340 -130 0 1 {name=l11 lab=VSS}
@@ -37,12 +37,12 @@ C {devices/lab_pin.sym} 180 -430 0 1 {name=l13 lab=VDD}
 C {devices/lab_pin.sym} 140 -400 0 0 {name=l14 lab=PBIAS}
 C {devices/lab_pin.sym} 180 -370 0 1 {name=l15 lab=PBIAS}
 C {devices/lab_pin.sym} 180 -400 0 1 {name=l16 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 320 -400 0 0 {name=MPC W=47.04 L=10.5 nf=112 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 320 -400 0 0 {name=MPC W=49.56 L=10.5 nf=118 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 340 -430 0 1 {name=l17 lab=VDD}
 C {devices/lab_pin.sym} 300 -400 0 0 {name=l18 lab=PC}
 C {devices/lab_pin.sym} 340 -370 0 1 {name=l19 lab=PC}
 C {devices/lab_pin.sym} 340 -400 0 1 {name=l20 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 560 -440 0 0 {name=MC0 W=47.04 L=10.5 nf=112 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 560 -440 0 0 {name=MC0 W=43.68 L=10.5 nf=104 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 580 -470 0 1 {name=l21 lab=VDD}
 C {devices/lab_pin.sym} 540 -440 0 0 {name=l22 lab=PC}
 C {devices/lab_pin.sym} 580 -410 0 1 {name=l23 lab=CS}

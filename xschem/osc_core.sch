@@ -45,12 +45,12 @@ C {devices/lab_pin.sym} 20 -190 0 1 {name=l17 lab=A}
 C {devices/lab_pin.sym} -20 -160 0 0 {name=l18 lab=CLR}
 C {devices/lab_pin.sym} 20 -130 0 1 {name=l19 lab=VSS}
 C {devices/lab_pin.sym} 20 -160 0 1 {name=l20 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 480 -440 0 0 {name=M1 W=10.75 L=1 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 480 -440 0 0 {name=M1 W=7.95 L=1 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 500 -470 0 1 {name=l21 lab=A}
 C {devices/lab_pin.sym} 460 -440 0 0 {name=l22 lab=BN}
 C {devices/lab_pin.sym} 500 -410 0 1 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 500 -440 0 1 {name=l24 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 480 -300 0 0 {name=M4 W=10.75 L=1 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 480 -300 0 0 {name=M4 W=7.95 L=1 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 500 -330 0 1 {name=l25 lab=B}
 C {devices/lab_pin.sym} 460 -300 0 0 {name=l26 lab=AN}
 C {devices/lab_pin.sym} 500 -270 0 1 {name=l27 lab=VSS}
@@ -87,42 +87,42 @@ C {devices/lab_pin.sym} 1000 -170 0 0 {name=l51 lab=BB}
 C {devices/lab_pin.sym} 1000 -150 0 0 {name=l52 lab=CLRB}
 C {devices/lab_pin.sym} 1080 -160 0 1 {name=l53 lab=DB}
 C {devices/lab_pin.sym} 1040 -110 0 1 {name=l54 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=CA1 W=3.49 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=CA1 W=3.04 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l55 lab=VSS}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l56 lab=AN}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l57 lab=VSS}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l58 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 140 200 0 0 {name=CA2 W=3.49 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 140 200 0 0 {name=CA2 W=3.04 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 160 170 0 1 {name=l59 lab=VSS}
 C {devices/lab_pin.sym} 120 200 0 0 {name=l60 lab=AN}
 C {devices/lab_pin.sym} 160 230 0 1 {name=l61 lab=VSS}
 C {devices/lab_pin.sym} 160 200 0 1 {name=l62 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 280 200 0 0 {name=CA3 W=3.49 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 280 200 0 0 {name=CA3 W=3.04 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 300 170 0 1 {name=l63 lab=VSS}
 C {devices/lab_pin.sym} 260 200 0 0 {name=l64 lab=AN}
 C {devices/lab_pin.sym} 300 230 0 1 {name=l65 lab=VSS}
 C {devices/lab_pin.sym} 300 200 0 1 {name=l66 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 420 200 0 0 {name=CA4 W=3.49 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 420 200 0 0 {name=CA4 W=3.04 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 440 170 0 1 {name=l67 lab=VSS}
 C {devices/lab_pin.sym} 400 200 0 0 {name=l68 lab=AN}
 C {devices/lab_pin.sym} 440 230 0 1 {name=l69 lab=VSS}
 C {devices/lab_pin.sym} 440 200 0 1 {name=l70 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 340 0 0 {name=CB1 W=3.49 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 340 0 0 {name=CB1 W=3.04 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 310 0 1 {name=l71 lab=VSS}
 C {devices/lab_pin.sym} -20 340 0 0 {name=l72 lab=BN}
 C {devices/lab_pin.sym} 20 370 0 1 {name=l73 lab=VSS}
 C {devices/lab_pin.sym} 20 340 0 1 {name=l74 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 140 340 0 0 {name=CB2 W=3.49 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 140 340 0 0 {name=CB2 W=3.04 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 160 310 0 1 {name=l75 lab=VSS}
 C {devices/lab_pin.sym} 120 340 0 0 {name=l76 lab=BN}
 C {devices/lab_pin.sym} 160 370 0 1 {name=l77 lab=VSS}
 C {devices/lab_pin.sym} 160 340 0 1 {name=l78 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 280 340 0 0 {name=CB3 W=3.49 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 280 340 0 0 {name=CB3 W=3.04 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 300 310 0 1 {name=l79 lab=VSS}
 C {devices/lab_pin.sym} 260 340 0 0 {name=l80 lab=BN}
 C {devices/lab_pin.sym} 300 370 0 1 {name=l81 lab=VSS}
 C {devices/lab_pin.sym} 300 340 0 1 {name=l82 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 420 340 0 0 {name=CB4 W=3.49 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 420 340 0 0 {name=CB4 W=3.04 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 440 310 0 1 {name=l83 lab=VSS}
 C {devices/lab_pin.sym} 400 340 0 0 {name=l84 lab=BN}
 C {devices/lab_pin.sym} 440 370 0 1 {name=l85 lab=VSS}

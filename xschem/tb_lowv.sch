@@ -44,8 +44,11 @@ value=".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt"}
 C {devices/bsource.sym} 240 -40 0 0 {name=BTEMP VAR=V FUNC=temper m=1}
 C {devices/lab_pin.sym} 240 -70 0 0 {name=l25 lab=TSENSE}
 C {devices/lab_pin.sym} 240 -10 0 0 {name=l26 lab=0}
+C {devices/bsource.sym} 340 -40 0 0 {name=BSHEET VAR=V FUNC="\{datasheet\}" m=1}
+C {devices/lab_pin.sym} 340 -70 0 0 {name=l27 lab=SHEET}
+C {devices/lab_pin.sym} 340 -10 0 0 {name=l28 lab=0}
 C {devices/code_shown.sym} 760 -340 0 0 {name=BENCH only_toplevel=true value="
-.param vdd=1.62 iref=2u code=16 ten=10n
+.param vdd=1.62 iref=2u code=16 ten=10n datasheet=0
 .control
 * Vectors are made before the first analysis, in the constants plot.
 let search_target = 10
@@ -59,6 +62,8 @@ let lowv_freq = vector(32) * 0
 let lowv_ran = vector(32) * 0
 let lowv_slope = 0
 let lowv_error = 0
+let search_again = 1
+let datasheet_run = 0
 let trimmed_ok = 0
 let freq_mhz = 0
 let code = -1
@@ -68,6 +73,7 @@ let error_1v8_pct = -100
 op
 let meas_vdd = @vsupply[dc]
 let meas_temp = v(tsense)
+let datasheet_run = v(sheet)
 * TRIM AT THE RUN'S OWN CONDITION
 * A tester sets the code of each die at this supply, so the sample is judged
 * with its own best code here.
@@ -90,25 +96,34 @@ if best_code >= 0
     end
   end
 * TRIMMED AT 1.8 V, MEASURED HERE
-* For the datasheet only. The search starts from this sample's own code
-* with the slope of its probes.
-  let trim_vdd = 1.8
-  let search_slope = lowv_slope
-  let search_start = best_code
+* For the datasheet only, in runs with datasheet = 1 (make yield500), so
+* that the sign-off rows do not pay for a second search. A run at 1.8 V
+* already has that code. Elsewhere the search starts from this sample's
+* own code with the slope of its probes.
+  if datasheet_run > 0.5
+    if abs(meas_vdd - 1.8) < 1m
+      let search_again = 0
+    end
+    if search_again
+      let trim_vdd = 1.8
+      let search_slope = lowv_slope
+      let search_start = best_code
 .include $ROOT/xschem/spice/trim_search.spice
-  setplot const
-  let code_1v8 = best_code
-  if code_1v8 >= 0
-    if lowv_ran[code_1v8]
-      let run_freq = lowv_freq[code_1v8]
-    else
-      let run_code = code_1v8
-      let run_vdd = meas_vdd
-      let run_temp = meas_temp
-.include $ROOT/xschem/spice/clock_run.spice
       setplot const
     end
-    let error_1v8_pct = 100 * (run_freq - search_target) / search_target
+    let code_1v8 = best_code
+    if code_1v8 >= 0
+      if lowv_ran[code_1v8]
+        let run_freq = lowv_freq[code_1v8]
+      else
+        let run_code = code_1v8
+        let run_vdd = meas_vdd
+        let run_temp = meas_temp
+.include $ROOT/xschem/spice/clock_run.spice
+        setplot const
+      end
+      let error_1v8_pct = 100 * (run_freq - search_target) / search_target
+    end
   end
 end
 print trimmed_ok freq_mhz code error_1v8_pct code_1v8

@@ -1,0 +1,87 @@
+source [file join [file dirname [info script]] common.tcl]
+
+proc extracted_case {} {
+    return [read_file [case_file osc_core_extracted.spice]]
+}
+
+# SPLICING
+test layout-1.1 {the extracted osc_core takes the place of the schematic one, and only that one} -body {
+    set text [squirl::layout::replace_subckt [read_file [case_file osc_core_part.spice]] osc_core [extracted_case]]
+    list [regexp -line {^C0 AN VSS 12.5f$} $text] [regexp -line {^XM4 } $text] \
+        [regexp -line {^XMC0 CS PC VDD VDD } $text] [regexp -all -line {^\.subckt } $text]
+} -result {1 0 1 2}
+
+test layout-1.2 {a netlist without osc_core is an error} -body {
+    squirl::layout::replace_subckt ".subckt other A B\nR1 A B 1k\n.ends" osc_core [extracted_case]
+} -returnCodes error -match glob -result {*has no .subckt osc_core*}
+
+test layout-1.3 {an extraction with other ports is an error} -body {
+    regsub {AN BN$} [extracted_case] {BN AN} swapped
+    regsub -line {^(\.subckt osc_core .*) AN BN$} [extracted_case] {\1 BN AN} swapped
+    squirl::layout::replace_subckt [read_file [case_file osc_core_part.spice]] osc_core $swapped
+} -returnCodes error -match glob -result {*has the ports*}
+
+test layout-1.4 {a subcircuit without .ends is not found} -body {
+    squirl::layout::replace_subckt ".subckt osc_core A B\nR1 A B 1k\n" osc_core [extracted_case]
+} -returnCodes error -match glob -result {*has no .subckt osc_core*}
+
+test layout-1.5 {a file that is no extraction of osc_core is refused} -body {
+    squirl::layout::check_extracted [read_file [case_file osc_core_part.spice]] part
+} -returnCodes error -match glob -result {*not an extraction of osc_core*}
+
+test layout-1.6 {an extraction holding two subcircuits is refused} -body {
+    squirl::layout::check_extracted "[extracted_case]\n.subckt more A\n.ends" twice
+} -returnCodes error -match glob -result {*exactly one .subckt osc_core*}
+
+test layout-1.7 {squirl splice writes the block with the extracted core, and fails on a missing file} -body {
+    file mkdir [scratch_dir]
+    set out [file join [scratch_dir] spliced.spice]
+    file delete $out
+    exec tclsh [file join $::repository squirl squirl.tcl] splice [case_file osc_core_part.spice] \
+        [case_file osc_core_extracted.spice] $out
+    set good [regexp -line {^C1 B VSS 8.4f$} [read_file $out]]
+    set missing [catch {exec tclsh [file join $::repository squirl squirl.tcl] splice \
+        [case_file osc_core_part.spice] [case_file no_such_core.spice] $out} message]
+    list $good $missing [string match {*cannot read*} $message]
+} -result {1 1 1}
+
+# RESIZING ONE CELL
+test layout-2.1 {osc_core alone is resized without the instances of other cells} -body {
+    set text [read_file [case_file osc_core_part.spice]]
+    set core [string range $text 0 [expr {[string first .ends $text] + 4}]]
+    set sized [squirl::schematic::resize_netlist $core [squirl::schematic::read_sizes [case_file sizes_good.tcl]] {osc_core}]
+    regexp {XM4 B AN VSS VSS \S+ L=1 W=1.15 nf=2 } $sized
+} -result 1
+
+test layout-2.2 {the whole netlist still needs every sized instance} -body {
+    set text [read_file [case_file osc_core_part.spice]]
+    set core [string range $text 0 [expr {[string first .ends $text] + 4}]]
+    squirl::schematic::resize_netlist $core [squirl::schematic::read_sizes [case_file sizes_good.tcl]]
+} -returnCodes error -match glob -result {*of bias_trim not found*}
+
+# LAYOUT AND EXTRACTION
+test layout-3.1 {a missing tool is an error} -body {
+    file mkdir [scratch_dir]
+    squirl::layout::run [scratch_dir] missing.log no_such_layout_tool
+} -returnCodes error -match glob -result {*no_such_layout_tool not found*}
+
+test layout-3.2 {the layout at the committed sizes is drawn and extracted with its wiring} -body {
+    set sizes [squirl::schematic::read_sizes [file join $::repository design latch_osc.sizes.tcl]]
+    set text [squirl::layout::extracted $sizes]
+    set wiring 0.0
+    foreach {line one two value} [regexp -all -line -inline {^C\S* (\S+) (\S+) ([0-9.eE+-]+)$} $text] {
+        if {"AN" in [list $one $two]} {
+            set wiring [expr {$wiring + 1e15 * $value}]
+        }
+    }
+    set devices [regexp -all -line {^X\S+ .* sky130_fd_pr__[np]fet_01v8 } $text]
+    list [expr {$wiring > 5.0 && $wiring < 50.0}] [expr {$devices > 30}]
+} -result {1 1}
+
+test layout-3.3 {sizes that the generator cannot draw fail the layout} -body {
+    set sizes [squirl::schematic::read_sizes [file join $::repository design latch_osc.sizes.tcl]]
+    dict set sizes capacitor w 9.5
+    squirl::layout::extracted $sizes
+} -returnCodes error -match glob -result {*magic failed*capacitor w = 9.5*}
+
+cleanupTests

@@ -1,0 +1,75 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {latch_osc.sym} 400 -200 0 0 {name=XDUT}
+C {devices/lab_pin.sym} 400 -300 0 1 {name=l1 lab=VDD}
+C {devices/lab_pin.sym} 400 -100 0 1 {name=l2 lab=0}
+C {devices/lab_pin.sym} 300 -240 0 0 {name=l3 lab=IREF}
+C {devices/lab_pin.sym} 300 -200 0 0 {name=l4 lab=EN}
+C {devices/lab_pin.sym} 300 -160 0 0 {name=l5 lab=TRIM[4:0]}
+C {devices/lab_pin.sym} 500 -200 0 1 {name=l6 lab=CLK}
+C {devices/vsource.sym} 0 -200 0 0 {name=VSUPPLY value="DC \{vdd\}" savecurrent=false}
+C {devices/lab_pin.sym} 0 -230 0 0 {name=l7 lab=VDD}
+C {devices/lab_pin.sym} 0 -170 0 0 {name=l8 lab=0}
+C {devices/isource.sym} 120 -200 0 0 {name=IREF value="DC \{iref\}"}
+C {devices/lab_pin.sym} 120 -230 0 0 {name=l9 lab=VDD}
+C {devices/lab_pin.sym} 120 -170 0 0 {name=l10 lab=IREF}
+C {devices/vsource.sym} 0 -40 0 0 {name=VEN value="pwl(0 0 \{ten\} 0 \{ten+1n\} \{vdd\})" savecurrent=false}
+C {devices/lab_pin.sym} 0 -70 0 0 {name=l11 lab=EN}
+C {devices/lab_pin.sym} 0 -10 0 0 {name=l12 lab=0}
+C {devices/vsource.sym} 100 80 0 0 {name=VT4 value="DC \{vdd*(floor(code/16)-2*floor(code/32))\}" savecurrent=false}
+C {devices/lab_pin.sym} 100 50 0 0 {name=l13 lab=TRIM[4]}
+C {devices/lab_pin.sym} 100 110 0 0 {name=l14 lab=0}
+C {devices/vsource.sym} 200 80 0 0 {name=VT3 value="DC \{vdd*(floor(code/8)-2*floor(code/16))\}" savecurrent=false}
+C {devices/lab_pin.sym} 200 50 0 0 {name=l15 lab=TRIM[3]}
+C {devices/lab_pin.sym} 200 110 0 0 {name=l16 lab=0}
+C {devices/vsource.sym} 300 80 0 0 {name=VT2 value="DC \{vdd*(floor(code/4)-2*floor(code/8))\}" savecurrent=false}
+C {devices/lab_pin.sym} 300 50 0 0 {name=l17 lab=TRIM[2]}
+C {devices/lab_pin.sym} 300 110 0 0 {name=l18 lab=0}
+C {devices/vsource.sym} 400 80 0 0 {name=VT1 value="DC \{vdd*(floor(code/2)-2*floor(code/4))\}" savecurrent=false}
+C {devices/lab_pin.sym} 400 50 0 0 {name=l19 lab=TRIM[1]}
+C {devices/lab_pin.sym} 400 110 0 0 {name=l20 lab=0}
+C {devices/vsource.sym} 500 80 0 0 {name=VT0 value="DC \{vdd*(code-2*floor(code/2))\}" savecurrent=false}
+C {devices/lab_pin.sym} 500 50 0 0 {name=l21 lab=TRIM[0]}
+C {devices/lab_pin.sym} 500 110 0 0 {name=l22 lab=0}
+C {devices/capa.sym} 600 -170 0 0 {name=CLOAD value=50f m=1}
+C {devices/lab_pin.sym} 600 -200 0 1 {name=l23 lab=CLK}
+C {devices/lab_pin.sym} 600 -140 0 1 {name=l24 lab=0}
+C {devices/code_shown.sym} 760 -420 0 0 {name=MODELS only_toplevel=true
+format="tcleval( @value )"
+value=".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt"}
+C {devices/bsource.sym} 240 -40 0 0 {name=BTEMP VAR=V FUNC=temper m=1}
+C {devices/lab_pin.sym} 240 -70 0 0 {name=l25 lab=TSENSE}
+C {devices/lab_pin.sym} 240 -10 0 0 {name=l26 lab=0}
+C {devices/code_shown.sym} 760 -340 0 0 {name=BENCH only_toplevel=true value="
+.param vdd=1.8 iref=2u code=16 ten=10n
+.control
+* The code is the typical corner's best code from the sizes file, written
+* here by squirl apply. There is no search, so each mismatch sample shows
+* its own frequency at that code.
+let run_code = 14
+let run_vdd = 0
+let run_temp = 0
+let freq_mhz = 0
+let duty_pct = 0
+let idd_ua = 0
+let code = -1
+* RUN CONDITION
+op
+let run_vdd = @vsupply[dc]
+let run_temp = v(tsense)
+* ONE CLOCK RUN AT THE CODE
+.include $ROOT/xschem/spice/clock_run.spice
+setplot const
+if run_freq > 0
+  let freq_mhz = run_freq
+  let duty_pct = run_duty
+  let code = run_code
+end
+let idd_ua = run_idd
+print freq_mhz duty_pct idd_ua code
+.endc
+"}

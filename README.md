@@ -38,11 +38,20 @@ The schematics are in `xschem/`, with the cell hierarchy below.
 | `bias_trim` | reference diode, mirrors, charging source, trim legs with switches scaled to their legs, and their input inverters | not yet |
 | `div2` | divide-by-2 flip-flop with reset | not yet |
 
-Squirl sizes the comparison devices, the timing capacitors, the trim and the
-mirrors from ngspice runs of the block, writes
+Squirl sizes the comparison devices, the timing capacitors, the trim and
+the mirrors from ngspice runs of the block, writes
 `design/latch_osc.sizes.tcl`, and copies the sizes into the schematics
 (`make apply`). The layout generator of `osc_core` reads the same file.
-`doc/sizing.md` gives the model and what the sizing runs found.
+Every sizing run draws and extracts `osc_core` at the sizes it tries, so the
+model terms come from the layout view (`osc_core` extracted, `bias_trim`
+and `div2` still schematic). `doc/sizing.md` gives the model, the passes of
+the sizing loop and what the runs found.
+
+Until `latch_osc` is laid out whole, the netlist that signoff simulates for
+it is `build/mixed/latch_osc.spice` (`make mixed`), the schematic of
+`latch_osc` with `osc_core` replaced by the extraction of its layout. The
+sign-off report calls that view "the schematic", because `latch_osc` has no
+layout of its own yet.
 
 ## Set-up
 
@@ -58,16 +67,19 @@ Squirl runs with `tclsh squirl/squirl.tcl COMMAND`, or through make:
 
 | target | does |
 |---|---|
-| `make size` | sizes the comparison devices and timing capacitors, writes the sizes file |
-| `make trim` | sizes N0 and the unit current from the spread of the trim conditions |
+| `make size` | sizes the comparison devices and timing capacitors on the layout view, writes the sizes file |
+| `make trim` | sizes N0 and the unit current from the spread of the trim conditions, on the layout view |
 | `make mismatch` | frequency sigma at tt and each device group's share |
 | `make mirrors` | sizes the mirror units for the mismatch target |
 | `make apply` | writes the sizes into `xschem/osc_core.sch` and `xschem/bias_trim.sch` |
 | `make mirror-area` | footprint of the charging and reference mirror fingers from the kit's generator |
 | `make predict` | prints the predicted frequency, TC, supply current and best code |
 | `make tcsweep` | frequency TC of the core against the comparison device's L |
-| `make check-prediction` | prediction against the clock bench of the schematic at fixed codes |
-| `make characterise` | the Tcl driver: `tempco`, `supply`, `iref` and `trimcode` at the five corners, `clock` at tt and the jitter runs, saved in `doc/runs/` |
+| `make check-prediction` | prediction against the clock bench with the same extracted `osc_core`, at fixed codes |
+| `make mixed` | `build/mixed/latch_osc.spice`, the netlist that signoff simulates for `latch_osc` |
+| `make core-extracted` | the searching clock bench at tt on that netlist |
+| `make trim-extremes` | rows `trim_fast` and `trim_slow` with 40 samples each, saved in `doc/runs/trim_extremes.txt` |
+| `make characterise` | the Tcl driver: `tempco`, `supply`, `iref` and `trimcode` at the five corners and `clock` at tt on the netlist that signoff simulates, and the jitter runs on the schematic, saved in `doc/runs/` |
 | `make jitter` | the jitter runs of the driver alone |
 | `make datasheet` | writes `doc/datasheet.md` and its plots from `doc/runs/` and the last sign-off run |
 | `make yield500` | the `lowv` bench on 500 mismatch samples, with the yield and its 95% bounds |
@@ -82,7 +94,9 @@ Squirl runs as many ngspice processes as `nproc` gives, one thread each;
 | bench | figures | rows |
 |---|---|---|
 | `clock` | frequency, duty cycle, supply current and code, trimmed at 27 C and 1.8 V for the run's process | a, b, c, d, spread to 150 C |
+| `fixed` | frequency at the typical code of the sizes file, no search | `sigma_tt` (our own) |
 | `lowv` | `trimmed_ok` of a mismatch sample trimmed at ss, 27 C, 1.62 V | e |
+| `trim` | the `lowv` deck at the trim extremes, IREF set by the row | `trim_fast`, `trim_slow` (our own) |
 | `tempco` | box TC over -40 to 125 C, trimmed at 27 C | TC (stretch) |
 | `startup` | start-up time, power-up with EN high, release of the both-low state | start-up (stretch), our own gates |
 | `supply`, `iref`, `trimcode` | sweeps at the five corners | none, `doc/datasheet.md` |
@@ -95,63 +109,78 @@ the clock stops.
 
 ## Results
 
-Figures of `signoff run signoff/latch_osc.toml` at the commit that wrote this
-table (signoff 1.6c, run on 8 cores). The block is not laid out, so the rows
-are judged on the schematic of `latch_osc`, which has none of the wiring
-that Squirl sized the capacitors for and runs about 7% fast before trim.
+Figures of `signoff run signoff/latch_osc.toml` on the sizes of this
+commit (signoff 1.6c, run on 8 cores). `latch_osc` is not laid out, so the
+rows are judged on `build/mixed/latch_osc.spice`, its schematic with
+`osc_core` extracted from its layout (capacitance only). The report calls
+that view the schematic, and every row below stands on `signoff/pending`
+until the whole block is laid out and extracted.
 
 | check or row | result |
 |---|---|
-| drc, lvs, pex of `osc_core` | pass, 772.9 um2 |
-| a) frequency at tt, 27 C, 1.8 V | 9.969 MHz (searched code 5) |
-| b) spread, each corner's own code, -40 to 125 C, 1.62 to 1.98 V | 9.825 to 10.157 MHz |
-| c) supply current at tt, 1.8 V | 27.9 uA |
+| drc, lvs, pex of `osc_core` | pass, 781.8 um2, 129.2 fF of wiring |
+| a) frequency at tt, 27 C, 1.8 V | 9.997 MHz (searched code 13) |
+| b) spread, each corner's own code, -40 to 125 C, 1.62 to 1.98 V | 9.784 to 10.207 MHz, the lowest at sf, -40 C, 1.62 V |
+| c) supply current at tt, 1.8 V | 31.4 uA |
 | d) duty cycle | 49.9 to 50.2% |
 | e) yield at ss, 1.62 V, own code | 40 of 40 samples |
-| f) area | not measured, block not laid out; `make mirror-area` gives 3266 um2 for the mirror fingers alone, so the present sizing cannot meet 3000 um2 |
-| TC at tt (stretch) | 76.3 ppm/C |
-| spread to 150 C (stretch) | missed: 10.291 MHz at fs, 150 C, 1.8 V (limit 10.2) |
-| start-up time (stretch) | 0.025 to 0.026 us |
+| f) area | not measured, block not laid out; `make mirror-area` gives 3266 um2 for the mirror fingers of the sizing before this one, so the present sizing cannot meet 3000 um2 |
+| `sigma_tt` (our own) | 0.85% in 24 samples at tt, code 14 fixed |
+| `trim_fast`, `trim_slow` (our own) | 8 of 8 samples each; the runs without mismatch at 2.1704 and 1.8351 uA also trim |
+| TC at tt (stretch) | 38.6 ppm/C |
+| spread to 150 C (stretch) | missed: 10.396 MHz at fs, 150 C, 1.8 V (limit 10.2), 8 of 60 points outside |
+| start-up time (stretch) | 0.027 to 0.028 us |
 | power-up with EN high, release of both-low (our own rows) | 1 at all six corners |
 
 | fault | result |
 |---|---|
-| `half_timing_cap` | caught: 15.11 MHz at tt with the best code (0) |
-| `double_comparison_w` | caught: 2 of 45 points outside row b, the lowest 9.699 MHz at ss, -40 C, 1.62 V, 0.01% past the limit |
-| `trim_bit4_on` | caught: 10.81 MHz at tt with the best code (0); the typical best code is 5 on the schematic, 14 predicted after layout |
-| `double_model_cap` | caught: `squirl check` fails on the patched copy |
+| `half_timing_cap` | caught: 13.57 MHz at tt with the best code |
+| `double_comparison_w` | caught: 3 of 45 points outside row b, the lowest 9.652 MHz at sf, -40 C, 1.62 V |
+| `trim_bit4_on` | caught: 10.22 MHz at tt with the best code; the typical best code is 13 |
+| `double_model_cap` | caught: `squirl check` fails on the patched copy and passes on a clean one |
 
-The whole run took 11.8 min of wall time and 56 min of CPU on 8 cores that
-other runs shared. `squirl times` gave the wall time of each point, which
-bounds its CPU time: a `clock` point 18.2 s on average (25 s at most), a
-`lowv` sample 27.2 s (33 s), a `startup` point 27.3 s (29 s), the `tempco`
-point 28 s. Alone on an idle machine, two `lowv` samples took 25 s of CPU
-each.
+The whole run took 15.4 min of wall time and 75 min of CPU on 8 cores.
+`squirl times` gave the wall time of each point, which bounds its CPU
+time: a `clock` point 20.9 s on average (28 s at most), a `fixed` sample
+4.5 s, a `lowv` sample 33.1 s (39 s), a `trim` point 22.8 s (32 s), a
+`startup` point 25.8 s, the `tempco` point 36 s.
 
-`make predict` at the same commit gives:
+`make predict` and `make check-prediction` on the committed sizes give:
 
 | view | best code | frequency | supply current | TC (box, -40 to 125 C) |
 |---|---|---|---|---|
-| layout (11 fF on AN and BN) | 14 | 9.99 MHz | 28.2 uA | 36 ppm/C |
-| schematic | 14 | 10.67 MHz | 28.6 uA | 77 ppm/C |
+| layout (`osc_core` extracted) | 14 | 9.998 MHz | 31.5 uA | 21.6 ppm/C |
+| schematic | 14 | 11.96 MHz | 29.4 uA | 117.1 ppm/C |
+
+| code | predicted | clock bench, same extracted core | predicted | clock bench |
+|---|---|---|---|---|
+| 0 | 9.000 MHz | 9.008 MHz | 30.11 uA | 30.23 uA |
+| 14 | 9.998 MHz | 10.072 MHz | 31.49 uA | 31.54 uA |
+| 31 | 11.157 MHz | 11.333 MHz | 33.11 uA | 33.03 uA |
+
+The clock bench with its search trims the same netlist to code 13
+(`make core-extracted`), one code from Squirl's prediction.
 
 Squirl's trim and mismatch figures at the same commit (`make trim`,
-`make mismatch`):
+`make mismatch`, `make trim-extremes`):
 
 | figure | value |
 |---|---|
-| frequency sigma at tt, code fixed, Squirl's device groups, 48 samples | 0.57% |
-| N0 and unit current | 112 units, 35.7 nA |
-| trim range, with one code to spare at each end | 1.26 in required current |
-| largest step | 0.79% |
+| frequency sigma at tt, code fixed, Squirl's device groups on the schematic, 48 samples | 0.56% |
+| N0 and unit current | 104 units, 38.1 nA |
+| trim range, with one code to spare at each end | 1.274 in required current |
+| largest step | 0.87% |
 | best code: tt, ss, ff, sf, fs, ss at 1.62 V | 14, 17, 10, 12, 15, 19 |
+| fast extreme, ff, 1.8 V, IREF 2.1 uA, 40 samples | 40 within 1% (9.956 to 10.042 MHz, codes 3 to 6) |
+| fast extreme without mismatch, IREF 2.1704 uA | within 1% (9.979 MHz, code 1) |
+| slow extreme, ss, 1.62 V, IREF 1.9 uA, 40 samples | 40 within 1% (9.962 to 10.038 MHz, codes 22 to 26) |
+| slow extreme without mismatch, IREF 1.8351 uA | within 1% (10.012 MHz, code 29) |
 
-The comparison devices are W = 10.75 um, L = 1 um (four fingers), and the
-timing capacitors four units of W = 3.49 um, L = 2 um on each node.
-`doc/sizing.md` gives the runs behind these figures. The kit's own mismatch
-was last run on the sizing before the trim switches were scaled (W =
-11.55 um, N0 = 111), with 0.91% at tt and code 9 in 24 samples; it has not
-been run on the present sizes, whose clock bench now searches its code.
+The comparison devices are W = 7.95 um, L = 1 um (two fingers), and the
+timing capacitors four units of W = 3.04 um, L = 2 um on each node.
+`doc/sizing.md` gives the runs behind these figures. `make trim-extremes`
+took 282 s of wall time and 2083 s of CPU on 8 cores
+(`doc/runs/trim_extremes.txt`).
 
 ## Period jitter
 
@@ -159,28 +188,28 @@ The jitter bench (`squirl jitter`, or the jitter runs of `make
 characterise`) runs at 27 C, 1.8 V, each corner trimmed to its own code.
 It runs 200 CLK periods with noise sources sized from `.noise` of the
 charging source (with its mirror chain) and of the comparison devices,
-drawn with seed 1. `doc/testbenches.md` gives the method. Figures of the
-`make characterise` run saved in `doc/runs/jitter.txt` (2026-12-24 08:35
-UTC), on the schematic of `latch_osc`:
+drawn with seed 1. `doc/testbenches.md` gives the method. The noise
+sources sit in series with named devices of the schematic, so the bench
+runs on the schematic of `latch_osc`, not on the netlist with the
+extracted core. With the sizes centred for the layout, the schematic runs
+fast and every corner trims to code 0, so these figures are of a clock
+5 to 9% above 10 MHz. Figures of the `make characterise` run saved in
+`doc/runs/jitter.txt` (2026-12-24 16:07 UTC):
 
 | corner | code | frequency | rms period jitter | cycle-to-cycle (rms) | hand figure | periods, shortest to longest |
 |---|---|---|---|---|---|---|
-| tt | 5 | 9.967 MHz | 73.9 ps | 83.9 ps | 85.9 ps | 100.167 to 100.521 ns |
-| ss | 9 | 10.033 MHz | 68.4 ps | 76.8 ps | 79.7 ps | 99.518 to 99.886 ns |
-| ff | 2 | 9.962 MHz | 77.1 ps | 87.5 ps | 90.9 ps | 100.168 to 100.584 ns |
+| tt | 0 | 10.659 MHz | 73.4 ps | 83.6 ps | 82.5 ps | 93.612 to 93.979 ns |
+| ss | 0 | 10.443 MHz | 70.9 ps | 83.4 ps | 79.0 ps | 95.570 to 95.987 ns |
+| ff | 0 | 10.875 MHz | 76.4 ps | 89.3 ps | 85.2 ps | 91.735 to 92.170 ns |
 
-- Silent sources: the same run at tt with every gain at zero gives 3.6 ps
+- Silent sources: the same run at tt with every gain at zero gives 7.2 ps
   rms. That is the bench's own numerical floor.
-- Hand figure at tt: 45.2 ps from the white floor of the charging source
-  (0.70e-24 A^2/Hz, 4.16 uA, four ramps) and 73.1 ps from its mirror chain
-  (4.46e-24 A^2/Hz below 1.31 MHz). The hand figure leaves out the
+- Hand figure at tt: 44.4 ps from the white floor of the charging source
+  (0.66e-24 A^2/Hz, 3.95 uA, four ramps) and 69.5 ps from its mirror chain
+  (3.84e-24 A^2/Hz below 1.42 MHz). The hand figure leaves out the
   comparison devices.
-- Time: the three corners alone (`squirl jitter --corners tt,ss,ff`, the
-  same figures) took 271 s of wall time and 795 s of CPU, about 265 s of
-  CPU a corner, on 8 cores that other runs shared.
-- The short form in `make test`, 30 periods at tt with the code of the
-  sizes file (14, 10.66 MHz), gave 94.0 ps against a hand figure of
-  79.6 ps.
+- The short form in `make test` runs 30 periods at tt with the code of the
+  sizes file, on the schematic.
 
 ## Low-voltage yield
 
@@ -215,9 +244,9 @@ rebuild it:
 
 | step | time on this machine |
 |---|---|
-| `make characterise` | 552 s of wall time, 1901 s of CPU, on 4 workers (2026-12-24 08:35 UTC) |
+| `make characterise` | 449 s of wall time, 2212 s of CPU, on 8 workers (2026-12-24 16:07 UTC) |
 | `make yield500` | 36.1 min of wall time on 6 cores, 213 min of CPU |
-| `signoff run` | 29.3 min on 2 cores in CI, 11.8 min on 8 shared cores |
+| `signoff run` | 15.4 min on 8 cores |
 | `make datasheet` | a few seconds, with gnuplot |
 
 `make test` writes the datasheet again after its sign-off run. The CI log
@@ -234,7 +263,10 @@ project's bench netlist. What ran and what failed, in `doc/runs/`:
 - `make cace-clock` ran the clock bench at tt, 27 C, 1.8 V in 19 s and
   passed rows a, c and d with 9.96859 MHz, a 50.05% duty cycle, 27.93 uA
   and code 5, the driver's figures to the digits CACE prints
-  (2026-12-24 09:02 UTC).
+  (2026-12-24 09:02 UTC). That was on the schematic and the sizes before
+  the trim was centred on the extracted core, and it has not been run
+  since. CACE builds its own netlist of `latch_osc` from the schematic, so
+  it would not see the extracted core.
 - `make cace-spread` (row b at the five corners) ran the nine tt points and
   failed at every other corner with `ERROR, library file
   .../cace/templates/corner.lib, section definition ss not found` (and sf,

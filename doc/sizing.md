@@ -5,12 +5,44 @@ capacitors (CA1 to CA4, CB1 to CB4), the trim and the mirrors from ngspice
 runs of the block itself. The latch, the switches and the gates are taken
 as drawn. The targets are in
 `design/latch_osc.design.tcl`, which is written by the team, and the result
-goes to `design/latch_osc.sizes.tcl`, which only `make size` writes.
-`make apply` copies the sizes into `xschem/osc_core.sch` and
-`xschem/bias_trim.sch`, and the Magic generator of `osc_core` reads the same
-file. The sizes were reached with `make mirrors`, then `make size` and
-`make trim` in turn until they stopped moving. `make size` alone gives the
-committed file again, which the prediction test checks.
+goes to `design/latch_osc.sizes.tcl`, which only the sizing commands write.
+`make apply` copies the sizes into `xschem/osc_core.sch`,
+`xschem/bias_trim.sch` and the fixed-code testbench, and the Magic generator
+of `osc_core` reads the same file.
+
+## Layout in the loop
+
+Every run that sizes the block uses its layout view. For each set of sizes
+that Squirl tries, it writes a sizes file into a folder of its own under
+`build/squirl/layout/`, runs `layout/osc_core.tcl` there, and extracts the
+layout with `signoff extract` against the schematic of `osc_core` at the
+same sizes (capacitance only, as the sign-off extracts `osc_core`). The
+block netlist of the run is the schematic of `latch_osc` with that
+extraction in place of the schematic `osc_core`. `bias_trim` and `div2` have
+no layout yet, so they enter as schematics. One layout and extraction takes
+about 4 s, so each comparison device and capacitor candidate of the sizing
+runs on its own drawn core.
+
+The fixed wiring allowance of the first sizing (11 fF on each timing node)
+is gone. It missed badly. With the extracted core the delay `t_d` was
+4.70 ns against 3.28 ns on the schematic, because A, B and the buffered B
+carry 8 to 13 fF of wiring, and the block at the old sizes trimmed to code
+30 where the allowance predicted 14.
+
+The sizes were reached in two passes of `make size` and `make trim`, each
+on the output of the one before, from the sizes centred with the wiring
+allowance (W = 10.75 um, capacitors 3.49 um, N0 = 112):
+
+| pass | step | comparison device W | capacitor unit W | N0 | unit current | MN2 | MPC |
+|---|---|---|---|---|---|---|---|
+| 1 | size | 10.75 to 7.95 um | 3.49 to 3.04 um | 112 | 35.714 nA | 8 | 112 |
+| 1 | trim | 7.95 um | 3.04 um | 104 | 38.136 nA | 9 | 118 |
+| 2 | size | 7.95 um (no change) | 3.04 um (no change) | 104 | 38.136 nA | 9 | 118 |
+| 2 | trim | no change | no change | 104 (no change) | 38.136 nA (no change) | 9 | 118 |
+
+Inside each `make size` the capacitor step is repeated on the layout of the
+width it gave until that width stays on its 0.01 um grid. In the last pass
+that took two layouts (3.01 to 3.04 um, then 3.04 um again).
 
 ## Model
 
@@ -20,16 +52,14 @@ Each half period of the core is the thesis period with a delay term:
 
 | term | meaning | where Squirl takes it from |
 |---|---|---|
-| `V_trip` | gate voltage of the comparison device at which it and a copy of the latch pull-up hold B at VDD/2 | DC sweep of AN, with PBIAS from the real reference chain (`trip` deck) |
+| `V_trip` | gate voltage of the comparison device at which it and a copy of the latch pull-up hold B at VDD/2 | DC sweep of AN, with PBIAS from the real reference chain (`trip` deck, schematic devices) |
 | `Ic` | charging current at each code | operating points of `bias_trim` with CS held at 0.8, 0.9 and 1.0 V, interpolated at the mean CS voltage of the ramp (`currents` deck) |
-| `C_eff` | charge that the source delivers to the timing node up to `V_trip`, over `V_trip` | ramp of AN in the running core, from the steering flip to `V_trip`, times `Ic` (`core` deck) |
+| `C_eff` | charge that the source delivers to the timing node up to `V_trip`, over `V_trip` | ramp of AN in the running core, from the steering flip to `V_trip`, times `Ic` (`core` deck, layout view) |
 | `t_d` | latch and switch delay, from AN at `V_trip` to the next steering flip (BBUF at VDD/2) | same `core` deck |
 
 `C_eff` counts the capacitors, the comparison device's gate, both switches,
-the charging source's own drain node and the wiring, because it is measured
-as time at a known current and not as capacitance. The layout's wiring is
-modelled as 11 fF on each timing node, the figure of the first extracted
-`osc_core`, and is added inside `osc_core` for the layout view only.
+the charging source's own drain node and the extracted wiring, because it is
+measured as time at a known current and not as capacitance.
 
 We first measured `C_eff` on the first ramp after EN rises, with the whole
 node charged from 0 V. That ramp was 1.6 ns slower to `V_trip` than the
@@ -51,101 +81,115 @@ within 0.02% after about 400 ns.
 ## Comparison device
 
 The choice is made in two steps, both at tt, 1.8 V and the typical case's
-trim code (14).
+trim code (14), on the layout view.
 
 1. Operating points. For W = 1, 2, 4 and 8 um at L = 1 um, Squirl takes
    `V_trip` at -40, 27 and 125 C and the first-ramp charge, and finds the
-   W/L at which the ramp alone has no frequency slope (W/L = 4.83).
+   W/L at which the ramp alone has no frequency slope (W/L = 4.42).
 2. Core transients. Around that W/L (0.35 to 2.83 times), each candidate
    first gets the capacitor width that puts it on 10 MHz, and is then run at
    the three temperatures. The candidate list is held along the target
    frequency because the TC depends as much on the capacitor size as on the
-   comparison device.
+   comparison device. Candidates that the `osc_core` generator cannot draw
+   (W outside 1 to 16 um) are left out.
 
-`make size` on the committed sizes gave:
+The last `make size` gave:
 
 | W | L | capacitor W | f at -40 C | f at 27 C | f at 125 C | slope (ppm/C) | box (ppm/C) | t_d (ns) | V_trip (V) |
 |---|---|---|---|---|---|---|---|---|---|
-| 1.7 | 1 | 3.00 | 10.253 | 10.100 | 10.002 | -150.2 | 150.2 | 3.088 | 0.7572 |
-| 2.4 | 1 | 3.23 | 10.139 | 10.026 | 9.918 | -133.3 | 133.3 | 3.030 | 0.7242 |
-| 3.45 | 1 | 3.42 | 10.103 | 10.002 | 9.841 | -158.6 | 158.6 | 3.025 | 0.6931 |
-| 4.85 | 1 | 3.53 | 10.086 | 9.999 | 9.822 | -160.0 | 160.0 | 3.051 | 0.6686 |
-| 6.85 | 1 | 3.56 | 10.045 | 9.996 | 9.860 | -112.1 | 112.1 | 3.112 | 0.6468 |
-| 9.7 | 1 | 3.52 | 9.955 | 9.987 | 9.922 | -20.4 | 39.5 | 3.294 | 0.6282 |
-| 13.75 | 1 | 3.33 | 9.906 | 9.980 | 9.984 | 47.7 | 47.7 | 3.511 | 0.6091 |
+| 1.55 | 1 | 2.58 | 10.306 | 10.186 | 10.318 | 7.4 | 79.0 | 4.448 | 0.7662 |
+| 2.2 | 1 | 2.77 | 10.214 | 10.119 | 10.202 | -7.2 | 56.8 | 4.319 | 0.7328 |
+| 3.1 | 1 | 2.94 | 10.176 | 10.083 | 10.064 | -67.4 | 67.4 | 4.222 | 0.7016 |
+| 4.4 | 1 | 3.05 | 10.153 | 10.077 | 9.999 | -93.0 | 93.0 | 4.169 | 0.6753 |
+| 6.2 | 1 | 3.08 | 10.142 | 10.096 | 10.006 | -81.6 | 81.6 | 4.190 | 0.6529 |
+| 8.8 | 1 | 2.98 | 10.029 | 10.082 | 10.084 | 33.2 | 33.2 | 4.344 | 0.6337 |
+| 12.45 | 1 | 2.82 | 9.997 | 10.086 | 10.114 | 70.4 | 70.4 | 4.546 | 0.6145 |
 
-The slope changes sign between W = 9.7 and 13.75 um, and Squirl chose
-W = 10.75 um, L = 1 um (four fingers). The zero-TC device is wide and short,
-as the plan found on the first core: the trip voltage must fall with
-temperature, at about the rate at which the capacitors' charge grows. The
-curvature remains. The frequency is highest near 27 C, so the box TC is
-about 50 ppm/C where the end-to-end slope is zero.
+On the layout view the slope changes sign twice, between W = 1.55 and 2.2 um
+and between 6.2 and 8.8 um. Squirl takes the crossing where the box TC,
+interpolated between the two candidates around it, is least: 47.8 ppm/C
+near W = 7.9 um against about 63 ppm/C near W = 1.9 um. That is
+W = 7.95 um, L = 1 um, in two fingers. The wider device also has the smaller
+share of the mismatch. The curvature remains, so the box TC is some
+50 ppm/C where the end-to-end slope is zero.
 
-An earlier sizing, with 2.2 uA of charging current and smaller capacitors,
-found no sign change along its target at all. Its least slope was
-+54 ppm/C, at W = 1.15 um. There the latch delay (3.4 ns) was a larger part
-of the half period, and its own TC could not be nulled by the comparison
-device. With 4.5 uA and 2.3 times the capacitance the ramp takes the same
-time, but the delay's share is smaller.
+The candidates sit about 0.8% above 10 MHz at 27 C, because each gets its
+capacitor from the slopes measured at the start width. The capacitor step
+that follows puts the chosen one on target.
+
+On the schematic, before layout was in the loop, the slope changed sign only
+once, between W = 9.7 and 13.75 um, and Squirl chose W = 10.75 um. An
+earlier sizing, with 2.2 uA of charging current and smaller capacitors,
+found no sign change along its target at all (least slope +54 ppm/C).
 
 The frequencies move by up to 0.2% from candidate to candidate with no
 trend, so slopes that differ by less than about 20 ppm/C are not told apart.
-The choice moves with small changes of the charging current. The sizing
-before the trim switches were scaled with their legs chose W = 11.55 um,
-with capacitors of 3.44 um, at about 0.3% less current at code 14.
 
 ## Timing capacitors
 
 `C_eff` and `t_d` are linear in the unit width, so two core transients at
-27 C (the present width and twice it) fix both. The unit width is then
-solved for `T_half` = 25 ns at the typical code. The run gave 155.15 fF and
-3.339 ns at W = 3.46 um, and 264.78 fF and 4.187 ns at W = 6.92 um, with
-`V_trip` = 0.6225 V and `Ic` = 4.4831 uA, so the unit is W = 3.49 um,
+27 C fix both: the present width and twice it, or half of it where twice
+would leave the generator's range (0.5 to 4 um). The unit width is then
+solved for `T_half` = 25 ns at the typical code, and the step is repeated on
+the layout of the new width. The last pass gave 145.47 fF and 4.297 ns at
+W = 3.04 um, and 92.76 fF and 3.508 ns at W = 1.52 um, with
+`V_trip` = 0.6381 V and `Ic` = 4.482 uA, so the unit is W = 3.04 um,
 L = 2 um, four units a node.
+
+The delay grows with the capacitor (0.52 ns per um of unit width), because
+the ramp overshoots the trip voltage while the latch flips and the
+switches hand over. It is 17% of the half period on the layout view.
 
 ## Trim
 
 The charging current is `Ic = Iu * (N0 + code)`, with `Iu` set by the
 mirror counts, `Iu = IREF * MN2 / (MNR * MPC)`. `squirl trim` (`make trim`)
-runs a core transient at each trim condition (the five corners at 1.8 V,
-and ss at 1.62 V, all at 27 C) and takes from each the number of units that
-reaches 10 MHz. It widens that spread by IREF at 1.9 and 2.1 uA and by a
-3-sigma frequency mismatch of 1%, and then chooses the largest N0 that
-still leaves one code to spare at each end. The unit current centres the
-spread in the codes, and is scaled so that the typical case draws 4.5 uA.
+runs the core of the layout view at each trim condition (the five corners
+at 1.8 V, and ss at 1.62 V, all at 27 C) at codes 0 and 31. The two half
+periods fit `T_half = a / Ic + t_d` through the charging currents of the two
+codes, so the frequency against current is measured, not taken from a
+single point. The fitted delay is about 1.4 ns smaller than the `t_d` that
+the core deck measures, so that much of the measured delay scales with the
+ramp rate, as time for AN to rise past the static trip voltage would. Each
+case then needs `a / (25 ns - t_d)` of current.
+
+The range is counted in current. It widens each case's need by IREF at 1.9
+and 2.1 uA and by a 3-sigma frequency mismatch of 1%, which takes
+`T_half / (T_half - t_d)` times as much current to trim out (1.12 at ff,
+1.14 at ss and 1.62 V). Squirl then chooses the largest N0 that still leaves
+one code to spare at each end.
 
 The sweep of the committed sizes (`build/squirl/trim_sweep.txt`):
 
-| case | ramp (ns) | t_d (ns) | Ic at code 14 (uA) |
+| case | ramp at code 14 (ns) | fitted t_d (ns) | Ic at code 14 (uA) |
 |---|---|---|---|
-| tt | 21.67 | 3.356 | 4.483 |
-| ss | 22.16 | 3.473 | 4.492 |
-| ff | 21.18 | 3.248 | 4.473 |
-| sf | 21.27 | 3.492 | 4.416 |
-| fs | 22.05 | 3.207 | 4.551 |
-| ss, 1.62 V | 22.39 | 3.518 | 4.465 |
+| tt | 21.97 | 2.848 | 4.482 |
+| ss | 22.46 | 3.061 | 4.494 |
+| ff | 21.52 | 2.633 | 4.470 |
+| sf | 21.65 | 2.852 | 4.409 |
+| fs | 22.26 | 2.777 | 4.556 |
+| ss, 1.62 V | 22.77 | 3.033 | 4.466 |
 
-The corners alone move the required current by only about 1.06 times,
-because the wide comparison device and the capacitors track the nfet
-threshold together. With IREF and mismatch the spread is 1.26, and the plan
-is N0 = 112 with `Iu` = 35.7 nA (MN2 = 8 units of MNR's 4, MPC = 112 units):
+The spread of required current is 1.274 with IREF and mismatch, and the
+plan is N0 = 104 with `Iu` = 38.136 nA (MN2 = 9 units of MNR's 4, MPC = 118
+units):
 
 | case | best code | step at that code | codes to spare below | codes to spare above | largest step |
 |---|---|---|---|---|---|
-| tt | 14 | 0.69% | 4 | 6 | 0.78% |
-| ss | 17 | 0.67% | 7 | 2 | 0.78% |
-| ff | 10 | 0.71% | 1 | 10 | 0.78% |
-| sf | 12 | 0.69% | 2 | 8 | 0.78% |
-| fs | 15 | 0.69% | 5 | 5 | 0.79% |
-| ss, 1.62 V | 19 | 0.66% | 8 | 1 | 0.78% |
+| tt | 14 | 0.75% | 4 | 6 | 0.86% |
+| ss | 17 | 0.72% | 7 | 2 | 0.86% |
+| ff | 10 | 0.78% | 1 | 10 | 0.87% |
+| sf | 12 | 0.76% | 2 | 8 | 0.86% |
+| fs | 15 | 0.75% | 5 | 5 | 0.87% |
+| ss, 1.62 V | 19 | 0.71% | 9 | 1 | 0.86% |
 
 Every rule holds: one code to spare at each end, every step under 1.6%,
-and under 1% at the codes of tt and of ss at 1.62 V. The frequency step is
-smaller than the current step because the delay does not scale. Trim and
-capacitor sizing depend on each other, so they were run in turn until the
-capacitors and the comparison device stopped moving. With the scaled trim
-switches `squirl size` and `squirl trim` each give the committed sizes file
-again. Before that, N0 alternated between 111 and 112 with the unit current.
+and under 1% at the codes of tt and of ss at 1.62 V. ss is the slowest
+corner at 1.8 V (it needs 2% more current than tt, fs 0.5% less), so the
+slow trim extreme is ss at 1.62 V alone. The sign-off rows `trim_fast` and
+`trim_slow` judge the two extremes with mismatch samples, and
+`trim_fast_3sigma` and `trim_slow_3sigma` with IREF moved by the 3-sigma
+spread in current of the table above (2.1704 and 1.8351 uA).
 
 These steps are of the current, from the sweep. The frequency against the
 code at the five corners comes from the `trimcode` bench (`make
@@ -183,28 +227,30 @@ MN1.
 
 | group | devices | frequency sigma (48 samples) |
 |---|---|---|
-| reference | MNR, MN1, MN2 | 0.479% |
-| pmos_diode | MPC | 0.222% |
-| charging | MC0, ML0 to ML4 | 0.231% |
-| pullups | MPD, MPA, MPB | 0.211% |
-| comparators | M1, M4 | 0.166% |
-| capacitors | CA1 to CB4 | 0.051% |
-| switches | MLA, MLB, MR, MSA, MSB, MDA, MDB, MS0 to MS4 | 0.056% |
-| quadrature sum | | 0.640% |
-| every group on | | 0.567% |
+| reference | MNR, MN1, MN2 | 0.462% |
+| pmos_diode | MPC | 0.227% |
+| charging | MC0, ML0 to ML4 | 0.229% |
+| pullups | MPD, MPA, MPB | 0.234% |
+| comparators | M1, M4 | 0.194% |
+| capacitors | CA1 to CB4 | 0.067% |
+| switches | MLA, MLB, MR, MSA, MSB, MDA, MDB, MS0 to MS4 | 0.059% |
+| quadrature sum | | 0.646% |
+| every group on | | 0.562% |
 
 These are the figures of `make mismatch` on the committed sizes (48
-samples, seed 130, 9.979 MHz nominal). The first-cut schematic gave 3.85%
-in 24 samples of the kit's own mismatch, and the same run on the schematic
-of the sizing before the trim switches were scaled (W = 11.55 um, N0 = 111;
-`signoff sim signoff/latch_osc.toml clock --corner tt --schematic
---samples 24`, when the clock bench still ran at the fixed code 9) gave
-0.094 MHz on about 10.3 MHz, which is 0.91%. That run has not been repeated
-on the committed sizes, because the clock bench now trims each sample. The kit's run covers every device, gate cells
-included, and 24 samples know a sigma only to about 15%. A run of the kit's
-mismatch on Squirl's core deck gave 1.16% and 0.87% for two sets of 24
-seeds before the last mirror sizing, against Squirl's 0.78% from 48
-samples, so Squirl's figure reads low by roughly a quarter.
+samples, seed 130). The offsets sit on the schematic's named devices, so
+this run is on the schematic, which runs at 11.94 MHz at code 14 with the
+sizes centred for the layout. The narrower comparison device (7.95 um
+against 10.75 um) raised its share from 0.166% to 0.194%.
+
+The kit's own mismatch on the view that is signed off is row `sigma_tt`:
+the `fixed` bench at tt with the code of the sizes file and no search, 24
+samples of signoff's fixed draw. It gave 0.85% in the sign-off run of this
+commit, on `latch_osc` with its `osc_core` extracted. The kit's run covers
+every device, gate cells included, and 24 samples know a sigma only to
+about 15%. Squirl's figure reads low by roughly a third against it, as it
+did before (0.78% from Squirl against 0.87% and 1.16% from two sets of 24
+of the kit's samples, before the last mirror sizing).
 
 Two checks compare the method with a second calculation. The PMOS diode's
 share agrees with Pelgrom's formula (0.86 of the half period is ramp, gm/Id of
@@ -216,40 +262,45 @@ kept as a listed miss in `tests/misses.txt`.
 
 ## Frequency TC against L
 
-`make tcsweep` runs the core at the sized W with the comparison device's L
-swept, capacitors unchanged. The prediction test holds the first slope
-positive and the last negative.
+`make tcsweep` runs the core of the layout view at the sized W with the
+comparison device's L swept, capacitors unchanged, each L drawn and
+extracted. The lengths stay within the 0.25 to 2 um that the generator
+draws. The prediction test holds the first slope positive and the last
+negative.
 
 | W | L | f at -40 C | f at 27 C | f at 125 C | slope (ppm/C) |
 |---|---|---|---|---|---|
-| 10.75 | 0.5 | 10.803 | 10.983 | 11.133 | 181.7 |
-| 10.75 | 1 | 9.941 | 9.977 | 9.918 | -13.6 |
-| 10.75 | 2 | 7.661 | 7.643 | 7.605 | -44.8 |
-| 10.75 | 4 | 5.347 | 5.264 | 5.150 | -226.0 |
+| 7.95 | 0.5 | 11.004 | 11.128 | 11.235 | 126.1 |
+| 7.95 | 1 | 10.067 | 10.070 | 10.042 | -15.1 |
+| 7.95 | 1.5 | 8.937 | 8.923 | 8.903 | -22.8 |
+| 7.95 | 2 | 8.052 | 8.009 | 7.968 | -63.2 |
 
-## Prediction against the schematic
+## Prediction against the clock bench
 
-`make check-prediction` runs the clock bench of the schematic at fixed codes
-(Squirl's predicted best code, 0 and 31) and compares it with the schematic
-view of the model, which has no wiring. The check fails beyond 10% in
-frequency or current. `squirl check` on the committed sizes gave:
+`make check-prediction` (`squirl check`) runs the clock bench at fixed codes
+(Squirl's predicted best code, 0 and 31) with the same extracted `osc_core`
+that the layout view of the model was measured on, and fails beyond 10% in
+frequency or current, or where the searching bench finds a best code more
+than one code from the predicted one. `squirl check --view schematic`
+compares the schematic view with the schematic bench instead. On the
+committed sizes:
 
 | code | predicted (MHz) | simulated (MHz) | predicted (uA) | simulated (uA) |
 |---|---|---|---|---|
-| 0 | 9.641 | 9.579 | 27.48 | 27.57 |
-| 14 | 10.672 | 10.653 | 28.56 | 28.53 |
-| 31 | 11.882 | 11.938 | 29.84 | 29.68 |
+| 0 | 9.000 | 9.008 | 30.11 | 30.23 |
+| 14 | 9.998 | 10.072 | 31.49 | 31.54 |
+| 31 | 11.157 | 11.333 | 33.11 | 33.03 |
 
-The bench's own fixed-code run replaces the search for these codes, and
-the searching bench runs once beside them. It trims the schematic to code
-5, where the model, with its 11 fF of layout wiring, predicts code 14 for
-the block after layout. The schematic view of the model gives 76.7 ppm/C
-(box, -40 to 125 C) at code 14, and the `tempco` bench of the sign-off run
-76.3 ppm/C at its searched code 5.
-
-The ramp and delay of the model come from the typical code, so the figures
-at codes 0 and 31 test how the model scales with the charging current. The
-switching charge also comes from the typical code, so the current at that
-code is not an independent check. The patch
+The searching bench trims the same netlist to code 13 against the predicted
+14. The ramp and delay of the model come from the typical code, so the
+figures at codes 0 and 31 test how the model scales with the charging
+current. The switching charge also comes from the typical code, so the
+current at that code is not an independent check. The patch
 `tests/faults/double_model_cap.patch` doubles `C_eff` in a copy of Squirl,
 and the sign-off fault `double_model_cap` requires the check to fail there.
+The same fault entry runs the check on a clean copy, where it must pass.
+
+A model of one view checked against the other view's bench would fail even
+when the tool is right. At code 14 the schematic runs at 11.96 MHz and the
+layout view at 10.00 MHz, because the extracted core adds 19 fF of
+`C_eff` and 1.3 ns of delay.

@@ -7,10 +7,19 @@ the same decks for its own sweeps. The control blocks share three files of
 ngspice control lines in `xschem/spice/`, which the decks include with
 `.include $ROOT/xschem/spice/NAME.spice`.
 
+Until `latch_osc` is laid out whole, the sign-off tool simulates it from
+`build/mixed/latch_osc.spice` (`make mixed`): the schematic netlist of
+`latch_osc` with `osc_core` replaced by the extraction of its layout
+(capacitance only). The sign-off report still calls that view the
+schematic, because `latch_osc` itself has no layout. `make core-extracted`,
+`squirl check` and `make characterise` run the same view.
+
 | bench | prints | rows | trims at |
 |---|---|---|---|
 | `clock` | `freq_mhz`, `duty_pct`, `idd_ua`, `code` | a, b, c, d, spread to 150 C | 27 C, 1.8 V, run's own process |
+| `fixed` | `freq_mhz`, `duty_pct`, `idd_ua`, `code` | `sigma_tt` | no search, the typical code of the sizes file |
 | `lowv` | `trimmed_ok`, `freq_mhz`, `code`, `error_1v8_pct`, `code_1v8` | e | its own condition (ss, 27 C, 1.62 V) |
+| `trim` | the same deck as `lowv` | `trim_fast`, `trim_slow` and their runs without mismatch | its own condition, with IREF from the row |
 | `tempco` | `tc_ppm`, `code`, frequency at each temperature | TC (stretch) | 27 C, run's own supply |
 | `startup` | `startup_us`, `powerup_ok`, `release_ok` | start-up (stretch), start-up gates | no search, code 16 |
 | `supply` | frequency and current at 1.62 to 1.98 V | none | 27 C, 1.8 V |
@@ -70,7 +79,7 @@ a dead clock prints failing figures:
 
 | bench | figures of a dead clock |
 |---|---|
-| `clock` | `freq_mhz = 0`, `duty_pct = 0`, `code = -1` |
+| `clock`, `fixed` | `freq_mhz = 0`, `duty_pct = 0`, `code = -1` |
 | `lowv` | `trimmed_ok = 0`, `freq_mhz = 0`, `code = -1`, `error_1v8_pct = -100` |
 | `tempco` | `tc_ppm = -1`, `code = -1` |
 | `startup` | `startup_us = -1`, `powerup_ok = 0`, `release_ok = 0` |
@@ -84,9 +93,38 @@ each bench with EN held low and expects these figures.
 Row e is the share of mismatch samples at ss, 27 C, 1.62 V that trim to
 within 1% of 10 MHz with their own best code, because a tester sets the code
 of each die at that condition. The `lowv` bench searches at the run's own
-condition and prints `trimmed_ok`. For the datasheet it then searches at
-1.8 V, starting from the sample's own code with the slope of its probes,
-and prints the error at 1.62 V with that code (`error_1v8_pct`).
+condition and prints `trimmed_ok`. For the datasheet, in runs with the
+parameter `datasheet` at 1 (`make yield500` gives `--at datasheet=1`), it
+then searches at 1.8 V, starting from the sample's own code with the slope
+of its probes, and prints the error at 1.62 V with that code
+(`error_1v8_pct`). The sign-off runs leave the parameter at 0, skip that
+second search (about half the run) and print -100.
+
+## Trim extremes and mismatch budget
+
+The trim range must cover every corner with its 3-sigma mismatch and IREF at
+either end of its 5% tolerance. The `trim` bench is the `lowv` deck under a
+name of its own, so that a run of row e does not run the extremes too. Its
+rows set IREF with `at = {iref = ...}` at a corner of the specification:
+
+| row | corner | IREF | samples | passes when |
+|---|---|---|---|---|
+| `trim_fast` | ff, 27 C, 1.8 V | 2.1 uA | 8 (40 in `make trim-extremes`) | every sample trims to within 1% |
+| `trim_fast_3sigma` | ff, 27 C, 1.8 V | 2.1704 uA | none | the run trims to within 1% |
+| `trim_slow` | ss, 27 C, 1.62 V | 1.9 uA | 8 (40 in `make trim-extremes`) | every sample trims to within 1% |
+| `trim_slow_3sigma` | ss, 27 C, 1.62 V | 1.8351 uA | none | the run trims to within 1% |
+
+The runs without mismatch move IREF further by the 3-sigma spread that
+`sigma_tt` allows (3% of frequency), counted in current. The trim moves
+only the ramp, so that takes `T_half / (T_half - t_d)` times as much
+current, 1.118 at ff and 1.138 at ss and 1.62 V with the fitted delays of
+`squirl trim` (`doc/sizing.md`). At a run at 1.8 V the `lowv` deck takes
+its own code as the 1.8 V code instead of searching again.
+
+The `fixed` bench runs the clock once at the typical code of the sizes
+file, which `squirl apply` writes into `xschem/tb_fixed.sch`, with no
+search. Row `sigma_tt` holds the sigma over the mean of its frequency in
+24 mismatch samples at tt to 1%.
 
 ## Start-up
 
