@@ -133,10 +133,10 @@ it. A check named as not built yet stands as a row of
        on the extracted core: 40 of 40 samples on ``latch_osc`` with its
        ``osc_core`` extracted. In ``make yield500`` the bench also prints the
        error at 1.62 V with the code trimmed at 1.8 V (``error_1v8_pct``).
-       ``make yield500``
-       on the schematic: 500 of 500 samples within 1% with their own code
-       (Wilson 95% lower bound 0.992), and only 49.2% with the code trimmed
-       at 1.8 V, fewer than the review's estimate of about 70%.
+       ``make yield500`` on the same view: 500 of 500 samples within 1% with
+       their own code (Wilson 95% lower bound 0.992), and only 34.0% with
+       the code trimmed at 1.8 V, fewer than the review's estimate of about
+       70%.
    * - R10
      - The Pierce gm budget left out C0, which halves the negative resistance.
      - medium
@@ -291,7 +291,12 @@ trim, where ``latch_osc`` is simulated with its ``osc_core`` extracted
      - medium
      - The budget is the sum of every row's points times their measured CPU,
        and the search keeps its check of both neighbours.
-     - The search still starts from two probes and checks the neighbours.
-       The CI log prints the time of ``signoff run`` and ``squirl times``
-       the wall time of each point. The own tests are still above the
-       10 CPU-minutes that the review asked for (README, section Results).
+     - Every searching bench starts from the typical code of the sizes file
+       with Squirl's frequency step there (``search_start.spice``, written by
+       ``make apply``) and still walks until the target lies between two
+       codes that were run. The clock bench at tt takes two transients where
+       the two probes took four. ``tests/search.test`` runs every stand-in
+       law in both modes. The CI log prints the time of ``signoff run`` and
+       ``squirl times`` the wall time of each point. The own tests are still
+       above the 10 CPU-minutes that the review asked for (README, section
+       Results).

@@ -95,6 +95,24 @@ proc ::squirl::layout::check_extracted {text where} {
     }
 }
 
+# VIEWS
+# A netlist that holds osc_core, in the schematic view as it is, or in the
+# layout view with osc_core replaced by the extraction of its layout drawn
+# at the given sizes.
+proc ::squirl::layout::view_text {text sizes view} {
+    switch -- $view {
+        schematic {
+            return $text
+        }
+        layout {
+            return [replace_subckt $text osc_core [extracted $sizes]]
+        }
+        default {
+            error "squirl layout: no view $view (schematic or layout)"
+        }
+    }
+}
+
 # NETLIST OF THE BLOCK
 # The netlist text with the named subcircuit replaced by another
 # definition of it, which must have the same ports.

@@ -178,20 +178,6 @@ proc ::squirl::predict::bench_deck {text code} {
     return $deck
 }
 
-proc ::squirl::predict::bench_view {text sizes view} {
-    switch -- $view {
-        schematic {
-            return $text
-        }
-        layout {
-            return [::squirl::layout::replace_subckt $text osc_core [::squirl::layout::extracted $sizes]]
-        }
-        default {
-            error "squirl predict: no view $view (schematic or layout)"
-        }
-    }
-}
-
 proc ::squirl::predict::check {design sizes bench {view layout}} {
     if {![file readable $bench]} {
         error "squirl predict: cannot read $bench"
@@ -199,7 +185,7 @@ proc ::squirl::predict::check {design sizes bench {view layout}} {
     set handle [open $bench]
     set text [read $handle]
     close $handle
-    set text [bench_view $text $sizes $view]
+    set text [::squirl::layout::view_text $text $sizes $view]
     set result [run $design $sizes]
     set codes [lsort -unique -integer [list [dict get $result best] 0 31]]
     set may_fail {rise2 rise6 rise7 fall2 fall6 search_rise}

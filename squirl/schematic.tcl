@@ -56,15 +56,19 @@ proc ::squirl::schematic::read_sizes {path} {
     return $sizes
 }
 
-# The trim plan: base N0, unit current and the typical case's code.
+# The trim plan: base N0, unit current, the typical case's code and the
+# frequency step there.
 proc ::squirl::schematic::check_trim {entry where} {
     if {[catch {dict size $entry}]} {
         error "squirl sizes: sizes(trim) in $where is not a key-value list"
     }
-    foreach key {base unit_na code} {
+    foreach key {base unit_na code slope_mhz} {
         if {![dict exists $entry $key] || ![string is double -strict [dict get $entry $key]]} {
             error "squirl sizes: sizes(trim) in $where has no number $key"
         }
+    }
+    if {[dict get $entry slope_mhz] <= 0} {
+        error "squirl sizes: sizes(trim) slope_mhz in $where is not a positive step"
     }
     set code [dict get $entry code]
     if {![string is integer -strict $code] || $code < 0 || $code > 31} {
@@ -219,6 +223,16 @@ proc ::squirl::schematic::apply_code {text code where} {
     return $new
 }
 
+# The control lines with which every searching testbench starts its trim
+# search: the typical corner's code and Squirl's frequency step there.
+proc ::squirl::schematic::search_start_text {sizes} {
+    return [join [list "* SEARCH START" \
+        "* Written by squirl apply from the sizes file: the typical corner's code and" \
+        "* Squirl's frequency step at that code (MHz). Rerun make apply, never edit." \
+        "let search_start = [dict get $sizes trim code]" \
+        "let search_slope = [dict get $sizes trim slope_mhz]"] \n]
+}
+
 proc ::squirl::schematic::apply {folder sizes} {
     variable groups
     variable code_benches
@@ -243,6 +257,14 @@ proc ::squirl::schematic::apply {folder sizes} {
             close $handle
             lappend changed $cell
         }
+    }
+    set path [file join $folder spice search_start.spice]
+    set new "[search_start_text $sizes]\n"
+    if {![file exists $path] || [::squirl::file_text $path "squirl apply"] ne $new} {
+        set handle [open $path w]
+        puts -nonewline $handle $new
+        close $handle
+        lappend changed search_start
     }
     return $changed
 }

@@ -307,6 +307,15 @@ proc command_times {arguments} {
     }
 }
 
+# The date of the newest run of a signoff sim folder.
+proc run_date {folder} {
+    set newest 0
+    foreach log [glob -nocomplain [file join $folder * run.log]] {
+        set newest [expr {max($newest, [file mtime $log])}]
+    }
+    return [clock format $newest -format {%Y-%m-%d %H:%M UTC} -gmt 1]
+}
+
 # YIELD
 # The lowv samples of a signoff sim: the yield of row e with its Wilson
 # bounds, and the share that the code trimmed at 1.8 V would keep within 1%.
@@ -346,13 +355,8 @@ proc command_yield {arguments} {
                 lappend lines "sample_${sample}_$name = [dict get $figures $name]"
             }
         }
-        set newest 0
-        foreach log [glob -nocomplain [file join $folder * run.log]] {
-            set newest [expr {max($newest, [file mtime $log])}]
-        }
         squirl::characterise::save [dict get $options save] \
-            "squirl yield $folder --samples [dict get $options samples]" \
-            [clock format $newest -format {%Y-%m-%d %H:%M UTC} -gmt 1] \
+            "squirl yield $folder --samples [dict get $options samples]" [run_date $folder] \
             "signoff sim of the lowv bench, tallied by squirl yield" [dict create ss $lines]
     }
 }
@@ -391,13 +395,8 @@ proc command_extremes {arguments} {
         }
     }
     if {[dict get $options save] ne ""} {
-        set newest 0
-        foreach log [glob -nocomplain [file join $folder * run.log]] {
-            set newest [expr {max($newest, [file mtime $log])}]
-        }
         squirl::characterise::save [dict get $options save] \
-            "squirl extremes $folder --samples [dict get $options samples]" \
-            [clock format $newest -format {%Y-%m-%d %H:%M UTC} -gmt 1] \
+            "squirl extremes $folder --samples [dict get $options samples]" [run_date $folder] \
             "signoff sim signoff/latch_osc.toml trim --samples [dict get $options samples] (seeds 1 to [dict get $options samples] of signoff's fixed draw), tallied by squirl extremes" \
             $report
     }

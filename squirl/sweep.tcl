@@ -18,18 +18,7 @@ proc ::squirl::sweep::netlist_text {} {
 # osc_core replaced by the extraction of its layout drawn at the same sizes.
 # bias_trim and div2 have no layout yet, so they stay schematic in both.
 proc ::squirl::sweep::block_netlist {sizes view} {
-    set text [::squirl::schematic::resize_netlist [netlist_text] $sizes]
-    switch -- $view {
-        schematic {
-            return $text
-        }
-        layout {
-            return [::squirl::layout::replace_subckt $text osc_core [::squirl::layout::extracted $sizes]]
-        }
-        default {
-            error "squirl sweep: no view $view (schematic or layout)"
-        }
-    }
+    return [::squirl::layout::view_text [::squirl::schematic::resize_netlist [netlist_text] $sizes] $sizes $view]
 }
 
 # Trim pins as DC sources that alter can set.

@@ -295,7 +295,7 @@ proc ::squirl::trim::realise {plan design tt_code} {
     return [dict create MN2 $mirror MPC $diode unit $real error $error]
 }
 
-proc ::squirl::trim::apply_plan {sizes design plan realised tt_code} {
+proc ::squirl::trim::apply_plan {sizes design plan realised tt_code slope} {
     set units [dict get $design units]
     dict set sizes nmirror units [dict create MNR [dict get $units MNR] MN1 [dict get $units MN1] \
         MN2 [dict get $realised MN2]]
@@ -304,7 +304,8 @@ proc ::squirl::trim::apply_plan {sizes design plan realised tt_code} {
     dict set sizes pullup units [dict create MPD [dict get $units MPD] MPA [dict get $units MPA] \
         MPB [dict get $units MPB]]
     dict set sizes trim [dict create base [dict get $plan base] \
-        unit_na [format %.3f [expr {1e9 * [dict get $realised unit]}]] code $tt_code]
+        unit_na [format %.3f [expr {1e9 * [dict get $realised unit]}]] code $tt_code \
+        slope_mhz [format %.4f $slope]]
     return $sizes
 }
 
@@ -322,8 +323,10 @@ proc ::squirl::trim::run {design sizes sweep_file {report stdout}} {
     set unit [expr {[dict get $design charging_ua] * 1e-6 / ($base + $tt_code)}]
     dict set plan unit $unit
     set realised [realise $plan $design $tt_code]
-    lassign [check $rows $design $base [expr {[dict get $plan scale] * [dict get $realised unit] / $unit}]] \
-        table failures
+    set scale [expr {[dict get $plan scale] * [dict get $realised unit] / $unit}]
+    lassign [check $rows $design $base $scale] table failures
+    set slope [expr {[frequency $typical [expr {$scale * ($base + $tt_code + 1)}]] \
+        - [frequency $typical [expr {$scale * ($base + $tt_code)}]]}]
 
     puts $report "TRIM PLAN"
     puts $report [format "spread of required current %.4f with 3-sigma mismatch of %.1f%% and IREF %s to %s uA" \
@@ -332,6 +335,7 @@ proc ::squirl::trim::run {design sizes sweep_file {report stdout}} {
     puts $report [format "N0 = %d, unit current %.3f nA (MN2 %d of MNR %d, MPC %d units, %.2f%% from the plan)" \
         $base [expr {1e9 * [dict get $realised unit]}] [dict get $realised MN2] \
         [dict get [dict get $design units] MNR] [dict get $realised MPC] [expr {100 * [dict get $realised error]}]]
+    puts $report [format "typical code %d, step there %.4f MHz" $tt_code $slope]
     puts $report ""
     puts $report "| case | best code | step at code | codes to spare below | codes to spare above | largest step |"
     puts $report "|------|-----------|--------------|----------------------|----------------------|--------------|"
@@ -348,6 +352,6 @@ proc ::squirl::trim::run {design sizes sweep_file {report stdout}} {
             puts $report "  $failure"
         }
     }
-    return [dict create sizes [apply_plan $sizes $design $plan $realised $tt_code] failures $failures \
+    return [dict create sizes [apply_plan $sizes $design $plan $realised $tt_code $slope] failures $failures \
         table $table plan $plan]
 }

@@ -45,6 +45,12 @@ test layout-1.7 {squirl splice writes the block with the extracted core, and fai
     list $good $missing [string match {*cannot read*} $message]
 } -result {1 1 1}
 
+test layout-1.8 {the schematic view is the netlist as it is, and an unknown view is an error} -body {
+    set text [read_file [case_file osc_core_part.spice]]
+    list [expr {[squirl::layout::view_text $text {} schematic] eq $text}] \
+        [catch {squirl::layout::view_text $text {} drawn} message] [string match {*no view drawn*} $message]
+} -result {1 1 1}
+
 # RESIZING ONE CELL
 test layout-2.1 {osc_core alone is resized without the instances of other cells} -body {
     set text [read_file [case_file osc_core_part.spice]]

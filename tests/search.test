@@ -161,8 +161,8 @@ test search-5.2 {a concave law predicted two codes high is found} -body {
 } -result {match 2}
 
 # KNOWN SLOPE
-# The low-voltage bench's second search starts from one code with the slope
-# of its probes. With a slope 20% off the law's own (search-6.1) the
+# Every bench's search starts from one code with Squirl's step there, and
+# the low-voltage bench's second search from the sample's own code. With a slope 20% off the law's own (search-6.1) the
 # prediction lands two codes off and the search takes a fourth run, a listed
 # miss.
 proc slope_search {slope start} {
@@ -185,5 +185,62 @@ test search-6.1 {one probe with a slope 20% off finds the best code in at most 3
 test search-6.2 {one probe with the law's own slope finds the best code in at most 3 runs} -body {
     slope_search 0.075 20
 } -result {1 1}
+
+# START FROM THE TYPICAL CODE
+# The benches start from the typical code of the sizes file with Squirl's
+# step there, which is what search_start.spice sets. Each law runs again in
+# that mode, from code 14 with the linear laws' own step.
+proc start_result {name} {
+    if {![info exists ::start_results]} {
+        set jobs {}
+        foreach {case law} $::search_cases {
+            set deck [standin_deck $law]
+            foreach {key value} {search_slope 0.075 search_start 14} {
+                if {[regsub -line "^let $key = \\S+\$" $deck "let $key = $value" deck] != 1} {
+                    error "no $key in the stand-in deck"
+                }
+            }
+            set job [dict create deck $deck expect {best_code search_runs}]
+            if {![dict get $law alive]} {
+                dict set job may_fail {rise2 rise6 rise7 fall2 fall6 search_rise}
+            }
+            lappend jobs $job
+        }
+        set figures [squirl::spice::run_many $jobs -dir [scratch_dir] -workers 2]
+        set ::start_results [dict create]
+        foreach {case law} $::search_cases result $figures {
+            dict set ::start_results $case [dict create \
+                best [expr {int([dict get $result best_code])}] \
+                runs [expr {int([dict get $result search_runs])}]]
+        }
+    }
+    return [dict get $::start_results $name]
+}
+
+proc start_matches {name} {
+    set deck [dict get [start_result $name] best]
+    set expected [law_best [dict get $::search_cases $name]]
+    if {$deck != $expected} {
+        return "deck gives code $deck, the law $expected"
+    }
+    return match
+}
+
+test search-7.1 {from the typical code, linear laws either side are found in at most 3 runs} -body {
+    list [start_matches linear_slow] [start_matches linear_fast] \
+        [expr {[dict get [start_result linear_slow] runs] <= 3}] [expr {[dict get [start_result linear_fast] runs] <= 3}]
+} -result {match match 1 1}
+
+test search-7.2 {from the typical code, half-way targets take the nearer code} -body {
+    list [start_matches halfway_low] [start_matches halfway_high]
+} -result {match match}
+
+test search-7.3 {from the typical code, a stuck bit 4 and a dead clock are found} -body {
+    list [start_matches stuck] [start_matches dead] [dict get [start_result dead] best]
+} -result {match match -1}
+
+test search-7.4 {from the typical code, the ends of the range and curved laws are found} -body {
+    list [start_matches above] [start_matches below] [start_matches convex] [start_matches concave]
+} -result {match match match match}
 
 cleanupTests

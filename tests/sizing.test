@@ -125,6 +125,19 @@ test sizing-3.7 {the committed schematic carries the committed sizes} -body {
     expr {[squirl::schematic::apply_text $text osc_core $sizes] eq $text}
 } -result 1
 
+test sizing-3.2d {the committed search start carries the committed code and step} -body {
+    set sizes [squirl::schematic::read_sizes [file join $::repository design latch_osc.sizes.tcl]]
+    expr {[read_file [file join $::repository xschem spice search_start.spice]] eq \
+        "[squirl::schematic::search_start_text $sizes]\n"}
+} -result 1
+
+test sizing-3.2e {a trim plan without a step, or with a step that is not positive, is an error} -body {
+    list [catch {squirl::schematic::check_trim {base 100 unit_na 20 code 10} here} one] \
+        [string match {*no number slope_mhz*} $one] \
+        [catch {squirl::schematic::check_trim {base 100 unit_na 20 code 10 slope_mhz -0.07} here} two] \
+        [string match {*not a positive step*} $two]
+} -result {1 1 1 1}
+
 # ZERO CROSSING
 # Slopes of -20 to +30 between 2 and 4 (box 40 and 30) and +30 to -10
 # between 4 and 8 (box 30 and 90), at 2.639 and 6.727 on a log scale: the

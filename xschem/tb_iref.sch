@@ -49,8 +49,7 @@ C {devices/code_shown.sym} 760 -340 0 0 {name=BENCH only_toplevel=true value="
 .control
 * Vectors are made before the first analysis, in the constants plot.
 let search_target = 10
-let search_slope = 0
-let search_start = 0
+.include $ROOT/xschem/spice/search_start.spice
 let trim_vdd = 1.8
 let trim_temp = 27
 let trim_iref = 2u

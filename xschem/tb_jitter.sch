@@ -80,8 +80,7 @@ let jit_nt = 1n
 let jit_samples_end = 0
 let jitter_gain = 1
 let search_target = 10
-let search_slope = 0
-let search_start = 0
+.include $ROOT/xschem/spice/search_start.spice
 let trim_vdd = 1.8
 let trim_temp = 27
 let best_code = -1

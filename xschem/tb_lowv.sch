@@ -52,15 +52,13 @@ C {devices/code_shown.sym} 760 -340 0 0 {name=BENCH only_toplevel=true value="
 .control
 * Vectors are made before the first analysis, in the constants plot.
 let search_target = 10
-let search_slope = 0
-let search_start = 0
+.include $ROOT/xschem/spice/search_start.spice
 let trim_vdd = 0
 let trim_temp = 0
 let meas_vdd = 0
 let meas_temp = 0
 let lowv_freq = vector(32) * 0
 let lowv_ran = vector(32) * 0
-let lowv_slope = 0
 let lowv_error = 0
 let search_again = 1
 let datasheet_run = 0
@@ -90,23 +88,17 @@ if best_code >= 0
   end
   let lowv_freq = code_freq
   let lowv_ran = code_ran
-  if code_freq[8] > 0
-    if code_freq[24] > code_freq[8]
-      let lowv_slope = (code_freq[24] - code_freq[8]) / 16
-    end
-  end
 * TRIMMED AT 1.8 V, MEASURED HERE
 * For the datasheet only, in runs with datasheet = 1 (make yield500), so
 * that the sign-off rows do not pay for a second search. A run at 1.8 V
 * already has that code. Elsewhere the search starts from this sample's
-* own code with the slope of its probes.
+* own code with Squirl's step.
   if datasheet_run > 0.5
     if abs(meas_vdd - 1.8) < 1m
       let search_again = 0
     end
     if search_again
       let trim_vdd = 1.8
-      let search_slope = lowv_slope
       let search_start = best_code
 .include $ROOT/xschem/spice/trim_search.spice
       setplot const

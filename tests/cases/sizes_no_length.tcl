@@ -1,4 +1,4 @@
-set sizes(trim) {base 100 unit_na 20 code 10}
+set sizes(trim) {base 100 unit_na 20 code 10 slope_mhz 0.08}
 set sizes(comparator) {w 1.15 nf 2}
 set sizes(capacitor) {w 1.71 l 1.4 nf 1 count 4}
 set sizes(nmirror) {w 1 l 4 units {MNR 4 MN1 4 MN2 1}}

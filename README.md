@@ -102,9 +102,9 @@ Squirl runs as many ngspice processes as `nproc` gives, one thread each;
 | `supply`, `iref`, `trimcode` | sweeps at the five corners | none, `doc/datasheet.md` |
 | `jitter` | rms period and cycle-to-cycle jitter from noise sources sized by `.noise`, with a hand figure | none, own characterisation |
 
-The benches that trim search the code as a tester would, from two probe
-codes, and every bench prints failing figures (frequency 0, code -1) when
-the clock stops.
+The benches that trim search the code as a tester would, from the typical
+corner's code with Squirl's frequency step there, and every bench prints
+failing figures (frequency 0, code -1) when the clock stops.
 `doc/testbenches.md` describes them.
 
 ## Results
@@ -139,11 +139,16 @@ until the whole block is laid out and extracted.
 | `trim_bit4_on` | caught: 10.22 MHz at tt with the best code; the typical best code is 13 |
 | `double_model_cap` | caught: `squirl check` fails on the patched copy and passes on a clean one |
 
-The whole run took 15.4 min of wall time and 75 min of CPU on 8 cores.
-`squirl times` gave the wall time of each point, which bounds its CPU
-time: a `clock` point 20.9 s on average (28 s at most), a `fixed` sample
-4.5 s, a `lowv` sample 33.1 s (39 s), a `trim` point 22.8 s (32 s), a
-`startup` point 25.8 s, the `tempco` point 36 s.
+A whole run on 6 cores, with every search starting from the typical code
+and the low-voltage bench's datasheet search left to `make yield500`, took
+10.6 min of wall time and 41 min of CPU, and `signoff run --only faults`
+(which runs the rows of the clean copy again) 18.3 min and 56 min of CPU.
+`squirl times` gave the wall time of each point of the whole run, which
+bounds its CPU time: a `clock` point 16.1 s on average (23 s at most), a
+`fixed` sample 5.1 s, a `lowv` sample 14.6 s, a `trim` point 16.3 s, a
+`startup` point 29.7 s, the `tempco` point 28 s. The figures and the fault
+results above are the same in both runs. The CI log prints the time of
+`signoff run` and of one clock point, and `squirl times` for every point.
 
 `make predict` and `make check-prediction` on the committed sizes give:
 
@@ -214,16 +219,20 @@ fast and every corner trims to code 0, so these figures are of a clock
 ## Low-voltage yield
 
 `make yield500` runs the `lowv` bench on 500 mismatch samples at ss, 27 C,
-1.62 V with seeds 1 to 500 (`signoff sim ... --samples 500`), so its first
-40 samples are those of the sign-off run, and `squirl yield` tallies them.
-Its commands at the commit that wrote this table, on the schematic:
+1.62 V with seeds 1 to 500 (`signoff sim ... --samples 500 --at
+datasheet=1`), so its first 40 samples are those of the sign-off run, and
+`squirl yield` tallies them. With `datasheet=1` each sample also searches
+its code at 1.8 V and prints the error at 1.62 V with that code. The run on
+the sizes of this commit, on `latch_osc` with its `osc_core` extracted
+(the deck of the first commit with these sizes, whose searches start from
+two probe codes):
 
 | figure | value |
 |---|---|
-| samples within 1% of 10 MHz with their own code | 500 of 500 (9.960 to 10.040 MHz) |
+| samples within 1% of 10 MHz with their own code | 500 of 500 (9.959 to 10.040 MHz, codes 16 to 21) |
 | yield, 95% Wilson interval | 1.000, 0.992 to 1.000 |
-| samples within 1% at 1.62 V with the code trimmed at 1.8 V | 49.2% (largest error 1.52%) |
-| time on 6 cores (2 more busy with CI) | 36.1 min wall, 213 min of CPU, 25.6 s of CPU a sample |
+| samples within 1% at 1.62 V with the code trimmed at 1.8 V | 34.0% (errors -1.56 to -0.58%) |
+| time on 6 cores (2 more busy with CI) | 48.3 min wall, 280 min of CPU, 34.5 s wall a sample |
 
 The yield target is not in CI. `make yield500` saves every sample in
 `doc/runs/yield500.txt` for the datasheet.
@@ -245,8 +254,8 @@ rebuild it:
 | step | time on this machine |
 |---|---|
 | `make characterise` | 449 s of wall time, 2212 s of CPU, on 8 workers (2026-12-24 16:07 UTC) |
-| `make yield500` | 36.1 min of wall time on 6 cores, 213 min of CPU |
-| `signoff run` | 15.4 min on 8 cores |
+| `make yield500` | 48.3 min of wall time on 6 cores, 280 min of CPU |
+| `signoff run` | 10.6 min on 6 cores |
 | `make datasheet` | a few seconds, with gnuplot |
 
 `make test` writes the datasheet again after its sign-off run. The CI log

@@ -17,22 +17,27 @@ latch_osc is a trimmed 10.0 MHz relaxation clock for SKY130 1.8 V devices. A tri
 
 ## Specification
 
-Figures of `signoff run signoff/latch_osc.toml` (signoff 1.6c, verdict OPEN, report of 2026-12-24 09:16 UTC). The block is not laid out yet, so every row is judged on the schematic of latch_osc.
+Figures of `signoff run signoff/latch_osc.toml` (signoff 1.6c, verdict OPEN, report of 2026-12-24 17:40 UTC). The block is not laid out whole yet, so every row is judged on the schematic of latch_osc with osc_core extracted from its layout, which the table calls the schematic.
 
 | Row | Limit | Figure | Unit | Where | Status |
 | --- | --- | --- | --- | --- | --- |
-| a) output frequency at tt, 27 C, 1.8 V with the best trim code | at least 9.9, at most 10.1 | 9.9686 | MHz | tt | met on the schematic |
-| b) output frequency with each corner's own code, -40 to 125 C, 1.62 to 1.98 V | at least 9.7, at most 10.3 | 9.825 | MHz | tt temp=-40 vdd=1.62 | met on the schematic |
-| c) supply current at tt, 1.8 V, reference current included | at most 50 | 27.933 | uA | tt | met on the schematic |
-| d) output duty cycle | at least 45, at most 55 | 50.164 | % | fs temp=-40 vdd=1.8 | met on the schematic |
+| a) output frequency at tt, 27 C, 1.8 V with the best trim code | at least 9.9, at most 10.1 | 9.9971 | MHz | tt | met on the schematic |
+| b) output frequency with each corner's own code, -40 to 125 C, 1.62 to 1.98 V | at least 9.7, at most 10.3 | 9.7844 | MHz | sf temp=-40 vdd=1.62 | met on the schematic |
+| c) supply current at tt, 1.8 V, reference current included | at most 50 | 31.419 | uA | tt | met on the schematic |
+| d) output duty cycle | at least 45, at most 55 | 50.151 | % | fs temp=125 vdd=1.98 | met on the schematic |
 | e) share of mismatch samples at ss, 1.62 V that trim to within 1% of 10 MHz | at least 0.95 | 1 |  | ss_1v62, mean of 40 samples | met on the schematic |
 | f) layout area of the whole block | at most 3000 |  | um2 |  | not measured |
-| frequency temperature coefficient at tt, 1.8 V, box method over -40 to 125 C | at most 100 | 76.261 | ppm/C | tt | met on the schematic (stretch) |
-| output frequency with each corner's own code, -40 to 150 C, 1.62 to 1.98 V | at least 9.8, at most 10.2 | 10.291 | MHz | fs temp=150 vdd=1.8 | missed on the schematic (stretch) |
-| time from enable to the first output period within 1% of the settled period | at most 2 | 0.026334 | us | ss | met on the schematic (stretch) |
+| frequency temperature coefficient at tt, 1.8 V, box method over -40 to 125 C | at most 100 | 38.56 | ppm/C | tt | met on the schematic (stretch) |
+| output frequency with each corner's own code, -40 to 150 C, 1.62 to 1.98 V | at least 9.8, at most 10.2 | 10.396 | MHz | fs temp=150 vdd=1.8 | missed on the schematic (stretch) |
+| time from enable to the first output period within 1% of the settled period | at most 2 | 0.028407 | us | ss_1v62 | met on the schematic (stretch) |
 | Pierce amplifier negative resistance over the crystal's motional resistance | at least 5 |  |  |  | not measured (stretch) |
 | the clock reaches its settled period after a supply ramp with EN high | at least 1 | 1 |  | tt | met on the schematic (stretch) |
 | the clock leaves a forced both-low latch state with EN high | at least 1 | 1 |  | tt | met on the schematic (stretch) |
+| frequency sigma over mean at tt, 27 C, 1.8 V, code fixed at the typical code, no search | at most 0.01 | 0.0085194 |  | tt, sigma/mean of 24 samples | met on the schematic |
+| every mismatch sample at ff, 27 C, 1.8 V with IREF 2.1 uA trims to within 1% of 10 MHz | at least 1 | 1 |  | ff iref=2.1e-06 sample 1 | met on the schematic |
+| ff, 27 C, 1.8 V with IREF raised to 2.1 uA and by the 3-sigma spread trims to within 1% | at least 1 | 1 |  | ff iref=2.1704e-06 | met on the schematic (stretch) |
+| every mismatch sample at ss, 27 C, 1.62 V with IREF 1.9 uA trims to within 1% of 10 MHz | at least 1 | 1 |  | ss_1v62 iref=1.9e-06 sample 1 | met on the schematic |
+| ss, 27 C, 1.62 V with IREF lowered to 1.9 uA and by the 3-sigma spread trims to within 1% | at least 1 | 1 |  | ss_1v62 iref=1.8351e-06 | met on the schematic (stretch) |
 
 ## Tools
 
@@ -67,21 +72,21 @@ CACE 2.13.0 on row b at the five corners, whose tt points come first (`make cace
 
 The bench decks fix the tt models, which a CACE template cannot swap, and the jitter bench needs Squirl to place its noise sources, so the driver makes every table but the specification.
 
-The Tcl driver's clock bench at tt gives 9.968587 MHz and signoff's row a 9.9685869887 MHz. They agree to the seven digits that ngspice prints.
+The Tcl driver's clock bench at tt gives 9.997059 MHz and signoff's row a 9.9970588653 MHz. They agree to the seven digits that ngspice prints.
 
 ## Temperature
 
-Each corner is trimmed at 27 C and 1.8 V and runs with that code from -40 to 125 C. TC is the box coefficient over that range. Run: `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200`, 2026-12-24 08:35 UTC.
+Each corner is trimmed at 27 C and 1.8 V and runs with that code from -40 to 125 C. TC is the box coefficient over that range. Run: `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/extracted/osc_core.spice`, 2026-12-24 16:07 UTC.
 
 | Corner | Code | -40 C | 0 C | 27 C | 85 C | 125 C | TC ppm/C |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 5 | 9.964 | 9.991 | 9.969 | 9.880 | 9.866 | 76.3 |
-| ss | 9 | 10.019 | 10.046 | 10.034 | 9.944 | 9.895 | 91.3 |
-| ff | 2 | 9.964 | 9.984 | 9.959 | 9.900 | 10.003 | 62.6 |
-| sf | 4 | 9.987 | 10.024 | 10.007 | 9.934 | 9.907 | 70.5 |
-| fs | 7 | 10.054 | 10.067 | 10.044 | 10.005 | 10.104 | 59.7 |
+| tt | 13 | 9.995 | 10.011 | 9.997 | 9.948 | 9.971 | 38.6 |
+| ss | 17 | 10.019 | 10.035 | 10.017 | 9.965 | 9.948 | 52.7 |
+| ff | 10 | 10.038 | 10.054 | 10.034 | 10.018 | 10.150 | 79.8 |
+| sf | 11 | 9.945 | 9.979 | 9.973 | 9.927 | 9.925 | 32.9 |
+| fs | 14 | 9.972 | 9.983 | 9.982 | 10.040 | 10.198 | 137.5 |
 
-Over the five corners from -40 to 125 C the frequency stays within 9.866 MHz (tt, 125 C) and 10.104 MHz (fs, 125 C).
+Over the five corners from -40 to 125 C the frequency stays within 9.925 MHz (sf, 125 C) and 10.198 MHz (fs, 125 C).
 
 ![Frequency against temperature](datasheet/freq_temperature.png)
 
@@ -91,21 +96,21 @@ Each corner is trimmed to the code nearest 10.0 MHz at 27 C and 1.8 V and then r
 
 | Corner | Code | 1.62 V | 1.71 V | 1.80 V | 1.89 V | 1.98 V | % per 10% VDD |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 5 | 9.887 | 9.930 | 9.969 | 9.998 | 10.023 | +0.68 |
-| ss | 9 | 9.921 | 9.982 | 10.034 | 10.073 | 10.105 | +0.91 |
-| ff | 2 | 9.896 | 9.930 | 9.959 | 9.984 | 10.008 | +0.56 |
-| sf | 4 | 9.918 | 9.971 | 10.007 | 10.041 | 10.066 | +0.74 |
-| fs | 7 | 9.961 | 10.005 | 10.044 | 10.069 | 10.093 | +0.66 |
+| tt | 13 | 9.900 | 9.949 | 9.997 | 10.035 | 10.068 | +0.84 |
+| ss | 17 | 9.910 | 9.964 | 10.017 | 10.064 | 10.103 | +0.96 |
+| ff | 10 | 9.951 | 9.996 | 10.034 | 10.065 | 10.087 | +0.68 |
+| sf | 11 | 9.871 | 9.931 | 9.973 | 10.005 | 10.039 | +0.84 |
+| fs | 14 | 9.890 | 9.938 | 9.982 | 10.018 | 10.049 | +0.79 |
 
 Supply current (uA) at the same points:
 
 | Corner | 1.62 V | 1.71 V | 1.80 V | 1.89 V | 1.98 V |
 | --- | --- | --- | --- | --- | --- |
-| tt | 26.80 | 27.34 | 27.93 | 28.64 | 29.41 |
-| ss | 26.91 | 27.37 | 27.77 | 28.23 | 28.89 |
-| ff | 26.98 | 27.69 | 28.56 | 29.61 | 30.63 |
-| sf | 26.53 | 27.02 | 27.57 | 28.37 | 29.18 |
-| fs | 27.21 | 27.75 | 28.27 | 29.00 | 29.88 |
+| tt | 29.92 | 30.57 | 31.42 | 32.48 | 33.75 |
+| ss | 29.90 | 30.42 | 31.09 | 31.80 | 32.65 |
+| ff | 30.26 | 31.35 | 32.66 | 34.13 | 35.94 |
+| sf | 29.31 | 30.01 | 30.85 | 31.89 | 33.22 |
+| fs | 30.36 | 31.08 | 31.90 | 32.92 | 34.15 |
 
 ## Reference current
 
@@ -113,11 +118,11 @@ Each corner is trimmed at 27 C, 1.8 V and 2.0 uA and then runs with that code at
 
 | Corner | Code | 1.9 uA | 2.0 uA | 2.1 uA | % per 10% IREF |
 | --- | --- | --- | --- | --- | --- |
-| tt | 5 | 9.548 | 9.969 | 10.374 | +8.29 |
-| ss | 9 | 9.608 | 10.034 | 10.450 | +8.39 |
-| ff | 2 | 9.541 | 9.959 | 10.370 | +8.32 |
-| sf | 4 | 9.583 | 10.007 | 10.425 | +8.41 |
-| fs | 7 | 9.622 | 10.044 | 10.457 | +8.32 |
+| tt | 13 | 9.581 | 9.997 | 10.412 | +8.31 |
+| ss | 17 | 9.602 | 10.017 | 10.432 | +8.29 |
+| ff | 10 | 9.613 | 10.034 | 10.451 | +8.35 |
+| sf | 11 | 9.555 | 9.973 | 10.385 | +8.32 |
+| fs | 14 | 9.566 | 9.982 | 10.392 | +8.28 |
 
 ## Trim code
 
@@ -125,50 +130,50 @@ Every code runs at 27 C and 1.8 V. The best code is the running code nearest 10.
 
 | Corner | Best code | Search code | MHz at best | Mean step MHz | Largest step MHz | Smallest step MHz |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | 5 | 5 | 9.969 | 0.0761 | +0.0860 (26 to 27) | +0.0575 (27 to 28) |
-| ss | 9 | 9 | 10.034 | 0.0735 | +0.0848 (15 to 16) | +0.0645 (29 to 30) |
-| ff | 2 | 2 | 9.959 | 0.0790 | +0.0877 (21 to 22) | +0.0668 (7 to 8) |
-| sf | 4 | 4 | 10.007 | 0.0752 | +0.1195 (15 to 16) | +0.0556 (24 to 25) |
-| fs | 7 | 7 | 10.044 | 0.0774 | +0.0957 (14 to 15) | +0.0312 (15 to 16) |
+| tt | 13 | 13 | 9.997 | 0.0750 | +0.0799 (3 to 4) | +0.0681 (26 to 27) |
+| ss | 17 | 17 | 10.017 | 0.0720 | +0.0821 (15 to 16) | +0.0622 (22 to 23) |
+| ff | 10 | 10 | 10.034 | 0.0780 | +0.0842 (0 to 1) | +0.0658 (27 to 28) |
+| sf | 11 | 11 | 9.973 | 0.0742 | +0.1216 (15 to 16) | +0.0572 (14 to 15) |
+| fs | 14 | 14 | 9.982 | 0.0762 | +0.0897 (4 to 5) | +0.0369 (15 to 16) |
 
 Frequency (MHz) at each code:
 
 | Code | tt | ss | ff | sf | fs |
 | --- | --- | --- | --- | --- | --- |
-| 0 | 9.579 | 9.365 | 9.793 | 9.706 | 9.463 |
-| 1 | 9.659 | 9.434 | 9.876 | 9.775 | 9.554 |
-| 2 | 9.734 | 9.510 | 9.959 | 9.851 | 9.634 |
-| 3 | 9.815 | 9.585 | 10.042 | 9.919 | 9.724 |
-| 4 | 9.886 | 9.662 | 10.116 | 10.007 | 9.789 |
-| 5 | 9.969 | 9.731 | 10.196 | 10.071 | 9.878 |
-| 6 | 10.044 | 9.804 | 10.277 | 10.150 | 9.952 |
-| 7 | 10.122 | 9.878 | 10.362 | 10.212 | 10.044 |
-| 8 | 10.199 | 9.959 | 10.429 | 10.321 | 10.088 |
-| 9 | 10.274 | 10.034 | 10.513 | 10.384 | 10.177 |
-| 10 | 10.346 | 10.103 | 10.591 | 10.459 | 10.251 |
-| 11 | 10.426 | 10.177 | 10.677 | 10.526 | 10.342 |
-| 12 | 10.499 | 10.254 | 10.752 | 10.616 | 10.404 |
-| 13 | 10.579 | 10.324 | 10.833 | 10.684 | 10.496 |
-| 14 | 10.653 | 10.399 | 10.914 | 10.757 | 10.564 |
-| 15 | 10.730 | 10.472 | 10.992 | 10.819 | 10.660 |
-| 16 | 10.808 | 10.557 | 11.061 | 10.939 | 10.691 |
-| 17 | 10.878 | 10.626 | 11.147 | 11.001 | 10.781 |
-| 18 | 10.955 | 10.699 | 11.224 | 11.079 | 10.855 |
-| 19 | 11.037 | 10.768 | 11.301 | 11.144 | 10.944 |
-| 20 | 11.113 | 10.847 | 11.374 | 11.237 | 11.008 |
-| 21 | 11.188 | 10.919 | 11.454 | 11.298 | 11.092 |
-| 22 | 11.259 | 10.988 | 11.542 | 11.374 | 11.165 |
-| 23 | 11.338 | 11.058 | 11.617 | 11.439 | 11.251 |
-| 24 | 11.409 | 11.138 | 11.684 | 11.546 | 11.301 |
-| 25 | 11.481 | 11.212 | 11.772 | 11.602 | 11.389 |
-| 26 | 11.562 | 11.286 | 11.848 | 11.677 | 11.464 |
-| 27 | 11.647 | 11.351 | 11.928 | 11.746 | 11.559 |
-| 28 | 11.705 | 11.432 | 12.003 | 11.833 | 11.614 |
-| 29 | 11.785 | 11.504 | 12.080 | 11.898 | 11.697 |
-| 30 | 11.864 | 11.569 | 12.157 | 11.978 | 11.778 |
-| 31 | 11.938 | 11.644 | 12.243 | 12.036 | 11.864 |
+| 0 | 9.008 | 8.779 | 9.239 | 9.160 | 8.892 |
+| 1 | 9.086 | 8.849 | 9.323 | 9.226 | 8.981 |
+| 2 | 9.162 | 8.923 | 9.404 | 9.303 | 9.054 |
+| 3 | 9.238 | 8.993 | 9.484 | 9.366 | 9.144 |
+| 4 | 9.318 | 9.069 | 9.560 | 9.459 | 9.207 |
+| 5 | 9.391 | 9.142 | 9.641 | 9.520 | 9.297 |
+| 6 | 9.466 | 9.214 | 9.720 | 9.602 | 9.371 |
+| 7 | 9.543 | 9.286 | 9.804 | 9.665 | 9.460 |
+| 8 | 9.622 | 9.366 | 9.876 | 9.766 | 9.508 |
+| 9 | 9.697 | 9.442 | 9.958 | 9.831 | 9.598 |
+| 10 | 9.776 | 9.512 | 10.034 | 9.909 | 9.672 |
+| 11 | 9.845 | 9.586 | 10.118 | 9.973 | 9.759 |
+| 12 | 9.921 | 9.658 | 10.189 | 10.064 | 9.821 |
+| 13 | 9.997 | 9.726 | 10.268 | 10.126 | 9.909 |
+| 14 | 10.072 | 9.798 | 10.347 | 10.204 | 9.982 |
+| 15 | 10.145 | 9.866 | 10.430 | 10.262 | 10.069 |
+| 16 | 10.221 | 9.948 | 10.496 | 10.383 | 10.106 |
+| 17 | 10.300 | 10.017 | 10.578 | 10.444 | 10.190 |
+| 18 | 10.373 | 10.089 | 10.653 | 10.516 | 10.265 |
+| 19 | 10.444 | 10.161 | 10.737 | 10.584 | 10.354 |
+| 20 | 10.522 | 10.234 | 10.809 | 10.671 | 10.414 |
+| 21 | 10.594 | 10.305 | 10.887 | 10.736 | 10.501 |
+| 22 | 10.667 | 10.382 | 10.965 | 10.808 | 10.573 |
+| 23 | 10.744 | 10.444 | 11.048 | 10.870 | 10.661 |
+| 24 | 10.819 | 10.523 | 11.116 | 10.971 | 10.708 |
+| 25 | 10.892 | 10.589 | 11.193 | 11.031 | 10.794 |
+| 26 | 10.969 | 10.662 | 11.272 | 11.112 | 10.866 |
+| 27 | 11.037 | 10.737 | 11.355 | 11.173 | 10.952 |
+| 28 | 11.113 | 10.804 | 11.421 | 11.257 | 11.012 |
+| 29 | 11.183 | 10.871 | 11.504 | 11.329 | 11.099 |
+| 30 | 11.259 | 10.945 | 11.581 | 11.399 | 11.171 |
+| 31 | 11.333 | 11.013 | 11.658 | 11.459 | 11.255 |
 
-Runs: supply `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200`, 2026-12-24 08:35 UTC, reference current `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200`, 2026-12-24 08:35 UTC, trim code `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200`, 2026-12-24 08:35 UTC.
+Runs: supply `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/extracted/osc_core.spice`, 2026-12-24 16:07 UTC, reference current `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/extracted/osc_core.spice`, 2026-12-24 16:07 UTC, trim code `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/extracted/osc_core.spice`, 2026-12-24 16:07 UTC.
 
 ![Frequency against supply](datasheet/freq_supply.png)
 
@@ -176,29 +181,29 @@ Runs: supply `squirl characterise --benches clock,tempco,supply,iref,trimcodes,j
 
 ## Period jitter
 
-Each corner is trimmed at 27 C and 1.8 V and runs 200 CLK periods with noise sources sized from the `.noise` densities of the charging source and the comparison devices (seed 1). The hand figure is that of the charging source alone. Run: `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200`, 2026-12-24 08:35 UTC.
+Each corner is trimmed at 27 C and 1.8 V and runs 200 CLK periods with noise sources sized from the `.noise` densities of the charging source and the comparison devices (seed 1). The hand figure is that of the charging source alone. Run: `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/extracted/osc_core.spice`, 2026-12-24 16:07 UTC.
 
 | Corner | Code | MHz | rms period jitter ps | cycle-to-cycle ps | hand figure ps | shortest ns | longest ns |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 5 | 9.967 | 73.85 | 83.93 | 85.94 | 100.1667 | 100.5214 |
-| ss | 9 | 10.033 | 68.43 | 76.83 | 79.68 | 99.5184 | 99.8864 |
-| ff | 2 | 9.962 | 77.07 | 87.51 | 90.91 | 100.1679 | 100.5844 |
+| tt | 0 | 10.659 | 73.35 | 83.58 | 82.50 | 93.6119 | 93.9793 |
+| ss | 0 | 10.443 | 70.88 | 83.39 | 79.00 | 95.5697 | 95.9865 |
+| ff | 0 | 10.875 | 76.39 | 89.27 | 85.22 | 91.7353 | 92.1702 |
 
-The largest rms period jitter is 77.07 ps at ff, 0.077% of the period.
+The largest rms period jitter is 76.39 ps at ff, 0.083% of the period.
 
-With its sources silent the bench gives 3.60 ps rms at tt, its own numerical floor (run: `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200`, 2026-12-24 08:35 UTC).
+With its sources silent the bench gives 7.19 ps rms at tt, its own numerical floor (run: `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/extracted/osc_core.spice`, 2026-12-24 16:07 UTC).
 
 ![Period histogram](datasheet/jitter_histogram.png)
 
 ## Low-voltage yield
 
-Mismatch samples at ss, 27 C, 1.62 V, each trimmed to its own best code as a tester sets it. Run: `squirl yield build/signoff/latch_osc.sim.lowv/spec/lowv --samples 500`, 2026-12-24 06:06 UTC.
+Mismatch samples at ss, 27 C, 1.62 V, each trimmed to its own best code as a tester sets it. Run: `squirl yield build/signoff/latch_osc.sim.lowv/spec/lowv --samples 500`, 2026-12-24 17:27 UTC.
 
 | Figure | Value |
 | --- | --- |
 | samples within 1% of 10 MHz with their own code | 500 of 500 |
 | yield, 95% Wilson interval | 1.000, 0.992 to 1.000 |
-| kept within 1% at 1.62 V with the code trimmed at 1.8 V | 49.2% |
+| kept within 1% at 1.62 V with the code trimmed at 1.8 V | 34.0% |
 
 ![Yield histogram](datasheet/yield_histogram.png)
 
@@ -206,14 +211,14 @@ Mismatch samples at ss, 27 C, 1.62 V, each trimmed to its own best code as a tes
 
 | Run | Command | Date | Tool |
 | --- | --- | --- | --- |
-| signoff | `signoff run signoff/latch_osc.toml` | 2026-12-24 09:16 UTC | signoff 1.6c |
-| clock | `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200` | 2026-12-24 08:35 UTC | Tcl driver (squirl characterise), plain ngspice, one thread a run, 4 workers |
-| tempco | `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200` | 2026-12-24 08:35 UTC | Tcl driver (squirl characterise), plain ngspice, one thread a run, 4 workers |
-| supply | `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200` | 2026-12-24 08:35 UTC | Tcl driver (squirl characterise), plain ngspice, one thread a run, 4 workers |
-| iref | `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200` | 2026-12-24 08:35 UTC | Tcl driver (squirl characterise), plain ngspice, one thread a run, 4 workers |
-| trimcodes | `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200` | 2026-12-24 08:35 UTC | Tcl driver (squirl characterise), plain ngspice, one thread a run, 4 workers |
-| jitter | `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200` | 2026-12-24 08:35 UTC | Tcl driver (squirl characterise), plain ngspice, one thread a run, 4 workers |
-| jitter_floor | `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200` | 2026-12-24 08:35 UTC | Tcl driver (squirl characterise), plain ngspice, one thread a run, 4 workers |
-| yield500 | `squirl yield build/signoff/latch_osc.sim.lowv/spec/lowv --samples 500` | 2026-12-24 06:06 UTC | signoff sim of the lowv bench, tallied by squirl yield |
+| signoff | `signoff run signoff/latch_osc.toml` | 2026-12-24 17:40 UTC | signoff 1.6c |
+| clock | `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/extracted/osc_core.spice` | 2026-12-24 16:07 UTC | Tcl driver (squirl characterise), plain ngspice, one thread a run, 8 workers |
+| tempco | `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/extracted/osc_core.spice` | 2026-12-24 16:07 UTC | Tcl driver (squirl characterise), plain ngspice, one thread a run, 8 workers |
+| supply | `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/extracted/osc_core.spice` | 2026-12-24 16:07 UTC | Tcl driver (squirl characterise), plain ngspice, one thread a run, 8 workers |
+| iref | `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/extracted/osc_core.spice` | 2026-12-24 16:07 UTC | Tcl driver (squirl characterise), plain ngspice, one thread a run, 8 workers |
+| trimcodes | `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/extracted/osc_core.spice` | 2026-12-24 16:07 UTC | Tcl driver (squirl characterise), plain ngspice, one thread a run, 8 workers |
+| jitter | `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/extracted/osc_core.spice` | 2026-12-24 16:07 UTC | Tcl driver (squirl characterise), plain ngspice, one thread a run, 8 workers |
+| jitter_floor | `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/extracted/osc_core.spice` | 2026-12-24 16:07 UTC | Tcl driver (squirl characterise), plain ngspice, one thread a run, 8 workers |
+| yield500 | `squirl yield build/signoff/latch_osc.sim.lowv/spec/lowv --samples 500` | 2026-12-24 17:27 UTC | signoff sim of the lowv bench, tallied by squirl yield |
 | cace-clock | `make cace-clock` | 2026-12-24 09:02 UTC | CACE 2.13.0 |
 | cace-spread | `make cace-spread` | 2026-12-24 09:01 UTC | CACE 2.13.0 |

@@ -53,14 +53,21 @@ other currents), it takes the search's own run instead.
 ## Trim search
 
 `trim_search.spice` searches the code as a tester would. Frequency rises
-with the code, so two probes (codes 8 and 24) predict the code by linear
-interpolation, the predicted code is run, and the search walks towards the
-target until the target lies between two codes that were run. The code
-nearest to 10 MHz among all codes run is chosen, the lower one on a tie.
-A search takes three or four transients. Where the probes give the same
-frequency (within 2%) or none, the search steps code by code up from 0
-until a code reaches the target, which takes up to 32 transients. A probe
-with a known slope (the `lowv` bench's second search) starts from one code.
+with the code, so the search runs one code, predicts the best code from its
+frequency with a known step, runs that code, and walks towards the target
+until the target lies between two codes that were run. The code nearest to
+10 MHz among all codes run is chosen, the lower one on a tie. Every bench
+starts from the typical corner's code of the sizes file with Squirl's
+frequency step there (`xschem/spice/search_start.spice`, which `make apply`
+writes), so a search takes two or three transients at most corners. Where
+the first code gives no clock, the search steps code by code up from 0
+until a code reaches the target, which takes up to 32 transients.
+
+With a step of 0 the search first runs two probes (codes 8 and 24) and
+predicts the code by linear interpolation, and where the probes give the
+same frequency (within 2%) or none, it steps code by code. The benches used
+that mode until the trim was centred on the extracted core. It took four
+transients where the start from the typical code takes two.
 
 Every vector that must outlive an analysis is made in the constants plot
 before the first analysis, because ngspice gives each analysis a plot of its
@@ -69,7 +76,7 @@ own and a vector made there is lost with the next analysis.
 `tests/search.test` runs the search on a stand-in deck, an ideal pulse
 whose frequency follows a law of the code, and compares the searched code
 with the nearest code of the same law for linear, curved, flat (bit 4 stuck)
-and dead laws.
+and dead laws, in both modes.
 
 ## Dead clock
 
