@@ -187,7 +187,8 @@ proc ::squirl::predict::check {design sizes bench {view layout}} {
     close $handle
     set text [::squirl::layout::view_text $text $sizes $view]
     set result [run $design $sizes]
-    set codes [lsort -unique -integer [list [dict get $result best] 0 31]]
+    set best [best_code [dict get $result $view] [dict get $design frequency_mhz]]
+    set codes [lsort -unique -integer [list $best 0 31]]
     set may_fail {rise2 rise6 rise7 fall2 fall6 search_rise}
     set jobs [lmap code $codes {
         dict create deck [bench_deck $text $code] expect {freq_mhz idd_ua code} may_fail $may_fail
@@ -205,5 +206,5 @@ proc ::squirl::predict::check {design sizes bench {view layout}} {
         set ok [expr {[agrees $freq [dict get $figures freq_mhz]] && [agrees $current [dict get $figures idd_ua]]}]
         lappend rows [list $code $freq [dict get $figures freq_mhz] $current [dict get $figures idd_ua] $ok]
     }
-    return [dict create rows $rows best [dict get $result best] searched $searched view $view]
+    return [dict create rows $rows best $best searched $searched view $view]
 }

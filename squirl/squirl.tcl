@@ -223,7 +223,7 @@ proc command_check {arguments} {
         if {!$ok} {set failed 1}
     }
     set bench [expr {[dict get $options view] eq "layout" ? "with the extracted osc_core" : "of the schematic"}]
-    puts "predicted best code = [dict get $check best] (layout view)"
+    puts "predicted best code = [dict get $check best] ([dict get $options view] view)"
     set searched [expr {int([dict get $check searched])}]
     puts "searched best code = $searched (clock bench $bench)"
     if {$failed} {

@@ -147,8 +147,17 @@ and the low-voltage bench's datasheet search left to `make yield500`, took
 bounds its CPU time: a `clock` point 16.1 s on average (23 s at most), a
 `fixed` sample 5.1 s, a `lowv` sample 14.6 s, a `trim` point 16.3 s, a
 `startup` point 29.7 s, the `tempco` point 28 s. The figures and the fault
-results above are the same in both runs. The CI log prints the time of
-`signoff run` and of one clock point, and `squirl times` for every point.
+results above are the same in both runs.
+
+`.ci/run` on a clean clone of the commit before this one, pinned to 2
+cores with an empty HOME, passed in 51.7 min: 20.1 min for the install,
+the build and the own tests, and 31.5 min for `signoff run` (15.3 min of
+rows, 16.2 min of faults, 50 min of CPU). One clock point at tt took 12.8 s
+of CPU. `squirl times` gave a mean wall time of 14.2 s for a `clock` point,
+3.8 s for a `fixed` sample, 11.4 s for a `lowv` sample, 12.1 s for a `trim`
+point and 27.5 s for a `startup` point. The own tests take more than the
+5 min that the architecture gives them: the rerun of `squirl size`, the
+mismatch shares and the dead-clock benches take most of it.
 
 `make predict` and `make check-prediction` on the committed sizes give:
 
