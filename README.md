@@ -71,7 +71,7 @@ Squirl runs with `tclsh squirl/squirl.tcl COMMAND`, or through make:
 | `make trim` | sizes N0 and the unit current from the spread of the trim conditions, on the layout view |
 | `make mismatch` | frequency sigma at tt and each device group's share |
 | `make mirrors` | sizes the mirror units for the mismatch target |
-| `make apply` | writes the sizes into `xschem/osc_core.sch` and `xschem/bias_trim.sch` |
+| `make apply` | writes the sizes into `xschem/osc_core.sch` and `xschem/bias_trim.sch`, the typical code into `xschem/tb_fixed.sch`, and the search start into `xschem/spice/search_start.spice` |
 | `make mirror-area` | footprint of the charging and reference mirror fingers from the kit's generator |
 | `make predict` | prints the predicted frequency, TC, supply current and best code |
 | `make tcsweep` | frequency TC of the core against the comparison device's L |
@@ -124,7 +124,7 @@ until the whole block is laid out and extracted.
 | c) supply current at tt, 1.8 V | 31.4 uA |
 | d) duty cycle | 49.9 to 50.2% |
 | e) yield at ss, 1.62 V, own code | 40 of 40 samples |
-| f) area | not measured, block not laid out; `make mirror-area` gives 3266 um2 for the mirror fingers of the sizing before this one, so the present sizing cannot meet 3000 um2 |
+| f) area | not measured, block not laid out; `make mirror-area` gives 3252 um2 for the 278 mirror fingers of the present sizing, so it cannot meet 3000 um2 |
 | `sigma_tt` (our own) | 0.85% in 24 samples at tt, code 14 fixed |
 | `trim_fast`, `trim_slow` (our own) | 8 of 8 samples each; the runs without mismatch at 2.1704 and 1.8351 uA also trim |
 | TC at tt (stretch) | 38.6 ppm/C |
