@@ -149,7 +149,7 @@ bounds its CPU time: a `clock` point 16.1 s on average (23 s at most), a
 `startup` point 29.7 s, the `tempco` point 28 s. The figures and the fault
 results above are the same in both runs.
 
-`.ci/run` on a clean clone of the commit before this one, pinned to 2
+`.ci/run` on a clean clone of an earlier commit with these sizes, pinned to 2
 cores with an empty HOME, passed in 51.7 min: 20.1 min for the install,
 the build and the own tests, and 31.5 min for `signoff run` (15.3 min of
 rows, 16.2 min of faults, 50 min of CPU). One clock point at tt took 12.8 s
