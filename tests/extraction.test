@@ -16,7 +16,6 @@ test layout-1.2 {a netlist without osc_core is an error} -body {
 } -returnCodes error -match glob -result {*has no .subckt osc_core*}
 
 test layout-1.3 {an extraction with other ports is an error} -body {
-    regsub {AN BN$} [extracted_case] {BN AN} swapped
     regsub -line {^(\.subckt osc_core .*) AN BN$} [extracted_case] {\1 BN AN} swapped
     squirl::layout::replace_subckt [read_file [case_file osc_core_part.spice]] osc_core $swapped
 } -returnCodes error -match glob -result {*has the ports*}
