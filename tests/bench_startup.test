@@ -1,7 +1,7 @@
 source [file join [file dirname [info script]] common.tcl]
 
 set config [file join $::repository signoff latch_osc.toml]
-set figure_names {startup_us powerup_ok release_ok period_ns powerup_ns release_ns}
+set figure_names {startup_us powerup_ok release_ok period_ns powerup_ns release_ns cs_low_v cs_high_v}
 
 # STAND-IN CLOCKS
 # Rising edge times from a first edge and a list of periods, in ns.
@@ -38,13 +38,32 @@ proc clock_source {name node base edges weight high} {
     return [join $lines \n]
 }
 
+# STAND-IN CS
+# CS sits at half the supply inside a stand-in XDUT and steps by the
+# running case's offset (V) from 1.2 to 1.3 us, after every ramp has ended.
+# Offsets are {enable powerup release}.
+proc cs_source {offsets} {
+    if {$offsets eq "none"} {
+        return "* no CS node"
+    }
+    lassign $offsets enable powerup release
+    set step "{(1-enfrom)*($enable)+(1-vfrom)*($powerup)+force*($release)}"
+    return [join [list \
+        ".subckt standin VDD" \
+        "EMID mid 0 VDD 0 0.5" \
+        "VCS cs mid pwl(0 0 1.2u 0 1.21u $step 1.3u $step 1.31u 0)" \
+        ".ends" \
+        "XDUT VDD standin"] \n]
+}
+
 # The three clocks are in series, and only the running case's one swings.
-proc standin_deck {enable powerup release {high 1.8}} {
+proc standin_deck {enable powerup release {high 1.8} {offsets {0 0 0}}} {
     set clocks [join [list \
         [clock_source VCE clk_enable 0 $enable 1-enfrom $high] \
         [clock_source VCP clk_powerup clk_enable $powerup 1-vfrom $high] \
         [clock_source VCR CLK clk_powerup $release force $high]] \n]
-    return [string map [list @CLOCKS@ $clocks] [read_file [case_file startup_standin.spice]]]
+    return [string map [list @CLOCKS@ $clocks @CS@ [cs_source $offsets]] \
+        [read_file [case_file startup_standin.spice]]]
 }
 
 # Runs stand-in decks, two at a time, and returns the figures of each.
@@ -58,6 +77,22 @@ proc standin_figures {decks} {
     foreach figures [squirl::spice::run_many $jobs -dir [scratch_dir] -workers 2] {
         lappend results [list [format %.4f [dict get $figures startup_us]] \
             [expr {int([dict get $figures powerup_ok])}] [expr {int([dict get $figures release_ok])}]]
+    }
+    return $results
+}
+
+# CS figures of stand-in decks with steady clocks, to 0.01 V.
+proc cs_figures {cases} {
+    set jobs {}
+    foreach offsets $cases {
+        lappend jobs [dict create deck [standin_deck [settled_enable] [settled_powerup] \
+            [settled_release] 1.8 $offsets] expect $::figure_names \
+            may_fail [squirl::spice::bench_may_fail $::config startup]]
+    }
+    set results {}
+    foreach figures [squirl::spice::run_many $jobs -dir [scratch_dir] -workers 2] {
+        lappend results [list [format %.2f [dict get $figures cs_low_v]] \
+            [format %.2f [dict get $figures cs_high_v]]]
     }
     return $results
 }
@@ -113,9 +148,33 @@ test startup-1.5 {a dead clock or one below mid-supply gives the failing figures
         [standin_deck [settled_enable] [settled_powerup] [settled_release] 0.8]]
 } -result {{-1.0000 0 0} {-1.0000 0 0}}
 
+# STAND-IN CS RANGE
+# CS rests at 0.9 V, so an offset of -1.25 V takes it to -0.35 V and one
+# of 1.25 V to 0.35 V above the supply. The power-up case starts from a
+# supply of 0 V, where CS and the supply are both at 0 V.
+test startup-3.1 {a CS that stays at half the supply gives 0 V for both figures} -body {
+    cs_figures {{0 0 0}}
+} -result {{0.00 0.00}}
+
+test startup-3.2 {CS just past -0.3 V and just within it, in each case} -body {
+    cs_figures {{-1.25 0 0} {0 -1.15 0} {0 0 -1.25}}
+} -result {{-0.35 0.00} {-0.25 0.00} {-0.35 0.00}}
+
+test startup-3.3 {CS just past 0.3 V above the supply and just within it} -body {
+    cs_figures {{0 1.25 0} {1.15 0 0} {0 0 1.25}}
+} -result {{0.00 0.35} {0.00 0.25} {0.00 0.35}}
+
+test startup-3.4 {the lowest and highest over the cases are taken, in both orders} -body {
+    cs_figures {{-1.1 0 -1.3} {-1.3 0 -1.1} {1.1 0 1.3} {1.3 0 1.1}}
+} -result {{-0.40 0.00} {-0.40 0.00} {0.00 0.40} {0.00 0.40}}
+
+test startup-3.5 {a deck with no CS node voids the run} -body {
+    cs_figures {none}
+} -returnCodes error -match glob -result {*ngspice error*}
+
 # BENCH RUNS
-# The schematic bench, a copy with the both-low detector tied inactive, and
-# the bench with EN held low, two at a time.
+# The schematic bench, a copy with the both-low detector tied inactive, the
+# bench with EN held low and a copy with the CS hold tied off, two at a time.
 
 proc subcircuit {netlist name} {
     set start [string first "\n.subckt $name " $netlist]
@@ -148,12 +207,16 @@ proc bench_figures {} {
     if {[subcircuit $patched osc_core] eq [subcircuit $plain osc_core]} {
         error "the detector_off patch left osc_core unchanged"
     }
+    set held [faulty_netlist cs_hold_off tb_startup]
+    if {[subcircuit $held bias_trim] eq [subcircuit $plain bias_trim]} {
+        error "the cs_hold_off patch left bias_trim unchanged"
+    }
     set may_fail [squirl::spice::bench_may_fail $::config startup]
     set jobs {}
-    foreach deck [list $plain $patched [hold_enable_low $plain]] {
+    foreach deck [list $plain $patched [hold_enable_low $plain] $held] {
         lappend jobs [dict create deck $deck expect $::figure_names may_fail $may_fail]
     }
-    set names {plain detector_off enable_low}
+    set names {plain detector_off enable_low cs_hold_off}
     set ::bench_results [dict create]
     foreach name $names figures [squirl::spice::run_many $jobs -dir [scratch_dir] -workers 2] {
         dict set ::bench_results $name $figures
@@ -179,6 +242,13 @@ test startup-2.3 {with EN held low the bench prints the failing figures} -body {
     list [expr {[dict get $figures startup_us] == -1}] \
         [expr {[dict get $figures powerup_ok] == 0}] \
         [expr {[dict get $figures release_ok] == 0}]
+} -result {1 1 1}
+
+test startup-2.4 {CS stays within -0.3 V and the supply, and falls below -0.3 V without its hold} -body {
+    set results [bench_figures]
+    set plain [dict get $results plain]
+    list [expr {[dict get $plain cs_low_v] >= -0.3}] [expr {[dict get $plain cs_high_v] <= 0.3}] \
+        [expr {[dict get $results cs_hold_off cs_low_v] < -0.3}]
 } -result {1 1 1}
 
 cleanupTests

@@ -7,6 +7,7 @@ E {}
 T {REFERENCE AND MIRRORS} -40 -520 0 0 0.4 0.4 {}
 T {CHARGING SOURCE AND TRIM LEGS} 520 -520 0 0 0.4 0.4 {}
 T {TRIM INPUT INVERTERS} 520 80 0 0 0.4 0.4 {}
+T {CS HOLD UNTIL THE MIRROR CONDUCTS} 1480 -520 0 0 0.4 0.4 {}
 C {devices/iopin.sym} -360 -480 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -360 -450 0 0 {name=p2 lab=VSS}
 C {devices/iopin.sym} -360 -410 0 0 {name=p3 lab=IREF}
@@ -122,3 +123,23 @@ C {devices/lab_pin.sym} 1200 120 0 1 {name=l81 lab=VDD}
 C {devices/lab_pin.sym} 1160 160 0 0 {name=l82 lab=T4}
 C {devices/lab_pin.sym} 1240 160 0 1 {name=l83 lab=TB4}
 C {devices/lab_pin.sym} 1200 200 0 1 {name=l84 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1520 -440 0 0 {name=MHR W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1540 -470 0 1 {name=l85 lab=VDD}
+C {devices/lab_pin.sym} 1500 -440 0 0 {name=l86 lab=PC}
+C {devices/lab_pin.sym} 1540 -410 0 1 {name=l87 lab=R}
+C {devices/lab_pin.sym} 1540 -440 0 1 {name=l88 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1520 -320 0 0 {name=MHN W=0.42 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1540 -350 0 1 {name=l89 lab=R}
+C {devices/lab_pin.sym} 1500 -320 0 0 {name=l90 lab=IREF}
+C {devices/lab_pin.sym} 1540 -290 0 1 {name=l91 lab=VSS}
+C {devices/lab_pin.sym} 1540 -320 0 1 {name=l92 lab=VSS}
+C {inv.sym} 1360 160 0 0 {name=XIH}
+C {devices/lab_pin.sym} 1360 120 0 1 {name=l93 lab=VDD}
+C {devices/lab_pin.sym} 1320 160 0 0 {name=l94 lab=R}
+C {devices/lab_pin.sym} 1400 160 0 1 {name=l95 lab=H}
+C {devices/lab_pin.sym} 1360 200 0 1 {name=l96 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 -320 0 0 {name=MHC W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1700 -350 0 1 {name=l97 lab=CS}
+C {devices/lab_pin.sym} 1660 -320 0 0 {name=l98 lab=H}
+C {devices/lab_pin.sym} 1700 -290 0 1 {name=l99 lab=VSS}
+C {devices/lab_pin.sym} 1700 -320 0 1 {name=l100 lab=VSS}

@@ -74,6 +74,6 @@ op
 let run_vdd = v(vdd)
 let run_temp = v(tsense)
 .include $ROOT/xschem/spice/startup_cases.spice
-print startup_us powerup_ok release_ok period_ns powerup_ns release_ns
+print startup_us powerup_ok release_ok period_ns powerup_ns release_ns cs_low_v cs_high_v
 .endc
 "}

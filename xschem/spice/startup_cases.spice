@@ -1,7 +1,9 @@
 * START-UP CASES
 * Needs run_vdd and run_temp. Leaves startup_us (-1 where no period is
-* found), powerup_ok, release_ok, and the settled period and the last five
-* periods of each case in period_ns, powerup_ns and release_ns.
+* found), powerup_ok, release_ok, the settled period and the last five
+* periods of each case in period_ns, powerup_ns and release_ns, and over
+* the three cases the lowest CS voltage in cs_low_v and the highest CS
+* voltage above the supply in cs_high_v.
 * startup_run.spice must lie beside this file.
 setplot const
 let run_vmid = run_vdd / 2
@@ -24,6 +26,8 @@ let release_ok = 0
 let period_ns = 0
 let powerup_ns = 0
 let release_ns = 0
+let cs_low_v = 99
+let cs_high_v = -99
 
 * ENABLE
 let run_vfrom = 1

@@ -35,7 +35,7 @@ The schematics are in `xschem/`, with the cell hierarchy below.
 |---|---|---|
 | `latch_osc` | the whole block | not yet |
 | `osc_core` | latch, pull-ups, comparison devices, timing capacitors, steering pair, discharge switches, both-low detector, clear logic | `layout/osc_core.tcl` |
-| `bias_trim` | reference diode, mirrors, charging source, trim legs with switches scaled to their legs, and their input inverters | not yet |
+| `bias_trim` | reference diode, mirrors, charging source, trim legs with switches scaled to their legs, their input inverters, and the hold that keeps CS at VSS until the mirror conducts | not yet |
 | `div2` | divide-by-2 flip-flop with reset | not yet |
 
 Squirl sizes the comparison devices, the timing capacitors, the trim and
@@ -98,7 +98,7 @@ Squirl runs as many ngspice processes as `nproc` gives, one thread each;
 | `lowv` | `trimmed_ok` of a mismatch sample trimmed at ss, 27 C, 1.62 V | e |
 | `trim` | the `lowv` deck at the trim extremes, IREF set by the row | `trim_fast`, `trim_slow` (our own) |
 | `tempco` | box TC over -40 to 125 C, trimmed at 27 C | TC (stretch) |
-| `startup` | start-up time, power-up with EN high, release of the both-low state | start-up (stretch), our own gates |
+| `startup` | start-up time, power-up with EN high, release of the both-low state, lowest CS voltage and highest CS voltage above the supply | start-up (stretch), our own gates, `cs_low` and `cs_high` (our own) |
 | `supply`, `iref`, `trimcode` | sweeps at the five corners | none, `doc/datasheet.md` |
 | `jitter` | rms period and cycle-to-cycle jitter from noise sources sized by `.noise`, with a hand figure | none, own characterisation |
 

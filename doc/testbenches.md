@@ -93,7 +93,10 @@ a dead clock prints failing figures:
 
 A negative figure fails a lone maximum in the sign-off tool, so the -1 of
 `tc_ppm` and `startup_us` fails those rows. `tests/bench_dead.test` runs
-each bench with EN held low and expects these figures.
+each bench with EN held low and expects these figures. The CS figures of
+the start-up bench measure a voltage, not the clock, so they keep their
+values with EN low. A failed CS measure leaves -99 V and 99 V, which fail
+both rows, and a deck without the node voids the run.
 
 ## Low-voltage yield
 
@@ -144,6 +147,7 @@ transient, switched by parameters of the sources:
 | enable | settled | rises at 20 ns | `startup_us`, from EN rising to the start of the first CLK period within 1% of the settled period (the mean of periods 10 to 15) |
 | powerup | ramps from 0 in 1 us | tied to the supply | `powerup_ok`, 1 when the mean of the last five periods lies within 1% of the settled period |
 | release | settled | tied to the supply | `release_ok`, the same after A and B are held low and AN and BN high at the operating point |
+| all three | | | `cs_low_v` and `cs_high_v`, the lowest CS voltage and the highest CS voltage above the supply |
 
 The state of the release case is set by `.ic` on the latch and timing
 nodes without `uic`, so it holds only at the operating point. At that
@@ -155,13 +159,52 @@ release case then stays stuck while the power-up case still runs. The power-up
 run lasts 3 us because the gate of the charging mirror (PC) settles slowly
 after the ramp, and the clock first rises at about 1.5 us.
 
-During that settling the charging node CS dips to -3.87 V at 1.2 us (tt,
-27 C, 1.8 V, the same with a 0.05 ns step). Both steering switches are off
-then, so CS floats, and the gate of the charging mirror falls by about
-0.3 V while the mirror's channel charge grows. For about 200 ns this puts
-5.7 V across the drain junctions on CS and 3.9 V across the gate oxide of
-the steering switches. No row covers it, and it is open for the next
-design pass (a path for CS while EN is high and the mirror settles).
+### CS during start-up
+
+The bench also prints `cs_low_v`, the lowest voltage of the charging node
+CS over the three cases, and `cs_high_v`, the highest CS voltage above the
+supply. Rows `cs_low` (at least -0.3 V) and `cs_high` (at most 0.3 V) hold
+them at every corner of the lock. `cs_high_v` is 0 V in every run so far,
+taken at t = 0 of the power-up case, where CS and the supply are both at
+0 V, because CS stays below the supply everywhere else.
+
+During the supply ramp CS follows VDD through the charge of its devices,
+almost all of it to the n-well and to PC, which follows VDD while the
+mirror is off. From the kit's tt parameters (toxe 4.23 nm, cjs 0.738
+fF/um2, cjsws 0.099 fF/um, cjswgs 0.239 fF/um, overlap 0.074 fF/um) and
+the drains on CS (MC0 and the legs on at code 16, 8.3 um2 of drain, 97 um
+of field edge and 57 um of gate edge, the steering switches' sources and
+the extracted wiring) we get about 37 fF to VDD and 3 fF to VSS, so a
+coupling ratio of 0.93. The power-up run at tt gives 0.92 (CS 0.454 V at
+VDD 0.492 V), before the mirror conducts.
+
+The trouble comes after the ramp. PC then settles slowly, because MN2's
+4.5 uA must discharge the gates of MPC, MC0 and the legs (about 8 pF). As
+the mirror's channel forms, it draws its charge from CS as well as from
+VDD. CS has only about 40 fF of its own, and while it is below the
+threshold of the steering pair neither switch conducts, so nothing
+replaces that charge. Without a path for CS it fell to -3.42 V at 1.2 us
+(tt, 27 C, 1.8 V, 1 us ramp, `osc_core` extracted) and to -1.18 V with a
+10 us ramp, which put up to 5.2 V across the steering switches' gate oxide.
+
+`bias_trim` now holds CS to VSS through MHC until the mirror conducts. A
+replica of the mirror (MHR, W 0.42 um, L 0.5 um, gate on PC) pulls node R
+up against a sink from the reference (MHN, W 0.42 um, L 8 um, gate on
+IREF), and the inverter XIH drives the hold gate H from R. Once the
+mirror carries current, R is high and H stays low. The replica sees the
+same VSG as the mirror, so the ratio of replica to sink current moves
+little with the corner, and R ends at 1.40 V or more (sf, -40 C, 1.62 V).
+The detector draws about 0.3 uA, and the clock moved by 0.01% at tt
+(10.0722 to 10.0733 MHz at code 14, `squirl run` of `tb_fixed` with the
+extracted `osc_core`).
+
+`xschem/spice/cs_ramp.sh` runs the power-up case with 1 us and 10 us
+ramps at the five processes, -40, 27 and 125 C, 1.62 and 1.98 V, on
+`build/mixed/latch_osc.spice`, and wrote `doc/runs/cs_ramp.txt`. The
+lowest CS over those 60 runs is -0.076 V (fs, 125 C, 1.62 V, 10 us ramp),
+CS never rises above the supply, and H ends low in every run. `tests/bench_startup.test` runs the schematic bench
+with the hold tied off in a copy (`tests/faults/cs_hold_off.patch`), and
+`cs_low_v` then falls below -0.3 V.
 
 ## Period jitter
 
