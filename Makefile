@@ -9,7 +9,7 @@ BUILD := build
 SIZES := design/latch_osc.sizes.tcl
 SQUIRL := tclsh squirl/squirl.tcl
 
-CELLS := latch_osc osc_core
+CELLS := latch_osc osc_core div2
 BENCHES := tb_clock tb_fixed tb_lowv tb_tempco tb_startup tb_supply tb_iref tb_trimcode tb_jitter
 SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)
 
@@ -37,11 +37,18 @@ $(BENCHES:%=$(BUILD)/netlist/%.spice): $(BUILD)/netlist/%.spice: $(SCHEMATICS)
 	@test -s $@
 
 # LAYOUT
-layout: $(BUILD)/layout/osc_core.gds
+layout: $(BUILD)/layout/osc_core.gds $(BUILD)/layout/div2.gds
 
 $(BUILD)/layout/osc_core.gds: layout/osc_core.tcl $(SIZES)
 	@mkdir -p $(@D)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/osc_core.tcl
+	@test -s $@
+
+# The generator of osc_core empties build/layout first, so div2 is drawn
+# after it.
+$(BUILD)/layout/div2.gds: layout/div2.tcl $(BUILD)/layout/osc_core.gds
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/div2.tcl
 	@test -s $@
 
 # EXTRACTED CORE

@@ -21,10 +21,10 @@ L 4 -60 -10 -50 -20 {}
 B 5 -2.5 -82.5 2.5 -77.5 {name=VDD dir=inout}
 B 5 -2.5 77.5 2.5 82.5 {name=VSS dir=inout}
 B 5 -82.5 -22.5 -77.5 -17.5 {name=CK dir=in}
-B 5 -82.5 17.5 -77.5 22.5 {name=RST dir=in}
-B 5 77.5 -2.5 82.5 2.5 {name=Q dir=out}
+B 5 -82.5 17.5 -77.5 22.5 {name=EN dir=in}
+B 5 77.5 -2.5 82.5 2.5 {name=CLK dir=out}
 T {CK} -45 -27 0 0 0.15 0.15 {}
-T {RST} -55 13 0 0 0.15 0.15 {}
-T {Q} 45 -7 0 0 0.15 0.15 {}
+T {EN} -55 13 0 0 0.15 0.15 {}
+T {CLK} 55 -7 0 1 0.15 0.15 {}
 T {@symname} -20 30 0 0 0.2 0.2 {}
 T {@name} 65 -80 0 0 0.2 0.2 {}

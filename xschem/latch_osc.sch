@@ -33,24 +33,9 @@ C {devices/lab_pin.sym} 400 -140 0 1 {name=l18 lab=A}
 C {devices/lab_pin.sym} 400 -100 0 1 {name=l19 lab=B}
 C {devices/lab_pin.sym} 400 -60 0 1 {name=l20 lab=AN}
 C {devices/lab_pin.sym} 400 -20 0 1 {name=l21 lab=BN}
-C {inv.sym} 560 -280 0 0 {name=XIE}
-C {devices/lab_pin.sym} 560 -320 0 1 {name=l22 lab=VDD}
-C {devices/lab_pin.sym} 520 -280 0 0 {name=l23 lab=EN}
-C {devices/lab_pin.sym} 600 -280 0 1 {name=l24 lab=ENB}
-C {devices/lab_pin.sym} 560 -240 0 1 {name=l25 lab=VSS}
 C {div2.sym} 720 -100 0 0 {name=XD}
 C {devices/lab_pin.sym} 720 -180 0 1 {name=l26 lab=VDD}
 C {devices/lab_pin.sym} 720 -20 0 1 {name=l27 lab=VSS}
 C {devices/lab_pin.sym} 640 -120 0 0 {name=l28 lab=ABUF}
-C {devices/lab_pin.sym} 640 -80 0 0 {name=l29 lab=ENB}
-C {devices/lab_pin.sym} 800 -100 0 1 {name=l30 lab=Q}
-C {inv.sym} 920 -100 0 0 {name=XO1}
-C {devices/lab_pin.sym} 920 -140 0 1 {name=l31 lab=VDD}
-C {devices/lab_pin.sym} 880 -100 0 0 {name=l32 lab=Q}
-C {devices/lab_pin.sym} 960 -100 0 1 {name=l33 lab=QO}
-C {devices/lab_pin.sym} 920 -60 0 1 {name=l34 lab=VSS}
-C {invx2.sym} 1080 -100 0 0 {name=XO2}
-C {devices/lab_pin.sym} 1080 -140 0 1 {name=l35 lab=VDD}
-C {devices/lab_pin.sym} 1040 -100 0 0 {name=l36 lab=QO}
-C {devices/lab_pin.sym} 1120 -100 0 1 {name=l37 lab=CLK}
-C {devices/lab_pin.sym} 1080 -60 0 1 {name=l38 lab=VSS}
+C {devices/lab_pin.sym} 640 -80 0 0 {name=l29 lab=EN}
+C {devices/lab_pin.sym} 800 -100 0 1 {name=l30 lab=CLK}

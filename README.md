@@ -36,7 +36,7 @@ The schematics are in `xschem/`, with the cell hierarchy below.
 | `latch_osc` | the whole block | not yet |
 | `osc_core` | latch, pull-ups, comparison devices, timing capacitors, steering pair, discharge switches, both-low detector, clear logic | `layout/osc_core.tcl` |
 | `bias_trim` | reference diode, mirrors, charging source, trim legs with switches scaled to their legs, and their input inverters | not yet |
-| `div2` | divide-by-2 flip-flop with reset | not yet |
+| `div2` | EN inverter, divide-by-2 master-slave flip-flop reset by EN low, and the two-stage CLK buffer for the 50 fF load | `layout/div2.tcl`, 117.02 um2 (`signoff run signoff/latch_osc.toml --only drc,lvs,pex`) |
 
 Squirl sizes the comparison devices, the timing capacitors, the trim and
 the mirrors from ngspice runs of the block, writes
@@ -51,7 +51,8 @@ Until `latch_osc` is laid out whole, the netlist that signoff simulates for
 it is `build/mixed/latch_osc.spice` (`make mixed`), the schematic of
 `latch_osc` with `osc_core` replaced by the extraction of its layout. The
 sign-off report calls that view "the schematic", because `latch_osc` has no
-layout of its own yet.
+layout of its own yet. `div2` is laid out, but it still enters that netlist
+as its schematic, because `squirl splice` replaces `osc_core` only.
 
 ## Set-up
 
@@ -312,7 +313,7 @@ do not fail CI.
 | folder | contents |
 |---|---|
 | `xschem/` | schematics, symbols, testbenches, and in `xschem/spice/` the control lines that the testbenches share |
-| `layout/` | Magic Tcl generator of `osc_core` |
+| `layout/` | Magic Tcl generators of `osc_core` and `div2` |
 | `squirl/` | the Tcl package: ngspice runner, sweeps, sizing, prediction, schematic writer |
 | `design/` | sizing targets (`latch_osc.design.tcl`) and the generated sizes |
 | `signoff/` | `latch_osc.toml`, the copied limits and the open list |

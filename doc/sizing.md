@@ -18,10 +18,10 @@ that Squirl tries, it writes a sizes file into a folder of its own under
 layout with `signoff extract` against the schematic of `osc_core` at the
 same sizes (capacitance only, as the sign-off extracts `osc_core`). The
 block netlist of the run is the schematic of `latch_osc` with that
-extraction in place of the schematic `osc_core`. `bias_trim` and `div2` have
-no layout yet, so they enter as schematics. One layout and extraction takes
-about 4 s, so each comparison device and capacitor candidate of the sizing
-runs on its own drawn core.
+extraction in place of the schematic `osc_core`. `bias_trim` has no layout
+yet and `div2` is not extracted for these runs, so both enter as
+schematics. One layout and extraction takes about 4 s, so each comparison
+device and capacitor candidate of the sizing runs on its own drawn core.
 
 The fixed wiring allowance of the first sizing (11 fF on each timing node)
 is gone. It missed badly. With the extracted core the delay `t_d` was

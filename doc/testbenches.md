@@ -270,6 +270,24 @@ Two checks against second figures:
   `iref` bench. The rest is the drop of the charging current through the
   mirror chain at the new current.
 
+## Divider check
+
+The extraction of `div2` (`signoff extract signoff/latch_osc.toml div2`)
+was run once in a deck of its own, which is not kept in the repository. CK
+is a 20 MHz square wave with 0.2 ns edges, EN is low for 200 ns, high to
+1000 ns and low again, and CLK drives 50 fF. The run is 1.3 us long with a
+0.05 ns step, one ngspice thread (2026-12-24 22:00 UTC).
+
+| corner | CLK period | duty cycle | CLK while EN is low |
+|---|---|---|---|
+| tt, 27 C, 1.8 V | 100.0 ns | 49.97% | 0.030 mV at most |
+| ss, 125 C, 1.62 V | 100.0 ns | 50.03% | 0.034 mV at most |
+| ff, -40 C, 1.98 V | 100.0 ns | 49.93% | 0.035 mV at most |
+
+At tt, CLK first rises 0.8 ns after the first CK edge that follows EN,
+0.2 ns later than on the schematic netlist in the same deck. The check was not run on the
+netlist that signoff simulates for `latch_osc`, where `div2` is still its
+schematic.
 
 ## Characterisation
 
