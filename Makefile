@@ -51,18 +51,19 @@ $(BUILD)/layout/div2.gds: layout/div2.tcl $(BUILD)/layout/osc_core.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/div2.tcl
 	@test -s $@
 
-# EXTRACTED CORE
-# osc_core is the one cell with a layout. Until latch_osc is laid out whole,
-# signoff simulates latch_osc from its schematic netlist with osc_core taken
-# from the extraction of osc_core's layout, so that the rows are judged with
-# the wiring that the design is centred for.
+# EXTRACTED CELLS
+# Until latch_osc is laid out whole, signoff simulates latch_osc from its
+# schematic netlist with every cell that has a layout taken from the
+# extraction of that layout, so that the rows are judged with the wiring
+# that the design is centred for.
 MIXED := $(BUILD)/mixed/latch_osc.spice
+DRAWN := osc_core div2
 
-$(BUILD)/extracted/osc_core.spice: $(BUILD)/layout/osc_core.gds $(BUILD)/netlist/osc_core.spice
-	signoff extract signoff/latch_osc.toml osc_core
+$(DRAWN:%=$(BUILD)/extracted/%.spice): $(BUILD)/extracted/%.spice: $(BUILD)/layout/%.gds $(BUILD)/netlist/%.spice
+	signoff extract signoff/latch_osc.toml $*
 	@test -s $@
 
-$(MIXED): $(BUILD)/netlist/latch_osc.spice $(BUILD)/extracted/osc_core.spice
+$(MIXED): $(BUILD)/netlist/latch_osc.spice $(DRAWN:%=$(BUILD)/extracted/%.spice)
 	$(SQUIRL) splice $^ $@
 
 .PHONY: mixed

@@ -85,14 +85,23 @@ proc ::squirl::layout::run {folder log args} {
     }
 }
 
-proc ::squirl::layout::check_extracted {text where} {
-    if {![string match "* osc_core, extracted by *" [lindex [split $text \n] 0]]} {
-        error "squirl layout: $where is not an extraction of osc_core"
+proc ::squirl::layout::check_extracted {text where {cell osc_core}} {
+    if {![string match "* $cell, extracted by *" [lindex [split $text \n] 0]]} {
+        error "squirl layout: $where is not an extraction of $cell"
     }
-    if {[regexp -all -line {^\.subckt\s} $text] != 1 || ![regexp -line {^\.subckt osc_core\s} $text]
+    if {[regexp -all -line {^\.subckt\s} $text] != 1 || ![regexp -line "^\\.subckt $cell\\s" $text]
             || [regexp -all -line {^\.ends} $text] != 1} {
-        error "squirl layout: $where does not hold exactly one .subckt osc_core"
+        error "squirl layout: $where does not hold exactly one .subckt $cell"
     }
+}
+
+# The cell of an extracted netlist, from its first line.
+proc ::squirl::layout::extracted_cell {text where} {
+    if {![regexp {^\* (\S+), extracted by } [lindex [split $text \n] 0] -> cell]} {
+        error "squirl layout: $where is not an extracted netlist"
+    }
+    check_extracted $text $where $cell
+    return $cell
 }
 
 # VIEWS

@@ -23,7 +23,7 @@ proc usage {} {
   mirrors ?--design FILE? ?--sizes FILE?    size the mirror units for the mismatch target
   jitter DECK ?--corners tt,ss,ff? ?--periods N? ?--code C? ?--seed S? ?--gain 0|1?
                                             period jitter from .noise-sized sources, with the hand figure
-  splice NETLIST CORE OUT                   the netlist with its osc_core taken from an extracted one
+  splice NETLIST EXTRACTED... OUT          the netlist with each extracted cell in place of its schematic
   times ?FOLDER?                            wall time of every bench point of a sign-off run
   yield FOLDER --samples N ?--save FILE?    yield of the lowv samples of a signoff sim, with its 95% bounds
   extremes FOLDER --samples N ?--save FILE? every point of a signoff sim of the trim bench, samples tallied"
@@ -278,15 +278,23 @@ proc command_mirrors {arguments} {
 
 # SPLICE
 proc command_splice {arguments} {
-    if {[llength $arguments] != 3} usage
-    lassign $arguments netlist core out
+    if {[llength $arguments] < 3} usage
+    set netlist [lindex $arguments 0]
+    set out [lindex $arguments end]
     set text [squirl::file_text $netlist "squirl splice"]
-    set extracted [squirl::file_text $core "squirl splice"]
-    squirl::layout::check_extracted $extracted $core
-    set spliced [squirl::layout::replace_subckt $text osc_core $extracted]
+    set cells {}
+    foreach path [lrange $arguments 1 end-1] {
+        set extracted [squirl::file_text $path "squirl splice"]
+        set cell [squirl::layout::extracted_cell $extracted $path]
+        if {$cell in $cells} {
+            error "squirl splice: $cell is extracted twice"
+        }
+        lappend cells $cell
+        set text [squirl::layout::replace_subckt $text $cell $extracted]
+    }
     file mkdir [file dirname $out]
     set handle [open $out w]
-    puts -nonewline $handle $spliced
+    puts -nonewline $handle $text
     close $handle
 }
 

@@ -16,7 +16,9 @@ proc ::squirl::sweep::netlist_text {} {
 
 # The sized block in one of two views: the schematic, or the schematic with
 # osc_core replaced by the extraction of its layout drawn at the same sizes.
-# bias_trim and div2 have no layout yet, so they stay schematic in both.
+# bias_trim and div2 stay schematic in both. div2 meets the core only at
+# ABUF, through the gate of its input inverter, and bias_trim is drawn from
+# the sizes after they are chosen.
 proc ::squirl::sweep::block_netlist {sizes view} {
     return [::squirl::layout::view_text [::squirl::schematic::resize_netlist [netlist_text] $sizes] $sizes $view]
 }

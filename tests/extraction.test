@@ -44,6 +44,22 @@ test layout-1.7 {squirl splice writes the block with the extracted core, and fai
     list $good $missing [string match {*cannot read*} $message]
 } -result {1 1 1}
 
+test layout-1.9 {squirl splice takes several extracted cells, each once} -body {
+    file mkdir [scratch_dir]
+    set out [file join [scratch_dir] spliced_two.spice]
+    set squirl [file join $::repository squirl squirl.tcl]
+    exec tclsh $squirl splice [case_file osc_core_part.spice] [case_file osc_core_extracted.spice] \
+        [case_file bias_trim_extracted.spice] $out
+    set text [read_file $out]
+    set both [expr {[regexp -line {^C1 B VSS 8.4f$} $text] && [regexp -line {^C0 CS VSS 3.3f$} $text]}]
+    set twice [catch {exec tclsh $squirl splice [case_file osc_core_part.spice] \
+        [case_file bias_trim_extracted.spice] [case_file bias_trim_extracted.spice] $out} message]
+    set other [catch {exec tclsh $squirl splice [case_file osc_core_part.spice] \
+        [case_file osc_core_part.spice] $out} message2]
+    list $both $twice [string match {*extracted twice*} $message] $other \
+        [string match {*not an extracted netlist*} $message2]
+} -result {1 1 1 1 1}
+
 test layout-1.8 {the schematic view is the netlist as it is, and an unknown view is an error} -body {
     set text [read_file [case_file osc_core_part.spice]]
     list [expr {[squirl::layout::view_text $text {} schematic] eq $text}] \
