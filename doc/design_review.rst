@@ -272,7 +272,13 @@ trim, where ``latch_osc`` is simulated with its ``osc_core`` extracted
      - high
      - A path that holds CS while the bias settles, and rows ``cs_low`` and
        ``cs_high`` on the start-up bench.
-     - Not built yet. It comes with the layout of ``bias_trim``.
+     - ``bias_trim`` holds CS to VSS through MHC until a replica of the
+       mirror conducts. Rows ``cs_low`` and ``cs_high`` hold at the six
+       corners (lowest CS -0.0075 V, ``signoff sim`` of the start-up bench
+       with ``osc_core`` extracted), and ``doc/runs/cs_ramp.txt`` gives
+       -0.076 V at worst over 60 runs with 1 and 10 us ramps.
+       ``tests/bench_startup.test`` shows CS below -0.3 V with the hold
+       tied off.
    * - T6
      - A layout-based model compared with the schematic fails a correct tool
        (about 21% apart in charging current), and the doubled-capacitance
