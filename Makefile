@@ -9,7 +9,7 @@ BUILD := build
 SIZES := design/latch_osc.sizes.tcl
 SQUIRL := tclsh squirl/squirl.tcl
 
-CELLS := latch_osc osc_core
+CELLS := latch_osc osc_core bias_trim
 BENCHES := tb_clock tb_fixed tb_lowv tb_tempco tb_startup tb_supply tb_iref tb_trimcode tb_jitter
 SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)
 
@@ -37,11 +37,16 @@ $(BENCHES:%=$(BUILD)/netlist/%.spice): $(BUILD)/netlist/%.spice: $(SCHEMATICS)
 	@test -s $@
 
 # LAYOUT
-layout: $(BUILD)/layout/osc_core.gds
+layout: $(BUILD)/layout/osc_core.gds $(BUILD)/layout/bias_trim.gds
 
 $(BUILD)/layout/osc_core.gds: layout/osc_core.tcl $(SIZES)
 	@mkdir -p $(@D)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/osc_core.tcl
+	@test -s $@
+
+$(BUILD)/layout/bias_trim.gds: layout/bias_trim.tcl layout/bias_trim_plan.tcl $(SIZES)
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/bias_trim.tcl
 	@test -s $@
 
 # EXTRACTED CORE

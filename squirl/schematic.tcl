@@ -9,6 +9,9 @@ namespace eval ::squirl::schematic {
     }
     # testbenches that run at the typical corner's code of the trim plan
     variable code_benches {tb_fixed}
+    # The dummy fingers at the ends of the matched rows, one instance each
+    # with the group's unit and as many fingers as the layout's plan draws.
+    variable dummies {MDP {bias_trim pmirror} MDN {bias_trim nmirror}}
 }
 
 # {group cell instance} for every instance that carries a group's size
@@ -125,9 +128,46 @@ proc ::squirl::schematic::instance_size {entry instance} {
         return [list [dict get $entry w] [dict get $entry l] [dict get $entry nf]]
     }
     set count [dict get $entry units $instance]
-    set width [format %.4f [expr {$count * [dict get $entry w]}]]
-    set width [string trimright [string trimright $width 0] .]
-    return [list $width [dict get $entry l] $count]
+    return [list [width_of $count [dict get $entry w]] [dict get $entry l] $count]
+}
+
+proc ::squirl::schematic::width_of {count unit} {
+    set width [format %.4f [expr {$count * $unit}]]
+    return [string trimright [string trimright $width 0] .]
+}
+
+# DUMMIES
+# The layout generator of bias_trim plans its rows with the same Tcl file,
+# so the counts here are the fingers it draws.
+proc ::squirl::schematic::dummy_counts {sizes} {
+    if {[namespace which ::bias_plan::dummies] eq ""} {
+        set path [file join $::squirl::root layout bias_trim_plan.tcl]
+        if {[catch {source $path} message]} {
+            error "squirl sizes: cannot read the array plan $path: $message"
+        }
+    }
+    if {[catch {::bias_plan::dummies $sizes} counts]} {
+        error "squirl sizes: the mirror units have no array plan: $counts"
+    }
+    return $counts
+}
+
+# {cell instance W L nf} of every sized instance, the dummies included
+proc ::squirl::schematic::instance_sizes {sizes} {
+    variable dummies
+    set result {}
+    foreach placement [placements] {
+        lassign $placement group cell name
+        lappend result [list $cell $name {*}[instance_size [dict get $sizes $group] $name]]
+    }
+    set counts [dummy_counts $sizes]
+    dict for {name placement} $dummies {
+        lassign $placement cell group
+        set count [dict get $counts $name]
+        set entry [dict get $sizes $group]
+        lappend result [list $cell $name [width_of $count [dict get $entry w]] [dict get $entry l] $count]
+    }
+    return $result
 }
 
 proc ::squirl::schematic::write_sizes {path sizes} {
@@ -144,36 +184,36 @@ proc ::squirl::schematic::write_sizes {path sizes} {
 
 # NETLIST
 # Writes the sizes into the named instances of an xschem netlist. Every
-# instance of the given cells (by default every sized cell) must be found.
+# instance and dummy of the given cells (by default every sized cell) must
+# be found.
 proc ::squirl::schematic::resize_netlist {text sizes {cells {}}} {
-    variable groups
-    set lines [split $text \n]
+    set wanted [dict create]
+    foreach entry [instance_sizes $sizes] {
+        lassign $entry owner name width length fingers
+        dict set wanted $owner/$name [list $width $length $fingers]
+    }
     set found [dict create]
     set cell ""
     set out {}
-    foreach line $lines {
+    foreach line [split $text \n] {
         if {[regexp {^\.subckt\s+(\S+)} $line -> name]} {
             set cell $name
         } elseif {[regexp {^\.ends} $line]} {
             set cell ""
-        } elseif {[regexp {^X(\S+)\s} $line -> instance]} {
-            foreach placement [placements] {
-                lassign $placement group owner name
-                if {$cell ne $owner || $instance ne $name} continue
-                lassign [instance_size [dict get $sizes $group] $instance] width length fingers
-                set new [format " L=%s W=%s nf=%s " $length $width $fingers]
-                if {[regsub { L=\S+ W=\S+ nf=\S+ } $line $new line] != 1} {
-                    error "squirl netlist: no L, W and nf on instance $instance of $cell"
-                }
-                dict set found $owner/$instance 1
+        } elseif {[regexp {^X(\S+)\s} $line -> instance] && [dict exists $wanted $cell/$instance]} {
+            lassign [dict get $wanted $cell/$instance] width length fingers
+            set new [format " L=%s W=%s nf=%s " $length $width $fingers]
+            if {[regsub { L=\S+ W=\S+ nf=\S+ } $line $new line] != 1} {
+                error "squirl netlist: no L, W and nf on instance $instance of $cell"
             }
+            dict set found $cell/$instance 1
         }
         lappend out $line
     }
-    foreach placement [placements] {
-        lassign $placement group owner name
+    foreach key [dict keys $wanted] {
+        lassign [split $key /] owner name
         if {$cells ne {} && $owner ni $cells} continue
-        if {![dict exists $found $owner/$name]} {
+        if {![dict exists $found $key]} {
             error "squirl netlist: instance $name of $owner not found"
         }
     }
@@ -182,33 +222,35 @@ proc ::squirl::schematic::resize_netlist {text sizes {cells {}}} {
 
 # SCHEMATICS
 # Rewrites W, L and nf of the named instances in place. Every instance of a
-# group must be found exactly once.
+# group, and every dummy, must be found exactly once.
 proc ::squirl::schematic::apply_text {text cell sizes} {
-    variable groups
+    set wanted [dict create]
+    foreach entry [instance_sizes $sizes] {
+        lassign $entry owner name width length fingers
+        if {$owner eq $cell} {
+            dict set wanted $name [list $width $length $fingers]
+        }
+    }
     set found [dict create]
     set out {}
     foreach line [split $text \n] {
-        if {[regexp {^C \{[^\}]*\} \S+ \S+ \S+ \S+ \{name=(\S+) } $line -> instance]} {
-            foreach placement [placements] {
-                lassign $placement group owner name
-                if {$cell ne $owner || $instance ne $name} continue
-                if {[dict exists $found $instance]} {
-                    error "squirl apply: instance $instance appears twice in $cell"
-                }
-                lassign [instance_size [dict get $sizes $group] $instance] width length fingers
-                foreach {value attribute} [list $width W $length L $fingers nf] {
-                    if {[regsub " $attribute=\\S+ " $line " $attribute=$value " line] != 1} {
-                        error "squirl apply: instance $instance of $cell has no $attribute"
-                    }
-                }
-                dict set found $instance 1
+        if {[regexp {^C \{[^\}]*\} \S+ \S+ \S+ \S+ \{name=(\S+) } $line -> instance]
+                && [dict exists $wanted $instance]} {
+            if {[dict exists $found $instance]} {
+                error "squirl apply: instance $instance appears twice in $cell"
             }
+            lassign [dict get $wanted $instance] width length fingers
+            foreach {value attribute} [list $width W $length L $fingers nf] {
+                if {[regsub " $attribute=\\S+ " $line " $attribute=$value " line] != 1} {
+                    error "squirl apply: instance $instance of $cell has no $attribute"
+                }
+            }
+            dict set found $instance 1
         }
         lappend out $line
     }
-    foreach placement [placements] {
-        lassign $placement group owner name
-        if {$owner eq $cell && ![dict exists $found $name]} {
+    foreach name [dict keys $wanted] {
+        if {![dict exists $found $name]} {
             error "squirl apply: instance $name not found in $cell"
         }
     }

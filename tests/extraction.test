@@ -89,4 +89,71 @@ test layout-3.3 {sizes that the generator cannot draw fail the layout} -body {
     squirl::layout::extracted $sizes
 } -returnCodes error -match glob -result {*magic failed*capacitor w = 9.5*}
 
+# BIAS_TRIM LAYOUT
+# The generator in a folder of its own on the given sizes, then the
+# schematic resized the same way beside it. Returns the folder.
+proc bias_trim_build {name sizes} {
+    set folder [file join [scratch_dir] $name]
+    file delete -force $folder
+    foreach part {design build/netlist signoff} {
+        file mkdir [file join $folder $part]
+    }
+    squirl::schematic::write_sizes [file join $folder design latch_osc.sizes.tcl] $sizes
+    set rcfile [file join [squirl::spice::pdk_root] sky130A libs.tech magic sky130A.magicrc]
+    squirl::layout::run $folder magic.log magic -dnull -noconsole -rcfile $rcfile \
+        [file join $::repository layout bias_trim.tcl]
+    set schematic [squirl::file_text [file join $::repository build netlist bias_trim.spice] "run make netlist"]
+    set handle [open [file join $folder build netlist bias_trim.spice] w]
+    puts $handle [squirl::schematic::resize_netlist $schematic $sizes {bias_trim}]
+    close $handle
+    set handle [open [file join $folder signoff extract.toml] w]
+    puts $handle [join [list {kind = "analog"} {kit = "sky130"} {[library]} {cells = ["bias_trim"]} \
+        {schematic = "build/netlist/{cell}.spice"} {layout = "build/layout/{cell}.gds"}] \n]
+    close $handle
+    return $folder
+}
+
+proc committed_sizes {} {
+    return [squirl::schematic::read_sizes [file join $::repository design latch_osc.sizes.tcl]]
+}
+
+test layout-4.1 {bias_trim draws the dummies that squirl apply writes and matches its schematic, at two sizings} -body {
+    set fewer [committed_sizes]
+    dict set fewer pmirror {w 0.5 l 3 units {MPC 41 MC0 97 ML0 1 ML1 2 ML2 4 ML3 8 ML4 16}}
+    dict set fewer nmirror {w 1 l 5 units {MNR 3 MN1 9 MN2 5}}
+    set result {}
+    foreach name {committed fewer} sizes [list [committed_sizes] $fewer] {
+        set folder [bias_trim_build bias_trim_$name $sizes]
+        set log [read_file [file join $folder magic.log]]
+        set counts [squirl::schematic::dummy_counts $sizes]
+        lappend result [regexp "PMOS array: \[^\n\]*, [dict get $counts MDP] dummies" $log] \
+            [regexp "NMOS array: \[^\n\]*, [dict get $counts MDN] dummies" $log] \
+            [regexp {Magic DRC count: 0\n} $log]
+        squirl::layout::run $folder extract.log signoff extract signoff/extract.toml bias_trim
+        lappend result [file exists [file join $folder build extracted bias_trim.spice]]
+    }
+    set result
+} -result {1 1 1 1 1 1 1 1}
+
+test layout-4.2 {bias_trim fails plainly on gates just too short and on legs past the base device} -body {
+    set short [committed_sizes]
+    dict set short pmirror l 2.99
+    set crowded [committed_sizes]
+    dict set crowded pmirror units MC0 30
+    list [catch {bias_trim_build bias_trim_short $short} one] \
+        [string match {*magic failed*pmirror l = 2.99 is outside 3 to 20*} $one] \
+        [catch {bias_trim_build bias_trim_crowded $crowded} two] \
+        [string match {*magic failed*no array plan*MC0 has fewer units*} $two]
+} -result {1 1 1 1}
+
+test layout-4.3 {bias_trim fails plainly on a sizes file that does not parse} -body {
+    set folder [file join [scratch_dir] bias_trim_garbled]
+    file delete -force $folder
+    file mkdir [file join $folder design]
+    file copy [case_file sizes_garbled.tcl] [file join $folder design latch_osc.sizes.tcl]
+    set rcfile [file join [squirl::spice::pdk_root] sky130A libs.tech magic sky130A.magicrc]
+    squirl::layout::run $folder magic.log magic -dnull -noconsole -rcfile $rcfile \
+        [file join $::repository layout bias_trim.tcl]
+} -returnCodes error -match glob -result {*magic failed*bias_trim: can't read*}
+
 cleanupTests

@@ -125,6 +125,106 @@ test sizing-3.7 {the committed schematic carries the committed sizes} -body {
     expr {[squirl::schematic::apply_text $text osc_core $sizes] eq $text}
 } -result 1
 
+# DUMMIES
+proc attributes {text name} {
+    if {![regexp "name=$name W=(\\S+) L=(\\S+) nf=(\\S+) " $text -> width length fingers]} {
+        error "no $name in the text"
+    }
+    return [list $width $length $fingers]
+}
+
+proc bias_trim_text {} {
+    return [read_file [file join $::repository xschem bias_trim.sch]]
+}
+
+test sizing-3.8 {the dummies take their group's unit and as many fingers as the array plan, at two units} -body {
+    set result {}
+    foreach {pwidth nlength} {0.5 4 0.61 5.5} {
+        set sizes [good_sizes]
+        dict set sizes pmirror w $pwidth
+        dict set sizes nmirror l $nlength
+        set counts [squirl::schematic::dummy_counts $sizes]
+        set text [squirl::schematic::apply_text [bias_trim_text] bias_trim $sizes]
+        lassign [attributes $text MDP] width length fingers
+        lassign [attributes $text MDN] nwidth nlength_written nfingers
+        lappend result [expr {$fingers == [dict get $counts MDP] && $fingers % 2 == 0}] \
+            [expr {abs($width - $pwidth * $fingers) < 1e-9}] $length \
+            [expr {$nfingers == [dict get $counts MDN] && abs($nwidth - $nfingers) < 1e-9}] $nlength_written
+    }
+    set result
+} -result {1 1 4 1 4 1 1 4 1 5.5}
+
+test sizing-3.1c {the dummies of the netlist are resized with their group} -body {
+    set sizes [good_sizes]
+    set counts [squirl::schematic::dummy_counts $sizes]
+    set text [squirl::schematic::resize_netlist [read_file [case_file osc_core_part.spice]] $sizes]
+    list [regexp "XMDP VDD VDD VDD VDD \\S+ L=4 W=[squirl::schematic::width_of [dict get $counts MDP] 0.5] nf=[dict get $counts MDP] " $text] \
+        [regexp "XMDN VSS VSS VSS VSS \\S+ L=4 W=[dict get $counts MDN] nf=[dict get $counts MDN] " $text]
+} -result {1 1}
+
+test sizing-3.9 {a bias_trim schematic without a dummy, or with a dummy twice, is an error} -body {
+    regsub -line {^.*name=MDP .*$} [bias_trim_text] {} without
+    regexp -line {^.*name=MDN .*$} [bias_trim_text] line
+    list [catch {squirl::schematic::apply_text $without bias_trim [good_sizes]} one] \
+        [string match {*instance MDP not found*} $one] \
+        [catch {squirl::schematic::apply_text "[bias_trim_text]\n$line" bias_trim [good_sizes]} two] \
+        [string match {*MDN appears twice*} $two]
+} -result {1 1 1 1}
+
+test sizing-3.10 {a dummy without its finger count is an error} -body {
+    regsub {(name=MDP W=\S+ L=\S+) nf=\S+ } [bias_trim_text] {\1 } text
+    squirl::schematic::apply_text $text bias_trim [good_sizes]
+} -returnCodes error -match glob -result {*MDP of bias_trim has no nf*}
+
+test sizing-3.11 {the committed bias_trim schematic carries the committed sizes and dummies} -body {
+    set sizes [squirl::schematic::read_sizes [file join $::repository design latch_osc.sizes.tcl]]
+    expr {[squirl::schematic::apply_text [bias_trim_text] bias_trim $sizes] eq [bias_trim_text]}
+} -result 1
+
+test sizing-3.12 {the legs may take as many units as the base device, not one more} -body {
+    set sizes [good_sizes]
+    dict set sizes pmirror units MC0 31
+    set fits [dict size [squirl::schematic::dummy_counts $sizes]]
+    dict set sizes pmirror units MC0 30
+    list $fits [catch {squirl::schematic::dummy_counts $sizes} message] \
+        [string match {*no array plan*MC0 has fewer units than the legs*} $message]
+} -result {2 1 1}
+
+test sizing-3.13 {units without a leg have no array plan} -body {
+    set sizes [good_sizes]
+    dict set sizes pmirror units [dict remove [dict get $sizes pmirror units] ML3]
+    squirl::schematic::dummy_counts $sizes
+} -returnCodes error -match glob -result {*no array plan*}
+
+# Every unit of every device once, a row per dummy pair, for the committed
+# sizes and for a sizing with fewer and odd units.
+test sizing-3.14 {the array plan places every unit finger once} -body {
+    set committed [squirl::schematic::read_sizes [file join $::repository design latch_osc.sizes.tcl]]
+    set other [good_sizes]
+    dict set other pmirror units {MPC 41 MC0 97 ML0 1 ML1 2 ML2 4 ML3 8 ML4 16}
+    dict set other nmirror units {MNR 3 MN1 9 MN2 5}
+    set result {}
+    foreach sizes [list $committed $other] {
+        set plan [::bias_plan::plan $sizes]
+        set counts [dict create]
+        foreach array {pmos nmos} {
+            foreach row [dict get $plan $array positions] {
+                foreach finger $row {
+                    if {$finger ne {}} {dict incr counts [lindex $finger 0]}
+                }
+            }
+        }
+        set wanted [dict merge [dict get $sizes pmirror units] [dict get $sizes nmirror units]]
+        set same 1
+        dict for {device count} $wanted {
+            if {![dict exists $counts $device] || [dict get $counts $device] != $count} {set same 0}
+        }
+        lappend result $same [expr {[dict size $counts] == [dict size $wanted]}] \
+            [expr {[dict get [::bias_plan::dummies $sizes] MDP] == 2 * [dict get $plan pmos rows]}]
+    }
+    set result
+} -result {1 1 1 1 1 1}
+
 test sizing-3.2d {the committed search start carries the committed code and step} -body {
     set sizes [squirl::schematic::read_sizes [file join $::repository design latch_osc.sizes.tcl]]
     expr {[read_file [file join $::repository xschem spice search_start.spice]] eq \

@@ -122,3 +122,14 @@ C {devices/lab_pin.sym} 1200 120 0 1 {name=l81 lab=VDD}
 C {devices/lab_pin.sym} 1160 160 0 0 {name=l82 lab=T4}
 C {devices/lab_pin.sym} 1240 160 0 1 {name=l83 lab=TB4}
 C {devices/lab_pin.sym} 1200 200 0 1 {name=l84 lab=VSS}
+T {ROW-END DUMMIES} 1480 -520 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1520 -320 0 0 {name=MDP W=19.32 L=10.5 nf=46 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1540 -350 0 1 {name=l85 lab=VDD}
+C {devices/lab_pin.sym} 1500 -320 0 0 {name=l86 lab=VDD}
+C {devices/lab_pin.sym} 1540 -290 0 1 {name=l87 lab=VDD}
+C {devices/lab_pin.sym} 1540 -320 0 1 {name=l88 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1520 -160 0 0 {name=MDN W=2.92 L=9.2 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1540 -190 0 1 {name=l89 lab=VSS}
+C {devices/lab_pin.sym} 1500 -160 0 0 {name=l90 lab=VSS}
+C {devices/lab_pin.sym} 1540 -130 0 1 {name=l91 lab=VSS}
+C {devices/lab_pin.sym} 1540 -160 0 1 {name=l92 lab=VSS}

@@ -36,4 +36,8 @@ XML3 CS PC S3 VDD sky130_fd_pr__pfet_01v8 L=4 W=4 nf=8 ad=0
 + ps=0 mult=1 m=1
 XML4 CS PC S4 VDD sky130_fd_pr__pfet_01v8 L=4 W=8 nf=16 ad=0
 + ps=0 mult=1 m=1
+XMDP VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 L=4 W=1 nf=2 ad=0
++ ps=0 mult=1 m=1
+XMDN VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=2 nf=2 ad=0
++ ps=0 mult=1 m=1
 .ends

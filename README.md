@@ -35,13 +35,18 @@ The schematics are in `xschem/`, with the cell hierarchy below.
 |---|---|---|
 | `latch_osc` | the whole block | not yet |
 | `osc_core` | latch, pull-ups, comparison devices, timing capacitors, steering pair, discharge switches, both-low detector, clear logic | `layout/osc_core.tcl` |
-| `bias_trim` | reference diode, mirrors, charging source, trim legs with switches scaled to their legs, and their input inverters | not yet |
+| `bias_trim` | reference diode, mirrors, charging source, trim legs with switches scaled to their legs, and their input inverters | `layout/bias_trim.tcl`, 3366.1 um2 (`signoff run signoff/latch_osc.toml --only drc,lvs,pex`) |
 | `div2` | divide-by-2 flip-flop with reset | not yet |
 
 Squirl sizes the comparison devices, the timing capacitors, the trim and
 the mirrors from ngspice runs of the block, writes
 `design/latch_osc.sizes.tcl`, and copies the sizes into the schematics
-(`make apply`). The layout generator of `osc_core` reads the same file.
+(`make apply`). The layout generators of `osc_core` and `bias_trim` read
+the same file. The matched mirrors of `bias_trim` are drawn as arrays of
+unit fingers with a dummy finger at each end of every row, and
+`layout/bias_trim_plan.tcl` plans those rows for both the generator and
+`make apply`, which writes the dummies into the schematic as `MDP` and
+`MDN`.
 Every sizing run draws and extracts `osc_core` at the sizes it tries, so the
 model terms come from the layout view (`osc_core` extracted, `bias_trim`
 and `div2` still schematic). `doc/sizing.md` gives the model, the passes of
@@ -71,7 +76,7 @@ Squirl runs with `tclsh squirl/squirl.tcl COMMAND`, or through make:
 | `make trim` | sizes N0 and the unit current from the spread of the trim conditions, on the layout view |
 | `make mismatch` | frequency sigma at tt and each device group's share |
 | `make mirrors` | sizes the mirror units for the mismatch target |
-| `make apply` | writes the sizes into `xschem/osc_core.sch` and `xschem/bias_trim.sch`, the typical code into `xschem/tb_fixed.sch`, and the search start into `xschem/spice/search_start.spice` |
+| `make apply` | writes the sizes into `xschem/osc_core.sch` and `xschem/bias_trim.sch` (with the dummies of the `bias_trim` rows), the typical code into `xschem/tb_fixed.sch`, and the search start into `xschem/spice/search_start.spice` |
 | `make mirror-area` | footprint of the charging and reference mirror fingers from the kit's generator |
 | `make predict` | prints the predicted frequency, TC, supply current and best code |
 | `make tcsweep` | frequency TC of the core against the comparison device's L |
@@ -312,7 +317,7 @@ do not fail CI.
 | folder | contents |
 |---|---|
 | `xschem/` | schematics, symbols, testbenches, and in `xschem/spice/` the control lines that the testbenches share |
-| `layout/` | Magic Tcl generator of `osc_core` |
+| `layout/` | Magic Tcl generators of `osc_core` and `bias_trim`, the row plan of the `bias_trim` arrays, and the mirror-area estimate |
 | `squirl/` | the Tcl package: ngspice runner, sweeps, sizing, prediction, schematic writer |
 | `design/` | sizing targets (`latch_osc.design.tcl`) and the generated sizes |
 | `signoff/` | `latch_osc.toml`, the copied limits and the open list |
