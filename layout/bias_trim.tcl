@@ -99,6 +99,7 @@ set endcap 0.13
 set gate_drop 0.32      ;# diffusion edge to the gate contact row
 set gate_poly 0.485     ;# diffusion edge to the end of the gate below its contacts
 set bus_pitch 0.5
+set line_pitch 0.42     ;# metal2 lines of the side column
 set bus_margin 0.45     ;# gate edge to the first bus over it
 set track_pitch 0.7     ;# metal3 lines over the arrays
 set tap_width 0.41
@@ -528,7 +529,7 @@ set xlines [expr {$xchain + $switch_width + 0.6}]
 set line_nets {VDD S4 S3 S2 S1 S0 PBIAS}
 set linex [dict create]
 foreach net $line_nets {
-    dict set linex $net [expr {$xlines + [lsearch $line_nets $net] * $bus_pitch}]
+    dict set linex $net [expr {$xlines + [lsearch $line_nets $net] * $line_pitch}]
 }
 set xdiode [expr {[dict get $linex PBIAS] + 0.5}]
 set xdiode_vdd [expr {$xdiode + $dwidth + 0.6 + 0.135 + 0.14 + 0.4}]
@@ -601,7 +602,7 @@ foreach entry [dict get $switches gates] {
 
 # CELL HEIGHT
 # The PMOS array takes its own top tap where the side column is taller.
-set ytap_a [expr {$ytop_p + $endcap + 0.3}]
+set ytap_a [expr {$ytop_p + $endcap + 0.15}]
 set ytap_t [expr {max($ytap_a, $yside_top + 0.3)}]
 set own_tap [expr {$ytap_t > $ytap_a + 1e-9}]
 set ywell_top [expr {$ytap_t + $tap_width + 0.18}]

@@ -35,7 +35,7 @@ The schematics are in `xschem/`, with the cell hierarchy below.
 |---|---|---|
 | `latch_osc` | the whole block | not yet |
 | `osc_core` | latch, pull-ups, comparison devices, timing capacitors, steering pair, discharge switches, both-low detector, clear logic | `layout/osc_core.tcl` |
-| `bias_trim` | reference diode, mirrors, charging source, trim legs with switches scaled to their legs, and their input inverters | `layout/bias_trim.tcl`, 3366.1 um2 (`signoff run signoff/latch_osc.toml --only drc,lvs,pex`) |
+| `bias_trim` | reference diode, mirrors, charging source, trim legs with switches scaled to their legs, and their input inverters | `layout/bias_trim.tcl`, 3332.1 um2 (`signoff run signoff/latch_osc.toml --only drc,lvs,pex`) |
 | `div2` | divide-by-2 flip-flop with reset | not yet |
 
 Squirl sizes the comparison devices, the timing capacitors, the trim and
