@@ -7,7 +7,7 @@ E {}
 T {REFERENCE AND MIRRORS} -40 -520 0 0 0.4 0.4 {}
 T {CHARGING SOURCE AND TRIM LEGS} 520 -520 0 0 0.4 0.4 {}
 T {TRIM INPUT INVERTERS} 520 80 0 0 0.4 0.4 {}
-T {CS HOLD UNTIL THE MIRROR CONDUCTS} 1480 -520 0 0 0.4 0.4 {}
+T {CS HOLD UNTIL THE MIRROR CONDUCTS} 1880 -520 0 0 0.4 0.4 {}
 C {devices/iopin.sym} -360 -480 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -360 -450 0 0 {name=p2 lab=VSS}
 C {devices/iopin.sym} -360 -410 0 0 {name=p3 lab=IREF}
@@ -123,23 +123,34 @@ C {devices/lab_pin.sym} 1200 120 0 1 {name=l81 lab=VDD}
 C {devices/lab_pin.sym} 1160 160 0 0 {name=l82 lab=T4}
 C {devices/lab_pin.sym} 1240 160 0 1 {name=l83 lab=TB4}
 C {devices/lab_pin.sym} 1200 200 0 1 {name=l84 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1520 -440 0 0 {name=MHR W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1540 -470 0 1 {name=l85 lab=VDD}
-C {devices/lab_pin.sym} 1500 -440 0 0 {name=l86 lab=PC}
-C {devices/lab_pin.sym} 1540 -410 0 1 {name=l87 lab=R}
-C {devices/lab_pin.sym} 1540 -440 0 1 {name=l88 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1520 -320 0 0 {name=MHN W=0.42 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1540 -350 0 1 {name=l89 lab=R}
-C {devices/lab_pin.sym} 1500 -320 0 0 {name=l90 lab=IREF}
-C {devices/lab_pin.sym} 1540 -290 0 1 {name=l91 lab=VSS}
-C {devices/lab_pin.sym} 1540 -320 0 1 {name=l92 lab=VSS}
-C {inv.sym} 1360 160 0 0 {name=XIH}
-C {devices/lab_pin.sym} 1360 120 0 1 {name=l93 lab=VDD}
-C {devices/lab_pin.sym} 1320 160 0 0 {name=l94 lab=R}
-C {devices/lab_pin.sym} 1400 160 0 1 {name=l95 lab=H}
-C {devices/lab_pin.sym} 1360 200 0 1 {name=l96 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 -320 0 0 {name=MHC W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1700 -350 0 1 {name=l97 lab=CS}
-C {devices/lab_pin.sym} 1660 -320 0 0 {name=l98 lab=H}
-C {devices/lab_pin.sym} 1700 -290 0 1 {name=l99 lab=VSS}
-C {devices/lab_pin.sym} 1700 -320 0 1 {name=l100 lab=VSS}
+T {ROW-END DUMMIES} 1480 -520 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1520 -320 0 0 {name=MDP W=19.32 L=10.5 nf=46 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1540 -350 0 1 {name=l85 lab=VDD}
+C {devices/lab_pin.sym} 1500 -320 0 0 {name=l86 lab=VDD}
+C {devices/lab_pin.sym} 1540 -290 0 1 {name=l87 lab=VDD}
+C {devices/lab_pin.sym} 1540 -320 0 1 {name=l88 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1520 -160 0 0 {name=MDN W=2.92 L=9.2 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1540 -190 0 1 {name=l89 lab=VSS}
+C {devices/lab_pin.sym} 1500 -160 0 0 {name=l90 lab=VSS}
+C {devices/lab_pin.sym} 1540 -130 0 1 {name=l91 lab=VSS}
+C {devices/lab_pin.sym} 1540 -160 0 1 {name=l92 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1920 -440 0 0 {name=MHR W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1940 -470 0 1 {name=l101 lab=VDD}
+C {devices/lab_pin.sym} 1900 -440 0 0 {name=l102 lab=PC}
+C {devices/lab_pin.sym} 1940 -410 0 1 {name=l103 lab=R}
+C {devices/lab_pin.sym} 1940 -440 0 1 {name=l104 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1920 -320 0 0 {name=MHN W=0.42 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1940 -350 0 1 {name=l105 lab=R}
+C {devices/lab_pin.sym} 1900 -320 0 0 {name=l106 lab=IREF}
+C {devices/lab_pin.sym} 1940 -290 0 1 {name=l107 lab=VSS}
+C {devices/lab_pin.sym} 1940 -320 0 1 {name=l108 lab=VSS}
+C {inv.sym} 1760 160 0 0 {name=XIH}
+C {devices/lab_pin.sym} 1760 120 0 1 {name=l109 lab=VDD}
+C {devices/lab_pin.sym} 1720 160 0 0 {name=l110 lab=R}
+C {devices/lab_pin.sym} 1800 160 0 1 {name=l111 lab=H}
+C {devices/lab_pin.sym} 1760 200 0 1 {name=l112 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2080 -320 0 0 {name=MHC W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2100 -350 0 1 {name=l113 lab=CS}
+C {devices/lab_pin.sym} 2060 -320 0 0 {name=l114 lab=H}
+C {devices/lab_pin.sym} 2100 -290 0 1 {name=l115 lab=VSS}
+C {devices/lab_pin.sym} 2100 -320 0 1 {name=l116 lab=VSS}
