@@ -60,16 +60,18 @@ $(BUILD)/layout/bias_trim.gds: layout/bias_trim.tcl layout/bias_trim_plan.tcl $(
 # Until latch_osc is laid out whole, signoff simulates latch_osc from its
 # schematic netlist with every cell that has a layout taken from the
 # extraction of that layout, so that the rows are judged with the wiring
-# that the design is centred for.
+# that the design is centred for. The extraction lists the 372 mirror
+# fingers of bias_trim one by one, which makes a bench point five times
+# slower, so its parallel fingers are merged into one device each.
 MIXED := $(BUILD)/mixed/latch_osc.spice
-DRAWN := osc_core div2
+DRAWN := osc_core div2 bias_trim
 
 $(DRAWN:%=$(BUILD)/extracted/%.spice): $(BUILD)/extracted/%.spice: $(BUILD)/layout/%.gds $(BUILD)/netlist/%.spice
 	signoff extract signoff/latch_osc.toml $*
 	@test -s $@
 
 $(MIXED): $(BUILD)/netlist/latch_osc.spice $(DRAWN:%=$(BUILD)/extracted/%.spice)
-	$(SQUIRL) splice $^ $@
+	$(SQUIRL) splice --merge bias_trim $^ $@
 
 .PHONY: mixed
 mixed: $(MIXED)

@@ -142,6 +142,78 @@ proc ::squirl::layout::replace_subckt {text cell definition} {
     return [join $lines \n]
 }
 
+# PARALLEL FINGERS
+# Fingers that an extraction lists one by one, with the same nets (drain
+# and source in either order), the same model, W and L, become one device
+# of nf fingers with the summed width and diffusion, as the schematic
+# writes them. Wiring capacitors are left as they are.
+proc ::squirl::layout::merge_parallel {text} {
+    set groups [dict create]
+    set order {}
+    set out {}
+    foreach line [split $text \n] {
+        if {![regexp {^X\S*\s} $line]} {
+            lappend out $line
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] < 6 || ![string match sky130_fd_pr__* [lindex $words 5]]} {
+            error "squirl layout: can't merge the line \"$line\""
+        }
+        lassign $words name drain gate source body model
+        set values [dict create]
+        foreach word [lrange $words 6 end] {
+            if {![regexp {^(ad|as|pd|ps|w|l)=([-+0-9.eE]+)$} $word -> key value]
+                    || ![string is double -strict $value]} {
+                error "squirl layout: can't merge $name with the parameter $word"
+            }
+            dict set values $key $value
+        }
+        foreach key {ad as pd ps w l} {
+            if {![dict exists $values $key]} {
+                error "squirl layout: $name has no $key"
+            }
+        }
+        if {[string compare $drain $source] > 0} {
+            lassign [list $source $drain] drain source
+            lassign [list [dict get $values as] [dict get $values ad]] ad as
+            lassign [list [dict get $values ps] [dict get $values pd]] pd ps
+            dict set values ad $ad
+            dict set values as $as
+            dict set values pd $pd
+            dict set values ps $ps
+        }
+        set key [list $model $drain $gate $source $body [dict get $values w] [dict get $values l]]
+        if {![dict exists $groups $key]} {
+            lappend order $key
+            lappend out "@MERGED [llength $order]"
+            dict set groups $key [dict create name $name count 0 ad 0 as 0 pd 0 ps 0]
+        }
+        dict with groups $key {
+            incr count
+            foreach field {ad as pd ps} {
+                set $field [expr {[set $field] + [dict get $values $field]}]
+            }
+        }
+    }
+    set merged {}
+    foreach line $out {
+        if {[regexp {^@MERGED (\d+)$} $line -> index]} {
+            set key [lindex $order [expr {$index - 1}]]
+            lassign $key model drain gate source body width length
+            set group [dict get $groups $key]
+            set count [dict get $group count]
+            lappend merged [format "%s %s %s %s %s %s ad=%.6g as=%.6g pd=%.6g ps=%.6g w=%.6g l=%s nf=%d" \
+                [dict get $group name] $drain $gate $source $body $model \
+                [dict get $group ad] [dict get $group as] [dict get $group pd] [dict get $group ps] \
+                [expr {$width * $count}] $length $count]
+        } else {
+            lappend merged $line
+        }
+    }
+    return [join $merged \n]
+}
+
 # First and last line of .subckt CELL and its ports, or -1 where it is
 # missing or has no .ends.
 proc ::squirl::layout::subckt_lines {text cell} {

@@ -23,7 +23,9 @@ proc usage {} {
   mirrors ?--design FILE? ?--sizes FILE?    size the mirror units for the mismatch target
   jitter DECK ?--corners tt,ss,ff? ?--periods N? ?--code C? ?--seed S? ?--gain 0|1?
                                             period jitter from .noise-sized sources, with the hand figure
-  splice NETLIST EXTRACTED... OUT          the netlist with each extracted cell in place of its schematic
+  splice ?--merge CELL? NETLIST EXTRACTED... OUT
+                                            the netlist with each extracted cell in place of its schematic,
+                                            the parallel fingers of a merged cell as one device each
   times ?FOLDER?                            wall time of every bench point of a sign-off run
   yield FOLDER --samples N ?--save FILE?    yield of the lowv samples of a signoff sim, with its 95% bounds
   extremes FOLDER --samples N ?--save FILE? every point of a signoff sim of the trim bench, samples tallied"
@@ -278,6 +280,12 @@ proc command_mirrors {arguments} {
 
 # SPLICE
 proc command_splice {arguments} {
+    set merge {}
+    while {[lindex $arguments 0] eq "--merge"} {
+        if {[llength $arguments] < 2} usage
+        lappend merge [lindex $arguments 1]
+        set arguments [lrange $arguments 2 end]
+    }
     if {[llength $arguments] < 3} usage
     set netlist [lindex $arguments 0]
     set out [lindex $arguments end]
@@ -290,7 +298,15 @@ proc command_splice {arguments} {
             error "squirl splice: $cell is extracted twice"
         }
         lappend cells $cell
+        if {$cell in $merge} {
+            set extracted [squirl::layout::merge_parallel $extracted]
+        }
         set text [squirl::layout::replace_subckt $text $cell $extracted]
+    }
+    foreach cell $merge {
+        if {$cell ni $cells} {
+            error "squirl splice: $cell is to be merged but no extraction of it is given"
+        }
     }
     file mkdir [file dirname $out]
     set handle [open $out w]
