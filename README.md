@@ -49,15 +49,20 @@ unit fingers with a dummy finger at each end of every row, and
 `MDN`.
 Every sizing run draws and extracts `osc_core` at the sizes it tries, so the
 model terms come from the layout view (`osc_core` extracted, `bias_trim`
-and `div2` still schematic). `doc/sizing.md` gives the model, the passes of
+and `div2` still schematic in it; see `doc/sizing.md` for what that leaves
+out). `doc/sizing.md` gives the model, the passes of
 the sizing loop and what the runs found.
 
 Until `latch_osc` is laid out whole, the netlist that signoff simulates for
 it is `build/mixed/latch_osc.spice` (`make mixed`), the schematic of
-`latch_osc` with `osc_core` replaced by the extraction of its layout. The
-sign-off report calls that view "the schematic", because `latch_osc` has no
-layout of its own yet. `div2` is laid out, but it still enters that netlist
-as its schematic, because `squirl splice` replaces `osc_core` only.
+`latch_osc` with `osc_core`, `bias_trim` and `div2` replaced by the
+extractions of their layouts (capacitance only). `squirl splice` merges the
+parallel fingers of the extracted `bias_trim` into one device each, as its
+schematic writes them: the 372 fingers made a bench point five times
+slower, and the merged netlist gave the same clock at tt, code 14 (9.9958
+against 9.9960 MHz, 32.400 against 32.424 uA, `squirl run` of `tb_fixed`).
+The sign-off report calls that view "the schematic", because `latch_osc`
+has no layout of its own yet.
 
 ## Set-up
 

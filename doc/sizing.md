@@ -18,9 +18,15 @@ that Squirl tries, it writes a sizes file into a folder of its own under
 layout with `signoff extract` against the schematic of `osc_core` at the
 same sizes (capacitance only, as the sign-off extracts `osc_core`). The
 block netlist of the run is the schematic of `latch_osc` with that
-extraction in place of the schematic `osc_core`. `bias_trim` has no layout
-yet and `div2` is not extracted for these runs, so both enter as
-schematics. One layout and extraction takes about 4 s, so each comparison
+extraction in place of the schematic `osc_core`. `bias_trim` and `div2`
+enter these runs as schematics. Both are now laid out, and the sign-off
+simulates them extracted, but the sizes of this commit were chosen before
+`bias_trim` was drawn. Its extraction adds wiring on CS (47 fF in the
+first layout, most of it to PC under the same metal), which slowed the
+clock at code 14 by 0.76%, about one trim step (10.072 to 9.996 MHz,
+`tb_fixed` at tt). The searching benches absorb it, but the centre that
+Squirl plans is one code low against the signed-off view until the sizing
+loop draws `bias_trim` as well. One layout and extraction takes about 4 s, so each comparison
 device and capacitor candidate of the sizing runs on its own drawn core.
 
 The fixed wiring allowance of the first sizing (11 fF on each timing node)
