@@ -67,6 +67,12 @@ mixed: $(MIXED)
 mirror-area:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/mirror_area.tcl
 
+# The drawn area of one finger over a grid of W and L, from the kit's
+# generator, which Squirl's mirror sizing reads for the drawn area it bounds.
+.PHONY: finger-area
+finger-area:
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/finger_area.tcl
+
 # SIZING
 # Squirl sizes the block from simulation and writes the sizes file, which
 # apply copies into the schematics and the layout generator reads.

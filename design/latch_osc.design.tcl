@@ -30,3 +30,10 @@ set design(mismatch_samples) 48
 # Unit devices that the mirror sizing starts from; their W/L keeps them in
 # strong inversion (gm/Id near 9 for the NMOS unit at 0.5 uA).
 set design(mirror_start) {nmirror {w 1 l 12.5} pmirror {w 0.42 l 10.5} pullup {w 4.2 l 2.1}}
+# Range of unit L that the sizing may take. The charging source stays at
+# 4 um or more for its output resistance, and the pull-ups within the
+# osc_core generator's range.
+set design(mirror_lengths) {nmirror {2 20} pmirror {4 20} pullup {0.5 4}}
+# Drawn area of every mirror row with its dummies: the budget of bias_trim
+# less its switches, inverters and wiring, and the pull-up rows of osc_core.
+set design(mirror_area_max) 750            ;# um2

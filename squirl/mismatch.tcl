@@ -245,76 +245,163 @@ proc ::squirl::mismatch::report {result samples {channel stdout}} {
 }
 
 # MIRROR SIZING
-# The mirror groups start from the design's unit devices, whose W/L sets
-# their inversion level, and are scaled in area at that W/L to bring the
-# quadrature sum of the shares to the target. For a share s at area A, the
-# least total area gives each group an area factor in proportion to
-# s / sqrt(A). A unit at the minimum width keeps its area by its length.
+# In strong inversion the threshold part of a mirror's current sigma, at a
+# fixed current, goes as 1/L whatever W and the finger count. A group keeps
+# the W/L of its start unit, which sets its inversion level, on the widths of
+# the finger table. A group that starts at the table's least width keeps it
+# and takes L alone. Each candidate unit thus has a share and a drawn area.
 variable ::squirl::mismatch::sized {
     nmirror {reference}
     pmirror {pmos_diode charging}
     pullup {pullups}
 }
+variable ::squirl::mismatch::length_step 0.05
 
-proc ::squirl::mismatch::group_area {entry} {
-    set count [tcl::mathop::+ {*}[dict values [dict get $entry units]]]
-    return [expr {$count * [dict get $entry w] * [dict get $entry l]}]
+# Candidate units of one group within its range of L, each as
+# {area variance {group {w l}}}.
+proc ::squirl::mismatch::candidates {table group entry share range} {
+    variable length_step
+    set widths [::squirl::area::widths $table [dict get $::squirl::area::types $group]]
+    set lengths [dict get $table lengths]
+    lassign $range least most
+    set least [expr {max($least, [lindex $lengths 0])}]
+    set most [expr {min($most, [lindex $lengths end])}]
+    set start_w [dict get $entry w]
+    set start_l [dict get $entry l]
+    set units {}
+    if {abs($start_w - [lindex $widths 0]) < 1e-9} {
+        for {set k [expr {int(ceil($least / $length_step - 1e-9))}]} {$k * $length_step <= $most + 1e-9} {incr k} {
+            lappend units [list $start_w [::squirl::size::number [expr {$k * $length_step}]]]
+        }
+    } else {
+        foreach width $widths {
+            set length [::squirl::size::round_to [expr {$width * $start_l / $start_w}] $length_step]
+            if {$length >= $least - 1e-9 && $length <= $most + 1e-9} {
+                lappend units [list $width [::squirl::size::number $length]]
+            }
+        }
+    }
+    if {$units eq {}} {
+        error "squirl mirrors: no $group unit at the W/L of W $start_w L $start_l has L within $least to $most um"
+    }
+    set result {}
+    foreach unit $units {
+        lassign $unit width length
+        dict set entry w $width
+        dict set entry l $length
+        set sigma [expr {$share * $start_l / $length}]
+        lappend result [list [::squirl::area::group_area $table $group $entry] [expr {$sigma * $sigma}] \
+            [dict create $group $unit]]
+    }
+    return $result
 }
 
-# Widths are given so that a group whose unit would have to narrow past
-# the minimum width is held at its start, because a shorter unit would leave
-# strong inversion.
-proc ::squirl::mismatch::allocate {shares areas widths fixed target} {
-    set budget [expr {$target * $target - $fixed * $fixed}]
-    if {$budget <= 0} {
-        error "squirl mirrors: the fixed groups alone take [format %.3f%% [expr {100 * $fixed}]], more than the target"
+# The points that no other beats in both area and variance, by rising area.
+proc ::squirl::mismatch::front {points} {
+    set kept {}
+    foreach point [lsort -real -index 0 [lsort -real -index 1 $points]] {
+        if {$kept eq {} || [lindex $point 1] < [lindex $kept end 1] - 1e-15} {
+            lappend kept $point
+        }
     }
-    set held [dict create]
-    while 1 {
-        set left $budget
-        set sum 0.0
-        dict for {group share} $shares {
-            if {[dict exists $held $group]} {
-                set left [expr {$left - $share * $share}]
-            } else {
-                set sum [expr {$sum + $share * sqrt([dict get $areas $group])}]
-            }
-        }
-        if {$left <= 0} {
-            error "squirl mirrors: the groups held at their start take the whole budget"
-        }
-        set factors [dict create]
-        set again 0
-        dict for {group share} $shares {
-            if {[dict exists $held $group]} {
-                dict set factors $group 1.0
-                continue
-            }
-            set factor [expr {$share * $sum / ($left * sqrt([dict get $areas $group]))}]
-            dict set factors $group $factor
-            if {$factor < 1.0 && [dict get $widths $group] * sqrt($factor) < 0.42} {
-                dict set held $group 1
-                set again 1
-            }
-        }
-        if {!$again} break
-    }
-    return $factors
+    return $kept
 }
 
-proc ::squirl::mismatch::scaled_unit {entry factor} {
-    set area [expr {[dict get $entry w] * [dict get $entry l] * $factor}]
-    set width [expr {[dict get $entry w] * sqrt($factor)}]
-    if {$width < 0.42} {
-        set width 0.42
+proc ::squirl::mismatch::combine {one two} {
+    set points {}
+    foreach first $one {
+        foreach second $two {
+            lappend points [list [expr {[lindex $first 0] + [lindex $second 0]}] \
+                [expr {[lindex $first 1] + [lindex $second 1]}] [dict merge [lindex $first 2] [lindex $second 2]]]
+        }
     }
-    dict set entry w [::squirl::size::number [::squirl::size::round_to $width 0.01]]
-    dict set entry l [::squirl::size::number [::squirl::size::round_to [expr {$area / [dict get $entry w]}] 0.05]]
-    return $entry
+    return [front $points]
+}
+
+# The least drawn area at the sigma target and the least sigma within the
+# area bound, over every combination of the groups' candidates, with the
+# fixed groups' share added in quadrature. Returns a dict: met, at_target
+# and within_bound, each {area sigma choice} or empty where there is none,
+# and smallest, the sizing of least area.
+proc ::squirl::mismatch::search {table starts shares ranges fixed target bound} {
+    set combined [list [list 0.0 0.0 {}]]
+    dict for {group share} $shares {
+        if {![dict exists $ranges $group]} {
+            error "squirl mirrors: no range of L for $group"
+        }
+        set combined [combine $combined \
+            [candidates $table $group [dict get $starts $group] $share [dict get $ranges $group]]]
+    }
+    set at_target {}
+    set within {}
+    set smallest {}
+    foreach point $combined {
+        lassign $point area variance choice
+        set sigma [expr {sqrt($variance + $fixed * $fixed)}]
+        if {$at_target eq {} && $sigma <= $target + 1e-12} {
+            set at_target [list $area $sigma $choice]
+        }
+        if {$area <= $bound + 1e-9} {
+            set within [list $area $sigma $choice]
+        }
+        if {$smallest eq {}} {
+            set smallest [list $area $sigma $choice]
+        }
+    }
+    set met [expr {$at_target ne {} && [lindex $at_target 0] <= $bound + 1e-9}]
+    return [dict create met $met at_target $at_target within_bound $within smallest $smallest]
+}
+
+proc ::squirl::mismatch::choice_text {point} {
+    lassign $point area sigma choice
+    set units [lmap {group unit} $choice {format "%s W %s L %s" $group {*}$unit}]
+    return [format "%.1f um2 at %.3f%% (%s)" $area [expr {100 * $sigma}] [join $units {, }]]
+}
+
+# The mirror units that meet the target within the bound, from the shares
+# measured at the start units. Returns a dict: met, the search's at_target
+# and within_bound, and the sizes with the chosen units where met.
+proc ::squirl::mismatch::plan_mirrors {design sizes before {report stdout}} {
+    variable sized
+    set shares [dict create]
+    set covered {}
+    dict for {group parts} $sized {
+        dict set shares $group [quadrature [lmap part $parts {dict get $before shares $part}]]
+        lappend covered {*}$parts
+    }
+    set rest {}
+    dict for {part share} [dict get $before shares] {
+        if {$part ni $covered} {lappend rest $share}
+    }
+    set fixed [quadrature $rest]
+    set target [dict get $design mismatch_target]
+    set bound [dict get $design mirror_area_max]
+    set result [search [::squirl::area::table] [dict filter $sizes key {*}[dict keys $sized]] $shares \
+        [dict get $design mirror_lengths] $fixed $target $bound]
+    puts $report [format "sigma target %.3f%% with the other groups at %.3f%%, mirror area bound %s um2" \
+        [expr {100 * $target}] [expr {100 * $fixed}] $bound]
+    foreach {key label} {at_target "least drawn area at the target" within_bound "least sigma within the bound"} {
+        set point [dict get $result $key]
+        puts $report "$label: [expr {$point eq {} ? {none} : [choice_text $point]}]"
+    }
+    if {[dict get $result within_bound] eq {}} {
+        puts $report "least drawn area of any sizing: [choice_text [dict get $result smallest]]"
+    }
+    if {![dict get $result met]} {
+        puts $report [format "no mirror sizing meets both the sigma target of %.3f%% and the area bound of %s um2" \
+            [expr {100 * $target}] $bound]
+        return $result
+    }
+    dict for {group unit} [lindex [dict get $result at_target] 2] {
+        lassign $unit width length
+        dict set sizes $group w $width
+        dict set sizes $group l $length
+    }
+    dict set result sizes $sizes
+    return $result
 }
 
 proc ::squirl::mismatch::size_mirrors {design sizes {report stdout}} {
-    variable sized
     set samples [dict get $design mismatch_samples]
     dict for {group unit} [dict get $design mirror_start] {
         dict set sizes $group w [dict get $unit w]
@@ -323,28 +410,13 @@ proc ::squirl::mismatch::size_mirrors {design sizes {report stdout}} {
     set before [shares $design $sizes $samples]
     puts $report "BEFORE"
     report $before $samples $report
-    set shares [dict create]
-    set areas [dict create]
-    set covered {}
-    dict for {group parts} $sized {
-        dict set shares $group [quadrature [lmap part $parts {dict get $before shares $part}]]
-        dict set areas $group [group_area [dict get $sizes $group]]
-        lappend covered {*}$parts
+    set result [plan_mirrors $design $sizes $before $report]
+    if {![dict get $result met]} {
+        return $result
     }
-    set rest {}
-    dict for {part share} [dict get $before shares] {
-        if {$part ni $covered} {lappend rest $share}
-    }
-    set widths [dict map {group entry} [dict filter $sizes key {*}[dict keys $sized]] {dict get $entry w}]
-    set factors [allocate $shares $areas $widths [quadrature $rest] [dict get $design mismatch_target]]
-    dict for {group factor} $factors {
-        set entry [scaled_unit [dict get $sizes $group] $factor]
-        dict set sizes $group $entry
-        puts $report [format "%s: area factor %.2f, unit W = %s L = %s" $group $factor \
-            [dict get $entry w] [dict get $entry l]]
-    }
-    set after [shares $design $sizes $samples]
+    set after [shares $design [dict get $result sizes] $samples]
     puts $report "AFTER"
     report $after $samples $report
-    return $sizes
+    ::squirl::area::report [::squirl::area::table] [dict get $result sizes] [dict get $design mirror_area_max] $report
+    return $result
 }

@@ -6,7 +6,7 @@ namespace eval ::squirl::size {
     variable design_keys {frequency_mhz corner vdd iref temperatures
         comparator_l comparator_grid tc_lengths capacitor_l capacitor_w capacitor_count
         charging_ua iref_range mismatch_sigma mismatch_target mismatch_samples spare_codes
-        step_coarse step_fine units mirror_start}
+        step_coarse step_fine units mirror_start mirror_area_max mirror_lengths}
 }
 
 # DESIGN TARGETS
@@ -28,9 +28,20 @@ proc ::squirl::size::read_design {path} {
     }
     interp delete $interp
     foreach key {frequency_mhz vdd iref comparator_l capacitor_l capacitor_w charging_ua
-            mismatch_sigma mismatch_target step_coarse step_fine} {
+            mismatch_sigma mismatch_target step_coarse step_fine mirror_area_max} {
         if {![string is double -strict [dict get $design $key]]} {
             error "squirl design: design($key) in $path is not a number"
+        }
+    }
+    set ranges [dict get $design mirror_lengths]
+    if {[catch {dict size $ranges}]} {
+        error "squirl design: design(mirror_lengths) in $path is not a key-value list"
+    }
+    dict for {group range} $ranges {
+        lassign $range least most
+        if {[llength $range] != 2 || ![string is double -strict $least] || ![string is double -strict $most]
+                || $least <= 0 || $most < $least} {
+            error "squirl design: design(mirror_lengths) of $group in $path is not a rising pair of lengths"
         }
     }
     set temps [dict get $design temperatures]

@@ -20,7 +20,8 @@ proc usage {} {
                                             prediction against the clock bench at fixed codes
   trim ?--design FILE? ?--sizes FILE?       size the five-bit trim from the spread of the cases
   mismatch ?--samples N?                    frequency sigma and each device group's share
-  mirrors ?--design FILE? ?--sizes FILE?    size the mirror units for the mismatch target
+  mirrors ?--design FILE? ?--sizes FILE?    size the mirror units for the mismatch target within the area bound
+  area ?--design FILE? ?--sizes FILE?       drawn area of the mirror rows from the finger table
   jitter DECK ?--corners tt,ss,ff? ?--periods N? ?--code C? ?--seed S? ?--gain 0|1?
                                             period jitter from .noise-sized sources, with the hand figure
   splice NETLIST CORE OUT                   the netlist with its osc_core taken from an extracted one
@@ -268,12 +269,25 @@ proc command_mismatch {arguments} {
 }
 
 # MIRRORS
+# Exits 1 without writing the sizes when no sizing meets both the sigma
+# target and the area bound.
 proc command_mirrors {arguments} {
     set options [option_values $arguments [design_defaults]]
     lassign [load $options] design sizes
-    set sizes [squirl::mismatch::size_mirrors $design $sizes]
-    squirl::schematic::write_sizes [dict get $options sizes] $sizes
+    set result [squirl::mismatch::size_mirrors $design $sizes]
+    if {![dict get $result met]} {
+        puts "[dict get $options sizes] not written"
+        exit 1
+    }
+    squirl::schematic::write_sizes [dict get $options sizes] [dict get $result sizes]
     puts "wrote [dict get $options sizes]"
+}
+
+# AREA
+proc command_area {arguments} {
+    set options [option_values $arguments [design_defaults]]
+    lassign [load $options] design sizes
+    squirl::area::report [squirl::area::table] $sizes [dict get $design mirror_area_max]
 }
 
 # SPLICE
@@ -441,6 +455,7 @@ switch -- $command {
     trim { command_trim $arguments }
     mismatch { command_mismatch $arguments }
     mirrors { command_mirrors $arguments }
+    area { command_area $arguments }
     splice { command_splice $arguments }
     times { command_times $arguments }
     yield { command_yield $arguments }

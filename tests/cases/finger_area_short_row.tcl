@@ -1,0 +1,7 @@
+set finger_area(lengths) {1 2 4}
+set finger_area(nfet) {
+    0.42 {1.0744 1.7544 3.1144}
+}
+set finger_area(pfet) {
+    0.42 {2.0176 3.0576}
+}

@@ -70,9 +70,10 @@ Squirl runs with `tclsh squirl/squirl.tcl COMMAND`, or through make:
 | `make size` | sizes the comparison devices and timing capacitors on the layout view, writes the sizes file |
 | `make trim` | sizes N0 and the unit current from the spread of the trim conditions, on the layout view |
 | `make mismatch` | frequency sigma at tt and each device group's share |
-| `make mirrors` | sizes the mirror units for the mismatch target |
+| `make mirrors` | sizes the mirror units for the mismatch target within the drawn-area bound, or exits 1 where none meets both |
 | `make apply` | writes the sizes into `xschem/osc_core.sch` and `xschem/bias_trim.sch`, the typical code into `xschem/tb_fixed.sch`, and the search start into `xschem/spice/search_start.spice` |
 | `make mirror-area` | footprint of the charging and reference mirror fingers from the kit's generator |
+| `make finger-area` | `squirl/finger_area.tcl`, the drawn area of one finger over a grid of W and L from the kit's generator, which `make mirrors` and `squirl area` read |
 | `make predict` | prints the predicted frequency, TC, supply current and best code |
 | `make tcsweep` | frequency TC of the core against the comparison device's L |
 | `make check-prediction` | prediction against the clock bench with the same extracted `osc_core`, at fixed codes |
@@ -124,7 +125,7 @@ until the whole block is laid out and extracted.
 | c) supply current at tt, 1.8 V | 31.4 uA |
 | d) duty cycle | 49.9 to 50.2% |
 | e) yield at ss, 1.62 V, own code | 40 of 40 samples |
-| f) area | not measured, block not laid out; `make mirror-area` gives 3252 um2 for the 278 mirror fingers of the present sizing, so it cannot meet 3000 um2 |
+| f) area | not measured, block not laid out; `make mirror-area` gives 3252 um2 for the 278 mirror fingers of the present sizing, so it cannot meet 3000 um2, and no sizing of this topology holds `bias_trim` at 1000 um2 with `sigma_tt` at 1% (Sizing the latch oscillator, Mirror area) |
 | `sigma_tt` (our own) | 0.85% in 24 samples at tt, code 14 fixed |
 | `trim_fast`, `trim_slow` (our own) | 8 of 8 samples each; the runs without mismatch at 2.1704 and 1.8351 uA also trim |
 | TC at tt (stretch) | 38.6 ppm/C |
@@ -312,10 +313,10 @@ do not fail CI.
 | folder | contents |
 |---|---|
 | `xschem/` | schematics, symbols, testbenches, and in `xschem/spice/` the control lines that the testbenches share |
-| `layout/` | Magic Tcl generator of `osc_core` |
-| `squirl/` | the Tcl package: ngspice runner, sweeps, sizing, prediction, schematic writer |
+| `layout/` | Magic Tcl generator of `osc_core`, and the scripts that measure mirror fingers from the kit's generator |
+| `squirl/` | the Tcl package: ngspice runner, sweeps, sizing, prediction, schematic writer, and the generated finger table |
 | `design/` | sizing targets (`latch_osc.design.tcl`) and the generated sizes |
 | `signoff/` | `latch_osc.toml`, the copied limits and the open list |
 | `cace/` | CACE datasheet, its templates and make targets |
-| `doc/` | design review table, sizing notes, testbench notes, the generated datasheet with its plots, and in `doc/runs/` the saved characterisation runs |
+| `doc/` | design review table, sizing notes, testbench notes, the generated datasheet with its plots, in `doc/runs/` the saved characterisation runs, and in `doc/mirror_area/` the trial sizes and runs of the mirror-area study |
 | `tests/` | Tcl tests, with inputs written here in `tests/cases/` and sign-off outputs in `tests/fixtures/` |

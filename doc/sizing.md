@@ -215,15 +215,27 @@ the shares cover the mirrors, the latch, the switches, the comparison
 devices and the capacitors.
 
 `squirl mirrors` (`make mirrors`) sizes the units of the NMOS mirror, the
-PMOS charging array and the pull-up mirror for a sigma of 0.6%. It starts
-from units that are long enough for strong inversion, at the W/L of
-`design(mirror_start)`, and scales their area at that W/L. The area goes
-where it buys most: a share `s` at area `A` gets an area factor in
-proportion to `s / sqrt(A)`. A unit at the minimum width (the PMOS array,
-0.42 um) is held at its start, because a shorter unit would leave strong
-inversion. The first cut had MPD as one pull-up unit against three in MPA
-and MPB, which gave 0.65% alone; MPD now has three units, fed with 6 uA by
-MN1.
+PMOS charging array and the pull-up mirror for a sigma of 0.6% within a
+bound on their drawn area. It measures the shares at the start units of
+`design(mirror_start)`, which are long enough for strong inversion. In
+strong inversion the threshold part of a mirror's current sigma, at a fixed
+current, goes as 1/L whatever W and the number of fingers, so each group's
+share is scaled as 1/L from its start. A group keeps the W/L of its start
+unit (its inversion level) at the widths of the finger table. A group at
+the least width (the PMOS array, 0.42 um) keeps that width and takes L
+alone. L stays within `design(mirror_lengths)`, which keeps the charging
+source at 4 um or more for its output resistance. Each candidate unit has
+its drawn area from the finger table (see Mirror area), and Squirl takes,
+over every combination of the groups' candidates, the least drawn area at
+the target and the least sigma within `design(mirror_area_max)`. It writes
+the first if it lies within the bound. Otherwise it prints both and exits 1
+without writing the sizes file.
+
+The committed units came from the rule before the bound, which scaled gate
+area alone and held the PMOS array at its start. They have not been sized
+again, because no sizing meets both (see Mirror area). The first cut had MPD
+as one pull-up unit against three in MPA and MPB, which gave 0.65% alone;
+MPD now has three units, fed with 6 uA by MN1.
 
 | group | devices | frequency sigma (48 samples) |
 |---|---|---|
@@ -259,6 +271,150 @@ MPC from an operating point, 5.856 mV um over the square root of its area):
 to the sigma with every group on within 25% at 24 samples (0.647% against
 0.571%). At 8 samples they do not (0.513% against 0.321%), and that case is
 kept as a listed miss in `tests/misses.txt`.
+
+## Mirror area
+
+Row f allows 3000 um2 for the whole block, and the architecture gives
+`bias_trim` 1000 um2 of it for the mirrors, the base, the legs, the switches
+and the dummies. The committed mirror units draw 3380 um2 alone, so the
+mirror sizing now takes the drawn area as a bound beside the sigma target.
+The study below shows that no sizing of this topology holds `bias_trim` at
+1000 um2 and `sigma_tt` at 1% together.
+
+### Finger table
+
+`make finger-area` runs `layout/finger_area.tcl` in Magic. It draws one
+finger of `nfet_01v8` and of `pfet_01v8` with the kit's generator (nf 1, no
+guard ring, as `make mirror-area` draws them) at 16 widths from 0.42 to
+6 um and 25 lengths from 0.15 to 20 um, each in a cell of its own, and
+writes `squirl/finger_area.tcl`. The 800 fingers take 15 s. Squirl
+interpolates in L at a table width and fails on any other width or on a
+length outside the table. The generator's finger is exactly
+(W + 0.62 um)(L + 0.94 um) for the pfet and (W + 0.26 um)(L + 0.58 um) for
+the nfet, so the interpolation is exact. The test draws three fingers afresh
+and finds each within 0.2% of the table.
+
+A finger drawn alone carries its own source and drain contacts and, for the
+pfet, its own n-well margin. A row whose fingers share diffusion is smaller:
+a 10-finger pfet of L 10.5 um takes 10.855 um a finger along L, against
+11.44 um alone, which is 0.36 um of overhead in place of 0.94 um. At the
+2 to 3 um that fit the bound, the table overstates such a row by 17 to 24%.
+That does not change the conclusion below.
+
+### Area bound
+
+`design(mirror_area_max)` bounds the drawn area of every mirror row that the
+sizing draws. Each row counts its units and one dummy at each end, at the
+finger table's area. The bound comes from the budget of `bias_trim`, less
+what the cell holds besides its mirror rows:
+
+| part | area (um2) |
+|---|---|
+| `bias_trim` budget | 1000 |
+| trim switches MS0 to MS4, 31 fingers of W 0.42, L 0.15 | -35 |
+| input inverters, five of nfet 0.42/0.15 and pfet 0.84/0.15 | -10 |
+| n-well, taps and wiring inside `bias_trim` | -255 |
+| mirror rows of `bias_trim` | 700 |
+| pull-up rows of `osc_core` (MPA, MPB), 52 um2 at the committed pull-up | 50 |
+| `mirror_area_max` | 750 |
+
+The bound covers the pull-up rows in both cells, so the rows of `bias_trim`
+may exceed 700 um2 by as much as the pull-up rows of `osc_core` shrink.
+Below, the estimate for `bias_trim` is its own mirror rows plus 300 um2.
+`squirl area` prints every row of a sizes file against the bound.
+
+### Study
+
+We tried sizings of the trim array with the diode MPC cut to about a
+quarter of the base, as the architecture proposes, so that MN2 carries
+1 uA in place of 4.5 uA. Every attempt keeps MNR at 4 units and MN1 at 12,
+the pull-ups and everything outside the mirrors at the committed sizes
+unless stated, and N0 = 92, which lies inside the range that the trim rules
+allow (75 to 104: the range rule gives at most 104 at the committed spread
+of 1.274, and a 1% step at the code of tt needs N0 + 14 of 89 or more).
+The trim plan was not run again for these sizes, and the unit current was
+set to give the committed charging current at code 14 within 2%.
+
+Squirl's figure is the quadrature of the shares from `squirl mismatch` on
+the schematic, 24 samples, seed 130. It reads low against the kit's row
+`sigma_tt` by the ratio of the committed sizes, 0.85% from the sign-off run
+against 0.646% from `make mismatch` (48 samples), so the kit's figure is
+taken as 1.32 times Squirl's. A `sigma_tt` of 1% is then 0.76% in Squirl's
+terms.
+
+| attempt | N0 | diode MPC (MN2) | PMOS unit W/L | PMOS fingers with dummies | mirror rows (um2) | `bias_trim` estimate (um2) | Squirl sigma | as `sigma_tt` |
+|---|---|---|---|---|---|---|---|---|
+| committed | 104 | 118 (9) | 0.42/10.5 | 255 | 3380 | 3628 | 0.654% | 0.85% (sign-off) |
+| a | 92 | 24 (2) | 0.42/10.5 | 149 | 2052 | 2299 | 0.938% | 1.24% |
+| b | 92 | 24 (2) | 0.42/2.1 | 149 | 750 | 997 | 1.908% | 2.52% |
+| c, four times the current | 92 | 24 (8) | 0.42/1.7 | 149 | 746 | 994 | 1.563% | 2.06% |
+| d, least sigma of the search | 92 | 24 (2) | 0.42/3 | 149 | 745 | 1027 | 1.847% | 2.44% |
+
+| attempt | reference | pmos_diode | charging | pullups | comparators | capacitors | switches | nominal at code 14 |
+|---|---|---|---|---|---|---|---|---|
+| committed | 0.496% | 0.215% | 0.248% | 0.177% | 0.187% | 0.065% | 0.061% | 11.94 MHz |
+| a | 0.749% | 0.426% | 0.273% | 0.157% | 0.175% | 0.055% | 0.071% | 11.74 MHz |
+| b | 0.747% | 1.486% | 0.901% | 0.158% | 0.170% | 0.047% | 0.067% | 11.77 MHz |
+| c | 0.539% | 1.238% | 0.739% | 0.134% | 0.210% | 0.052% | 0.095% | 13.61 MHz |
+| d | 1.149% | 1.182% | 0.700% | 0.410% | 0.174% | 0.058% | 0.053% | 12.08 MHz |
+
+The sizes files and the saved runs are in `doc/mirror_area/`. Each sigma
+comes from `SQUIRL_JOBS=2 tclsh squirl/squirl.tcl mismatch --sizes
+doc/mirror_area/attempt_X.sizes.tcl --samples 24` (saved in `run_X.txt`,
+and `run_base.txt` for the committed sizes), and each area from
+`tclsh squirl/squirl.tcl area --sizes doc/mirror_area/attempt_X.sizes.tcl`.
+Each run took 3.2 to 4.2 min of wall time on 2 workers.
+
+- a keeps the committed unit. It saves 1329 um2 but still draws 2052 um2,
+  and the quarter diode doubles the shares of MPC (0.215% to 0.426%) and of
+  MN2, which lifts the reference group from 0.496% to 0.749%. It misses 1%
+  even before the area.
+- b shortens the unit to 2.1 um to fit the bound. The PMOS shares grow 3.3
+  to 3.5 times for a unit 5 times shorter.
+- c runs four times the unit current (166.7 nA, MN2 at 8 units) with
+  timing capacitors of L 8 um, and shortens the unit to 1.7 um to fit. From
+  the mirror ratios the supply current rises by 12.7 uA to about 44 uA at
+  tt against the 50 uA of row c. The eight timing capacitors grow from 68
+  to 227 um2 in `osc_core` (the generator's nfet finger is
+  (W + 0.26 um)(L + 0.58 um)), and `osc_core` has 18 um2 to spare. The core
+  then ran at 13.6 MHz, so the capacitors would have to grow further. Four
+  times the current, at a unit of 1.7 um against 2.1 um, took only 17% off
+  the MPC share of b.
+- d takes the units that `squirl mirrors` gives as the least sigma within
+  the bound from the shares of a, with the PMOS unit allowed below 4 um
+  (`doc/mirror_area/study_short.design.tcl`, saved in
+  `run_mirrors_short.txt`). These are an NMOS unit of 0.5/6.3, a PMOS unit
+  of 0.42/3 and pull-ups of 1/0.5. It does no better than b, and the short
+  pull-ups raise their share to 0.41%.
+
+`squirl mirrors` on the units of a, with the study's targets
+(`doc/mirror_area/study.design.tcl`, the design's file with `sigma_tt` as
+the target and 24 samples) finds no sizing and exits 1 (saved in
+`run_mirrors_a.txt`). Its least drawn area at 0.76% is 2184 um2 (NMOS unit
+1.2/15.1, PMOS unit 0.42/9.65), and with the charging source held at 4 um
+or more its smallest sizing draws 876 um2, past the bound before any sigma
+is asked for.
+
+The first analysis holds in part. In strong inversion the current sigma at
+a fixed current goes as 1/L whatever W and the finger count, and the
+quarter-size diode doubles the sigma of MPC and MN2 as predicted. The
+overhead of a finger drawn alone is 0.94 um along L, not 0.36 um, which is
+the pitch of fingers that share diffusion. At the lengths that fit the
+bound, with 40 to 170 nA a finger, the shares fall more slowly than 1/L and
+much more slowly than one over the square root of the current, as they do
+in moderate inversion. The 1/L law of the search gave 2.53% for the
+PMOS groups of b against 1.74% simulated, and 2.13% in all for d against
+1.85%, so its least sigma within the bound is pessimistic, and the
+attempts, not the law, give the figures.
+
+We conclude that 1000 um2 for `bias_trim` and 1% for `sigma_tt` cannot
+hold together in this topology. Every sizing that fits the bound reads 2.1
+to 2.5% as `sigma_tt`, and the least mirror area at 1% is about 2200 um2
+(`bias_trim` about 2430 um2), because the 149 PMOS fingers that the trim
+needs can draw only about 3 um2 each within the bound. Neither a shorter
+unit nor four times the current closes a factor of two in sigma, and the
+current is already near the limit of row c. None of these attempts is the design's sizing, and
+the committed sizes stand as they are.
 
 ## Frequency TC against L
 
