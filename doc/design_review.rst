@@ -264,8 +264,14 @@ trim, where ``latch_osc`` is simulated with its ``osc_core`` extracted
      - high
      - Drawn area as a bound in Squirl's mirror sizing, a quarter-size
        diode, N0 near 92, one finger geometry for diode, base and legs.
-     - Not built yet. It comes with the layout of ``bias_trim``, and row f
-       stands on ``signoff/pending`` until then.
+     - The bound is built: ``squirl mirrors`` reads the drawn area of every
+       row from a table of the kit's fingers and exits 1 where no sizing
+       meets both the sigma target and the bound. Four recorded attempts
+       (``doc/sizing.md``, section Mirror area) find none: every sizing
+       within 1000 um2 for ``bias_trim`` reads 2.1 to 2.5% as
+       ``sigma_tt``, and the least mirror area at 1% is about 2180 um2.
+       ``bias_trim`` is drawn at the committed units, and row f stands on
+       ``signoff/pending`` with the drawn areas.
    * - T5
      - With EN high while VDD ramps, CS is coupled below ground while both
        steering switches are off, down to -1.63 V with the extracted core.
