@@ -101,6 +101,8 @@ set gate_poly 0.485     ;# diffusion edge to the end of the gate below its conta
 set bus_pitch 0.5
 set line_pitch 0.42     ;# metal2 lines of the side column
 set bus_margin 0.45     ;# gate edge to the first bus over it
+set signal_margin 0.2   ;# gate edge to a signal bus
+set signal_gap 2.0      ;# signal bus to the next bus on its side
 set track_pitch 0.7     ;# metal3 lines over the arrays
 set tap_width 0.41
 set chain_pitch 0.29    ;# island of a vertical chain
@@ -135,6 +137,17 @@ proc via2 {x y} {
     patch m3 $x $y 0.38 0.38
 }
 
+# via3 with a metal3 pad of the least area, long in x or in y
+proc via3 {x y {along y}} {
+    patch via3 $x $y 0.32 0.32
+    if {$along eq "x"} {
+        patch m3 $x $y 0.64 0.38
+    } else {
+        patch m3 $x $y 0.38 0.64
+    }
+    patch m4 $x $y 0.34 0.34
+}
+
 proc polycontact {x y} {
     patch poly $x $y 0.27 0.33
     patch pc $x $y 0.17 0.17
@@ -150,6 +163,21 @@ proc tapstrip {diff contact x1 y1 x2 y2} {
     rect li [expr {$x1 + 0.04}] [expr {$y1 + 0.04}] [expr {$x2 - 0.04}] [expr {$y2 - 0.04}]
     rect mcon [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
     rect m1 [expr {$x1 + 0.04}] [expr {$y1 + 0.04}] [expr {$x2 - 0.04}] [expr {$y2 - 0.04}]
+}
+
+# Kit device of one finger centred at (x, y), its gate along y. Clear
+# min_allc, or the kit staggers gate contacts over and under the finger
+# where L is under 0.26 um; the gates are contacted here instead.
+proc device {name type w l x y} {
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__${type}_01v8 $name \
+        w $w l $l nf 1 guard 0 topc 0 botc 0 min_allc 0
+    select cell $name
+    lassign [box values] llx lly urx ury
+    set width [magic::i2u [expr {$urx - $llx}]]
+    set height [magic::i2u [expr {$ury - $lly}]]
+    move to [um [expr {$x - $width / 2.0}]] [um [expr {$y - $height / 2.0}]]
+    select clear
 }
 
 proc port_label {name layer x y index} {
@@ -195,10 +223,17 @@ proc island {contact x y span vertical} {
 # metal2 bus of its net over that gate. The gates take their contacts in
 # a row below the array. Returns the columns, row centres, buses
 # {net x low high} and the gate contact row.
+#
+# Every wire of a signal net over the array lies over the mirror gate. Its
+# islands in a shared slot take the gate on their left, away from the bus
+# of the diode-connected drain that the same slot feeds on the right. Its
+# bus runs next to the gate edge and keeps signal_gap from the other buses
+# on that side, less on a short gate, and where even that does not fit
+# the islands go right as every other net's do.
 set net_order {VDD VSS PC CS IREF PBIAS S0 S1 S2 S3 S4}
 
-proc draw_array {name type positions rail gate width length x0 y0} {
-    global row_gap endcap gate_drop gate_poly bus_pitch bus_margin net_order
+proc draw_array {name type positions rail gate width length x0 y0 {signal {}}} {
+    global row_gap endcap gate_drop gate_poly
     set diff [expr {$type eq "pfet" ? "pdiff" : "ndiff"}]
     set contact [expr {$type eq "pfet" ? "pdc" : "ndc"}]
     set nreal [llength [lindex $positions 0]]
@@ -235,56 +270,52 @@ proc draw_array {name type positions rail gate width length x0 y0} {
             set edge_right [expr {$slot <= $nreal + 1 ? [lindex $lefts $slot] : {}}]
             set parts {}
             if {$before ne {} && $after ne {} && [lindex $before 2] eq [lindex $after 1]} {
-                lappend parts [list [lindex $before 2] $edge_left $edge_right $slot right]
+                set net [lindex $before 2]
+                if {$net in $signal} {
+                    lappend parts [list $net $edge_left $edge_right [expr {$slot - 1}] left 1]
+                } else {
+                    lappend parts [list $net $edge_left $edge_right $slot right 0]
+                }
             } else {
                 if {$before ne {}} {
                     lappend parts [list [lindex $before 2] $edge_left [expr {$edge_left + $::bias_plan::end}] \
-                        [expr {$slot - 1}] left]
+                        [expr {$slot - 1}] left 0]
                 }
                 if {$after ne {}} {
-                    lappend parts [list [lindex $after 1] [expr {$edge_right - $::bias_plan::end}] $edge_right $slot right]
+                    lappend parts [list [lindex $after 1] [expr {$edge_right - $::bias_plan::end}] $edge_right \
+                        $slot right 0]
                 }
             }
             foreach part $parts {
-                lassign $part net xa xb column side
+                lassign $part net xa xb column side turned
                 rect $diff $xa $ylow $xb [expr {$ylow + $width}]
                 set xc [expr {($xa + $xb) / 2.0}]
                 island $contact $xc $yc $width 1
-                lappend islands [list $net $xc $yc $column $side]
+                lappend islands [list $net $xc $yc $column $side $turned]
             }
         }
     }
 
-    # buses: stubs from the left slot of a gate take its left side
-    set wanted [dict create]
-    foreach entry $islands {
-        lassign $entry net xc yc column side
-        set key $column/[expr {$side eq "right" ? "low" : "high"}]
-        if {![dict exists $wanted $key] || $net ni [dict get $wanted $key]} {
-            dict lappend wanted $key $net
+    # buses; a signal bus that does not fit beside the buses of its gate
+    # goes back to the gate on the right of its slot
+    lassign [place_buses $islands $lefts $length $signal] busx short
+    if {[dict size $short] > 0} {
+        dict for {column nets} $short {
+            set turned [lmap net $nets {expr {$net in $signal ? $net : [continue]}}]
+            if {$turned ne {}} {
+                puts "$name gate $column has no room for $turned beside [lmap net $nets {
+                    expr {$net in $signal ? [continue] : $net}}], which go to gate [expr {$column + 1}]"
+            }
         }
+        set islands [lmap entry $islands {
+            lassign $entry net xc yc column side turned
+            expr {$turned && [dict exists $short $column]
+                ? [list $net $xc $yc [expr {$column + 1}] right 0] : $entry}
+        }]
+        lassign [place_buses $islands $lefts $length $signal] busx short
     }
-    set busx [dict create]
-    for {set column 0} {$column < $nreal + 2} {incr column} {
-        set left [lindex $lefts $column]
-        set low [expr {[dict exists $wanted $column/low] ? [dict get $wanted $column/low] : {}}]
-        set high [expr {[dict exists $wanted $column/high] ? [dict get $wanted $column/high] : {}}]
-        set low [lsort -command [list net_compare $net_order] $low]
-        set high [lsort -command [list net_compare $net_order] $high]
-        set k 0
-        foreach net $low {
-            dict set busx $column/low/$net [expr {$left + $bus_margin + $k * $bus_pitch}]
-            incr k
-        }
-        set k 0
-        foreach net $high {
-            dict set busx $column/high/$net [expr {$left + $length - $bus_margin - $k * $bus_pitch}]
-            incr k
-        }
-        set room [expr {$length - 2 * $bus_margin - $bus_pitch * ([llength $low] + [llength $high] - 1)}]
-        if {$room < -1e-9} {
-            fail "$name gate $column is $length um long, too short for the buses of [concat $low $high]"
-        }
+    dict for {column nets} $short {
+        fail "$name gate $column is $length um long, too short for the buses of $nets"
     }
 
     set spans [dict create]
@@ -340,8 +371,92 @@ proc draw_array {name type positions rail gate width length x0 y0} {
         gate_to [expr {$last_gate - 0.05}] dummies $dummies]
 }
 
+# Bus positions {column/side/net x} of the islands' nets, stubs from the
+# left slot of a gate taking its low side, and the gates too short for
+# their buses as {column nets}.
+proc place_buses {islands lefts length signal} {
+    global bus_pitch net_order
+    set wanted [dict create]
+    foreach entry $islands {
+        lassign $entry net xc yc column side
+        set key $column/[expr {$side eq "right" ? "low" : "high"}]
+        if {![dict exists $wanted $key] || $net ni [dict get $wanted $key]} {
+            dict lappend wanted $key $net
+        }
+    }
+    set busx [dict create]
+    set short [dict create]
+    for {set column 0} {$column < [llength $lefts]} {incr column} {
+        set left [lindex $lefts $column]
+        set low_nets {}
+        set high_nets {}
+        foreach side {low high} {
+            if {[dict exists $wanted $column/$side]} {
+                set ${side}_nets [lsort -command [list net_compare $net_order] [dict get $wanted $column/$side]]
+            }
+        }
+        foreach gap [signal_gaps] {
+            set low [bus_offsets $low_nets $signal $gap]
+            set high [bus_offsets $high_nets $signal $gap]
+            set room [expr {$length - [innermost $low] - [innermost $high] - $bus_pitch}]
+            if {$room > -1e-9} break
+        }
+        if {$room < -1e-9} {
+            dict set short $column [concat $low_nets $high_nets]
+        }
+        dict for {net offset} $low {
+            dict set busx $column/low/$net [expr {$left + $offset}]
+        }
+        dict for {net offset} $high {
+            dict set busx $column/high/$net [expr {$left + $length - $offset}]
+        }
+    }
+    return [list $busx $short]
+}
+
 proc net_compare {order one two} {
     return [expr {[lsearch $order $one] - [lsearch $order $two]}]
+}
+
+# Offsets from the gate edge of the buses of one side, signal nets first.
+proc bus_offsets {nets signal gap} {
+    global bus_margin bus_pitch signal_margin
+    set offsets [dict create]
+    set next $bus_margin
+    foreach net $nets {
+        if {$net in $signal} {
+            set offset [expr {$signal_margin + [dict size $offsets] * $bus_pitch}]
+            dict set offsets $net $offset
+            set next [expr {max($bus_margin, $offset + $gap)}]
+        }
+    }
+    foreach net $nets {
+        if {$net ni $signal} {
+            dict set offsets $net $next
+            set next [expr {$next + $bus_pitch}]
+        }
+    }
+    return $offsets
+}
+
+# A short gate takes a narrower signal gap, down to the bus pitch.
+proc signal_gaps {} {
+    global signal_gap bus_pitch
+    set gaps {}
+    for {set gap $signal_gap} {$gap > $bus_pitch + 1e-9} {set gap [expr {$gap - 0.25}]} {
+        lappend gaps $gap
+    }
+    return [lappend gaps $bus_pitch]
+}
+
+# Offset of the bus furthest from the edge; an empty side leaves the
+# margin that the other side's buses must keep.
+proc innermost {offsets} {
+    global bus_margin bus_pitch
+    if {[dict size $offsets] == 0} {
+        return [expr {$bus_margin - $bus_pitch}]
+    }
+    return [tcl::mathfunc::max {*}[dict values $offsets]]
 }
 
 proc buses_of {array net} {
@@ -495,19 +610,22 @@ for {set k 0} {$k < $diode_fingers} {incr k} {
 # FLOORPLAN
 # From the bottom: the substrate tap, the NMOS array with its gate row
 # below it, the channel with the n-well tap and the PMOS gate row, the
-# PMOS array and the top tap. The switches, inverters and the diode take
-# a column on the right.
+# PMOS array and the top tap. The switches, inverters, the diode and the
+# CS hold take a column on the right.
 set y0_n [expr {$tap_width + 0.2 + $gate_poly}]
 set nheight [dict get $nplan height]
 set pheight [dict get $pplan height]
-set ytop_n [expr {$y0_n + $nheight}]
+# MHN of the hold lies in a row of its own under the inverters, which a
+# single thin NMOS row would not leave room for.
+set yhold_n [expr {$tap_width + 0.3}]
+set ytop_n [expr {max($y0_n + $nheight, $yhold_n + 1.45)}]
 set ywell [expr {$ytop_n + 0.34}]
 set ytap_c [expr {$ywell + 0.18}]
 set y0_p [expr {$ytap_c + $tap_width + 0.15 + $gate_poly}]
 set ytop_p [expr {$y0_p + $pheight}]
 
 # ARRAYS
-set parray [draw_array PMOS pfet [dict get $pplan positions] VDD PC $pwidth $plength 0 $y0_p]
+set parray [draw_array PMOS pfet [dict get $pplan positions] VDD PC $pwidth $plength 0 $y0_p {CS}]
 set narray [draw_array NMOS nfet [dict get $nplan positions] VSS IREF $nwidth $nlength 0 $y0_n]
 set xarrays [expr {max([dict get $parray x1], [dict get $narray x1])}]
 puts "Centroids from each array's centre (x, y um):"
@@ -608,20 +726,28 @@ set own_tap [expr {$ytap_t > $ytap_a + 1e-9}]
 set ywell_top [expr {$ytap_t + $tap_width + 0.18}]
 
 # METAL3 LINES
-# PMOS nets cross the array on metal3 to the side column; PBIAS and the
-# NMOS side of PC cross the NMOS array.
+# The switch nodes cross the PMOS array on metal3 to the side column;
+# PBIAS and the NMOS side of PC cross the NMOS array.
 set ytrack [expr {$y0_p + 0.4}]
-foreach net {CS S4 S3 S2 S1 S0} {
+foreach net {S4 S3 S2 S1 S0} {
     dict set tracks $net $ytrack
     set ytrack [expr {$ytrack + $track_pitch}]
 }
 dict set ntracks PBIAS [expr {$y0_n + 0.19}]
 dict set ntracks PC [expr {$y0_n + 0.19 + $track_pitch}]
 
-# PMOS buses: PC down to the gate row, VDD up to the top tap, the rest to
-# their lines
+# CS LINE
+# CS leaves the array on metal4 over the tap above it, where no mirror
+# gate lies below, and drops to the hold switch at the right edge.
 set ptap_mid [expr {$ytap_t + $tap_width / 2.0}]
 set atap_mid [expr {$ytap_a + $tap_width / 2.0}]
+set ycs $atap_mid
+# Where the array has a tap of its own, a metal2 strap joins its VDD buses
+# on the tap, so the CS buses end below it.
+set ycs_via [expr {$own_tap ? $atap_mid - 0.5 : $ycs}]
+
+# PMOS buses: PC down to the gate row, VDD and CS up to the top tap, the
+# rest to their lines
 set ygate_p [dict get $parray ygate]
 foreach bus [dict get $parray buses] {
     lassign $bus net x low high column
@@ -638,6 +764,13 @@ foreach bus [dict get $parray buses] {
             }
             draw_bus $bus $heights
             via1 $x $atap_mid
+        }
+        CS {
+            draw_bus $bus [list $ycs_via]
+            via2 $x $ycs_via
+            via3 $x $ycs_via
+            rect m4 [expr {$x - 0.17}] $ycs_via [expr {$x + 0.17}] $ycs
+            lappend cs_xs $x
         }
         default {
             draw_bus $bus [list [dict get $tracks $net]]
@@ -717,6 +850,99 @@ foreach {array lines} [list $parray $tracks $narray $ntracks] {
     }
 }
 
+# CS HOLD
+# MHN (IREF) holds R low until MHR (PC) lifts it, XIH turns R into H,
+# and MHC holds CS at VSS while H is high. The devices take the fixed
+# sizes of the schematic, not the sizes file. MHN lies across the
+# substrate under the inverters, XIH stands beside them, MHR beside XIH
+# over the well edge, and MHC under the CS drop at the right edge. R
+# climbs a metal1 column from the left end of MHN and crosses to MHR on
+# metal2; H runs on metal1 between the wells.
+set mhn_length 8
+set xhold [expr {$xs + 5 * $inverter_pitch}] ;# left end of MHN
+set xhold_end [expr {$xhold + $mhn_length + 0.58}]
+set xr_col [expr {$xhold + 0.145}]           ;# R column, MHN contact
+set xh [expr {$xr_col + 0.62}]               ;# XIH
+set xr [expr {max($xh + 1.175, [dict get $linex VDD] + 0.45)}] ;# MHR
+set ypc_hold [expr {$yip + 0.755}]           ;# MHR gate contact and PC line
+set xcs $xdiode_vdd                          ;# CS drop, MHC drain
+set xm [expr {$xcs - 0.395}]                 ;# MHC
+set xi [expr {[dict get $linex PBIAS] + 0.85}] ;# MHN gate contact
+set yi [expr {$yhold_n + 0.79}]
+set yiref [expr {$tap_width + 0.19}]         ;# IREF line on metal4
+
+device MHN nfet 0.42 $mhn_length [expr {($xhold + $xhold_end) / 2.0}] [expr {$yhold_n + 0.21}]
+device XIH_M1 nfet 0.42 0.15 $xh [expr {$yin + 0.21}]
+device XIH_M2 pfet 0.84 0.15 $xh [expr {$yip + 0.42}]
+device MHR pfet 0.42 0.5 $xr [expr {$yip + 0.21}]
+device MHC nfet 0.42 0.5 $xm [expr {$yin + 0.21}]
+# The kit's wells of XIH and MHR reach below the cell's n-well; one
+# rectangle closes the notch between them.
+rect nwell [expr {$xh - 0.545}] [expr {$yip - 0.31}] [expr {$xr + 0.72}] $ywell
+
+# gates
+rect poly [expr {$xh - 0.075}] [expr {$yin + 0.42}] [expr {$xh + 0.075}] $yip
+rect poly $xr_col [expr {$ygc - 0.085}] [expr {$xh + 0.075}] [expr {$ygc + 0.085}]
+polycontact $xr_col $ygc
+rect poly [expr {$xm - 0.135}] [expr {$yin + 0.42}] [expr {$xm + 0.135}] $ygc
+polycontact $xm $ygc
+rect poly [expr {$xr - 0.135}] [expr {$yip + 0.42}] [expr {$xr + 0.135}] $ypc_hold
+polycontact $xr $ypc_hold
+rect poly [expr {$xi - 0.135}] [expr {$yhold_n + 0.42}] [expr {$xi + 0.135}] $yi
+polycontact $xi $yi
+
+# VSS straps to the substrate tap, VDD to the inverter strap and line
+foreach {x y} [list [expr {$xh - 0.22}] $yin [expr {$xm - 0.395}] $yin \
+        [expr {$xhold_end - 0.145}] $yhold_n] {
+    rect m1 [expr {$x - 0.115}] [expr {$tap_width - 0.04}] [expr {$x + 0.115}] [expr {$y + 0.21}]
+}
+via1 [expr {$xh - 0.22}] [expr {$yip + 0.42}]
+via1 [dict get $linex VDD] [expr {$yip + 0.25}]
+dict lappend line_points VDD [expr {$yip + 0.25}]
+rect m1 [expr {[dict get $linex VDD] - 0.18}] [expr {$yip + 0.12}] \
+    [expr {$xr - 0.28}] [expr {$yip + 0.38}]
+
+# R
+rect m1 [expr {$xr_col - 0.115}] [expr {$yhold_n + 0.21}] [expr {$xr_col + 0.115}] $ygc
+via1 $xr_col $ygc
+set xr_drain [expr {$xr + 0.395}]
+via1 $xr_drain [expr {$yip + 0.105}]
+rect m2 [expr {$xr_col - 0.13}] [expr {$ygc - 0.14}] [expr {$xr_drain + 0.14}] [expr {$ygc + 0.14}]
+rect m2 [expr {$xr_drain - 0.14}] [expr {$ygc - 0.14}] [expr {$xr_drain + 0.14}] [expr {$yip + 0.285}]
+
+# H
+rect m1 [expr {$xh + 0.12}] [expr {$yin + 0.21}] [expr {$xh + 0.32}] [expr {$yip + 0.42}]
+rect m1 [expr {$xh + 0.12}] [expr {$ygc - 0.1}] $xm [expr {$ygc + 0.1}]
+
+# IREF from the end of the NMOS gate row on metal4
+set xiref [expr {[dict get $narray gate_to] - 0.2}]
+via1 $xiref $ygate_n
+rect m2 [expr {$xiref - 0.14}] [expr {$yiref - 0.19}] [expr {$xiref + 0.14}] [expr {$ygate_n + 0.18}]
+via2 $xiref $yiref
+via3 $xiref $yiref x
+rect m4 [expr {$xiref - 0.17}] [expr {$yiref - 0.15}] [expr {$xi + 0.15}] [expr {$yiref + 0.15}]
+rect m4 [expr {$xi - 0.15}] [expr {$yiref - 0.15}] [expr {$xi + 0.15}] [expr {$yi + 0.17}]
+via1 $xi $yi
+via2 $xi $yi
+via3 $xi $yi x
+
+# PC from the end of the PMOS gate row on metal3
+set xpc [expr {[dict get $parray gate_to] - 0.2}]
+via1 $xpc $ygate_p
+rect m2 [expr {$xpc - 0.14}] [expr {$ygate_p - 0.18}] [expr {$xpc + 0.14}] [expr {$ypc_hold + 0.19}]
+via2 $xpc $ypc_hold
+rect m3 [expr {$xpc - 0.19}] [expr {$ypc_hold - 0.19}] [expr {$xr + 0.19}] [expr {$ypc_hold + 0.19}]
+via1 $xr $ypc_hold
+via2 $xr $ypc_hold
+
+# CS on metal4 from the array to the drain of MHC
+set xcs_from [expr {[tcl::mathfunc::min {*}$cs_xs] - 0.17}]
+rect m4 $xcs_from [expr {$ycs - 0.15}] [expr {$xcs + 0.15}] [expr {$ycs + 0.15}]
+rect m4 [expr {$xcs - 0.15}] [expr {$yin + 0.04}] [expr {$xcs + 0.15}] [expr {$ycs + 0.15}]
+via1 $xcs [expr {$yin + 0.21}]
+via2 $xcs [expr {$yin + 0.21}]
+via3 $xcs [expr {$yin + 0.21}]
+
 # side column lines
 dict lappend line_points PBIAS [dict get $ntracks PBIAS]
 dict lappend line_points VDD [expr {$yip + 0.42}] $ptap_mid
@@ -741,7 +967,7 @@ via2 [dict get $linex PBIAS] [dict get $ntracks PBIAS]
 
 # WELLS AND TAPS
 set xleft -0.6
-set xright [expr {$xside_end + 0.3}]
+set xright [expr {max($xside_end, $xhold_end) + 0.3}]
 rect nwell [expr {$xleft}] $ywell $xright $ywell_top
 tapstrip nsd nsc [expr {$xleft + 0.18}] $ytap_t [expr {$xright - 0.18}] [expr {$ytap_t + $tap_width}]
 tapstrip nsd nsc [expr {$xleft + 0.18}] $ytap_c [expr {$xs - 0.35}] [expr {$ytap_c + $tap_width}]
@@ -763,7 +989,7 @@ port_label VDD m1 [expr {($xleft + $xright) / 2.0}] $ptap_mid $index
 port_label VSS m1 [expr {($xleft + $xright) / 2.0}] $ntap_mid [incr index]
 port_label IREF m1 [expr {[dict get $narray gate_from] + 0.3}] $ygate_n [incr index]
 port_label PBIAS m3 [expr {[dict get $track_from PBIAS] + 0.3}] [dict get $ntracks PBIAS] [incr index]
-port_label CS m3 [expr {[dict get $track_from CS] + 0.3}] [dict get $tracks CS] [incr index]
+port_label CS m4 [expr {$xcs_from + 0.3}] $ycs [incr index]
 foreach bit {4 3 2 1 0} {
     lassign [dict get $inverter_gates T$bit] x y
     port_label T$bit m1 $x $y [incr index]

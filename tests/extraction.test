@@ -133,7 +133,7 @@ proc committed_sizes {} {
     return [squirl::schematic::read_sizes [file join $::repository design latch_osc.sizes.tcl]]
 }
 
-test layout-4.1 {bias_trim draws the dummies that squirl apply writes and matches its schematic, at two sizings} -body {
+test layout-4.1 {bias_trim draws the dummies that squirl apply writes and matches its schematic, at two sizings, where a short gate sends its CS islands right} -body {
     set fewer [committed_sizes]
     dict set fewer pmirror {w 0.5 l 3 units {MPC 41 MC0 97 ML0 1 ML1 2 ML2 4 ML3 8 ML4 16}}
     dict set fewer nmirror {w 1 l 5 units {MNR 3 MN1 9 MN2 5}}
@@ -144,12 +144,12 @@ test layout-4.1 {bias_trim draws the dummies that squirl apply writes and matche
         set counts [squirl::schematic::dummy_counts $sizes]
         lappend result [regexp "PMOS array: \[^\n\]*, [dict get $counts MDP] dummies" $log] \
             [regexp "NMOS array: \[^\n\]*, [dict get $counts MDN] dummies" $log] \
-            [regexp {Magic DRC count: 0\n} $log]
+            [regexp {Magic DRC count: 0\n} $log] [regexp {PMOS gate \d+ has no room for CS} $log]
         squirl::layout::run $folder extract.log signoff extract signoff/extract.toml bias_trim
         lappend result [file exists [file join $folder build extracted bias_trim.spice]]
     }
     set result
-} -result {1 1 1 1 1 1 1 1}
+} -result {1 1 1 0 1 1 1 1 1 1}
 
 test layout-4.2 {bias_trim fails plainly on gates just too short and on legs past the base device} -body {
     set short [committed_sizes]
@@ -171,5 +171,22 @@ test layout-4.3 {bias_trim fails plainly on a sizes file that does not parse} -b
     squirl::layout::run $folder magic.log magic -dnull -noconsole -rcfile $rcfile \
         [file join $::repository layout bias_trim.tcl]
 } -returnCodes error -match glob -result {*magic failed*bias_trim: can't read*}
+
+test layout-4.4 {the CS hold fits beside a single NMOS row just too low for it, which raises the well edge} -body {
+    set result {}
+    set heights {}
+    foreach name {thin wide} w {1.06 1.07} {
+        set sizes [committed_sizes]
+        dict set sizes nmirror [list w $w l 5 units {MNR 1 MN1 2 MN2 1}]
+        set folder [bias_trim_build bias_trim_$name $sizes]
+        set log [read_file [file join $folder magic.log]]
+        regexp {Cell bounding box \S+ x (\S+) um} $log -> height
+        lappend result [regexp {NMOS array: 1 rows} $log] [regexp {Magic DRC count: 0\n} $log]
+        squirl::layout::run $folder extract.log signoff extract signoff/extract.toml bias_trim
+        lappend result [file exists [file join $folder build extracted bias_trim.spice]]
+        lappend heights $height
+    }
+    lappend result [expr {abs([lindex $heights 1] - [lindex $heights 0] - 0.005) < 1e-6}]
+} -result {1 1 1 1 1 1 1}
 
 cleanupTests

@@ -47,6 +47,19 @@ unit fingers with a dummy finger at each end of every row, and
 `layout/bias_trim_plan.tcl` plans those rows for both the generator and
 `make apply`, which writes the dummies into the schematic as `MDP` and
 `MDN`.
+
+Every wire of CS over the PMOS array lies over the mirror gate PC. The CS
+islands therefore connect over the gate on their left, while the PC
+islands of the same slot connect over the gate on their right, and a CS
+bus runs next to the gate edge, 2 um from any other bus. CS leaves the
+array on metal4 over the tap above it and drops at the right edge to the
+hold, which sits in the side column beside the trim inverters.
+`signoff extract signoff/latch_osc.toml bias_trim` gives 33.5 fF of
+wiring on CS, 16.5 fF of it to PC (the sum of the capacitors on CS in
+`build/extracted/bias_trim.spice`). The layout before the hold, with CS
+on metal3 along the bottom of the array, gave 47.3 fF, 29.5 fF of it to
+PC, against its own schematic.
+
 Every sizing run draws and extracts `osc_core` at the sizes it tries, so the
 model terms come from the layout view (`osc_core` extracted, `bias_trim`
 and `div2` still schematic). `doc/sizing.md` gives the model, the passes of
