@@ -71,7 +71,7 @@ $(DRAWN:%=$(BUILD)/extracted/%.spice): $(BUILD)/extracted/%.spice: $(BUILD)/layo
 	@test -s $@
 
 $(MIXED): $(BUILD)/netlist/latch_osc.spice $(DRAWN:%=$(BUILD)/extracted/%.spice)
-	$(SQUIRL) splice --merge bias_trim $^ $@
+	$(SQUIRL) splice $(if $(filter bias_trim,$(DRAWN)),--merge bias_trim) $^ $@
 
 .PHONY: mixed
 mixed: $(MIXED)
