@@ -135,46 +135,47 @@ failing figures (frequency 0, code -1) when the clock stops.
 ## Results
 
 Figures of `signoff run signoff/latch_osc.toml` on the sizes of this
-commit (signoff 1.6c, run on 8 cores). `latch_osc` is not laid out, so the
-rows are judged on `build/mixed/latch_osc.spice`, its schematic with
-`osc_core` extracted from its layout (capacitance only). The report calls
-that view the schematic, and every row below stands on `signoff/pending`
-until the whole block is laid out and extracted.
+commit (signoff 1.6c, run on 8 cores beside the own tests). `latch_osc` is
+not laid out, so the rows are judged on `build/mixed/latch_osc.spice`, its
+schematic with `osc_core`, `bias_trim` and `div2` extracted from their
+layouts (capacitance only). The report calls that view the schematic, and
+every row below stands on `signoff/pending` until the whole block is laid
+out and extracted.
 
 | check or row | result |
 |---|---|
 | drc, lvs, pex of `osc_core` | pass, 781.8 um2, 129.2 fF of wiring |
-| a) frequency at tt, 27 C, 1.8 V | 9.997 MHz (searched code 13) |
-| b) spread, each corner's own code, -40 to 125 C, 1.62 to 1.98 V | 9.784 to 10.207 MHz, the lowest at sf, -40 C, 1.62 V |
-| c) supply current at tt, 1.8 V | 31.4 uA |
-| d) duty cycle | 49.9 to 50.2% |
+| drc, lvs, pex of `bias_trim` | pass, 3332.1 um2, 720.4 fF of wiring |
+| drc, lvs, pex of `div2` | pass, 117.0 um2, 37.3 fF of wiring |
+| a) frequency at tt, 27 C, 1.8 V | 10.010 MHz (searched code 14) |
+| b) spread, each corner's own code, -40 to 125 C, 1.62 to 1.98 V | 9.838 to 10.227 MHz, the highest at fs, 125 C, 1.98 V |
+| c) supply current at tt, 1.8 V | 32.8 uA |
+| d) duty cycle | 49.9 to 50.0% |
 | e) yield at ss, 1.62 V, own code | 40 of 40 samples |
-| f) area | not measured, block not laid out; `make mirror-area` gives 3252 um2 for the 278 mirror fingers of the present sizing, so it cannot meet 3000 um2, and no sizing of this topology holds `bias_trim` at 1000 um2 with `sigma_tt` at 1% (Sizing the latch oscillator, Mirror area) |
-| `sigma_tt` (our own) | 0.85% in 24 samples at tt, code 14 fixed |
+| f) area | not measured, block not laid out; the three cells draw 4230.9 um2 before rings and wiring, and no mirror sizing holds `bias_trim` at 1000 um2 with `sigma_tt` at 1% (`doc/sizing.md`, section Mirror area) |
+| `sigma_tt` (our own) | 0.78% in 24 samples at tt, code 14 fixed |
 | `trim_fast`, `trim_slow` (our own) | 8 of 8 samples each; the runs without mismatch at 2.1704 and 1.8351 uA also trim |
-| TC at tt (stretch) | 38.6 ppm/C |
-| spread to 150 C (stretch) | missed: 10.396 MHz at fs, 150 C, 1.8 V (limit 10.2), 8 of 60 points outside |
-| start-up time (stretch) | 0.027 to 0.028 us |
+| `cs_low`, `cs_high` (our own) | lowest CS -0.0042 V (fs), highest CS above the supply 0 V, at the six corners |
+| TC at tt (stretch) | 43.8 ppm/C |
+| spread to 150 C (stretch) | missed: 10.405 MHz at fs, 150 C, 1.8 V (limit 10.2), 8 of 60 points outside |
+| start-up time (stretch) | 0.028 to 0.029 us |
 | power-up with EN high, release of both-low (our own rows) | 1 at all six corners |
 
 | fault | result |
 |---|---|
-| `half_timing_cap` | caught: 13.57 MHz at tt with the best code |
-| `double_comparison_w` | caught: 3 of 45 points outside row b, the lowest 9.652 MHz at sf, -40 C, 1.62 V |
-| `trim_bit4_on` | caught: 10.22 MHz at tt with the best code; the typical best code is 13 |
+| `half_timing_cap` | caught: 13.46 MHz at tt with the best code |
+| `double_comparison_w` | caught: 4 of 45 points outside row b, the lowest 9.689 MHz at ss, -40 C, 1.62 V |
+| `trim_bit4_on` | caught: 10.22 MHz at tt with the best code; the typical best code is 14. The short is planted in the schematic of `bias_trim`, so this fault runs with `bias_trim` as its patched schematic and the other two cells extracted |
 | `double_model_cap` | caught: `squirl check` fails on the patched copy and passes on a clean one |
 
-A whole run on 6 cores, with every search starting from the typical code
-and the low-voltage bench's datasheet search left to `make yield500`, took
-10.6 min of wall time and 41 min of CPU, and `signoff run --only faults`
-(which runs the rows of the clean copy again) 18.3 min and 56 min of CPU.
-`squirl times` gave the wall time of each point of the whole run, which
-bounds its CPU time: a `clock` point 16.1 s on average (23 s at most), a
-`fixed` sample 5.1 s, a `lowv` sample 14.6 s, a `trim` point 16.3 s, a
-`startup` point 29.7 s, the `tempco` point 28 s. The figures and the fault
-results above are the same in both runs.
+This run took 15.6 min of wall time and 59 min of CPU on 8 cores shared
+with the own tests, 9.3 min of it in the faults. `squirl times` gave a
+mean wall time of 24.5 s for a `clock` point, 5.8 s for a `fixed` sample,
+18.4 s for a `lowv` sample, 18.3 s for a `trim` point and 35.3 s for a
+`startup` point, slowed by the tests beside it.
 
-`.ci/run` on a clean clone of an earlier commit with these sizes, pinned to 2
+`.ci/run` on a clean clone of an earlier commit with these sizes (before
+`bias_trim` and `div2` were drawn), pinned to 2
 cores with an empty HOME, passed in 51.7 min: 20.1 min for the install,
 the build and the own tests, and 31.5 min for `signoff run` (15.3 min of
 rows, 16.2 min of faults, 50 min of CPU). One clock point at tt took 12.8 s

@@ -21,11 +21,12 @@ block netlist of the run is the schematic of `latch_osc` with that
 extraction in place of the schematic `osc_core`. `bias_trim` and `div2`
 enter these runs as schematics. Both are now laid out, and the sign-off
 simulates them extracted, but the sizes of this commit were chosen before
-`bias_trim` was drawn. Its extraction adds wiring on CS (47 fF in the
-first layout, most of it to PC under the same metal), which slowed the
-clock at code 14 by 0.76%, about one trim step (10.072 to 9.996 MHz,
-`tb_fixed` at tt). The searching benches absorb it, but the centre that
-Squirl plans is one code low against the signed-off view until the sizing
+`bias_trim` was drawn. Its extraction adds wiring on CS (33.5 fF, 16.5 fF of
+it to PC), and with it the clock at code 14 runs 0.62% slower, about two
+thirds of a trim step (10.072 MHz with `osc_core` extracted alone, 10.010
+MHz with all three cells extracted, `tb_fixed` at tt through `squirl run`
+with `build/mixed/latch_osc.spice` included). The searching benches absorb it, but the centre that
+Squirl plans can sit one code low against the signed-off view until the sizing
 loop draws `bias_trim` as well. One layout and extraction takes about 4 s, so each comparison
 device and capacitor candidate of the sizing runs on its own drawn core.
 
