@@ -64,6 +64,8 @@ $(BUILD)/layout/bias_trim.gds: layout/bias_trim.tcl layout/bias_trim_plan.tcl $(
 # fingers of bias_trim one by one, which makes a bench point five times
 # slower, so its parallel fingers are merged into one device each.
 MIXED := $(BUILD)/mixed/latch_osc.spice
+SPACE := $(subst ,, )
+COMMA := ,
 DRAWN := osc_core div2 bias_trim
 
 $(DRAWN:%=$(BUILD)/extracted/%.spice): $(BUILD)/extracted/%.spice: $(BUILD)/layout/%.gds $(BUILD)/netlist/%.spice
@@ -132,9 +134,9 @@ core-extracted: netlist $(BUILD)/extracted/osc_core.spice
 # and saves the runs in doc/runs, which make datasheet reads together with
 # signoff's tables. Not run in CI.
 .PHONY: characterise jitter datasheet
-characterise: netlist $(BUILD)/extracted/osc_core.spice
+characterise: netlist $(DRAWN:%=$(BUILD)/extracted/%.spice)
 	TIMEFORMAT='squirl characterise: %R s real, %U s user'; \
-		time $(SQUIRL) characterise
+		time $(SQUIRL) characterise --core $(subst $(SPACE),$(COMMA),$(DRAWN:%=$(BUILD)/extracted/%.spice))
 
 jitter: netlist
 	TIMEFORMAT='squirl characterise, jitter: %R s real, %U s user'; \
@@ -171,6 +173,15 @@ trim-extremes: netlist mixed
 # The timed point shows the CPU time of one clock bench point against its
 # budget of 40 s. squirl times then gives the wall time of every point of
 # the sign-off run, which bounds each point's CPU time from above.
+# Tests that CI leaves out to end within 60 minutes on 2 cores: the
+# quadrature check of the mismatch shares at 24 samples, the frequency TC
+# across L, and the dead-clock runs of the three characterisation sweeps.
+.PHONY: test-long
+test-long: netlist layout mixed
+	tclsh tests/all.tcl -constraints longRun -file "bench_dead.test mismatch.test prediction.test" \
+		-match "dead-* mismatch-5.2 prediction-2.1"
+	tclsh tests/misses.tcl -constraints "listedMiss longRun" -file mismatch.test
+
 test: netlist layout mixed
 	tclsh tests/all.tcl
 	tclsh tests/misses.tcl

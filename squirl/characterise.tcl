@@ -332,16 +332,21 @@ namespace eval ::squirl::characterise {
     variable jitter_runs {jitter {{tt ss ff} 1} jitter_floor {tt 0}}
 }
 
-# A bench deck, with its osc_core replaced by the extraction in core where
-# one is given, as the sign-off run simulates it.
+# A bench deck, with each cell replaced by its extraction where core lists
+# extracted netlists (comma-separated), as the sign-off run simulates it.
+# The fingers of bias_trim are merged, as in make mixed.
 proc ::squirl::characterise::read_deck {folder deck {core ""}} {
     set text [::squirl::file_text [file join $folder $deck.spice] "squirl characterise"]
-    if {$core eq ""} {
-        return $text
+    foreach path [split $core ,] {
+        if {$path eq ""} continue
+        set extracted [::squirl::file_text $path "squirl characterise"]
+        set cell [::squirl::layout::extracted_cell $extracted $path]
+        if {$cell eq "bias_trim"} {
+            set extracted [::squirl::layout::merge_parallel $extracted]
+        }
+        set text [::squirl::layout::replace_subckt $text $cell $extracted]
     }
-    set extracted [::squirl::file_text $core "squirl characterise"]
-    ::squirl::layout::check_extracted $extracted $core
-    return [::squirl::layout::replace_subckt $text osc_core $extracted]
+    return $text
 }
 
 # Runs the chosen benches in one pool of workers and returns a dict of

@@ -15,6 +15,13 @@ set dead_expect {
     iref {freq_i1u9_mhz 0 freq_i2u0_mhz 0 freq_i2u1_mhz 0 code -1}
     trimcode {freq_c00_mhz 0 freq_c16_mhz 0 freq_c31_mhz 0}
 }
+# The three sweeps are own characterisation decks that no row reads, so
+# their dead runs go with the long tests.
+if {![testConstraint longRun]} {
+    dict unset dead_expect supply
+    dict unset dead_expect iref
+    dict unset dead_expect trimcode
+}
 set jobs {}
 dict for {bench figures} $dead_expect {
     set deck [hold_enable_low [read_file [file join $::repository build netlist tb_$bench.spice]]]

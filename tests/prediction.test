@@ -16,7 +16,7 @@ proc project_sizes {} {
 # one), and on the patched copy, where it must fail.
 
 # TC SIGN
-test prediction-2.1 {the frequency TC changes sign across the comparison device's L} -body {
+test prediction-2.1 {the frequency TC changes sign across the comparison device's L} -constraints longRun -body {
     set rows [squirl::size::tc_sweep [project_design] [project_sizes]]
     foreach row $rows {
         puts [format "W %s L %s: %.4f %.4f %.4f MHz, slope %.1f ppm/C" {*}$row]

@@ -86,6 +86,7 @@ SIGNOFF PASS is signed off.
 
     make          # netlists and layout from source, then signoff run
     make test     # Tcl tests, then signoff run and the open list
+    make test-long  # the tests that CI leaves out for time
 
 Squirl runs with `tclsh squirl/squirl.tcl COMMAND`, or through make:
 
@@ -174,16 +175,30 @@ mean wall time of 24.5 s for a `clock` point, 5.8 s for a `fixed` sample,
 18.4 s for a `lowv` sample, 18.3 s for a `trim` point and 35.3 s for a
 `startup` point, slowed by the tests beside it.
 
-`.ci/run` on a clean clone of an earlier commit with these sizes (before
-`bias_trim` and `div2` were drawn), pinned to 2
-cores with an empty HOME, passed in 51.7 min: 20.1 min for the install,
-the build and the own tests, and 31.5 min for `signoff run` (15.3 min of
-rows, 16.2 min of faults, 50 min of CPU). One clock point at tt took 12.8 s
-of CPU. `squirl times` gave a mean wall time of 14.2 s for a `clock` point,
-3.8 s for a `fixed` sample, 11.4 s for a `lowv` sample, 12.1 s for a `trim`
-point and 27.5 s for a `startup` point. The own tests take more than the
-5 min that the architecture gives them: the rerun of `squirl size`, the
-mismatch shares and the dead-clock benches take most of it.
+`.ci/run` on a clean clone of f54c0db, pinned to 2 cores with an empty
+HOME, took 63.8 min and 104 min of CPU, over the 60 min that CI allows:
+24.9 min for the install, the build and the own tests, and 38.9 min for
+`signoff run` (21.8 min of rows, 17.1 min of faults, 64 min of CPU). It
+then stopped at `squirl datasheet`, because the characterisation runs
+were older than the extracted `bias_trim`. `squirl times` gave a mean wall
+time of 19.8 s for a `clock` point, 5.3 s for a `fixed` sample, 16.6 s for
+a `lowv` sample, 19.4 s for a `trim` point and 32.7 s for a `startup`
+point, 40% more than with `osc_core` extracted alone (14.2, 3.8, 11.4,
+12.1 and 27.5 s). The extracted `div2` costs most of that: on `tb_fixed`
+at tt the points took 8.2 s of CPU with `osc_core` extracted alone, 9.2 s
+with `div2` as well, 8.6 s with the merged `bias_trim` as well and 9.8 s
+with all three.
+
+To end within 60 min, CI now leaves three groups of tests to
+`make test-long`: the quadrature check of the mismatch shares at 24
+samples (`mismatch-5.2`), the frequency TC across L (`prediction-2.1`,
+the same runs as `make tcsweep`), the listed miss of that check at 8
+samples (`mismatch-5.1`), and the dead-clock runs of the `supply`,
+`iref` and `trimcode` sweeps, which no row reads. Together they took
+about 14 CPU-min. Its tests passed (10 of 10) in a run just before
+this commit. Its listed miss (`mismatch-5.1`) was not run then. The dead-clock runs of the benches that rows read, the
+rerun of `squirl size` and the Pelgrom check of the mismatch shares stay
+in CI.
 
 `make predict` and `make check-prediction` on the committed sizes give:
 
@@ -288,7 +303,7 @@ rebuild it:
 
 | step | time on this machine |
 |---|---|
-| `make characterise` | 449 s of wall time, 2212 s of CPU, on 8 workers (2026-12-24 16:07 UTC) |
+| `make characterise` | 565 s of wall time, 2674 s of CPU, on 7 workers beside `make test-long` (2026-12-25 00:54 UTC), with `osc_core`, `bias_trim` and `div2` extracted |
 | `make yield500` | 48.3 min of wall time on 6 cores, 280 min of CPU |
 | `signoff run` | 10.6 min on 6 cores |
 | `make datasheet` | a few seconds, with gnuplot |

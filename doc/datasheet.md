@@ -17,23 +17,25 @@ latch_osc is a trimmed 10.0 MHz relaxation clock for SKY130 1.8 V devices. A tri
 
 ## Specification
 
-Figures of `signoff run signoff/latch_osc.toml` (signoff 1.6c, verdict OPEN, report of 2026-12-24 17:40 UTC). The block is not laid out whole yet, so every row is judged on the schematic of latch_osc with osc_core extracted from its layout, which the table calls the schematic.
+Figures of `signoff run signoff/latch_osc.toml` (signoff 1.6c, verdict OPEN, report of 2026-12-24 23:37 UTC). The block is not laid out whole yet, so every row is judged on the schematic of latch_osc with osc_core extracted from its layout, which the table calls the schematic.
 
 | Row | Limit | Figure | Unit | Where | Status |
 | --- | --- | --- | --- | --- | --- |
-| a) output frequency at tt, 27 C, 1.8 V with the best trim code | at least 9.9, at most 10.1 | 9.9971 | MHz | tt | met on the schematic |
-| b) output frequency with each corner's own code, -40 to 125 C, 1.62 to 1.98 V | at least 9.7, at most 10.3 | 9.7844 | MHz | sf temp=-40 vdd=1.62 | met on the schematic |
-| c) supply current at tt, 1.8 V, reference current included | at most 50 | 31.419 | uA | tt | met on the schematic |
-| d) output duty cycle | at least 45, at most 55 | 50.151 | % | fs temp=125 vdd=1.98 | met on the schematic |
+| a) output frequency at tt, 27 C, 1.8 V with the best trim code | at least 9.9, at most 10.1 | 10.01 | MHz | tt | met on the schematic |
+| b) output frequency with each corner's own code, -40 to 125 C, 1.62 to 1.98 V | at least 9.7, at most 10.3 | 10.227 | MHz | fs temp=125 vdd=1.98 | met on the schematic |
+| c) supply current at tt, 1.8 V, reference current included | at most 50 | 32.776 | uA | tt | met on the schematic |
+| d) output duty cycle | at least 45, at most 55 | 49.881 | % | sf temp=-40 vdd=1.98 | met on the schematic |
 | e) share of mismatch samples at ss, 1.62 V that trim to within 1% of 10 MHz | at least 0.95 | 1 |  | ss_1v62, mean of 40 samples | met on the schematic |
 | f) layout area of the whole block | at most 3000 |  | um2 |  | not measured |
-| frequency temperature coefficient at tt, 1.8 V, box method over -40 to 125 C | at most 100 | 38.56 | ppm/C | tt | met on the schematic (stretch) |
-| output frequency with each corner's own code, -40 to 150 C, 1.62 to 1.98 V | at least 9.8, at most 10.2 | 10.396 | MHz | fs temp=150 vdd=1.8 | missed on the schematic (stretch) |
-| time from enable to the first output period within 1% of the settled period | at most 2 | 0.028407 | us | ss_1v62 | met on the schematic (stretch) |
+| frequency temperature coefficient at tt, 1.8 V, box method over -40 to 125 C | at most 100 | 43.765 | ppm/C | tt | met on the schematic (stretch) |
+| output frequency with each corner's own code, -40 to 150 C, 1.62 to 1.98 V | at least 9.8, at most 10.2 | 10.405 | MHz | fs temp=150 vdd=1.8 | missed on the schematic (stretch) |
+| time from enable to the first output period within 1% of the settled period | at most 2 | 0.029297 | us | ss_1v62 | met on the schematic (stretch) |
 | Pierce amplifier negative resistance over the crystal's motional resistance | at least 5 |  |  |  | not measured (stretch) |
 | the clock reaches its settled period after a supply ramp with EN high | at least 1 | 1 |  | tt | met on the schematic (stretch) |
 | the clock leaves a forced both-low latch state with EN high | at least 1 | 1 |  | tt | met on the schematic (stretch) |
-| frequency sigma over mean at tt, 27 C, 1.8 V, code fixed at the typical code, no search | at most 0.01 | 0.0085194 |  | tt, sigma/mean of 24 samples | met on the schematic |
+| lowest CS voltage over the start-up cases (supply ramp with EN high, release from both low, EN start) | at least -0.3 | -0.0042272 | V | fs | met on the schematic |
+| highest CS voltage above the run's supply over the same start-up cases | at most 0.3 | 6.1494e-19 | V | tt | met on the schematic |
+| frequency sigma over mean at tt, 27 C, 1.8 V, code fixed at the typical code, no search | at most 0.01 | 0.0077856 |  | tt, sigma/mean of 24 samples | met on the schematic |
 | every mismatch sample at ff, 27 C, 1.8 V with IREF 2.1 uA trims to within 1% of 10 MHz | at least 1 | 1 |  | ff iref=2.1e-06 sample 1 | met on the schematic |
 | ff, 27 C, 1.8 V with IREF raised to 2.1 uA and by the 3-sigma spread trims to within 1% | at least 1 | 1 |  | ff iref=2.1704e-06 | met on the schematic (stretch) |
 | every mismatch sample at ss, 27 C, 1.62 V with IREF 1.9 uA trims to within 1% of 10 MHz | at least 1 | 1 |  | ss_1v62 iref=1.9e-06 sample 1 | met on the schematic |
@@ -72,21 +74,21 @@ CACE 2.13.0 on row b at the five corners, whose tt points come first (`make cace
 
 The bench decks fix the tt models, which a CACE template cannot swap, and the jitter bench needs Squirl to place its noise sources, so the driver makes every table but the specification.
 
-The Tcl driver's clock bench at tt gives 9.997059 MHz and signoff's row a 9.9970588653 MHz. They agree to the seven digits that ngspice prints.
+The Tcl driver's clock bench at tt gives 10.00996 MHz and signoff's row a 10.009957906 MHz. They agree to the seven digits that ngspice prints.
 
 ## Temperature
 
-Each corner is trimmed at 27 C and 1.8 V and runs with that code from -40 to 125 C. TC is the box coefficient over that range. Run: `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/extracted/osc_core.spice`, 2026-12-24 16:07 UTC.
+Each corner is trimmed at 27 C and 1.8 V and runs with that code from -40 to 125 C. TC is the box coefficient over that range. Run: `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/extracted/osc_core.spice,build/extracted/div2.spice,build/extracted/bias_trim.spice`, 2026-12-25 00:54 UTC.
 
 | Corner | Code | -40 C | 0 C | 27 C | 85 C | 125 C | TC ppm/C |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 13 | 9.995 | 10.011 | 9.997 | 9.948 | 9.971 | 38.6 |
-| ss | 17 | 10.019 | 10.035 | 10.017 | 9.965 | 9.948 | 52.7 |
-| ff | 10 | 10.038 | 10.054 | 10.034 | 10.018 | 10.150 | 79.8 |
-| sf | 11 | 9.945 | 9.979 | 9.973 | 9.927 | 9.925 | 32.9 |
-| fs | 14 | 9.972 | 9.983 | 9.982 | 10.040 | 10.198 | 137.5 |
+| tt | 14 | 10.014 | 10.030 | 10.010 | 9.957 | 9.982 | 43.8 |
+| ss | 18 | 10.035 | 10.043 | 10.032 | 9.971 | 9.952 | 54.7 |
+| ff | 10 | 9.985 | 9.994 | 9.974 | 9.956 | 10.085 | 78.6 |
+| sf | 12 | 9.980 | 10.008 | 10.002 | 9.956 | 9.943 | 39.3 |
+| fs | 15 | 10.009 | 10.014 | 10.011 | 10.072 | 10.226 | 131.3 |
 
-Over the five corners from -40 to 125 C the frequency stays within 9.925 MHz (sf, 125 C) and 10.198 MHz (fs, 125 C).
+Over the five corners from -40 to 125 C the frequency stays within 9.943 MHz (sf, 125 C) and 10.226 MHz (fs, 125 C).
 
 ![Frequency against temperature](datasheet/freq_temperature.png)
 
@@ -96,21 +98,21 @@ Each corner is trimmed to the code nearest 10.0 MHz at 27 C and 1.8 V and then r
 
 | Corner | Code | 1.62 V | 1.71 V | 1.80 V | 1.89 V | 1.98 V | % per 10% VDD |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 13 | 9.900 | 9.949 | 9.997 | 10.035 | 10.068 | +0.84 |
-| ss | 17 | 9.910 | 9.964 | 10.017 | 10.064 | 10.103 | +0.96 |
-| ff | 10 | 9.951 | 9.996 | 10.034 | 10.065 | 10.087 | +0.68 |
-| sf | 11 | 9.871 | 9.931 | 9.973 | 10.005 | 10.039 | +0.84 |
-| fs | 14 | 9.890 | 9.938 | 9.982 | 10.018 | 10.049 | +0.79 |
+| tt | 14 | 9.917 | 9.967 | 10.010 | 10.046 | 10.075 | +0.79 |
+| ss | 18 | 9.925 | 9.982 | 10.032 | 10.070 | 10.104 | +0.89 |
+| ff | 10 | 9.904 | 9.948 | 9.974 | 10.003 | 10.023 | +0.60 |
+| sf | 12 | 9.913 | 9.959 | 10.002 | 10.034 | 10.062 | +0.75 |
+| fs | 15 | 9.924 | 9.970 | 10.011 | 10.046 | 10.070 | +0.73 |
 
 Supply current (uA) at the same points:
 
 | Corner | 1.62 V | 1.71 V | 1.80 V | 1.89 V | 1.98 V |
 | --- | --- | --- | --- | --- | --- |
-| tt | 29.92 | 30.57 | 31.42 | 32.48 | 33.75 |
-| ss | 29.90 | 30.42 | 31.09 | 31.80 | 32.65 |
-| ff | 30.26 | 31.35 | 32.66 | 34.13 | 35.94 |
-| sf | 29.31 | 30.01 | 30.85 | 31.89 | 33.22 |
-| fs | 30.36 | 31.08 | 31.90 | 32.92 | 34.15 |
+| tt | 31.14 | 31.85 | 32.78 | 33.87 | 35.12 |
+| ss | 31.08 | 31.68 | 32.36 | 33.07 | 34.08 |
+| ff | 31.53 | 32.60 | 33.91 | 35.43 | 37.30 |
+| sf | 30.62 | 31.41 | 32.29 | 33.38 | 34.72 |
+| fs | 31.62 | 32.46 | 33.27 | 34.32 | 35.62 |
 
 ## Reference current
 
@@ -118,11 +120,11 @@ Each corner is trimmed at 27 C, 1.8 V and 2.0 uA and then runs with that code at
 
 | Corner | Code | 1.9 uA | 2.0 uA | 2.1 uA | % per 10% IREF |
 | --- | --- | --- | --- | --- | --- |
-| tt | 13 | 9.581 | 9.997 | 10.412 | +8.31 |
-| ss | 17 | 9.602 | 10.017 | 10.432 | +8.29 |
-| ff | 10 | 9.613 | 10.034 | 10.451 | +8.35 |
-| sf | 11 | 9.555 | 9.973 | 10.385 | +8.32 |
-| fs | 14 | 9.566 | 9.982 | 10.392 | +8.28 |
+| tt | 14 | 9.593 | 10.010 | 10.420 | +8.26 |
+| ss | 18 | 9.611 | 10.032 | 10.446 | +8.32 |
+| ff | 10 | 9.555 | 9.974 | 10.387 | +8.34 |
+| sf | 12 | 9.582 | 10.002 | 10.415 | +8.32 |
+| fs | 15 | 9.593 | 10.011 | 10.424 | +8.30 |
 
 ## Trim code
 
@@ -130,50 +132,50 @@ Every code runs at 27 C and 1.8 V. The best code is the running code nearest 10.
 
 | Corner | Best code | Search code | MHz at best | Mean step MHz | Largest step MHz | Smallest step MHz |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | 13 | 13 | 9.997 | 0.0750 | +0.0799 (3 to 4) | +0.0681 (26 to 27) |
-| ss | 17 | 17 | 10.017 | 0.0720 | +0.0821 (15 to 16) | +0.0622 (22 to 23) |
-| ff | 10 | 10 | 10.034 | 0.0780 | +0.0842 (0 to 1) | +0.0658 (27 to 28) |
-| sf | 11 | 11 | 9.973 | 0.0742 | +0.1216 (15 to 16) | +0.0572 (14 to 15) |
-| fs | 14 | 14 | 9.982 | 0.0762 | +0.0897 (4 to 5) | +0.0369 (15 to 16) |
+| tt | 14 | 14 | 10.010 | 0.0742 | +0.0787 (19 to 20) | +0.0687 (21 to 22) |
+| ss | 18 | 18 | 10.032 | 0.0715 | +0.0828 (3 to 4) | +0.0609 (18 to 19) |
+| ff | 10 | 10 | 9.974 | 0.0772 | +0.0888 (12 to 13) | +0.0591 (15 to 16) |
+| sf | 12 | 12 | 10.002 | 0.0733 | +0.1172 (15 to 16) | +0.0587 (18 to 19) |
+| fs | 15 | 15 | 10.011 | 0.0758 | +0.0902 (2 to 3) | +0.0356 (15 to 16) |
 
 Frequency (MHz) at each code:
 
 | Code | tt | ss | ff | sf | fs |
 | --- | --- | --- | --- | --- | --- |
-| 0 | 9.008 | 8.779 | 9.239 | 9.160 | 8.892 |
-| 1 | 9.086 | 8.849 | 9.323 | 9.226 | 8.981 |
-| 2 | 9.162 | 8.923 | 9.404 | 9.303 | 9.054 |
-| 3 | 9.238 | 8.993 | 9.484 | 9.366 | 9.144 |
-| 4 | 9.318 | 9.069 | 9.560 | 9.459 | 9.207 |
-| 5 | 9.391 | 9.142 | 9.641 | 9.520 | 9.297 |
-| 6 | 9.466 | 9.214 | 9.720 | 9.602 | 9.371 |
-| 7 | 9.543 | 9.286 | 9.804 | 9.665 | 9.460 |
-| 8 | 9.622 | 9.366 | 9.876 | 9.766 | 9.508 |
-| 9 | 9.697 | 9.442 | 9.958 | 9.831 | 9.598 |
-| 10 | 9.776 | 9.512 | 10.034 | 9.909 | 9.672 |
-| 11 | 9.845 | 9.586 | 10.118 | 9.973 | 9.759 |
-| 12 | 9.921 | 9.658 | 10.189 | 10.064 | 9.821 |
-| 13 | 9.997 | 9.726 | 10.268 | 10.126 | 9.909 |
-| 14 | 10.072 | 9.798 | 10.347 | 10.204 | 9.982 |
-| 15 | 10.145 | 9.866 | 10.430 | 10.262 | 10.069 |
-| 16 | 10.221 | 9.948 | 10.496 | 10.383 | 10.106 |
-| 17 | 10.300 | 10.017 | 10.578 | 10.444 | 10.190 |
-| 18 | 10.373 | 10.089 | 10.653 | 10.516 | 10.265 |
-| 19 | 10.444 | 10.161 | 10.737 | 10.584 | 10.354 |
-| 20 | 10.522 | 10.234 | 10.809 | 10.671 | 10.414 |
-| 21 | 10.594 | 10.305 | 10.887 | 10.736 | 10.501 |
-| 22 | 10.667 | 10.382 | 10.965 | 10.808 | 10.573 |
-| 23 | 10.744 | 10.444 | 11.048 | 10.870 | 10.661 |
-| 24 | 10.819 | 10.523 | 11.116 | 10.971 | 10.708 |
-| 25 | 10.892 | 10.589 | 11.193 | 11.031 | 10.794 |
-| 26 | 10.969 | 10.662 | 11.272 | 11.112 | 10.866 |
-| 27 | 11.037 | 10.737 | 11.355 | 11.173 | 10.952 |
-| 28 | 11.113 | 10.804 | 11.421 | 11.257 | 11.012 |
-| 29 | 11.183 | 10.871 | 11.504 | 11.329 | 11.099 |
-| 30 | 11.259 | 10.945 | 11.581 | 11.399 | 11.171 |
-| 31 | 11.333 | 11.013 | 11.658 | 11.459 | 11.255 |
+| 0 | 8.958 | 8.727 | 9.191 | 9.109 | 8.840 |
+| 1 | 9.032 | 8.798 | 9.268 | 9.173 | 8.930 |
+| 2 | 9.110 | 8.867 | 9.349 | 9.251 | 9.004 |
+| 3 | 9.186 | 8.936 | 9.433 | 9.319 | 9.094 |
+| 4 | 9.260 | 9.018 | 9.507 | 9.403 | 9.156 |
+| 5 | 9.332 | 9.087 | 9.587 | 9.469 | 9.243 |
+| 6 | 9.409 | 9.159 | 9.665 | 9.544 | 9.319 |
+| 7 | 9.483 | 9.232 | 9.747 | 9.609 | 9.405 |
+| 8 | 9.559 | 9.312 | 9.814 | 9.709 | 9.453 |
+| 9 | 9.636 | 9.382 | 9.899 | 9.772 | 9.540 |
+| 10 | 9.711 | 9.454 | 9.974 | 9.848 | 9.614 |
+| 11 | 9.784 | 9.527 | 10.060 | 9.913 | 9.702 |
+| 12 | 9.860 | 9.600 | 10.128 | 10.002 | 9.763 |
+| 13 | 9.932 | 9.669 | 10.217 | 10.068 | 9.848 |
+| 14 | 10.010 | 9.738 | 10.292 | 10.140 | 9.923 |
+| 15 | 10.084 | 9.805 | 10.369 | 10.203 | 10.011 |
+| 16 | 10.160 | 9.887 | 10.428 | 10.320 | 10.046 |
+| 17 | 10.235 | 9.959 | 10.510 | 10.382 | 10.132 |
+| 18 | 10.304 | 10.032 | 10.591 | 10.457 | 10.207 |
+| 19 | 10.380 | 10.092 | 10.667 | 10.515 | 10.292 |
+| 20 | 10.459 | 10.167 | 10.741 | 10.604 | 10.351 |
+| 21 | 10.532 | 10.240 | 10.828 | 10.670 | 10.437 |
+| 22 | 10.601 | 10.312 | 10.896 | 10.740 | 10.508 |
+| 23 | 10.677 | 10.377 | 10.977 | 10.804 | 10.595 |
+| 24 | 10.747 | 10.457 | 11.044 | 10.904 | 10.646 |
+| 25 | 10.823 | 10.521 | 11.126 | 10.966 | 10.727 |
+| 26 | 10.897 | 10.594 | 11.200 | 11.041 | 10.800 |
+| 27 | 10.968 | 10.662 | 11.277 | 11.104 | 10.884 |
+| 28 | 11.042 | 10.736 | 11.354 | 11.187 | 10.946 |
+| 29 | 11.117 | 10.801 | 11.428 | 11.252 | 11.030 |
+| 30 | 11.188 | 10.872 | 11.505 | 11.323 | 11.104 |
+| 31 | 11.259 | 10.943 | 11.585 | 11.383 | 11.189 |
 
-Runs: supply `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/extracted/osc_core.spice`, 2026-12-24 16:07 UTC, reference current `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/extracted/osc_core.spice`, 2026-12-24 16:07 UTC, trim code `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/extracted/osc_core.spice`, 2026-12-24 16:07 UTC.
+Runs: supply `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/extracted/osc_core.spice,build/extracted/div2.spice,build/extracted/bias_trim.spice`, 2026-12-25 00:54 UTC, reference current `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/extracted/osc_core.spice,build/extracted/div2.spice,build/extracted/bias_trim.spice`, 2026-12-25 00:54 UTC, trim code `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/extracted/osc_core.spice,build/extracted/div2.spice,build/extracted/bias_trim.spice`, 2026-12-25 00:54 UTC.
 
 ![Frequency against supply](datasheet/freq_supply.png)
 
@@ -181,17 +183,17 @@ Runs: supply `squirl characterise --benches clock,tempco,supply,iref,trimcodes,j
 
 ## Period jitter
 
-Each corner is trimmed at 27 C and 1.8 V and runs 200 CLK periods with noise sources sized from the `.noise` densities of the charging source and the comparison devices (seed 1). The hand figure is that of the charging source alone. Run: `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/extracted/osc_core.spice`, 2026-12-24 16:07 UTC.
+Each corner is trimmed at 27 C and 1.8 V and runs 200 CLK periods with noise sources sized from the `.noise` densities of the charging source and the comparison devices (seed 1). The hand figure is that of the charging source alone. Run: `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/extracted/osc_core.spice,build/extracted/div2.spice,build/extracted/bias_trim.spice`, 2026-12-25 00:54 UTC.
 
 | Corner | Code | MHz | rms period jitter ps | cycle-to-cycle ps | hand figure ps | shortest ns | longest ns |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 0 | 10.659 | 73.35 | 83.58 | 82.50 | 93.6119 | 93.9793 |
-| ss | 0 | 10.443 | 70.88 | 83.39 | 79.00 | 95.5697 | 95.9865 |
-| ff | 0 | 10.875 | 76.39 | 89.27 | 85.22 | 91.7353 | 92.1702 |
+| tt | 0 | 10.660 | 72.28 | 82.14 | 82.36 | 93.6147 | 93.9941 |
+| ss | 0 | 10.443 | 72.51 | 80.85 | 78.88 | 95.5813 | 96.0011 |
+| ff | 0 | 10.874 | 77.25 | 89.50 | 85.07 | 91.7457 | 92.2074 |
 
-The largest rms period jitter is 76.39 ps at ff, 0.083% of the period.
+The largest rms period jitter is 77.25 ps at ff, 0.084% of the period.
 
-With its sources silent the bench gives 7.19 ps rms at tt, its own numerical floor (run: `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/extracted/osc_core.spice`, 2026-12-24 16:07 UTC).
+With its sources silent the bench gives 7.34 ps rms at tt, its own numerical floor (run: `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/extracted/osc_core.spice,build/extracted/div2.spice,build/extracted/bias_trim.spice`, 2026-12-25 00:54 UTC).
 
 ![Period histogram](datasheet/jitter_histogram.png)
 
@@ -211,14 +213,14 @@ Mismatch samples at ss, 27 C, 1.62 V, each trimmed to its own best code as a tes
 
 | Run | Command | Date | Tool |
 | --- | --- | --- | --- |
-| signoff | `signoff run signoff/latch_osc.toml` | 2026-12-24 17:40 UTC | signoff 1.6c |
-| clock | `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/extracted/osc_core.spice` | 2026-12-24 16:07 UTC | Tcl driver (squirl characterise), plain ngspice, one thread a run, 8 workers |
-| tempco | `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/extracted/osc_core.spice` | 2026-12-24 16:07 UTC | Tcl driver (squirl characterise), plain ngspice, one thread a run, 8 workers |
-| supply | `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/extracted/osc_core.spice` | 2026-12-24 16:07 UTC | Tcl driver (squirl characterise), plain ngspice, one thread a run, 8 workers |
-| iref | `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/extracted/osc_core.spice` | 2026-12-24 16:07 UTC | Tcl driver (squirl characterise), plain ngspice, one thread a run, 8 workers |
-| trimcodes | `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/extracted/osc_core.spice` | 2026-12-24 16:07 UTC | Tcl driver (squirl characterise), plain ngspice, one thread a run, 8 workers |
-| jitter | `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/extracted/osc_core.spice` | 2026-12-24 16:07 UTC | Tcl driver (squirl characterise), plain ngspice, one thread a run, 8 workers |
-| jitter_floor | `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/extracted/osc_core.spice` | 2026-12-24 16:07 UTC | Tcl driver (squirl characterise), plain ngspice, one thread a run, 8 workers |
+| signoff | `signoff run signoff/latch_osc.toml` | 2026-12-24 23:37 UTC | signoff 1.6c |
+| clock | `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/extracted/osc_core.spice,build/extracted/div2.spice,build/extracted/bias_trim.spice` | 2026-12-25 00:54 UTC | Tcl driver (squirl characterise), plain ngspice, one thread a run, 7 workers |
+| tempco | `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/extracted/osc_core.spice,build/extracted/div2.spice,build/extracted/bias_trim.spice` | 2026-12-25 00:54 UTC | Tcl driver (squirl characterise), plain ngspice, one thread a run, 7 workers |
+| supply | `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/extracted/osc_core.spice,build/extracted/div2.spice,build/extracted/bias_trim.spice` | 2026-12-25 00:54 UTC | Tcl driver (squirl characterise), plain ngspice, one thread a run, 7 workers |
+| iref | `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/extracted/osc_core.spice,build/extracted/div2.spice,build/extracted/bias_trim.spice` | 2026-12-25 00:54 UTC | Tcl driver (squirl characterise), plain ngspice, one thread a run, 7 workers |
+| trimcodes | `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/extracted/osc_core.spice,build/extracted/div2.spice,build/extracted/bias_trim.spice` | 2026-12-25 00:54 UTC | Tcl driver (squirl characterise), plain ngspice, one thread a run, 7 workers |
+| jitter | `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/extracted/osc_core.spice,build/extracted/div2.spice,build/extracted/bias_trim.spice` | 2026-12-25 00:54 UTC | Tcl driver (squirl characterise), plain ngspice, one thread a run, 7 workers |
+| jitter_floor | `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/extracted/osc_core.spice,build/extracted/div2.spice,build/extracted/bias_trim.spice` | 2026-12-25 00:54 UTC | Tcl driver (squirl characterise), plain ngspice, one thread a run, 7 workers |
 | yield500 | `squirl yield build/signoff/latch_osc.sim.lowv/spec/lowv --samples 500` | 2026-12-24 17:27 UTC | signoff sim of the lowv bench, tallied by squirl yield |
 | cace-clock | `make cace-clock` | 2026-12-24 09:02 UTC | CACE 2.13.0 |
 | cace-spread | `make cace-spread` | 2026-12-24 09:01 UTC | CACE 2.13.0 |

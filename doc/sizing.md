@@ -277,7 +277,8 @@ MPC from an operating point, 5.856 mV um over the square root of its area):
 0.222% from the formula against 0.203% from 16 samples. The shares add in quadrature
 to the sigma with every group on within 25% at 24 samples (0.647% against
 0.571%). At 8 samples they do not (0.513% against 0.321%), and that case is
-kept as a listed miss in `tests/misses.txt`.
+kept as a listed miss in `tests/misses.txt`. Both quadrature cases run in
+`make test-long`, not in CI.
 
 ## Mirror area
 
@@ -429,7 +430,7 @@ the committed sizes stand as they are.
 comparison device's L swept, capacitors unchanged, each L drawn and
 extracted. The lengths stay within the 0.25 to 2 um that the generator
 draws. The prediction test holds the first slope positive and the last
-negative.
+negative. It runs in `make test-long`, not in CI.
 
 | W | L | f at -40 C | f at 27 C | f at 125 C | slope (ppm/C) |
 |---|---|---|---|---|---|

@@ -93,7 +93,8 @@ a dead clock prints failing figures:
 
 A negative figure fails a lone maximum in the sign-off tool, so the -1 of
 `tc_ppm` and `startup_us` fails those rows. `tests/bench_dead.test` runs
-each bench with EN held low and expects these figures. The CS figures of
+each bench with EN held low and expects these figures. CI runs the benches
+that rows read, and `make test-long` the three sweeps as well. The CS figures of
 the start-up bench measure a voltage, not the clock, so they keep their
 values with EN low. A failed CS measure leaves -99 V and 99 V, which fail
 both rows, and a deck without the node voids the run.
