@@ -337,16 +337,8 @@ namespace eval ::squirl::characterise {
 # The fingers of bias_trim are merged, as in make mixed.
 proc ::squirl::characterise::read_deck {folder deck {core ""}} {
     set text [::squirl::file_text [file join $folder $deck.spice] "squirl characterise"]
-    foreach path [split $core ,] {
-        if {$path eq ""} continue
-        set extracted [::squirl::file_text $path "squirl characterise"]
-        set cell [::squirl::layout::extracted_cell $extracted $path]
-        if {$cell eq "bias_trim"} {
-            set extracted [::squirl::layout::merge_parallel $extracted]
-        }
-        set text [::squirl::layout::replace_subckt $text $cell $extracted]
-    }
-    return $text
+    set paths [lsearch -all -inline -not -exact [split $core ,] {}]
+    return [::squirl::layout::splice $text $paths {bias_trim} 0]
 }
 
 # Runs the chosen benches in one pool of workers and returns a dict of

@@ -142,6 +142,32 @@ proc ::squirl::layout::replace_subckt {text cell definition} {
     return [join $lines \n]
 }
 
+# SPLICE
+# The netlist with each extracted cell in paths in place of its schematic,
+# the parallel fingers of the cells in merge joined first. With strict, a
+# cell in merge must be among them.
+proc ::squirl::layout::splice {text paths {merge {}} {strict 1}} {
+    set cells {}
+    foreach path $paths {
+        set extracted [::squirl::file_text $path "squirl splice"]
+        set cell [extracted_cell $extracted $path]
+        if {$cell in $cells} {
+            error "squirl splice: $cell is extracted twice"
+        }
+        lappend cells $cell
+        if {$cell in $merge} {
+            set extracted [merge_parallel $extracted]
+        }
+        set text [replace_subckt $text $cell $extracted]
+    }
+    foreach cell $merge {
+        if {$strict && $cell ni $cells} {
+            error "squirl splice: $cell is to be merged but no extraction of it is given"
+        }
+    }
+    return $text
+}
+
 # PARALLEL FINGERS
 # Fingers that an extraction lists one by one, with the same nets (drain
 # and source in either order), the same model, W and L, become one device

@@ -303,25 +303,8 @@ proc command_splice {arguments} {
     if {[llength $arguments] < 3} usage
     set netlist [lindex $arguments 0]
     set out [lindex $arguments end]
-    set text [squirl::file_text $netlist "squirl splice"]
-    set cells {}
-    foreach path [lrange $arguments 1 end-1] {
-        set extracted [squirl::file_text $path "squirl splice"]
-        set cell [squirl::layout::extracted_cell $extracted $path]
-        if {$cell in $cells} {
-            error "squirl splice: $cell is extracted twice"
-        }
-        lappend cells $cell
-        if {$cell in $merge} {
-            set extracted [squirl::layout::merge_parallel $extracted]
-        }
-        set text [squirl::layout::replace_subckt $text $cell $extracted]
-    }
-    foreach cell $merge {
-        if {$cell ni $cells} {
-            error "squirl splice: $cell is to be merged but no extraction of it is given"
-        }
-    }
+    set text [squirl::layout::splice [squirl::file_text $netlist "squirl splice"] \
+        [lrange $arguments 1 end-1] $merge]
     file mkdir [file dirname $out]
     set handle [open $out w]
     puts -nonewline $handle $text

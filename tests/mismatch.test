@@ -228,6 +228,8 @@ test mismatch-4.1 {the PMOS diode's share agrees with Pelgrom within 35%} -body 
 # every group on only by the samples' cross terms, which shrink as one over
 # the square root of the count. The 8-sample case misses (0.32% against
 # 0.51% in quadrature) and is listed in tests/misses.txt.
+# Left to make test-long, not run by CI: CI must end within 60 minutes
+# on 2 cores, and this check costs several CPU-minutes.
 test mismatch-5.1 {the shares add in quadrature to the total, 8 samples} -constraints {listedMiss longRun} -body {
     set result [squirl::mismatch::shares [project_design] [project_sizes] 8]
     set sum [squirl::mismatch::quadrature [dict values [dict get $result shares]]]
@@ -236,6 +238,8 @@ test mismatch-5.1 {the shares add in quadrature to the total, 8 samples} -constr
     expr {abs($sum / $total - 1.0) < 0.25}
 } -result 1
 
+# Left to make test-long, not run by CI: CI must end within 60 minutes
+# on 2 cores, and this check costs several CPU-minutes.
 test mismatch-5.2 {the shares add in quadrature to the total, 24 samples} -constraints longRun -body {
     set result [squirl::mismatch::shares [project_design] [project_sizes] 24]
     set sum [squirl::mismatch::quadrature [dict values [dict get $result shares]]]

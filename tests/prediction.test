@@ -16,6 +16,8 @@ proc project_sizes {} {
 # one), and on the patched copy, where it must fail.
 
 # TC SIGN
+# Left to make test-long, not run by CI: CI must end within 60 minutes
+# on 2 cores, and this check costs several CPU-minutes.
 test prediction-2.1 {the frequency TC changes sign across the comparison device's L} -constraints longRun -body {
     set rows [squirl::size::tc_sweep [project_design] [project_sizes]]
     foreach row $rows {
