@@ -37,7 +37,7 @@ $(BENCHES:%=$(BUILD)/netlist/%.spice): $(BUILD)/netlist/%.spice: $(SCHEMATICS)
 	@test -s $@
 
 # LAYOUT
-layout: $(BUILD)/layout/osc_core.gds $(BUILD)/layout/div2.gds $(BUILD)/layout/bias_trim.gds
+layout: $(BUILD)/layout/latch_osc.gds
 
 $(BUILD)/layout/osc_core.gds: layout/osc_core.tcl $(SIZES)
 	@mkdir -p $(@D)
@@ -54,6 +54,11 @@ $(BUILD)/layout/div2.gds: layout/div2.tcl $(BUILD)/layout/osc_core.gds
 $(BUILD)/layout/bias_trim.gds: layout/bias_trim.tcl layout/bias_trim_plan.tcl $(SIZES) $(BUILD)/layout/osc_core.gds
 	@mkdir -p $(@D)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/bias_trim.tcl
+	@test -s $@
+
+$(BUILD)/layout/latch_osc.gds: layout/latch_osc.tcl $(BUILD)/layout/osc_core.gds $(BUILD)/layout/div2.gds \
+		$(BUILD)/layout/bias_trim.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/latch_osc.tcl
 	@test -s $@
 
 # EXTRACTED CELLS
