@@ -353,7 +353,7 @@ do not fail CI.
 | folder | contents |
 |---|---|
 | `xschem/` | schematics, symbols, testbenches, and in `xschem/spice/` the control lines that the testbenches share |
-| `layout/` | Magic Tcl generators of `osc_core`, `div2` and `bias_trim`, the row plan of the `bias_trim` arrays, and the scripts that measure mirror fingers from the kit's generator |
+| `layout/` | Magic Tcl generators of `osc_core`, `div2` and `bias_trim`, the row plan of the `bias_trim` arrays, the scripts that measure mirror fingers from the kit's generator, and the guard ring check of the block's GDS (`check_guard_ring.py`) |
 | `squirl/` | the Tcl package: ngspice runner, sweeps, sizing, prediction, schematic writer, and the generated finger table |
 | `design/` | sizing targets (`latch_osc.design.tcl`) and the generated sizes |
 | `signoff/` | `latch_osc.toml`, the copied limits and the open list |

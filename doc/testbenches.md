@@ -333,6 +333,80 @@ At tt, CLK first rises 0.8 ns after the first CK edge that follows EN,
 netlist that signoff simulates for `latch_osc`, where `div2` is still its
 schematic.
 
+## Guard ring check
+
+`layout/check_guard_ring.py` reads a GDS of the block with the KLayout
+Python module and confirms its two guard rings on the flattened top cell:
+
+- a p-tap ring on VSS (tap under psdm, outside nwell) round every gate of
+  `latch_osc` (poly AND diff);
+- an n-well ring on VDD (tap under nsdm, inside nwell) round every PMOS gate
+  (poly AND diff AND nwell) of the instances of `bias_trim`.
+
+We run it as
+
+```
+${PYTHON_EXE:-python3} layout/check_guard_ring.py build/layout/latch_osc.gds [--top latch_osc] [--pmos-cell bias_trim]
+```
+
+The ring is the merged tap polygon with a hole that holds the most of its
+gates, and every one of them must lie strictly inside that hole (a gate
+touching the inner edge counts as outside). The met1 over the ring, cut to
+the ring's tap, must itself form a loop round the same gates. The ring
+width is the furthest the hole can be grown while it stays on the tap, and
+the centre line is the hole grown by half that width. The ring is split
+into one band per side of the centre line, cut along the corner bisectors,
+and each contact is projected onto the side of its band.
+
+A licon1 counts where it lies on the ring's tap under li1, and an mcon where
+it lies on the ring's tap under both li1 and met1. No stretch of the centre
+line may be longer than 2.0 um without a licon1, nor without an mcon,
+measured from contact edge to contact edge. The script prints these
+figures, one `name = value` line each, then `guard ring check: pass`, or a
+`guard ring check: FAIL: reason` line for each failure and exit status 1.
+
+| figure | meaning |
+|---|---|
+| `gates_total`, `pmos_gates_total` | gates the p-tap and n-well rings must enclose |
+| `max_contact_gap_um` | the contact rule, 2.0 um |
+| `ptap_ring_closed` | 1 when a loop of p-tap has a gate in its hole |
+| `ptap_gates_inside` | gates strictly inside that hole |
+| `ptap_ring_width_um`, `ptap_ring_length_um` | ring width and centre-line length |
+| `ptap_licon_count`, `ptap_mcon_count` | contacts that count, as above |
+| `ptap_licon_gap_um`, `ptap_mcon_gap_um`, `ptap_longest_gap_um` | longest stretch without each contact, and the larger |
+| `ptap_met1_closed` | 1 when the met1 over the ring is a loop round the same gates |
+| `nwell_...` | the same for the n-well ring |
+
+`tests/guard_ring.test` writes its cases with `tests/cases/guard_ring/cases.py`
+and checks each one. On the good case the figures match a hand count of
+the drawing. The p-tap ring is 0.5 um wide on a 40 x 30 um box with a
+contact every 1.5 um, and the n-well ring 0.5 um wide on an 8 x 6 um box
+with a contact every 1.3 um.
+
+| figure | hand count | script |
+|---|---|---|
+| `ptap_ring_length_um` | 2 x (39.5 + 29.5) = 138.0 | 138.000 |
+| `ptap_licon_count`, `ptap_mcon_count` | 138.0 / 1.5 = 92 | 92, 92 |
+| `ptap_longest_gap_um` | 1.5 - 0.17 = 1.33 | 1.330 |
+| `nwell_ring_length_um` | 2 x (7.5 + 5.5) = 26.0 | 26.000 |
+| `nwell_licon_count`, `nwell_mcon_count` | 26.0 / 1.3 = 20 | 20, 20 |
+| `nwell_longest_gap_um` | 1.3 - 0.17 = 1.13 | 1.130 |
+
+The script figures come from
+
+```
+python3 tests/cases/guard_ring/cases.py build/tests/guard_ring
+python3 layout/check_guard_ring.py build/tests/guard_ring/good.gds
+```
+
+To pass, the layout must draw each ring as one closed band of tap of even
+width, with its implant over the whole band and, for the p-tap ring, no
+nwell over it. The met1 loop must be unbroken, so signals leave the rings
+in met2. Other tap that joins a ring from inside must be narrower than the
+ring, or kept clear of it. A wider strip is taken as part of the ring, and
+the centre line then runs round the strip and finds no contacts there.
+This false failure is kept as a listed miss (`guard-6.1`).
+
 ## Characterisation
 
 The Tcl driver (`squirl characterise`, `make characterise`) runs every
