@@ -8,6 +8,7 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 BUILD := build
 SIZES := design/latch_osc.sizes.tcl
 SQUIRL := tclsh squirl/squirl.tcl
+PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 CELLS := latch_osc osc_core div2 bias_trim
 BENCHES := tb_clock tb_fixed tb_lowv tb_tempco tb_startup tb_supply tb_iref tb_trimcode tb_jitter
@@ -61,13 +62,17 @@ $(BUILD)/layout/latch_osc.gds: layout/latch_osc.tcl $(BUILD)/layout/osc_core.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/latch_osc.tcl
 	@test -s $@
 
+# The p-tap ring round the block and the n-well ring round bias_trim.
+.PHONY: guard-ring
+guard-ring: $(BUILD)/layout/latch_osc.gds
+	$(PYTHON) layout/check_guard_ring.py $<
+
 # EXTRACTED CELLS
-# Until latch_osc is laid out whole, signoff simulates latch_osc from its
-# schematic netlist with every cell that has a layout taken from the
-# extraction of that layout, so that the rows are judged with the wiring
-# that the design is centred for. The extraction lists the 372 mirror
-# fingers of bias_trim one by one, which makes a bench point five times
-# slower, so its parallel fingers are merged into one device each.
+# Each drawn cell's extraction (capacitance only) serves Squirl's sizing
+# loop and the characterisation, which splice them into the schematic of
+# latch_osc. The extraction lists the 372 mirror fingers of bias_trim one
+# by one, which makes a bench point five times slower, so splice merges
+# its parallel fingers into one device each.
 MIXED := $(BUILD)/mixed/latch_osc.spice
 SPACE := $(subst ,, )
 COMMA := ,
@@ -82,6 +87,23 @@ $(MIXED): $(BUILD)/netlist/latch_osc.spice $(DRAWN:%=$(BUILD)/extracted/%.spice)
 
 .PHONY: mixed
 mixed: $(MIXED)
+
+# SIGNED-OFF NETLIST
+# signoff simulates latch_osc from build/reduced/latch_osc.spice, Magic's
+# RC extraction of the whole block as signoff's pex writes it, reduced by
+# squirl reduce. Its pex is run with the reduced netlist taken away
+# (-D reduced=), because only then does it write Magic's own netlist, and
+# it does so also for a layout that fails LVS, as a layout fault needs.
+REDUCED := $(BUILD)/reduced/latch_osc.spice
+PEX_NETLIST := $(BUILD)/signoff/latch_osc/netlists/latch_osc.spice
+
+$(REDUCED): $(BUILD)/layout/latch_osc.gds $(BUILD)/netlist/latch_osc.spice
+	@mkdir -p $(@D)
+	signoff run signoff/latch_osc.toml --only pex -D reduced=
+	$(SQUIRL) reduce $(PEX_NETLIST) $@
+
+.PHONY: reduced
+reduced: $(REDUCED)
 
 # The footprint of the mirror fingers, from the kit's generator, against
 # row f before the bias block is laid out.
@@ -123,7 +145,7 @@ check-prediction: netlist
 	$(SQUIRL) check
 
 # SIGN-OFF
-signoff: netlist layout mixed
+signoff: netlist layout reduced
 	signoff run signoff/latch_osc.toml
 
 # CHARACTERISATION
@@ -187,7 +209,8 @@ test-long: netlist layout mixed
 		-match "dead-* mismatch-5.2 prediction-2.1"
 	tclsh tests/misses.tcl -constraints "listedMiss longRun" -file mismatch.test
 
-test: netlist layout mixed
+test: netlist layout reduced
+	$(PYTHON) layout/check_guard_ring.py $(BUILD)/layout/latch_osc.gds
 	tclsh tests/all.tcl
 	tclsh tests/misses.tcl
 	TIMEFORMAT='clock point tt, 27 C, 1.8 V with the extracted osc_core: %U s user, %S s system, %R s real'; \

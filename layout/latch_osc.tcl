@@ -297,7 +297,7 @@ foreach {net x y} {A 22.56 8.545 B 29.02 9.545 AN 11.735 1.0 BN 15.025 1.5} {
     patch m2 [expr {$xc + $x}] $y 0.2 0.2
     label_at $net m2 [expr {$xc + $x}] $y
 }
-label_at CS m4 [expr {($xb + 157.0 + $xcs) / 2.0}] $ycs
+label_at CS m4 $xcs 16.0
 label_at PBIAS m3 [expr {($xpb_from + $xpb_to) / 2.0}] $ypbias
 label_at ABUF m3 [expr {($xab_core + $xab_div) / 2.0}] $yab
 

@@ -33,7 +33,7 @@ The schematics are in `xschem/`, with the cell hierarchy below.
 
 | cell | contents | layout |
 |---|---|---|
-| `latch_osc` | the whole block | not yet |
+| `latch_osc` | the whole block: the three cells, an n-well ring on VDD round `bias_trim` and a p-tap ring on VSS round everything | `layout/latch_osc.tcl`, 5966.2 um2 (`signoff run signoff/latch_osc.toml --only drc,lvs,pex`) |
 | `osc_core` | latch, pull-ups, comparison devices, timing capacitors, steering pair, discharge switches, both-low detector, clear logic | `layout/osc_core.tcl` |
 | `bias_trim` | reference diode, mirrors, charging source, trim legs with switches scaled to their legs, their input inverters, and the hold that keeps CS at VSS until the mirror conducts | `layout/bias_trim.tcl`, 3332.1 um2 (`signoff run signoff/latch_osc.toml --only drc,lvs,pex`) |
 | `div2` | EN inverter, divide-by-2 master-slave flip-flop reset by EN low, and the two-stage CLK buffer for the 50 fF load | `layout/div2.tcl`, 117.02 um2 (`signoff run signoff/latch_osc.toml --only drc,lvs,pex`) |
@@ -66,16 +66,20 @@ and `div2` still schematic in it; see `doc/sizing.md` for what that leaves
 out). `doc/sizing.md` gives the model, the passes of
 the sizing loop and what the runs found.
 
-Until `latch_osc` is laid out whole, the netlist that signoff simulates for
-it is `build/mixed/latch_osc.spice` (`make mixed`), the schematic of
-`latch_osc` with `osc_core`, `bias_trim` and `div2` replaced by the
-extractions of their layouts (capacitance only). `squirl splice` merges the
-parallel fingers of the extracted `bias_trim` into one device each, as its
-schematic writes them: the 372 fingers made a bench point five times
-slower, and the merged netlist gave the same clock at tt, code 14 (9.9958
-against 9.9960 MHz, 32.400 against 32.424 uA, `squirl run` of `tb_fixed`).
-The sign-off report calls that view "the schematic", because `latch_osc`
-has no layout of its own yet.
+`layout/latch_osc.tcl` places `bias_trim`, `osc_core` and `div2` in one
+row, in that order, each in its own coordinates. An n-well ring on VDD
+surrounds `bias_trim`, whose PMOS array it encloses, and its well joins the
+well of that array on three sides. A p-tap ring on VSS surrounds the
+whole block. Both rings carry tap, contacts, local interconnect and
+metal1 all round, so every signal crosses them in metal2 or above.
+Horizontal runs between the cells are in metal3 and vertical runs in
+metal4, except CS, which stays in metal4 to join the metal4 of
+`bias_trim`. The ports leave at the bottom edge (IREF and TRIM[4:0] in
+metal2, EN and CLK in metal4), VDD is labelled on the n-well ring and VSS
+on the p-tap ring. A, B, AN, BN, CS, PBIAS and ABUF are labelled in the
+top cell, so that the benches can probe them in the flat extracted
+netlist. `layout/check_guard_ring.py` reads the GDS and checks both rings
+(see `doc/testbenches.md`, Guard ring check).
 
 ## Set-up
 
