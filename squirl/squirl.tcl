@@ -27,6 +27,9 @@ proc usage {} {
   splice ?--merge CELL? NETLIST EXTRACTED... OUT
                                             the netlist with each extracted cell in place of its schematic,
                                             the parallel fingers of a merged cell as one device each
+  reduce ?--budget SECONDS? ?--ratio R? ?--no-merge? EXTRACTED OUT
+                                            an RC extraction with the nets of least Elmore bound collapsed
+                                            within the budget, mesh resistors dropped, fingers merged
   times ?FOLDER?                            wall time of every bench point of a sign-off run
   yield FOLDER --samples N ?--save FILE?    yield of the lowv samples of a signoff sim, with its 95% bounds
   extremes FOLDER --samples N ?--save FILE? every point of a signoff sim of the trim bench, samples tallied"
@@ -311,6 +314,33 @@ proc command_splice {arguments} {
     close $handle
 }
 
+# REDUCE
+proc command_reduce {arguments} {
+    set options {}
+    while {[string match --* [lindex $arguments 0]]} {
+        switch -- [lindex $arguments 0] {
+            --budget - --ratio {
+                if {[llength $arguments] < 2} usage
+                dict set options [string range [lindex $arguments 0] 2 end] [lindex $arguments 1]
+                set arguments [lrange $arguments 2 end]
+            }
+            --no-merge {
+                dict set options merge 0
+                set arguments [lrange $arguments 1 end]
+            }
+            default usage
+        }
+    }
+    if {[llength $arguments] != 2} usage
+    lassign $arguments in out
+    set result [squirl::reduce::reduce [squirl::file_text $in "squirl reduce"] $in {*}$options]
+    file mkdir [file dirname $out]
+    set handle [open $out w]
+    puts $handle [dict get $result text]
+    close $handle
+    puts [squirl::reduce::summary $result]
+}
+
 # TIMES
 proc command_times {arguments} {
     if {[llength $arguments] > 1} usage
@@ -464,6 +494,7 @@ switch -- $command {
     mirrors { command_mirrors $arguments }
     area { command_area $arguments }
     splice { command_splice $arguments }
+    reduce { command_reduce $arguments }
     times { command_times $arguments }
     yield { command_yield $arguments }
     extremes { command_extremes $arguments }

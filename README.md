@@ -77,6 +77,12 @@ against 9.9960 MHz, 32.400 against 32.424 uA, `squirl run` of `tb_fixed`).
 The sign-off report calls that view "the schematic", because `latch_osc`
 has no layout of its own yet.
 
+`squirl reduce` writes a smaller netlist from an RC extraction, for
+`extracted = "path"` once the whole block is signed off with wire
+resistance. On the three drawn cells it keeps the clock within 0.015% of
+Magic's RC netlist but saves only a quarter of the time, so the RC
+sign-off does not yet fit in CI (`doc/testbenches.md`, Reduced RC netlist).
+
 ## Set-up
 
 The project runs on the chip machine image, which carries xschem, Magic,

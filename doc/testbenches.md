@@ -333,6 +333,130 @@ At tt, CLK first rises 0.8 ns after the first CK edge that follows EN,
 netlist that signoff simulates for `latch_osc`, where `div2` is still its
 schematic.
 
+## Reduced RC netlist
+
+Once `latch_osc` is laid out whole, signoff will extract it with wire
+resistance (`parasitics = "rc"`) and simulate that netlist in every bench.
+Magic's RC netlist puts every device terminal on a node of its own and adds
+a mesh of parallel resistors, many of them above 100 kOhm, and a bench point
+then takes minutes. CI has about 20 s of CPU time a point. `squirl reduce`
+writes a smaller netlist from Magic's, which `extracted = "path"` on the
+cell's `[[cell]]` entry can name instead.
+
+    tclsh squirl/squirl.tcl reduce ?--budget SECONDS? ?--ratio R? ?--no-merge? IN.spice OUT.spice
+
+It reads one flat `.subckt` as `signoff extract` writes it, where a net is
+its bare name and its pieces are `NET__*`:
+
+- Each net gets an Elmore bound, the sum over its pieces of the
+  shortest-path resistance from a root times the capacitance on the piece.
+  The Elmore delay to any piece is at most this sum, because the transfer
+  resistance between two pieces is at most the effective resistance from
+  the root to either one, and that is at most the shortest path. A port is
+  rooted at its bare node. Any other net takes the worst of its pieces that
+  hold a drain or source.
+- The capacitance of a piece is every capacitor on it at full value, plus
+  the wiring of each net other than a port that a channel on the piece
+  charges. Fingers of one device share that charge.
+- Nets are collapsed onto their bare names from the least bound up, while
+  the bounds of the collapsed nets add up to at most the budget. A
+  collapsed net moves each crossing on it by at most its bound, and each
+  net crosses twice a period, so the budget bounds the error of the half
+  period. The default is 2.5 ps, 1e-4 of the 25 ns half period, or a tenth
+  of the 0.1% that the finest row resolves.
+- A kept net loses each resistor whose ends another of its paths joins
+  with at most `ratio` times its resistance (default 1e-3), largest first.
+  Such a resistor carried at most that share of the current in the
+  parallel path.
+- Every capacitor is kept and renamed onto the collapsed node. One between
+  two pieces of a collapsed net is dropped and counted. The command fails
+  if less than half of the capacitance is left, because signoff would
+  refuse the netlist.
+- Parallel fingers whose terminals now coincide are merged, as in
+  `squirl splice --merge`.
+
+It fails on a missing or empty file, on a file that is not one extracted
+subcircuit, on an unknown or garbled line, and on a resistor of 0 ohm or
+one that joins two nets.
+
+signoff accepts `extracted` together with `parasitics = "rc"` on a cell.
+It then runs no RC extraction of its own. The pex item compares the
+netlist's capacitance with Magic's capacitance-only extraction (720.4 fF of
+720.4 fF for `bias_trim`) and matches its devices and ports to the
+schematic, so the item reads "720.4 fF and 0 resistors of wiring".
+
+### Stand-in results
+
+The whole block has no layout yet, so we tried the reduction on the three
+cells that are drawn. Each was extracted with `parasitics = "rc"`
+(`signoff extract` on a copy of `signoff/latch_osc.toml` with a `[[cell]]`
+entry for each), reduced cell by cell and spliced into the schematic of
+`latch_osc` with `squirl splice`. Every figure below comes from
+`signoff sim COPY fixed --schematic --corner tt --samples N` on a copy of
+the configuration whose `latch_osc` schematic is the spliced netlist, at
+tt, 27 C, 1.8 V and code 14, with one ngspice thread a run (2026-12-25). The
+time is the CPU time of one point.
+
+| cell | devices | resistors | above 100 kOhm | capacitance |
+|---|---|---|---|---|
+| `osc_core` | 58 | 3019 | 1216 | 129.2 fF |
+| `div2` | 32 | 672 | 241 | 37.3 fF |
+| `bias_trim` | 377 | 5954 | 2421 | 720.4 fF |
+
+At the defaults, 5 of the 24 nets of `osc_core`, 5 of 17 in `div2` and 7
+of 23 in `bias_trim` are collapsed, and 928, 174 and 2075 resistors are
+dropped. No fingers merge, because the mirror's nets stay whole, so every
+netlist below that keeps RC has the same devices in the same order and
+draws the same mismatch.
+
+| netlist (`squirl reduce` options) | s a point | nominal MHz | nominal uA | sample 1 MHz | sample 2 MHz |
+|---|---|---|---|---|---|
+| Magic's, not reduced | 365 | 9.97989 | 32.759 | 9.89086 | 10.08379 |
+| defaults | 274 to 288 | 9.98014 | 32.764 | 9.89230 | 10.08309 |
+| `--ratio 0.1` | 130 to 139 | 9.97952 | 32.773 | 9.89167 | 10.08081 |
+| `--budget 1e-8 --no-merge` | 21 | | | 9.92356 | 10.11446 |
+| `--budget 1e-8` | 5 | 10.00958 | 32.774 | | |
+
+At the defaults the reduced netlist agrees with Magic's within 0.015% in
+frequency at every run, and within 0.14% in current. It is only 1.3 times
+faster. A budget of 10 ns collapses every net and merges the mirror's
+fingers, which brings a point to 5 s, but the frequency is then 0.30% high
+in the nominal run, and 0.30 to 0.33% high at the two samples without the
+merge. Merged fingers draw other mismatch values than Magic's netlist, so
+only the nominal run compares those two.
+
+To see where the 0.30% comes from, we kept one cell's RC and collapsed the
+other two (`--budget 1e-8`). The rows that keep only some nets of a cell
+were made with a scratch script that collapses the named nets, which is
+not in the repository.
+
+| kept with RC | nominal MHz | against all collapsed | s a point |
+|---|---|---|---|
+| none | 10.00958 | | 5 |
+| `osc_core` | 9.98910 | -0.205% | 51 |
+| `osc_core`, VDD and VSS only | 9.99989 | -0.097% | 20 |
+| `osc_core`, all but VDD and VSS | 10.00111 | -0.085% | 8 |
+| `div2` | 10.01010 | +0.005% | 14 |
+| `bias_trim` | 10.00037 | -0.092% | 234 |
+| `bias_trim`, all but VDD, pc and CS | 10.00614 | -0.034% | 14 |
+
+The wiring resistance of `osc_core` and of `bias_trim` each moves the
+frequency by about 0.1%, and in `osc_core` the supply nets count as much as
+the timing nets. On this stand-in the farthest device terminal of a supply
+net is 0.5 to 3.8 kOhm from its label. The mirror's fingers merge only
+when VDD, pc and CS of `bias_trim` are collapsed, whose bounds are 644, 548
+and 264 ps, and that alone moves the frequency by 0.06%. No budget that the
+criterion can justify brings a point near 20 s, so the RC sign-off of
+`latch_osc` does not fit in CI with this reduction while the layout's
+supply and gate wiring have this resistance. The nearest we found keeps
+`osc_core` with `--budget 0 --ratio 0.1`, collapses `div2` and only VDD,
+pc and CS of `bias_trim` (scratch script), and gives 29 s a point at
++0.055% in the nominal run. The criterion does not support that choice.
+
+The mesh rule costs little. With `--ratio 0.1` a point is 2.6 to 2.8
+times faster than Magic's netlist, and the frequency agrees within 0.03%
+at every run.
+
 ## Characterisation
 
 The Tcl driver (`squirl characterise`, `make characterise`) runs every
