@@ -81,6 +81,12 @@ top cell, so that the benches can probe them in the flat extracted
 netlist. `layout/check_guard_ring.py` reads the GDS and checks both rings
 (see `doc/testbenches.md`, Guard ring check).
 
+`squirl reduce` writes a smaller netlist from an RC extraction, for
+`extracted = "path"` once the whole block is signed off with wire
+resistance. On the three drawn cells it keeps the clock within 0.015% of
+Magic's RC netlist but saves only a quarter of the time, so the RC
+sign-off does not yet fit in CI (`doc/testbenches.md`, Reduced RC netlist).
+
 ## Set-up
 
 The project runs on the chip machine image, which carries xschem, Magic,
