@@ -4,6 +4,7 @@ namespace eval ::squirl::reduce {
     # may add up to 1e-4 of the 25 ns half period.
     variable budget 2.5e-12
     variable ratio 1e-3            ;# parallel path against a dropped resistor
+    variable array 8               ;# fingers of a matched array
 }
 
 # REDUCTION OF AN RC EXTRACTION
@@ -16,7 +17,7 @@ namespace eval ::squirl::reduce {
 # tallies that summary prints.
 proc ::squirl::reduce::reduce {text where args} {
     set options [dict merge [dict create budget $::squirl::reduce::budget \
-        ratio $::squirl::reduce::ratio merge 1] $args]
+        ratio $::squirl::reduce::ratio array $::squirl::reduce::array merge 1] $args]
     dict with options {}
     if {![string is double -strict $budget] || $budget < 0} {
         error "squirl reduce: the budget must be a time of at least 0 s, not \"$budget\""
@@ -24,17 +25,24 @@ proc ::squirl::reduce::reduce {text where args} {
     if {![string is double -strict $ratio] || $ratio < 0 || $ratio >= 1} {
         error "squirl reduce: the ratio must be at least 0 and under 1, not \"$ratio\""
     }
+    if {![string is integer -strict $array] || $array < 0} {
+        error "squirl reduce: the array size must be a count of fingers, not \"$array\""
+    }
     set netlist [parse $text $where]
     set cell [dict get $netlist cell]
     set bounds [bounds $netlist]
 
     # NETS TO COLLAPSE
+    # The nets of the matched arrays first, whatever their bounds, then the
+    # others from the least bound up within the budget.
+    set arrays [expr {$array > 0 ? [array_nets [dict get $netlist devices] $array] : {}}]
     set order [lsort -real -index 1 [lsort -index 0 [lmap {net bound} $bounds {list $net $bound}]]]
-    set collapsed {}
+    set collapsed $arrays
     set kept {}
     set spent 0.0
     foreach pair $order {
         lassign $pair net bound
+        if {$net in $arrays} continue
         if {$bound != Inf && $spent + $bound <= $budget && [llength $kept] == 0} {
             lappend collapsed $net
             set spent [expr {$spent + $bound}]
@@ -105,7 +113,7 @@ proc ::squirl::reduce::reduce {text where args} {
     set devices_after [regexp -all -line {^[Xx]\S*\s} $reduced]
 
     return [dict create cell $cell text $reduced budget $budget spent $spent ratio $ratio bounds $bounds \
-        collapsed $collapsed kept $kept resistors $resistors resistors_dropped $resistors_dropped \
+        array $array arrays $arrays collapsed $collapsed kept $kept resistors $resistors resistors_dropped $resistors_dropped \
         mesh_dropped $mesh_dropped capacitors $capacitors capacitors_dropped $capacitors_dropped \
         capacitance $capacitance capacitance_kept $capacitance_kept \
         devices $devices devices_after $devices_after]
@@ -135,7 +143,7 @@ proc ::squirl::reduce::device_nodes {words} {
 
 # READING
 # Checks every line and returns the cell, its ports, the resistors and
-# capacitors as {node node value} and the devices as {nodes model}.
+# capacitors as {node node value} and the devices as {nodes model w l}.
 proc ::squirl::reduce::parse {text where} {
     if {[string trim $text] eq ""} {
         error "squirl reduce: $where is empty"
@@ -190,7 +198,12 @@ proc ::squirl::reduce::parse {text where} {
                 if {[llength $nodes] < 2} {
                     error "squirl reduce: $where line $number is garbled: $line"
                 }
-                lappend devices [list $nodes [lindex $words [expr {[llength $nodes] + 1}]]]
+                set size {}
+                foreach key {w l} {
+                    set found [lsearch -inline -regexp [lrange $words [expr {[llength $nodes] + 2}] end] "^${key}="]
+                    lappend size [string range $found 2 end]
+                }
+                lappend devices [list $nodes [lindex $words [expr {[llength $nodes] + 1}]] {*}$size]
             }
             default {
                 error "squirl reduce: $where line $number is not a device, resistor or capacitor: $line"
@@ -198,6 +211,35 @@ proc ::squirl::reduce::parse {text where} {
         }
     }
     return [dict create cell $cell ports $ports resistors $resistors capacitors $capacitors devices $devices]
+}
+
+# ARRAY NETS
+# A matched array is a group of at least size fingers of one model, W and L
+# whose nets, drain and source in either order, are the same once every
+# net is collapsed. Its resistors only spread the array's own currents
+# over its fingers, and collapsing its nets lets the fingers merge into one
+# device as the schematic writes it, so a bench point costs about what it
+# costs on the schematic.
+proc ::squirl::reduce::array_nets {devices size} {
+    set groups [dict create]
+    foreach device $devices {
+        lassign $device nodes model w l
+        set nets [lmap node $nodes {net_of $node}]
+        if {[llength $nets] == 4 && [string compare [lindex $nets 0] [lindex $nets 2]] > 0} {
+            set nets [lreplace $nets 0 2 [lindex $nets 2] [lindex $nets 1] [lindex $nets 0]]
+        }
+        dict incr groups [list $model $w $l $nets]
+    }
+    set result {}
+    dict for {key count} $groups {
+        if {$count < $size} continue
+        foreach net [lindex $key 3] {
+            if {$net ni $result} {
+                lappend result $net
+            }
+        }
+    }
+    return [lsort $result]
 }
 
 # ELMORE BOUNDS
@@ -473,6 +515,7 @@ proc ::squirl::reduce::summary {result} {
     dict with result {
         set greatest {}
         foreach net $collapsed {
+            if {$net in $arrays} continue
             if {$greatest eq "" || [dict get $bounds $net] > [dict get $bounds $greatest]} {
                 set greatest $net
             }
@@ -485,7 +528,8 @@ proc ::squirl::reduce::summary {result} {
         }
         set lines [list [format "reduce %s: %.4g ps of the %.4g ps budget of Elmore bounds spent" $cell \
             [expr {1e12 * $spent}] [expr {1e12 * $budget}]]]
-        set line "  nets collapsed: [llength $collapsed]"
+        lappend lines "  array nets collapsed (groups of at least $array fingers): [llength $arrays]: [join $arrays " "]"
+        set line "  nets collapsed within the budget: [expr {[llength $collapsed] - [llength $arrays]}]"
         if {$greatest ne ""} {
             append line [format " (greatest bound %.4g ps, %s)" [expr {1e12 * [dict get $bounds $greatest]}] $greatest]
         }

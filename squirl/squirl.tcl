@@ -27,7 +27,7 @@ proc usage {} {
   splice ?--merge CELL? NETLIST EXTRACTED... OUT
                                             the netlist with each extracted cell in place of its schematic,
                                             the parallel fingers of a merged cell as one device each
-  reduce ?--budget SECONDS? ?--ratio R? ?--no-merge? EXTRACTED OUT
+  reduce ?--budget SECONDS? ?--ratio R? ?--array FINGERS? ?--no-merge? EXTRACTED OUT
                                             an RC extraction with the nets of least Elmore bound collapsed
                                             within the budget, mesh resistors dropped, fingers merged
   times ?FOLDER?                            wall time of every bench point of a sign-off run
@@ -319,7 +319,7 @@ proc command_reduce {arguments} {
     set options {}
     while {[string match --* [lindex $arguments 0]]} {
         switch -- [lindex $arguments 0] {
-            --budget - --ratio {
+            --budget - --ratio - --array {
                 if {[llength $arguments] < 2} usage
                 dict set options [string range [lindex $arguments 0] 2 end] [lindex $arguments 1]
                 set arguments [lrange $arguments 2 end]
