@@ -51,6 +51,13 @@ proc via3 {x y} {
     patch m4 $x $y 0.34 0.34
 }
 
+# via3 onto a metal3 line of a cell, which holds the via's enclosure
+proc pin_via3 {x y} {
+    patch via3 $x $y 0.32 0.32
+    patch m3 $x $y 0.38 0.38
+    patch m4 $x $y 0.34 0.34
+}
+
 # vertical and horizontal wires by their centre line
 proc vwire {layer x y1 y2 width} {
     rect $layer [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
@@ -105,20 +112,65 @@ set track_width 0.3     ;# metal3 and metal4 routes
 set m2_width 0.26
 
 # PLACEMENT
-# Each cell keeps its own coordinates, shifted by its origin. The
-# outlines below are Magic's, from the generators at the committed sizes.
+# Each cell is placed by its outline, and its pins are read from the
+# labels of its own .mag file, so the routes follow the cells when the
+# sizes change.
 proc place {cell name x y} {
     box values 0 0 0 0
-    getcell $cell child 0 0 parent [um $x] [um $y]
+    getcell $cell child 0 0 parent 0 0
+    select cell [lindex [cellname list childinst latch_osc] end]
+    lassign [lmap value [box values] {magic::i2u $value}] x1 y1
+    delete
+    set dx [expr {$x - $x1}]
+    set dy [expr {$y - $y1}]
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [um $dx] [um $dy]
     select cell [lindex [cellname list childinst latch_osc] end]
     identify $name
     set bounds [lmap value [box values] {magic::i2u $value}]
     select clear
-    return $bounds
+    return [list $dx $dy {*}$bounds]
 }
 
-set xb 0.0
-lassign [place bias_trim XB $xb 0.0] bx1 by1 bx2 by2
+# Centre of each port label of a cell, in the cell's own um.
+proc pins {cell} {
+    set handle [open $cell.mag]
+    set text [read $handle]
+    close $handle
+    set scale [expr {[regexp -line {^magscale 1 2$} $text] ? 0.005 : 0.01}]
+    set result [dict create]
+    foreach {all x1 y1 x2 y2 name} [regexp -all -inline -line \
+            {^rlabel \S+ (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$} $text] {
+        dict set result $name [list [expr {($x1 + $x2) * $scale / 2.0}] [expr {($y1 + $y2) * $scale / 2.0}]]
+    }
+    return $result
+}
+
+# Where the block lands on each port of a cell, as its generator wrote it.
+proc access {cell} {
+    if {[catch {open $cell.access} handle]} {
+        fail "$cell.access is not built"
+    }
+    set result [dict create]
+    while {[gets $handle line] >= 0} {
+        if {![regexp {^(\S+) (-?[0-9.]+) (-?[0-9.]+)$} $line -> name x y]} {
+            close $handle
+            fail "$cell.access has a line that does not parse: $line"
+        }
+        dict set result $name [list $x $y]
+    }
+    close $handle
+    return $result
+}
+
+proc pin {pins cell name} {
+    if {![dict exists $pins $name]} {
+        fail "$cell has no label $name"
+    }
+    return [dict get $pins $name]
+}
+
+lassign [place bias_trim XB 0.0 0.0] xb yb bx1 by1 bx2 by2
 
 # n-well ring box, inner edge
 set nx1 [expr {$bx1 - $nring_clear}]
@@ -126,10 +178,18 @@ set ny1 [expr {$by1 - $nring_clear}]
 set nx2 [expr {$bx2 + $nring_clear}]
 set ny2 [expr {$by2 + $nring_clear}]
 
-set xc [expr {$nx2 + $nring_width + $cell_gap + 2.065}]
-lassign [place osc_core XC $xc 0.0] cx1 cy1 cx2 cy2
-set xd [expr {$cx2 + $div_gap + 0.545}]
-lassign [place div2 XD $xd 0.0] dx1 dy1 dx2 dy2
+lassign [place osc_core XC [expr {$nx2 + $nring_width + $cell_gap}] $by1] xc yc cx1 cy1 cx2 cy2
+lassign [place div2 XD [expr {$cx2 + $div_gap}] $by1] xd yd dx1 dy1 dx2 dy2
+set core_pins [pins osc_core]
+set core_access [access osc_core]
+set bias_pins [pins bias_trim]
+set div_pins [pins div2]
+
+# pin centres in the top cell's um
+proc at {pins cell name dx dy} {
+    lassign [pin $pins $cell $name] x y
+    return [list [expr {$x + $dx}] [expr {$y + $dy}]]
+}
 
 # N-WELL RING ON VDD
 # The ring's well joins the well of bias_trim's PMOS array on three sides,
@@ -146,9 +206,9 @@ rect nwell $wx1 $wy1 $wx2 $ny1
 rect nwell $wx1 $ny2 $wx2 $wy2
 rect nwell $wx1 $wy1 $nx1 $wy2
 rect nwell $nx2 $wy1 $wx2 $wy2
-rect nwell [expr {$bwell_left + $xb}] [expr {$bwell_top}] [expr {$bwell_right + $xb}] $ny2
-rect nwell $nx1 $bwell_bottom [expr {$bwell_left + $xb}] $ny2
-rect nwell [expr {$bwell_right + $xb}] $bwell_bottom $nx2 $ny2
+rect nwell [expr {$bwell_left + $xb}] [expr {$bwell_top + $yb}] [expr {$bwell_right + $xb}] $ny2
+rect nwell $nx1 [expr {$bwell_bottom + $yb}] [expr {$bwell_left + $xb}] $ny2
+rect nwell [expr {$bwell_right + $xb}] [expr {$bwell_bottom + $yb}] $nx2 $ny2
 set inset [expr {($nring_width - $tap_width) / 2.0}]
 tapring nsd nsc [expr {$nx1 - $inset}] [expr {$ny1 - $inset}] [expr {$nx2 + $inset}] [expr {$ny2 + $inset}] $tap_width
 set nring_mid_left [expr {$nx1 - $nring_width / 2.0}]
@@ -168,11 +228,11 @@ set pring_mid_bottom [expr {$py1 - $tap_width / 2.0}]
 # SUPPLIES
 # bias_trim's top rail meets the n-well ring in metal1. Its bottom rail
 # reaches the p-tap ring in metal2 over the n-well ring.
-set btop_rail 20.52
+set btop_rail [expr {$yb + 20.52}]
 foreach x {10.0 40.0 70.0 100.0 130.0} {
     vwire m1 [expr {$xb + $x}] $btop_rail $nring_mid_top 0.5
 }
-set bvss_rail 0.205
+set bvss_rail [expr {$yb + 0.205}]
 foreach x {3.0 30.0 60.0 90.0 120.0} {
     set x [expr {$xb + $x}]
     via1 $x $bvss_rail
@@ -181,27 +241,27 @@ foreach x {3.0 30.0 60.0 90.0 120.0} {
 }
 
 # osc_core and div2 stand on the p-tap ring in metal1.
-set cvss_rail 0.205
-foreach x {5.0 15.0 25.0 35.0 43.0} {
-    vwire m1 [expr {$xc + $x}] $pring_mid_bottom $cvss_rail 0.5
+set cvss_rail [expr {$cy1 + 0.205}]
+foreach share {0.15 0.35 0.55 0.75 0.93} {
+    vwire m1 [expr {$cx1 + $share * ($cx2 - $cx1)}] $pring_mid_bottom $cvss_rail 0.5
 }
-set dvss_rail 0.33
-foreach x {4.0 12.0} {
-    vwire m1 [expr {$xd + $x}] $pring_mid_bottom $dvss_rail 0.5
+set dvss_rail [expr {$dy1 + 0.33}]
+foreach share {0.25 0.7} {
+    vwire m1 [expr {$dx1 + $share * ($dx2 - $dx1)}] $pring_mid_bottom $dvss_rail 0.5
 }
 
 # VDD of osc_core from the n-well ring, over osc_core's own p-tap ring,
 # onto the left and right sides of its n-tap ring; div2's VDD from there.
-set yvdd 14.0
-set cvdd_left -0.95
-set cvdd_right 44.095
+set yvdd [expr {$cy2 - 2.2}]
+set cvdd_left [expr {$cx1 + 1.115}]
+set cvdd_right [expr {$cx2 - 1.115}]
 via1 $nring_mid_right $yvdd
-hwire m2 $yvdd $nring_mid_right [expr {$xc + $cvdd_left}] $m2_width
-via1 [expr {$xc + $cvdd_left}] $yvdd
-set dvdd_x [expr {$xd + 8.0}]
-set dvdd_rail 6.26
-via1 [expr {$xc + $cvdd_right}] $yvdd
-hwire m2 $yvdd [expr {$xc + $cvdd_right}] [expr {$dvdd_x + $m2_width / 2.0}] $m2_width
+hwire m2 $yvdd $nring_mid_right $cvdd_left $m2_width
+via1 $cvdd_left $yvdd
+set dvdd_x [expr {$dx1 + 8.545}]
+set dvdd_rail [expr {$dy1 + 6.26}]
+via1 $cvdd_right $yvdd
+hwire m2 $yvdd $cvdd_right [expr {$dvdd_x + $m2_width / 2.0}] $m2_width
 vwire m2 $dvdd_x $dvdd_rail $yvdd $m2_width
 via1 $dvdd_x $dvdd_rail
 
@@ -212,29 +272,30 @@ set yen -0.55
 set ypbias -1.55
 
 # CS: osc_core's metal3 drop to bias_trim's metal4
-set ycs 18.5
-set xcs [expr {$xc + 20.95}]
-via3 $xcs 12.35
-vwire m4 $xcs 12.2 [expr {$ycs + $track_width / 2.0}] $track_width
+set ycs [expr {min(20.2, $cy2 + 2.3)}]
+lassign [at $core_access osc_core CS $xc $yc] xcs ycs_pin
+pin_via3 $xcs $ycs_pin
+vwire m4 $xcs $ycs_pin [expr {$ycs + $track_width / 2.0}] $track_width
 hwire m4 $ycs [expr {$xb + 157.0}] [expr {$xcs + $track_width / 2.0}] $track_width
 
 # PBIAS: bias_trim's metal3 track under its arrays to osc_core
 set xpb_from [expr {$xb + 125.0}]
-set xpb_to [expr {$xc + 28.96}]
-via3 $xpb_from 1.285
-vwire m4 $xpb_from $ypbias 1.285 $track_width
+set ypb_track [lindex [at $bias_pins bias_trim PBIAS $xb $yb] 1]
+lassign [at $core_access osc_core PBIAS $xc $yc] xpb_to ypb_pin
+via3 $xpb_from $ypb_track
+vwire m4 $xpb_from $ypbias $ypb_track $track_width
 via3 $xpb_from $ypbias
 hwire m3 $ypbias $xpb_from $xpb_to 0.38
 via3 $xpb_to $ypbias
-vwire m4 $xpb_to $ypbias 11.935 $track_width
-via3 $xpb_to 11.935
+vwire m4 $xpb_to $ypbias $ypb_pin $track_width
+pin_via3 $xpb_to $ypb_pin
 
 # EN: osc_core and div2, and the port
-set xen_core [expr {$xc + 2.58}]
-set xen_div [expr {$xd - 0.26}]
-set xen_port [expr {$xc + 8.0}]
-via3 $xen_core 8.1
-vwire m4 $xen_core $yen 8.1 $track_width
+lassign [at $core_access osc_core EN $xc $yc] xen_core yen_pin
+lassign [at $div_pins div2 EN $xd $yd] xen_div yen_div
+set xen_port [expr {$xen_core + 5.4}]
+pin_via3 $xen_core $yen_pin
+vwire m4 $xen_core $yen $yen_pin $track_width
 via3 $xen_core $yen
 hwire m3 $yen $xen_core $xen_div 0.38
 via3 $xen_div $yen
@@ -247,35 +308,40 @@ proc div2_pin {x y1 y2 yvia} {
     via2 $x $yvia
     via3 $x $yvia
 }
-div2_pin $xen_div 1.30 1.795 1.52
-vwire m4 $xen_div $yen 1.52 $track_width
+div2_pin $xen_div [expr {$yen_div - 0.365}] [expr {$yen_div + 0.13}] [expr {$yen_div - 0.145}]
+vwire m4 $xen_div $yen [expr {$yen_div - 0.145}] $track_width
 
 # ABUF: osc_core output to the clock input of div2
-set xab_core [expr {$xc + 18.61}]
-set xab_div [expr {$xd + 0.74}]
-set yab 15.0
-via3 $xab_core 12.52
-vwire m4 $xab_core 12.52 $yab $track_width
+lassign [at $core_access osc_core ABUF $xc $yc] xab_core yab_pin
+lassign [at $div_pins div2 CK $xd $yd] xab_div yck
+set yab [expr {$cy2 - 1.2}]
+pin_via3 $xab_core $yab_pin
+vwire m4 $xab_core $yab_pin $yab $track_width
 via3 $xab_core $yab
 hwire m3 $yab $xab_core $xab_div 0.38
 via3 $xab_div $yab
-div2_pin $xab_div 1.30 1.795 1.52
-vwire m4 $xab_div 1.52 $yab $track_width
+div2_pin $xab_div [expr {$yck - 0.365}] [expr {$yck + 0.13}] [expr {$yck - 0.145}]
+vwire m4 $xab_div [expr {$yck - 0.145}] $yab $track_width
 
 # CLK: div2 output to the port
-set xclk [expr {$xd + 16.26}]
-div2_pin $xclk 1.995 2.5 2.25
-vwire m4 $xclk $pring_bottom 2.25 $track_width
+lassign [at $div_pins div2 CLK $xd $yd] xclk yclk
+div2_pin $xclk [expr {$yclk - 0.13}] [expr {$yclk + 0.375}] [expr {$yclk + 0.125}]
+vwire m4 $xclk $pring_bottom [expr {$yclk + 0.125}] $track_width
 
 # IREF and TRIM[4:0] leave bias_trim in metal2.
-set xiref [expr {$xb + 11.5}]
-rect m1 [expr {$xiref - 0.13}] 0.66 [expr {$xiref + 0.13}] 1.1
-via1 $xiref 0.86
-vwire m2 $xiref $pring_bottom 0.86 $m2_width
+# IREF's label sits under a VSS strap of metal2, so IREF leaves 1.37 um to
+# its right, where its metal1 runs on alone.
+lassign [at $bias_pins bias_trim IREF $xb $yb] xiref yiref
+set xiref [expr {$xiref + 1.37}]
+rect m1 [expr {$xiref - 0.13}] [expr {$yiref - 0.115}] [expr {$xiref + 0.13}] [expr {$yiref + 0.325}]
+via1 $xiref [expr {$yiref + 0.085}]
+vwire m2 $xiref $pring_bottom [expr {$yiref + 0.085}] $m2_width
+set trim_x [dict create]
 foreach bit {0 1 2 3 4} {
-    set x [expr {$xb + 144.025 + $bit}]
-    via1 $x 3.015
-    vwire m2 $x $pring_bottom 3.015 $m2_width
+    lassign [at $bias_pins bias_trim T$bit $xb $yb] x y
+    dict set trim_x $bit $x
+    via1 $x $y
+    vwire m2 $x $pring_bottom $y $m2_width
 }
 
 # PORTS
@@ -286,18 +352,19 @@ port_label VSS m1 [expr {($px1 + $px2) / 2.0}] $pring_mid_bottom [incr index]
 port_label IREF m2 $xiref $ylabel [incr index]
 port_label EN m4 $xen_port $ylabel [incr index]
 foreach bit {4 3 2 1 0} {
-    port_label TRIM\[$bit\] m2 [expr {$xb + 144.025 + $bit}] $ylabel [incr index]
+    port_label TRIM\[$bit\] m2 [dict get $trim_x $bit] $ylabel [incr index]
 }
 port_label CLK m4 $xclk $ylabel [incr index]
 
 # INNER NETS
 # Labelled in the top cell, on metal of its own over each pin of
 # osc_core, so that the benches can probe them in the flat netlist.
-foreach {net x y} {A 22.56 8.545 B 29.02 9.545 AN 11.735 1.0 BN 15.025 1.5} {
-    patch m2 [expr {$xc + $x}] $y 0.2 0.2
-    label_at $net m2 [expr {$xc + $x}] $y
+foreach net {A B AN BN} {
+    lassign [at $core_pins osc_core $net $xc $yc] x y
+    patch m2 $x $y 0.2 0.2
+    label_at $net m2 $x $y
 }
-label_at CS m4 $xcs 16.0
+label_at CS m4 $xcs [expr {($ycs_pin + $ycs) / 2.0}]
 label_at PBIAS m3 [expr {($xpb_from + $xpb_to) / 2.0}] $ypbias
 label_at ABUF m3 [expr {($xab_core + $xab_div) / 2.0}] $yab
 

@@ -2,7 +2,7 @@
 set outdir [file join [pwd] build layout]
 set sizes_file [file join [pwd] design latch_osc.sizes.tcl]
 file mkdir $outdir
-foreach old [glob -nocomplain -directory $outdir *.mag *.gds *.ext] {
+foreach old [glob -nocomplain -directory $outdir *.mag *.gds *.ext *.access] {
     file delete $old
 }
 cd $outdir
@@ -699,6 +699,26 @@ foreach net $signal_ports {
     }
     port_label $net m2 [expr {$xlabel + 0.15}] $ylabel $index
 }
+
+# ACCESS POINTS
+# The pin end of the first metal3 column of each port that leaves the
+# cell, where layout/latch_osc.tcl lands a via3 from above.
+set handle [open osc_core.access w]
+foreach net {PBIAS EN CS ABUF} {
+    set found {}
+    foreach column $pcolumns {
+        lassign $column name x y
+        if {$name eq $net} {
+            set found [list $x $y]
+            break
+        }
+    }
+    if {$found eq {}} {
+        fail "no metal3 column of $net for the block above"
+    }
+    puts $handle [format "%s %.3f %.3f" $net {*}$found]
+}
+close $handle
 
 # CHECKS
 select top cell
