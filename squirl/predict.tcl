@@ -189,7 +189,7 @@ proc ::squirl::predict::check {design sizes bench {view layout}} {
     set result [run $design $sizes]
     set best [best_code [dict get $result $view] [dict get $design frequency_mhz]]
     set codes [lsort -unique -integer [list $best 0 31]]
-    set may_fail {rise2 rise6 rise7 fall2 fall6 search_rise}
+    set may_fail {rise_first rise_before rise_last fall_first fall_before search_rise}
     set jobs [lmap code $codes {
         dict create deck [bench_deck $text $code] expect {freq_mhz idd_ua code} may_fail $may_fail
     }]

@@ -67,7 +67,7 @@ proc search_result {name} {
         foreach {case law} $::search_cases {
             set job [dict create deck [standin_deck $law] expect {best_code search_runs}]
             if {![dict get $law alive]} {
-                dict set job may_fail {rise2 rise6 rise7 fall2 fall6 search_rise}
+                dict set job may_fail {rise_first rise_before rise_last fall_first fall_before search_rise}
             }
             lappend jobs $job
         }
@@ -202,7 +202,7 @@ proc start_result {name} {
             }
             set job [dict create deck $deck expect {best_code search_runs}]
             if {![dict get $law alive]} {
-                dict set job may_fail {rise2 rise6 rise7 fall2 fall6 search_rise}
+                dict set job may_fail {rise_first rise_before rise_last fall_first fall_before search_rise}
             }
             lappend jobs $job
         }

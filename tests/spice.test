@@ -73,7 +73,7 @@ test spice-4.5 {a missing configuration is an error} -body {
 
 test spice-4.6 {the project's clock bench lists its period measures} -body {
     squirl::spice::bench_may_fail [file join $::repository signoff latch_osc.toml] clock
-} -result {rise2 rise6 rise7 fall2 fall6 search_rise}
+} -result {rise_first rise_before rise_last fall_first fall_before search_rise}
 
 # FILES BESIDE A DECK
 test spice-5.1 {a file given with the deck lies beside it in the run folder} -body {

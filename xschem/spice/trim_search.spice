@@ -56,7 +56,9 @@ while search_next >= 0
       end
     end
     if search_alive
+      set clock_short
 .include clock_run.spice
+      unset clock_short
     else
       let run_freq = 0
       let run_duty = 0
