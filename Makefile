@@ -92,8 +92,8 @@ mixed: $(MIXED)
 # signoff simulates latch_osc from build/reduced/latch_osc.spice, Magic's
 # RC extraction of the whole block as signoff's pex writes it, reduced by
 # squirl reduce. Its pex is run with the reduced netlist taken away
-# (-D reduced=), because only then does it write Magic's own netlist, and
-# it does so also for a layout that fails LVS, as a layout fault needs.
+# (-D reduced=), because only then does it write Magic's own netlist. It
+# does so for a layout that fails LVS too, which tests/open_drain.test uses.
 REDUCED := $(BUILD)/reduced/latch_osc.spice
 PEX_NETLIST := $(BUILD)/signoff/latch_osc/netlists/latch_osc.spice
 
@@ -161,9 +161,9 @@ core-extracted: netlist $(BUILD)/extracted/osc_core.spice
 # and saves the runs in doc/runs, which make datasheet reads together with
 # signoff's tables. Not run in CI.
 .PHONY: characterise jitter datasheet
-characterise: netlist $(DRAWN:%=$(BUILD)/extracted/%.spice)
+characterise: netlist $(REDUCED)
 	TIMEFORMAT='squirl characterise: %R s real, %U s user'; \
-		time $(SQUIRL) characterise --core $(subst $(SPACE),$(COMMA),$(DRAWN:%=$(BUILD)/extracted/%.spice))
+		time $(SQUIRL) characterise --core $(REDUCED)
 
 jitter: netlist
 	TIMEFORMAT='squirl characterise, jitter: %R s real, %U s user'; \
@@ -181,9 +181,9 @@ include cace/cace.mk
 # 500, so the first 40 are those of the sign-off run. Not run in CI.
 .PHONY: yield500
 YIELD_RUNS := $(BUILD)/signoff/latch_osc.sim.lowv/spec/lowv
-yield500: netlist mixed
+yield500: netlist layout reduced
 	TIMEFORMAT='signoff sim of 500 lowv samples: %R s real, %U s user'; \
-		time signoff sim signoff/latch_osc.toml lowv --corner ss_1v62 --schematic --samples 500 --at datasheet=1
+		time signoff sim signoff/latch_osc.toml lowv --corner ss_1v62 --samples 500 --at datasheet=1
 	$(SQUIRL) yield $(YIELD_RUNS) --samples 500 --save doc/runs/yield500.txt
 
 # TRIM EXTREMES
@@ -191,30 +191,28 @@ yield500: netlist mixed
 # of their 8, and their runs without mismatch. Not run in CI.
 .PHONY: trim-extremes
 TRIM_RUNS := $(BUILD)/signoff/latch_osc.sim.trim/spec/trim
-trim-extremes: netlist mixed
+trim-extremes: netlist layout reduced
 	TIMEFORMAT='signoff sim of the trim extremes: %R s real, %U s user'; \
 		time signoff sim signoff/latch_osc.toml trim --samples 40
 	$(SQUIRL) extremes $(TRIM_RUNS) --samples 40 --save doc/runs/trim_extremes.txt
 
 # TESTS
-# The timed point shows the CPU time of one clock bench point against its
-# budget of 40 s. squirl times then gives the wall time of every point of
-# the sign-off run, which bounds each point's CPU time from above.
+# squirl times gives the wall time of every point of the sign-off run,
+# which bounds each point's CPU time from above, one ngspice thread each.
 # Tests that CI leaves out to end within 60 minutes on 2 cores: the
 # quadrature check of the mismatch shares at 24 samples, the frequency TC
 # across L, and the dead-clock runs of the three characterisation sweeps.
 .PHONY: test-long
-test-long: netlist layout mixed
+test-long: netlist layout reduced
 	tclsh tests/all.tcl -constraints longRun -file "bench_dead.test mismatch.test prediction.test" \
 		-match "dead-* mismatch-5.2 prediction-2.1"
 	tclsh tests/misses.tcl -constraints "listedMiss longRun" -file mismatch.test
 
 test: netlist layout reduced
 	$(PYTHON) layout/check_guard_ring.py $(BUILD)/layout/latch_osc.gds
-	tclsh tests/all.tcl
+	TIMEFORMAT='own tests: %R s real, %U s user'; \
+		time tclsh tests/all.tcl
 	tclsh tests/misses.tcl
-	TIMEFORMAT='clock point tt, 27 C, 1.8 V with the extracted osc_core: %U s user, %S s system, %R s real'; \
-		time $(SQUIRL) run $(BUILD)/netlist/tb_clock.spice --include $(BUILD)/extracted/osc_core.spice $(CLOCK_FIGURES)
 	TIMEFORMAT='signoff run: %R s real, %U s user'; \
 		time signoff run signoff/latch_osc.toml
 	$(SQUIRL) times

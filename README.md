@@ -81,11 +81,14 @@ top cell, so that the benches can probe them in the flat extracted
 netlist. `layout/check_guard_ring.py` reads the GDS and checks both rings
 (see `doc/testbenches.md`, Guard ring check).
 
-`squirl reduce` writes a smaller netlist from an RC extraction, for
-`extracted = "path"` once the whole block is signed off with wire
-resistance. On the three drawn cells it keeps the clock within 0.015% of
-Magic's RC netlist but saves only a quarter of the time, so the RC
-sign-off does not yet fit in CI (`doc/testbenches.md`, Reduced RC netlist).
+signoff extracts `latch_osc` with wire resistance and simulates
+`build/reduced/latch_osc.spice` (`make reduced`): Magic's RC netlist of the
+block, which signoff's pex writes, with the resistors of the supply and of
+the matched arrays collapsed by `squirl reduce` and the array fingers
+merged. It keeps the RC of every signal net (292 resistors of 14,882).
+A point of the `fixed` bench takes about 11 s on it against about 640 s
+on Magic's netlist, and it runs the clock 0.21% faster at a fixed code
+(`doc/testbenches.md`, Reduced RC netlist).
 
 ## Set-up
 

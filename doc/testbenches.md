@@ -399,6 +399,16 @@ python3 tests/cases/guard_ring/cases.py build/tests/guard_ring
 python3 layout/check_guard_ring.py build/tests/guard_ring/good.gds
 ```
 
+On the committed block (`make guard-ring`, 2026-12-25) the p-tap ring
+encloses all 467 gates with a centre line of 509.4 um, 1496 licon1 and
+1414 mcon, and its longest stretch without a contact is 0.305 um. The
+n-well ring encloses the 340 PMOS gates of `bias_trim` with a centre line
+of 367.6 um and 0.310 um at most without a contact. Both met1 loops are
+closed. With the p-tap ring deleted from the generator
+(`tests/faults/no_guard_ring.patch`) the check fails with "p-tap ring
+leaves 419 of 467 gates outside its hole": the ring of `osc_core` alone
+is then the largest loop, and it holds 48 gates.
+
 To pass, the layout must draw each ring as one closed band of tap of even
 width, with its implant over the whole band and, for the p-tap ring, no
 nwell over it. The met1 loop must be unbroken, so signals leave the rings
@@ -409,15 +419,16 @@ This false failure is kept as a listed miss (`guard-6.1`).
 
 ## Reduced RC netlist
 
-Once `latch_osc` is laid out whole, signoff will extract it with wire
-resistance (`parasitics = "rc"`) and simulate that netlist in every bench.
-Magic's RC netlist puts every device terminal on a node of its own and adds
-a mesh of parallel resistors, many of them above 100 kOhm, and a bench point
-then takes minutes. CI has about 20 s of CPU time a point. `squirl reduce`
-writes a smaller netlist from Magic's, which `extracted = "path"` on the
-cell's `[[cell]]` entry can name instead.
+signoff extracts `latch_osc` with wire resistance (`parasitics = "rc"`).
+Magic's RC netlist of the block has 14,882 resistors and 467 devices,
+puts every device terminal on a node of its own and adds a mesh of
+parallel resistors, many of them above 100 kOhm. One point of the `fixed`
+bench at tt on it took 637 s of CPU (below), and CI has about 20 s a point.
+The netlist that signoff simulates is therefore `build/reduced/latch_osc.spice`,
+which `squirl reduce` writes from Magic's and `extracted = "$reduced"`
+names (`make reduced`).
 
-    tclsh squirl/squirl.tcl reduce ?--budget SECONDS? ?--ratio R? ?--no-merge? IN.spice OUT.spice
+    tclsh squirl/squirl.tcl reduce ?--budget SECONDS? ?--ratio R? ?--array FINGERS? ?--no-merge? IN.spice OUT.spice
 
 It reads one flat `.subckt` as `signoff extract` writes it, where a net is
 its bare name and its pieces are `NET__*`:
@@ -432,7 +443,14 @@ its bare name and its pieces are `NET__*`:
 - The capacitance of a piece is every capacitor on it at full value, plus
   the wiring of each net other than a port that a channel on the piece
   charges. Fingers of one device share that charge.
-- Nets are collapsed onto their bare names from the least bound up, while
+- The nets of every matched array are collapsed first, whatever their
+  bounds. An array is a group of at least `--array` fingers (default 8)
+  of one model, W and L whose nets are the same once every net is
+  collapsed: the mirror fingers, the bit-3 and bit-4 legs and their
+  switches. Their resistors only spread the array's own currents over its
+  fingers, and once the nets are whole the fingers merge into one device
+  each, as the schematic writes them.
+- The other nets are collapsed onto their bare names from the least bound up, while
   the bounds of the collapsed nets add up to at most the budget. A
   collapsed net moves each crossing on it by at most its bound, and each
   net crosses twice a period, so the budget bounds the error of the half
@@ -458,6 +476,40 @@ It then runs no RC extraction of its own. The pex item compares the
 netlist's capacitance with Magic's capacitance-only extraction (720.4 fF of
 720.4 fF for `bias_trim`) and matches its devices and ports to the
 schematic, so the item reads "720.4 fF and 0 resistors of wiring".
+
+### Whole block
+
+`make reduced` runs signoff's pex with the reduced netlist taken away
+(`signoff run signoff/latch_osc.toml --only pex -D reduced=`), which then
+writes Magic's RC netlist to `build/signoff/latch_osc/netlists/latch_osc.spice`,
+and reduces it with the defaults. On the committed layout:
+
+| | nets | resistors | devices | capacitance |
+|---|---|---|---|---|
+| Magic's RC netlist | 56 | 14,882 | 467 | 1006 fF |
+| array nets collapsed | 10 (IREF, VDD, VSS, CS, PBIAS, PC, S3, S4, TB3, TB4) | | | |
+| collapsed within the 2.5 ps budget | 9 (the TRIM inputs, EN and others) | | | |
+| kept with RC | 37 (A, B, AN, BN, AB, ABUF, the latch, detector and divider nets, the bit-0 to bit-2 legs) | 292 | 130 | 1006 fF |
+
+We compared it with Magic's netlist on the `fixed` bench at tt, 27 C,
+1.8 V, code 14, without mismatch (`signoff sim COPY fixed --corner tt
+--samples 0 -j 1` on a copy whose `build/reduced/latch_osc.spice` is each
+netlist in turn, 2026-12-25):
+
+| netlist | CPU s a point | MHz | uA |
+|---|---|---|---|
+| Magic's RC netlist | 637 | 9.93875 | 32.831 |
+| reduced, defaults (signed off) | 11.2 | 9.95987 (+0.21%) | 32.916 (+0.26%) |
+| every net collapsed (`--budget 1`) | 6.6 | 9.96763 (+0.29%) | 32.983 (+0.46%) |
+
+The RC of the signal nets is worth 0.08% of the 0.29% between Magic's
+netlist and no resistance at all. The other 0.21% comes from the supply
+and array nets, whose resistance stays out of the signed-off netlist. It
+moves the clock at a fixed code, which the trim takes out: every row but
+c is judged at a trimmed code, and a code step is 0.75%. Row c (32.9 uA
+against 50 uA) keeps its margin. All three ran while a sign-off run shared the
+8 cores, so the times are upper bounds. The three cells spliced
+unreduced into the schematic took 365 s a point (Stand-in results).
 
 ### Stand-in results
 
