@@ -201,11 +201,12 @@ trim-extremes: netlist layout reduced
 # which bounds each point's CPU time from above, one ngspice thread each.
 # Tests that CI leaves out to end within 60 minutes on 2 cores: the
 # quadrature check of the mismatch shares at 24 samples, the frequency TC
-# across L, and the dead-clock runs of the three characterisation sweeps.
+# across L, the rerun of squirl size against the committed sizes, and the
+# dead-clock runs of the three characterisation sweeps.
 .PHONY: test-long
 test-long: netlist layout reduced
 	tclsh tests/all.tcl -constraints longRun -file "bench_dead.test mismatch.test prediction.test" \
-		-match "dead-* mismatch-5.2 prediction-2.1"
+		-match "dead-* mismatch-5.2 prediction-2.1 prediction-3.1"
 	tclsh tests/misses.tcl -constraints "listedMiss longRun" -file mismatch.test
 
 test: netlist layout reduced

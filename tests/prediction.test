@@ -27,7 +27,9 @@ test prediction-2.1 {the frequency TC changes sign across the comparison device'
 } -result {1 1}
 
 # SIZES FILE
-test prediction-3.1 {squirl size gives the committed sizes file again} -body {
+# CI leaves this to make test-long: squirl size takes about 8 CPU-minutes,
+# which alone is most of the own tests' budget of 10.
+test prediction-3.1 {squirl size gives the committed sizes file again} -constraints longRun -body {
     file mkdir [scratch_dir]
     set path [file join [scratch_dir] sizes_rerun.tcl]
     exec tclsh [file join $::repository squirl squirl.tcl] size --sizes $path

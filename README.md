@@ -98,7 +98,7 @@ netgen, ngspice, the sky130A PDK under `$PDK_ROOT` and the sign-off command
 SIGNOFF PASS is signed off.
 
     make          # netlists and layout from source, then signoff run
-    make test     # Tcl tests, then signoff run and the open list
+    make test     # guard ring check, Tcl tests, then signoff run and the open list
     make test-long  # the tests that CI leaves out for time
 
 Squirl runs with `tclsh squirl/squirl.tcl COMMAND`, or through make:
@@ -115,7 +115,9 @@ Squirl runs with `tclsh squirl/squirl.tcl COMMAND`, or through make:
 | `make predict` | prints the predicted frequency, TC, supply current and best code |
 | `make tcsweep` | frequency TC of the core against the comparison device's L |
 | `make check-prediction` | prediction against the clock bench with the same extracted `osc_core`, at fixed codes |
-| `make mixed` | `build/mixed/latch_osc.spice`, the netlist that signoff simulates for `latch_osc` |
+| `make reduced` | `build/reduced/latch_osc.spice`, the reduced RC netlist that signoff simulates for `latch_osc` |
+| `make guard-ring` | the KLayout check of the p-tap ring round the block and the n-well ring round `bias_trim` |
+| `make mixed` | `build/mixed/latch_osc.spice`, the schematic of `latch_osc` with each cell's own extraction (capacitance only), for Squirl's layout loop |
 | `make core-extracted` | the searching clock bench at tt on that netlist |
 | `make trim-extremes` | rows `trim_fast` and `trim_slow` with 40 samples each, saved in `doc/runs/trim_extremes.txt` |
 | `make characterise` | the Tcl driver: `tempco`, `supply`, `iref` and `trimcode` at the five corners and `clock` at tt on the netlist that signoff simulates, and the jitter runs on the schematic, saved in `doc/runs/` |
@@ -148,70 +150,57 @@ failing figures (frequency 0, code -1) when the clock stops.
 
 ## Results
 
-Figures of `signoff run signoff/latch_osc.toml` on the sizes of this
-commit (signoff 1.6c, run on 8 cores beside the own tests). `latch_osc` is
-not laid out, so the rows are judged on `build/mixed/latch_osc.spice`, its
-schematic with `osc_core`, `bias_trim` and `div2` extracted from their
-layouts (capacitance only). The report calls that view the schematic, and
-every row below stands on `signoff/pending` until the whole block is laid
-out and extracted.
+Figures of `signoff run signoff/latch_osc.toml` on this commit's layout
+(signoff 1.6c, 8 cores, 2026-12-25). Every row is judged on the
+RC-extracted block, reduced as `make reduced` writes it.
 
 | check or row | result |
 |---|---|
+| drc, lvs, pex of `latch_osc` | pass, 5966.2 um2, 113 devices match, 1006 fF and 292 resistors of wiring in the reduced netlist |
 | drc, lvs, pex of `osc_core` | pass, 781.8 um2, 129.2 fF of wiring |
 | drc, lvs, pex of `bias_trim` | pass, 3332.1 um2, 720.4 fF of wiring |
 | drc, lvs, pex of `div2` | pass, 117.0 um2, 37.3 fF of wiring |
-| a) frequency at tt, 27 C, 1.8 V | 10.010 MHz (searched code 14) |
-| b) spread, each corner's own code, -40 to 125 C, 1.62 to 1.98 V | 9.838 to 10.227 MHz, the highest at fs, 125 C, 1.98 V |
-| c) supply current at tt, 1.8 V | 32.8 uA |
+| guard ring check | pass, p-tap ring round 467 gates, n-well ring round the 340 PMOS gates of `bias_trim`, at most 0.31 um between contacts |
+| a) frequency at tt, 27 C, 1.8 V | 10.035 MHz (searched code 15) |
+| b) spread, each corner's own code, -40 to 125 C, 1.62 to 1.98 V | 9.806 to 10.227 MHz, the highest at fs, 125 C, 1.98 V |
+| c) supply current at tt, 1.8 V | 33.0 uA |
 | d) duty cycle | 49.9 to 50.0% |
 | e) yield at ss, 1.62 V, own code | 40 of 40 samples |
-| f) area | not measured, block not laid out; the three cells draw 4230.9 um2 before rings and wiring, and no mirror sizing holds `bias_trim` at 1000 um2 with `sigma_tt` at 1% (`doc/sizing.md`, section Mirror area) |
-| `sigma_tt` (our own) | 0.78% in 24 samples at tt, code 14 fixed |
+| f) area | missed: 5966.2 um2 against 3000; the cells draw 4230.9 um2 of it, and no mirror sizing holds `bias_trim` at 1000 um2 with `sigma_tt` at 1% (`doc/sizing.md`, section Mirror area) |
+| `sigma_tt` (our own) | 0.56% in 24 samples at tt, code 14 fixed |
 | `trim_fast`, `trim_slow` (our own) | 8 of 8 samples each; the runs without mismatch at 2.1704 and 1.8351 uA also trim |
-| `cs_low`, `cs_high` (our own) | lowest CS -0.0042 V (fs), highest CS above the supply 0 V, at the six corners |
-| TC at tt (stretch) | 43.8 ppm/C |
-| spread to 150 C (stretch) | missed: 10.405 MHz at fs, 150 C, 1.8 V (limit 10.2), 8 of 60 points outside |
-| start-up time (stretch) | 0.028 to 0.029 us |
+| `cs_low`, `cs_high` (our own) | lowest CS -0.0042 V (ss, 1.62 V), highest CS above the supply 0 V, at the six corners |
 | power-up with EN high, release of both-low (our own rows) | 1 at all six corners |
+| TC at tt (stretch) | 41.5 ppm/C |
+| spread to 150 C (stretch) | missed: 10.400 MHz at fs, 150 C, 1.8 V (limit 10.2), 8 of 60 points outside |
+| start-up time (stretch) | 0.028 to 0.030 us |
 
 | fault | result |
 |---|---|
-| `half_timing_cap` | caught: 13.46 MHz at tt with the best code |
-| `double_comparison_w` | caught: 4 of 45 points outside row b, the lowest 9.689 MHz at ss, -40 C, 1.62 V |
-| `trim_bit4_on` | caught: 10.22 MHz at tt with the best code; the typical best code is 14. The short is planted in the schematic of `bias_trim`, so this fault runs with `bias_trim` as its patched schematic and the other two cells extracted |
+| `half_timing_cap` | caught: 13.37 MHz at tt with the best code |
+| `double_comparison_w` | caught: 3 of 45 points outside row b, the lowest 9.614 MHz at ss, -40 C, 1.62 V |
+| `trim_bit4_on` | caught: 10.110 MHz at tt with the best code, against 10.1; the typical best code is now 15, one above the 14 that the plan allows for this fault, and the fault is caught only because code 16 runs 0.1% above the limit |
+| `open_mirror_drain` | caught by LVS (CS split in two). The clock on the opened layout is checked by `tests/open_drain.test`, which finds no oscillation, because signoff refuses a reduced netlist that does not match the schematic |
+| `no_guard_ring` | caught: the guard ring check fails ("p-tap ring leaves 419 of 467 gates outside its hole") |
 | `double_model_cap` | caught: `squirl check` fails on the patched copy and passes on a clean one |
 
-This run took 15.6 min of wall time and 59 min of CPU on 8 cores shared
-with the own tests, 9.3 min of it in the faults. `squirl times` gave a
-mean wall time of 24.5 s for a `clock` point, 5.8 s for a `fixed` sample,
-18.4 s for a `lowv` sample, 18.3 s for a `trim` point and 35.3 s for a
-`startup` point, slowed by the tests beside it.
+This run took 26.6 min of wall time and 72 min of CPU on 8 cores, 20.3
+min of it in the faults, while `make characterise` shared the machine for
+its last 12 minutes. `squirl times` gave a mean wall time of 22.5 s for a
+`clock` point, 7.7 s for a `fixed` sample, 16.0 s for a `lowv` sample,
+18.3 s for a `trim` point and 55.5 s for a `startup` point.
 
-`.ci/run` on a clean clone of f54c0db, pinned to 2 cores with an empty
-HOME, took 63.8 min and 104 min of CPU, over the 60 min that CI allows:
-24.9 min for the install, the build and the own tests, and 38.9 min for
-`signoff run` (21.8 min of rows, 17.1 min of faults, 64 min of CPU). It
-then stopped at `squirl datasheet`, because the characterisation runs
-were older than the extracted `bias_trim`. `squirl times` gave a mean wall
-time of 19.8 s for a `clock` point, 5.3 s for a `fixed` sample, 16.6 s for
-a `lowv` sample, 19.4 s for a `trim` point and 32.7 s for a `startup`
-point, 40% more than with `osc_core` extracted alone (14.2, 3.8, 11.4,
-12.1 and 27.5 s). The extracted `div2` costs most of that: on `tb_fixed`
-at tt the points took 8.2 s of CPU with `osc_core` extracted alone, 9.2 s
-with `div2` as well, 8.6 s with the merged `bias_trim` as well and 9.8 s
-with all three.
-
-To end within 60 min, CI now leaves three groups of tests to
-`make test-long`: the quadrature check of the mismatch shares at 24
-samples (`mismatch-5.2`), the frequency TC across L (`prediction-2.1`,
-the same runs as `make tcsweep`), the listed miss of that check at 8
-samples (`mismatch-5.1`), and the dead-clock runs of the `supply`,
-`iref` and `trimcode` sweeps, which no row reads. Together they took
-about 14 CPU-min. Its tests passed (10 of 10) in a run just before
-this commit. Its listed miss (`mismatch-5.1`) was not run then. The dead-clock runs of the benches that rows read, the
-rerun of `squirl size` and the Pelgrom check of the mismatch shares stay
-in CI.
+To fit CI, the search runs of the trim measure three CLK periods and stop
+at 560 ns, and the other clock runs measure five and stop at 800 ns, where
+every run used to stop at 900 ns (`doc/testbenches.md`, One clock run).
+CI leaves four groups of tests to `make test-long`: the quadrature check
+of the mismatch shares at 24 samples (`mismatch-5.2`) and its listed miss
+at 8 samples (`mismatch-5.1`), the frequency TC across L
+(`prediction-2.1`, the same runs as `make tcsweep`), the rerun of
+`squirl size` against the committed sizes file (`prediction-3.1`, about
+8 CPU-min), and the dead-clock runs of the `supply`, `iref` and
+`trimcode` sweeps, which no row reads. The dead-clock runs of the benches
+that rows read and the Pelgrom check of the mismatch shares stay in CI.
 
 `make predict` and `make check-prediction` on the committed sizes give:
 

@@ -30,12 +30,17 @@ schematic, because `latch_osc` itself has no layout. `make core-extracted`,
 ## One clock run
 
 `clock_run.spice` sets the supply and the code with `alterparam`, resets
-the circuit, sets the temperature, and runs 900 ns from EN rising with a
-0.2 ns step. The frequency is the mean over the five CLK periods from the
-second rising edge, the duty cycle the mean of the second and sixth
-periods, and the supply current the mean of `i(vsupply)` over the same
-window. Where fewer than seven rising edges appear, the frequency and duty
-cycle are 0.
+the circuit, sets the temperature, and runs from time 0 (EN rises at 10 ns)
+with a 0.2 ns step. The frequency is the mean over five CLK periods from
+the second rising edge, the duty cycle the mean of the first and last of
+those periods, and the supply current the mean of `i(vsupply)` over the
+same window. The runs of the trim search only choose the code, so they
+measure three periods (the variable `clock_short` is set while they run).
+A run stops where a clock of 8 MHz has given its periods, at 800 ns, or at
+560 ns for three periods. The second rising edge comes at about 137 ns at
+10 MHz. Where too few rising edges appear, the frequency and duty cycle
+are 0. A run reused from the search at the bench's own condition (below)
+gives the three-period figures.
 
 The step matters. With 1 ns the clock ran 43% fast at tt, and with 0.4 ns
 the divider dropped one edge at fs, -40 C, 1.98 V, which read 9% slow.
