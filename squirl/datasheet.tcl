@@ -273,9 +273,8 @@ proc ::squirl::datasheet::text {runs rows signoff cace agreement plots target ge
     lappend lines "" "## Specification" ""
     lappend lines "Figures of `signoff run signoff/latch_osc.toml` (signoff\
         [dict get $signoff version], verdict [dict get $signoff verdict], report of\
-        [dict get $signoff date]). The block is not laid out whole yet, so every row is judged on the\
-        schematic of latch_osc with osc_core extracted from its layout, which the table calls the\
-        schematic." ""
+        [dict get $signoff date]). Every row is judged on the RC extraction of the whole block,\
+        reduced as `make reduced` writes it." ""
     lappend lines [row {Row Limit Figure Unit Where Status}] [rule 6]
     foreach cells $rows {
         lassign $cells name limit worst unit where least greatest status

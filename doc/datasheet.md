@@ -17,29 +17,29 @@ latch_osc is a trimmed 10.0 MHz relaxation clock for SKY130 1.8 V devices. A tri
 
 ## Specification
 
-Figures of `signoff run signoff/latch_osc.toml` (signoff 1.6c, verdict OPEN, report of 2026-12-24 23:37 UTC). The block is not laid out whole yet, so every row is judged on the schematic of latch_osc with osc_core extracted from its layout, which the table calls the schematic.
+Figures of `signoff run signoff/latch_osc.toml` (signoff 1.6c, verdict OPEN, report of 2026-12-25 05:01 UTC). Every row is judged on the RC extraction of the whole block, reduced as `make reduced` writes it.
 
 | Row | Limit | Figure | Unit | Where | Status |
 | --- | --- | --- | --- | --- | --- |
-| a) output frequency at tt, 27 C, 1.8 V with the best trim code | at least 9.9, at most 10.1 | 10.01 | MHz | tt | met on the schematic |
-| b) output frequency with each corner's own code, -40 to 125 C, 1.62 to 1.98 V | at least 9.7, at most 10.3 | 10.227 | MHz | fs temp=125 vdd=1.98 | met on the schematic |
-| c) supply current at tt, 1.8 V, reference current included | at most 50 | 32.776 | uA | tt | met on the schematic |
-| d) output duty cycle | at least 45, at most 55 | 49.881 | % | sf temp=-40 vdd=1.98 | met on the schematic |
-| e) share of mismatch samples at ss, 1.62 V that trim to within 1% of 10 MHz | at least 0.95 | 1 |  | ss_1v62, mean of 40 samples | met on the schematic |
-| f) layout area of the whole block | at most 3000 |  | um2 |  | not measured |
-| frequency temperature coefficient at tt, 1.8 V, box method over -40 to 125 C | at most 100 | 43.765 | ppm/C | tt | met on the schematic (stretch) |
-| output frequency with each corner's own code, -40 to 150 C, 1.62 to 1.98 V | at least 9.8, at most 10.2 | 10.405 | MHz | fs temp=150 vdd=1.8 | missed on the schematic (stretch) |
-| time from enable to the first output period within 1% of the settled period | at most 2 | 0.029297 | us | ss_1v62 | met on the schematic (stretch) |
+| a) output frequency at tt, 27 C, 1.8 V with the best trim code | at least 9.9, at most 10.1 | 10.035 | MHz | tt | met |
+| b) output frequency with each corner's own code, -40 to 125 C, 1.62 to 1.98 V | at least 9.7, at most 10.3 | 10.227 | MHz | fs temp=125 vdd=1.98 | met |
+| c) supply current at tt, 1.8 V, reference current included | at most 50 | 32.992 | uA | tt | met |
+| d) output duty cycle | at least 45, at most 55 | 49.859 | % | sf temp=-40 vdd=1.62 | met |
+| e) share of mismatch samples at ss, 1.62 V that trim to within 1% of 10 MHz | at least 0.95 | 1 |  | ss_1v62, mean of 40 samples | met |
+| f) layout area of the whole block | at most 3000 | 5966.2 | um2 | the bounding box of latch_osc | missed |
+| frequency temperature coefficient at tt, 1.8 V, box method over -40 to 125 C | at most 100 | 41.451 | ppm/C | tt | met (stretch) |
+| output frequency with each corner's own code, -40 to 150 C, 1.62 to 1.98 V | at least 9.8, at most 10.2 | 10.4 | MHz | fs temp=150 vdd=1.8 | missed (stretch) |
+| time from enable to the first output period within 1% of the settled period | at most 2 | 0.029541 | us | ss_1v62 | met (stretch) |
 | Pierce amplifier negative resistance over the crystal's motional resistance | at least 5 |  |  |  | not measured (stretch) |
-| the clock reaches its settled period after a supply ramp with EN high | at least 1 | 1 |  | tt | met on the schematic (stretch) |
-| the clock leaves a forced both-low latch state with EN high | at least 1 | 1 |  | tt | met on the schematic (stretch) |
-| lowest CS voltage over the start-up cases (supply ramp with EN high, release from both low, EN start) | at least -0.3 | -0.0042272 | V | fs | met on the schematic |
-| highest CS voltage above the run's supply over the same start-up cases | at most 0.3 | 6.1494e-19 | V | tt | met on the schematic |
-| frequency sigma over mean at tt, 27 C, 1.8 V, code fixed at the typical code, no search | at most 0.01 | 0.0077856 |  | tt, sigma/mean of 24 samples | met on the schematic |
-| every mismatch sample at ff, 27 C, 1.8 V with IREF 2.1 uA trims to within 1% of 10 MHz | at least 1 | 1 |  | ff iref=2.1e-06 sample 1 | met on the schematic |
-| ff, 27 C, 1.8 V with IREF raised to 2.1 uA and by the 3-sigma spread trims to within 1% | at least 1 | 1 |  | ff iref=2.1704e-06 | met on the schematic (stretch) |
-| every mismatch sample at ss, 27 C, 1.62 V with IREF 1.9 uA trims to within 1% of 10 MHz | at least 1 | 1 |  | ss_1v62 iref=1.9e-06 sample 1 | met on the schematic |
-| ss, 27 C, 1.62 V with IREF lowered to 1.9 uA and by the 3-sigma spread trims to within 1% | at least 1 | 1 |  | ss_1v62 iref=1.8351e-06 | met on the schematic (stretch) |
+| the clock reaches its settled period after a supply ramp with EN high | at least 1 | 1 |  | tt | met |
+| the clock leaves a forced both-low latch state with EN high | at least 1 | 1 |  | tt | met |
+| lowest CS voltage over the start-up cases (supply ramp with EN high, release from both low, EN start) | at least -0.3 | -0.0041828 | V | ss_1v62 | met |
+| highest CS voltage above the run's supply over the same start-up cases | at most 0.3 | 3.1233e-19 | V | tt | met |
+| frequency sigma over mean at tt, 27 C, 1.8 V, code fixed at the typical code, no search | at most 0.01 | 0.0056474 |  | tt, sigma/mean of 24 samples | met |
+| every mismatch sample at ff, 27 C, 1.8 V with IREF 2.1 uA trims to within 1% of 10 MHz | at least 1 | 1 |  | ff iref=2.1e-06 sample 1 | met |
+| ff, 27 C, 1.8 V with IREF raised to 2.1 uA and by the 3-sigma spread trims to within 1% | at least 1 | 1 |  | ff iref=2.1704e-06 | met |
+| every mismatch sample at ss, 27 C, 1.62 V with IREF 1.9 uA trims to within 1% of 10 MHz | at least 1 | 1 |  | ss_1v62 iref=1.9e-06 sample 1 | met |
+| ss, 27 C, 1.62 V with IREF lowered to 1.9 uA and by the 3-sigma spread trims to within 1% | at least 1 | 1 |  | ss_1v62 iref=1.8351e-06 | met |
 
 ## Tools
 
@@ -74,21 +74,21 @@ CACE 2.13.0 on row b at the five corners, whose tt points come first (`make cace
 
 The bench decks fix the tt models, which a CACE template cannot swap, and the jitter bench needs Squirl to place its noise sources, so the driver makes every table but the specification.
 
-The Tcl driver's clock bench at tt gives 10.00996 MHz and signoff's row a 10.009957906 MHz. They agree to the seven digits that ngspice prints.
+The Tcl driver's clock bench at tt gives 10.03547 MHz and signoff's row a 10.035472049 MHz. They agree to the seven digits that ngspice prints.
 
 ## Temperature
 
-Each corner is trimmed at 27 C and 1.8 V and runs with that code from -40 to 125 C. TC is the box coefficient over that range. Run: `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/extracted/osc_core.spice,build/extracted/div2.spice,build/extracted/bias_trim.spice`, 2026-12-25 00:54 UTC.
+Each corner is trimmed at 27 C and 1.8 V and runs with that code from -40 to 125 C. TC is the box coefficient over that range. Run: `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/reduced/latch_osc.spice`, 2026-12-25 04:54 UTC.
 
 | Corner | Code | -40 C | 0 C | 27 C | 85 C | 125 C | TC ppm/C |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 14 | 10.014 | 10.030 | 10.010 | 9.957 | 9.982 | 43.8 |
-| ss | 18 | 10.035 | 10.043 | 10.032 | 9.971 | 9.952 | 54.7 |
-| ff | 10 | 9.985 | 9.994 | 9.974 | 9.956 | 10.085 | 78.6 |
-| sf | 12 | 9.980 | 10.008 | 10.002 | 9.956 | 9.943 | 39.3 |
-| fs | 15 | 10.009 | 10.014 | 10.011 | 10.072 | 10.226 | 131.3 |
+| tt | 15 | 10.041 | 10.055 | 10.035 | 9.986 | 10.008 | 41.5 |
+| ss | 18 | 9.983 | 9.996 | 9.979 | 9.923 | 9.906 | 54.4 |
+| ff | 11 | 10.021 | 10.033 | 10.009 | 9.995 | 10.128 | 80.2 |
+| sf | 13 | 9.952 | 9.987 | 9.982 | 9.941 | 9.927 | 35.9 |
+| fs | 15 | 10.020 | 10.021 | 10.019 | 10.077 | 10.222 | 122.7 |
 
-Over the five corners from -40 to 125 C the frequency stays within 9.943 MHz (sf, 125 C) and 10.226 MHz (fs, 125 C).
+Over the five corners from -40 to 125 C the frequency stays within 9.906 MHz (ss, 125 C) and 10.222 MHz (fs, 125 C).
 
 ![Frequency against temperature](datasheet/freq_temperature.png)
 
@@ -98,21 +98,21 @@ Each corner is trimmed to the code nearest 10.0 MHz at 27 C and 1.8 V and then r
 
 | Corner | Code | 1.62 V | 1.71 V | 1.80 V | 1.89 V | 1.98 V | % per 10% VDD |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 14 | 9.917 | 9.967 | 10.010 | 10.046 | 10.075 | +0.79 |
-| ss | 18 | 9.925 | 9.982 | 10.032 | 10.070 | 10.104 | +0.89 |
-| ff | 10 | 9.904 | 9.948 | 9.974 | 10.003 | 10.023 | +0.60 |
-| sf | 12 | 9.913 | 9.959 | 10.002 | 10.034 | 10.062 | +0.75 |
-| fs | 15 | 9.924 | 9.970 | 10.011 | 10.046 | 10.070 | +0.73 |
+| tt | 15 | 9.944 | 9.997 | 10.035 | 10.073 | 10.103 | +0.79 |
+| ss | 18 | 9.876 | 9.928 | 9.979 | 10.020 | 10.053 | +0.89 |
+| ff | 11 | 9.939 | 9.979 | 10.009 | 10.038 | 10.063 | +0.62 |
+| sf | 13 | 9.889 | 9.938 | 9.982 | 10.014 | 10.042 | +0.77 |
+| fs | 15 | 9.933 | 9.979 | 10.019 | 10.050 | 10.079 | +0.73 |
 
 Supply current (uA) at the same points:
 
 | Corner | 1.62 V | 1.71 V | 1.80 V | 1.89 V | 1.98 V |
 | --- | --- | --- | --- | --- | --- |
-| tt | 31.14 | 31.85 | 32.78 | 33.87 | 35.12 |
-| ss | 31.08 | 31.68 | 32.36 | 33.07 | 34.08 |
-| ff | 31.53 | 32.60 | 33.91 | 35.43 | 37.30 |
-| sf | 30.62 | 31.41 | 32.29 | 33.38 | 34.72 |
-| fs | 31.62 | 32.46 | 33.27 | 34.32 | 35.62 |
+| tt | 31.37 | 32.10 | 32.99 | 34.10 | 35.38 |
+| ss | 31.21 | 31.89 | 32.54 | 33.30 | 34.36 |
+| ff | 31.67 | 32.86 | 34.07 | 35.59 | 37.47 |
+| sf | 30.84 | 31.59 | 32.46 | 33.51 | 34.89 |
+| fs | 31.83 | 32.56 | 33.46 | 34.62 | 35.79 |
 
 ## Reference current
 
@@ -120,11 +120,11 @@ Each corner is trimmed at 27 C, 1.8 V and 2.0 uA and then runs with that code at
 
 | Corner | Code | 1.9 uA | 2.0 uA | 2.1 uA | % per 10% IREF |
 | --- | --- | --- | --- | --- | --- |
-| tt | 14 | 9.593 | 10.010 | 10.420 | +8.26 |
-| ss | 18 | 9.611 | 10.032 | 10.446 | +8.32 |
-| ff | 10 | 9.555 | 9.974 | 10.387 | +8.34 |
-| sf | 12 | 9.582 | 10.002 | 10.415 | +8.32 |
-| fs | 15 | 9.593 | 10.011 | 10.424 | +8.30 |
+| tt | 15 | 9.618 | 10.035 | 10.453 | +8.32 |
+| ss | 18 | 9.561 | 9.979 | 10.390 | +8.31 |
+| ff | 11 | 9.595 | 10.009 | 10.427 | +8.31 |
+| sf | 13 | 9.566 | 9.982 | 10.398 | +8.34 |
+| fs | 15 | 9.602 | 10.019 | 10.431 | +8.27 |
 
 ## Trim code
 
@@ -132,50 +132,50 @@ Every code runs at 27 C and 1.8 V. The best code is the running code nearest 10.
 
 | Corner | Best code | Search code | MHz at best | Mean step MHz | Largest step MHz | Smallest step MHz |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | 14 | 14 | 10.010 | 0.0742 | +0.0787 (19 to 20) | +0.0687 (21 to 22) |
-| ss | 18 | 18 | 10.032 | 0.0715 | +0.0828 (3 to 4) | +0.0609 (18 to 19) |
-| ff | 10 | 10 | 9.974 | 0.0772 | +0.0888 (12 to 13) | +0.0591 (15 to 16) |
-| sf | 12 | 12 | 10.002 | 0.0733 | +0.1172 (15 to 16) | +0.0587 (18 to 19) |
-| fs | 15 | 15 | 10.011 | 0.0758 | +0.0902 (2 to 3) | +0.0356 (15 to 16) |
+| tt | 15 | 15 | 10.036 | 0.0739 | +0.0788 (17 to 18) | +0.0676 (25 to 26) |
+| ss | 18 | 18 | 9.979 | 0.0706 | +0.0939 (15 to 16) | +0.0646 (28 to 29) |
+| ff | 11 | 11 | 10.010 | 0.0773 | +0.0853 (24 to 25) | +0.0483 (23 to 24) |
+| sf | 13 | 13 | 9.983 | 0.0715 | +0.1616 (15 to 16) | +0.0566 (22 to 23) |
+| fs | 16 | 15 | 10.000 | 0.0769 | +0.0923 (1 to 2) | -0.0180 (15 to 16) |
 
 Frequency (MHz) at each code:
 
 | Code | tt | ss | ff | sf | fs |
 | --- | --- | --- | --- | --- | --- |
-| 0 | 8.958 | 8.727 | 9.191 | 9.109 | 8.840 |
-| 1 | 9.032 | 8.798 | 9.268 | 9.173 | 8.930 |
-| 2 | 9.110 | 8.867 | 9.349 | 9.251 | 9.004 |
-| 3 | 9.186 | 8.936 | 9.433 | 9.319 | 9.094 |
-| 4 | 9.260 | 9.018 | 9.507 | 9.403 | 9.156 |
-| 5 | 9.332 | 9.087 | 9.587 | 9.469 | 9.243 |
-| 6 | 9.409 | 9.159 | 9.665 | 9.544 | 9.319 |
-| 7 | 9.483 | 9.232 | 9.747 | 9.609 | 9.405 |
-| 8 | 9.559 | 9.312 | 9.814 | 9.709 | 9.453 |
-| 9 | 9.636 | 9.382 | 9.899 | 9.772 | 9.540 |
-| 10 | 9.711 | 9.454 | 9.974 | 9.848 | 9.614 |
-| 11 | 9.784 | 9.527 | 10.060 | 9.913 | 9.702 |
-| 12 | 9.860 | 9.600 | 10.128 | 10.002 | 9.763 |
-| 13 | 9.932 | 9.669 | 10.217 | 10.068 | 9.848 |
-| 14 | 10.010 | 9.738 | 10.292 | 10.140 | 9.923 |
-| 15 | 10.084 | 9.805 | 10.369 | 10.203 | 10.011 |
-| 16 | 10.160 | 9.887 | 10.428 | 10.320 | 10.046 |
-| 17 | 10.235 | 9.959 | 10.510 | 10.382 | 10.132 |
-| 18 | 10.304 | 10.032 | 10.591 | 10.457 | 10.207 |
-| 19 | 10.380 | 10.092 | 10.667 | 10.515 | 10.292 |
-| 20 | 10.459 | 10.167 | 10.741 | 10.604 | 10.351 |
-| 21 | 10.532 | 10.240 | 10.828 | 10.670 | 10.437 |
-| 22 | 10.601 | 10.312 | 10.896 | 10.740 | 10.508 |
-| 23 | 10.677 | 10.377 | 10.977 | 10.804 | 10.595 |
-| 24 | 10.747 | 10.457 | 11.044 | 10.904 | 10.646 |
-| 25 | 10.823 | 10.521 | 11.126 | 10.966 | 10.727 |
-| 26 | 10.897 | 10.594 | 11.200 | 11.041 | 10.800 |
-| 27 | 10.968 | 10.662 | 11.277 | 11.104 | 10.884 |
-| 28 | 11.042 | 10.736 | 11.354 | 11.187 | 10.946 |
-| 29 | 11.117 | 10.801 | 11.428 | 11.252 | 11.030 |
-| 30 | 11.188 | 10.872 | 11.505 | 11.323 | 11.104 |
-| 31 | 11.259 | 10.943 | 11.585 | 11.383 | 11.189 |
+| 0 | 8.917 | 8.687 | 9.145 | 9.069 | 8.802 |
+| 1 | 8.993 | 8.757 | 9.228 | 9.133 | 8.889 |
+| 2 | 9.068 | 8.826 | 9.309 | 9.197 | 8.981 |
+| 3 | 9.138 | 8.899 | 9.391 | 9.262 | 9.069 |
+| 4 | 9.217 | 8.965 | 9.472 | 9.324 | 9.153 |
+| 5 | 9.289 | 9.036 | 9.551 | 9.387 | 9.242 |
+| 6 | 9.367 | 9.106 | 9.633 | 9.452 | 9.330 |
+| 7 | 9.442 | 9.175 | 9.718 | 9.514 | 9.415 |
+| 8 | 9.520 | 9.265 | 9.770 | 9.667 | 9.412 |
+| 9 | 9.596 | 9.335 | 9.850 | 9.728 | 9.497 |
+| 10 | 9.667 | 9.405 | 9.930 | 9.794 | 9.583 |
+| 11 | 9.743 | 9.476 | 10.010 | 9.856 | 9.673 |
+| 12 | 9.814 | 9.545 | 10.091 | 9.923 | 9.760 |
+| 13 | 9.890 | 9.613 | 10.172 | 9.983 | 9.845 |
+| 14 | 9.960 | 9.681 | 10.255 | 10.043 | 9.933 |
+| 15 | 10.036 | 9.749 | 10.337 | 10.108 | 10.018 |
+| 16 | 10.112 | 9.843 | 10.387 | 10.270 | 10.000 |
+| 17 | 10.183 | 9.910 | 10.465 | 10.333 | 10.085 |
+| 18 | 10.262 | 9.979 | 10.545 | 10.396 | 10.176 |
+| 19 | 10.337 | 10.045 | 10.620 | 10.459 | 10.262 |
+| 20 | 10.409 | 10.113 | 10.702 | 10.521 | 10.347 |
+| 21 | 10.477 | 10.180 | 10.784 | 10.582 | 10.433 |
+| 22 | 10.551 | 10.250 | 10.862 | 10.648 | 10.516 |
+| 23 | 10.626 | 10.317 | 10.942 | 10.704 | 10.603 |
+| 24 | 10.703 | 10.407 | 10.990 | 10.854 | 10.592 |
+| 25 | 10.776 | 10.473 | 11.075 | 10.914 | 10.678 |
+| 26 | 10.844 | 10.538 | 11.154 | 10.980 | 10.763 |
+| 27 | 10.917 | 10.605 | 11.230 | 11.041 | 10.847 |
+| 28 | 10.987 | 10.676 | 11.309 | 11.099 | 10.934 |
+| 29 | 11.059 | 10.741 | 11.387 | 11.161 | 11.017 |
+| 30 | 11.133 | 10.806 | 11.466 | 11.225 | 11.102 |
+| 31 | 11.206 | 10.876 | 11.543 | 11.284 | 11.186 |
 
-Runs: supply `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/extracted/osc_core.spice,build/extracted/div2.spice,build/extracted/bias_trim.spice`, 2026-12-25 00:54 UTC, reference current `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/extracted/osc_core.spice,build/extracted/div2.spice,build/extracted/bias_trim.spice`, 2026-12-25 00:54 UTC, trim code `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/extracted/osc_core.spice,build/extracted/div2.spice,build/extracted/bias_trim.spice`, 2026-12-25 00:54 UTC.
+Runs: supply `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/reduced/latch_osc.spice`, 2026-12-25 04:54 UTC, reference current `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/reduced/latch_osc.spice`, 2026-12-25 04:54 UTC, trim code `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/reduced/latch_osc.spice`, 2026-12-25 04:54 UTC.
 
 ![Frequency against supply](datasheet/freq_supply.png)
 
@@ -183,7 +183,7 @@ Runs: supply `squirl characterise --benches clock,tempco,supply,iref,trimcodes,j
 
 ## Period jitter
 
-Each corner is trimmed at 27 C and 1.8 V and runs 200 CLK periods with noise sources sized from the `.noise` densities of the charging source and the comparison devices (seed 1). The hand figure is that of the charging source alone. Run: `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/extracted/osc_core.spice,build/extracted/div2.spice,build/extracted/bias_trim.spice`, 2026-12-25 00:54 UTC.
+Each corner is trimmed at 27 C and 1.8 V and runs 200 CLK periods with noise sources sized from the `.noise` densities of the charging source and the comparison devices (seed 1). The hand figure is that of the charging source alone. Run: `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/reduced/latch_osc.spice`, 2026-12-25 04:54 UTC.
 
 | Corner | Code | MHz | rms period jitter ps | cycle-to-cycle ps | hand figure ps | shortest ns | longest ns |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -193,7 +193,7 @@ Each corner is trimmed at 27 C and 1.8 V and runs 200 CLK periods with noise sou
 
 The largest rms period jitter is 77.25 ps at ff, 0.084% of the period.
 
-With its sources silent the bench gives 7.34 ps rms at tt, its own numerical floor (run: `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/extracted/osc_core.spice,build/extracted/div2.spice,build/extracted/bias_trim.spice`, 2026-12-25 00:54 UTC).
+With its sources silent the bench gives 7.34 ps rms at tt, its own numerical floor (run: `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/reduced/latch_osc.spice`, 2026-12-25 04:54 UTC).
 
 ![Period histogram](datasheet/jitter_histogram.png)
 
@@ -213,14 +213,14 @@ Mismatch samples at ss, 27 C, 1.62 V, each trimmed to its own best code as a tes
 
 | Run | Command | Date | Tool |
 | --- | --- | --- | --- |
-| signoff | `signoff run signoff/latch_osc.toml` | 2026-12-24 23:37 UTC | signoff 1.6c |
-| clock | `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/extracted/osc_core.spice,build/extracted/div2.spice,build/extracted/bias_trim.spice` | 2026-12-25 00:54 UTC | Tcl driver (squirl characterise), plain ngspice, one thread a run, 7 workers |
-| tempco | `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/extracted/osc_core.spice,build/extracted/div2.spice,build/extracted/bias_trim.spice` | 2026-12-25 00:54 UTC | Tcl driver (squirl characterise), plain ngspice, one thread a run, 7 workers |
-| supply | `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/extracted/osc_core.spice,build/extracted/div2.spice,build/extracted/bias_trim.spice` | 2026-12-25 00:54 UTC | Tcl driver (squirl characterise), plain ngspice, one thread a run, 7 workers |
-| iref | `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/extracted/osc_core.spice,build/extracted/div2.spice,build/extracted/bias_trim.spice` | 2026-12-25 00:54 UTC | Tcl driver (squirl characterise), plain ngspice, one thread a run, 7 workers |
-| trimcodes | `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/extracted/osc_core.spice,build/extracted/div2.spice,build/extracted/bias_trim.spice` | 2026-12-25 00:54 UTC | Tcl driver (squirl characterise), plain ngspice, one thread a run, 7 workers |
-| jitter | `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/extracted/osc_core.spice,build/extracted/div2.spice,build/extracted/bias_trim.spice` | 2026-12-25 00:54 UTC | Tcl driver (squirl characterise), plain ngspice, one thread a run, 7 workers |
-| jitter_floor | `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/extracted/osc_core.spice,build/extracted/div2.spice,build/extracted/bias_trim.spice` | 2026-12-25 00:54 UTC | Tcl driver (squirl characterise), plain ngspice, one thread a run, 7 workers |
+| signoff | `signoff run signoff/latch_osc.toml` | 2026-12-25 05:01 UTC | signoff 1.6c |
+| clock | `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/reduced/latch_osc.spice` | 2026-12-25 04:54 UTC | Tcl driver (squirl characterise), plain ngspice, one thread a run, 8 workers |
+| tempco | `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/reduced/latch_osc.spice` | 2026-12-25 04:54 UTC | Tcl driver (squirl characterise), plain ngspice, one thread a run, 8 workers |
+| supply | `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/reduced/latch_osc.spice` | 2026-12-25 04:54 UTC | Tcl driver (squirl characterise), plain ngspice, one thread a run, 8 workers |
+| iref | `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/reduced/latch_osc.spice` | 2026-12-25 04:54 UTC | Tcl driver (squirl characterise), plain ngspice, one thread a run, 8 workers |
+| trimcodes | `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/reduced/latch_osc.spice` | 2026-12-25 04:54 UTC | Tcl driver (squirl characterise), plain ngspice, one thread a run, 8 workers |
+| jitter | `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/reduced/latch_osc.spice` | 2026-12-25 04:54 UTC | Tcl driver (squirl characterise), plain ngspice, one thread a run, 8 workers |
+| jitter_floor | `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/reduced/latch_osc.spice` | 2026-12-25 04:54 UTC | Tcl driver (squirl characterise), plain ngspice, one thread a run, 8 workers |
 | yield500 | `squirl yield build/signoff/latch_osc.sim.lowv/spec/lowv --samples 500` | 2026-12-24 17:27 UTC | signoff sim of the lowv bench, tallied by squirl yield |
 | cace-clock | `make cace-clock` | 2026-12-24 09:02 UTC | CACE 2.13.0 |
 | cace-spread | `make cace-spread` | 2026-12-24 09:01 UTC | CACE 2.13.0 |
