@@ -99,16 +99,42 @@ test reduce-3.2 {a reduction that would keep less than half of the capacitance f
 # SUMMARY
 proc summary_case {collapsed kept} {
     dict create cell div2 budget 25e-12 spent 3e-12 ratio 1e-3 bounds [dict create a 1e-12 b 2e-12 c 40e-12 d 30e-12] \
-        collapsed $collapsed kept $kept resistors 10 resistors_dropped 4 mesh_dropped 1 capacitors 3 capacitors_dropped 0 \
+        array 8 arrays {} collapsed $collapsed kept $kept resistors 10 resistors_dropped 4 mesh_dropped 1 capacitors 3 capacitors_dropped 0 \
         capacitance 2e-14 capacitance_kept 2e-14 devices 3 devices_after 2
 }
 
 test reduce-4.1 {the summary names the greatest collapsed and the least kept bound, in either order} -body {
     set one [squirl::reduce::summary [summary_case {a b} {c d}]]
     set two [squirl::reduce::summary [summary_case {b a} {d c}]]
-    list [expr {$one eq $two}] [regexp {collapsed: 2 \(greatest bound 2 ps, b\)} $one] \
+    list [expr {$one eq $two}] [regexp {collapsed within the budget: 2 \(greatest bound 2 ps, b\)} $one] \
         [regexp {kept with RC: 2 \(least bound 30 ps, d\)} $one]
 } -result {1 1 1}
+
+# MATCHED ARRAYS
+# X0 and X1 are two fingers of one pull-down on the pieces of q and VSS.
+test reduce-7.1 {an array of exactly the given fingers is collapsed and merged, one finger short is not} -body {
+    set two [squirl::reduce::reduce [rc_case] case budget 0 array 2]
+    set three [squirl::reduce::reduce [rc_case] case budget 0 array 3]
+    list [dict get $two arrays] [expr {"q" in [dict get $two kept]}] [dict get $two devices_after] \
+        [dict get $three arrays] [expr {"q" in [dict get $three kept]}] [dict get $three devices_after]
+} -result {{CK VSS q} 0 2 {} 1 3}
+
+test reduce-7.2 {a finger with drain and source swapped stays in its array, whichever finger it is} -body {
+    set first [string map {{X0 q__a_1_1t0 CK VSS__label1xt1 VSS} {X0 VSS__label1xt1 CK q__a_1_1t0 VSS}} [rc_case]]
+    set second [string map {{X1 q__a_1_1t1 CK VSS__label1xt2 VSS} {X1 VSS__label1xt2 CK q__a_1_1t1 VSS}} [rc_case]]
+    list [dict get [squirl::reduce::reduce $first case budget 0 array 2] arrays] \
+        [dict get [squirl::reduce::reduce $second case budget 0 array 2] arrays]
+} -result {{CK VSS q} {CK VSS q}}
+
+test reduce-7.3 {an array size that is no count of fingers is refused} -body {
+    list [catch {squirl::reduce::reduce [rc_case] case array -1} one] \
+        [catch {squirl::reduce::reduce [rc_case] case array 2.5} two] $two
+} -result {1 1 {squirl reduce: the array size must be a count of fingers, not "2.5"}}
+
+test reduce-7.4 {the summary names the array nets} -body {
+    set text [squirl::reduce::summary [squirl::reduce::reduce [rc_case] case budget 0 array 2]]
+    regexp -line {^  array nets collapsed \(groups of at least 2 fingers\): 3: CK VSS q$} $text
+} -result 1
 
 # BAD INPUT
 test reduce-5.1 {a resistor joining two nets is refused} -body {
