@@ -1,5 +1,6 @@
 # SETUP
 set outdir [file join [pwd] build layout]
+source [file join [file dirname [file normalize [info script]]] geometry.tcl]
 set sizes_file [file join [pwd] design latch_osc.sizes.tcl]
 set plan_file [file join [file dirname [file normalize [info script]]] bias_trim_plan.tcl]
 file mkdir $outdir
@@ -108,22 +109,6 @@ set tap_width 0.41
 set chain_pitch 0.29    ;# island of a vertical chain
 
 # GEOMETRY HELPERS
-proc um {value} {
-    return [format "%.3fum" $value]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc patch {layer x y width height} {
-    set hw [expr {$width / 2.0}]
-    set hh [expr {$height / 2.0}]
-    rect $layer [expr {$x - $hw}] [expr {$y - $hh}] [expr {$x + $hw}] [expr {$y + $hh}]
-}
-
 # via1 and via2 on a vertical metal2 line
 proc via1 {x y} {
     patch via1 $x $y 0.26 0.26
@@ -156,15 +141,6 @@ proc polycontact {x y} {
     patch m1 $x $y 0.23 0.37
 }
 
-# tap strip from its diffusion outline
-proc tapstrip {diff contact x1 y1 x2 y2} {
-    rect $diff $x1 $y1 $x2 $y2
-    rect $contact [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
-    rect li [expr {$x1 + 0.04}] [expr {$y1 + 0.04}] [expr {$x2 - 0.04}] [expr {$y2 - 0.04}]
-    rect mcon [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
-    rect m1 [expr {$x1 + 0.04}] [expr {$y1 + 0.04}] [expr {$x2 - 0.04}] [expr {$y2 - 0.04}]
-}
-
 # Kit device of one finger centred at (x, y), its gate along y. Clear
 # min_allc, or the kit staggers gate contacts over and under the finger
 # where L is under 0.26 um; the gates are contacted here instead.
@@ -178,12 +154,6 @@ proc device {name type w l x y} {
     set height [magic::i2u [expr {$ury - $lly}]]
     move to [um [expr {$x - $width / 2.0}]] [um [expr {$y - $height / 2.0}]]
     select clear
-}
-
-proc port_label {name layer x y index} {
-    box values [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
-    label $name c $layer
-    port make $index
 }
 
 # Diffusion contacts of one island, centred on (x, y) and stacked along

@@ -1,5 +1,6 @@
 # SETUP
 set outdir [file join [pwd] build layout]
+source [file join [file dirname [file normalize [info script]]] geometry.tcl]
 file mkdir $outdir
 foreach old {div2.mag div2.gds div2.ext} {
     file delete [file join $outdir $old]
@@ -28,22 +29,6 @@ set poly_jog 0.08       ;# diffusion edge to a gate jog
 set spacing {diff 0.27 poly 0.21 m1 0.14 li 0.17}
 
 # GEOMETRY HELPERS
-proc um {value} {
-    return [format "%.3fum" $value]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc patch {layer x y width height} {
-    set hw [expr {$width / 2.0}]
-    set hh [expr {$height / 2.0}]
-    rect $layer [expr {$x - $hw}] [expr {$y - $hh}] [expr {$x + $hw}] [expr {$y + $hh}]
-}
-
 proc via1 {x y} {
     patch via1 $x $y 0.26 0.26
     patch m1 $x $y 0.26 0.36
@@ -58,14 +43,6 @@ proc polycontact {x y} {
     patch m1 $x $y 0.23 0.29
 }
 
-proc tapstrip {diff contact x1 y1 x2 y2} {
-    rect $diff $x1 $y1 $x2 $y2
-    rect $contact [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
-    rect li [expr {$x1 + 0.04}] [expr {$y1 + 0.04}] [expr {$x2 - 0.04}] [expr {$y2 - 0.04}]
-    rect mcon [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
-    rect m1 [expr {$x1 + 0.04}] [expr {$y1 + 0.04}] [expr {$x2 - 0.04}] [expr {$y2 - 0.04}]
-}
-
 proc device {name type w l nf x y} {
     box values 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__${type}_01v8 $name \
@@ -76,12 +53,6 @@ proc device {name type w l nf x y} {
     set height [magic::i2u [expr {$ury - $lly}]]
     move to [um [expr {$x - $width / 2.0}]] [um [expr {$y - $height / 2.0}]]
     select clear
-}
-
-proc port_label {name layer x y index} {
-    box values [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
-    label $name c $layer
-    port make $index
 }
 
 # SLICES

@@ -1,5 +1,6 @@
 # SETUP
 set outdir [file join [pwd] build layout]
+source [file join [file dirname [file normalize [info script]]] geometry.tcl]
 foreach cell {osc_core bias_trim div2} {
     if {![file exists [file join $outdir $cell.mag]]} {
         puts stderr "latch_osc: $cell.mag is not built"
@@ -17,22 +18,6 @@ proc fail {message} {
 }
 
 # GEOMETRY HELPERS
-proc um {value} {
-    return [format "%.3fum" $value]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc patch {layer x y width height} {
-    set hw [expr {$width / 2.0}]
-    set hh [expr {$height / 2.0}]
-    rect $layer [expr {$x - $hw}] [expr {$y - $hh}] [expr {$x + $hw}] [expr {$y + $hh}]
-}
-
 proc via1 {x y} {
     patch via1 $x $y 0.26 0.26
     patch m1 $x $y 0.36 0.26
@@ -67,14 +52,6 @@ proc hwire {layer y x1 x2 width} {
     rect $layer $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
 }
 
-proc tapstrip {diff contact x1 y1 x2 y2} {
-    rect $diff $x1 $y1 $x2 $y2
-    rect $contact [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
-    rect li [expr {$x1 + 0.04}] [expr {$y1 + 0.04}] [expr {$x2 - 0.04}] [expr {$y2 - 0.04}]
-    rect mcon [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
-    rect m1 [expr {$x1 + 0.04}] [expr {$y1 + 0.04}] [expr {$x2 - 0.04}] [expr {$y2 - 0.04}]
-}
-
 # Four tap strips around a box, each of the given width, outside it.
 proc tapring {diff contact x1 y1 x2 y2 width} {
     set xo1 [expr {$x1 - $width}]
@@ -90,11 +67,6 @@ proc tapring {diff contact x1 y1 x2 y2 width} {
 proc label_at {name layer x y} {
     box values [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
     label $name c $layer
-}
-
-proc port_label {name layer x y index} {
-    label_at $name $layer $x $y
-    port make $index
 }
 
 drc off

@@ -1,5 +1,6 @@
 # SETUP
 set outdir [file join [pwd] build layout]
+source [file join [file dirname [file normalize [info script]]] geometry.tcl]
 set sizes_file [file join [pwd] design latch_osc.sizes.tcl]
 file mkdir $outdir
 foreach old [glob -nocomplain -directory $outdir *.mag *.gds *.ext *.access] {
@@ -96,22 +97,6 @@ set tap_width 0.41
 set diff_tap 0.34
 
 # GEOMETRY HELPERS
-proc um {value} {
-    return [format "%.3fum" $value]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc patch {layer x y width height} {
-    set hw [expr {$width / 2.0}]
-    set hh [expr {$height / 2.0}]
-    rect $layer [expr {$x - $hw}] [expr {$y - $hh}] [expr {$x + $hw}] [expr {$y + $hh}]
-}
-
 proc via1 {x y} {
     patch via1 $x $y 0.26 0.26
     patch m1 $x $y 0.26 0.36
@@ -130,15 +115,6 @@ proc polycontact {x y} {
     patch li $x $y 0.17 0.33
     patch mcon $x $y 0.17 0.17
     patch m1 $x $y 0.23 0.29
-}
-
-# tap strip from its diffusion outline
-proc tapstrip {diff contact x1 y1 x2 y2} {
-    rect $diff $x1 $y1 $x2 $y2
-    rect $contact [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
-    rect li [expr {$x1 + 0.04}] [expr {$y1 + 0.04}] [expr {$x2 - 0.04}] [expr {$y2 - 0.04}]
-    rect mcon [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
-    rect m1 [expr {$x1 + 0.04}] [expr {$y1 + 0.04}] [expr {$x2 - 0.04}] [expr {$y2 - 0.04}]
 }
 
 proc tapring {diff contact x1 y1 x2 y2} {
@@ -380,12 +356,6 @@ proc drop4 {x y ytrack xland} {
 proc drop {x y ytrack} {
     rect m3 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $ytrack
     via2 $x $ytrack
-}
-
-proc port_label {name layer x y index} {
-    box values [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
-    label $name c $layer
-    port make $index
 }
 
 # DEVICE LISTS
