@@ -209,8 +209,7 @@ test-long: netlist layout reduced
 		-match "dead-* mismatch-5.2 prediction-2.1 prediction-3.1"
 	tclsh tests/misses.tcl -constraints "listedMiss longRun" -file mismatch.test
 
-test: netlist layout reduced
-	$(PYTHON) layout/check_guard_ring.py $(BUILD)/layout/latch_osc.gds
+test: netlist layout reduced guard-ring
 	TIMEFORMAT='own tests: %R s real, %U s user'; \
 		time tclsh tests/all.tcl
 	tclsh tests/misses.tcl
