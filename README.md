@@ -190,6 +190,17 @@ its last 12 minutes. `squirl times` gave a mean wall time of 22.5 s for a
 `clock` point, 7.7 s for a `fixed` sample, 16.0 s for a `lowv` sample,
 18.3 s for a `trim` point and 55.5 s for a `startup` point.
 
+`.ci/run` on a clean clone of 3c218e3, pinned to 2 cores with an empty
+HOME, was green in 48.7 min of wall time and 78.0 min of CPU (ci line of
+its log: 2922 s real, 4682 s user, 62 s system). The install and the
+build took about 2 min, the own tests 5.5 min and 7.7 CPU-min, and
+`signoff run` 41.3 min and 67.6 CPU-min, 18.4 min of it in the faults,
+whose rows b of the doubled comparison W run about two points at a time.
+`squirl times` gave a mean wall time of 20.2 s for a `clock` point,
+7.8 s for a `fixed` sample, 15.5 s for a `lowv` sample, 18.5 s for a
+`trim` point, 53.8 s for a `startup` point and 40 s for `tempco`, or
+18.2 s over the 150 points of the rows.
+
 To fit CI, the search runs of the trim measure three CLK periods and stop
 at 560 ns, and the other clock runs measure five and stop at 800 ns, where
 every run used to stop at 900 ns (`doc/testbenches.md`, One clock run).
