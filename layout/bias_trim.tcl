@@ -966,26 +966,13 @@ foreach bit {4 3 2 1 0} {
 }
 
 # CHECKS
-select top cell
+set errors [check_cell]
 set area [expr {[magic::i2u [box width]] * [magic::i2u [box height]]}]
-puts [format "Cell bounding box %.3f x %.3f um, %.1f um2" \
-    [magic::i2u [box width]] [magic::i2u [box height]] $area]
 set parea [expr {([dict get $parray x1] - [dict get $parray x0]) * ([dict get $parray top] - $ygate_p + 0.165)}]
 set narea [expr {([dict get $narray x1] - [dict get $narray x0]) * ([dict get $narray top] - $ygate_n + 0.165)}]
 set sarea [expr {($xright - $xs) * ($ywell_top)}]
 puts [format "PMOS array %.1f um2, NMOS array %.1f um2, side column %.1f um2, taps and wiring %.1f um2" \
     $parea $narea $sarea [expr {$area - $parea - $narea - $sarea}]]
-drc on
-drc style drc(full)
-drc check
-drc catchup
-set errors [drc list count total]
-puts "Magic DRC count: $errors"
-if {$errors > 0} {
-    foreach {why boxes} [drc listall why] {
-        puts "  $why: [llength $boxes]"
-    }
-}
 
 # OUTPUT
 # The views are written even with errors, to look at, but the run fails.

@@ -460,21 +460,7 @@ foreach net $port_nets {
 }
 
 # CHECKS
-select top cell
-set area [expr {[magic::i2u [box width]] * [magic::i2u [box height]]}]
-puts [format "Cell bounding box %.3f x %.3f um, %.1f um2" \
-    [magic::i2u [box width]] [magic::i2u [box height]] $area]
-drc on
-drc style drc(full)
-drc check
-drc catchup
-set errors [drc list count total]
-puts "Magic DRC count: $errors"
-if {$errors > 0} {
-    foreach {why boxes} [drc listall why] {
-        puts "  $why: [llength $boxes]"
-    }
-}
+set errors [check_cell]
 
 # OUTPUT
 cellname delete (UNNAMED)

@@ -30,3 +30,28 @@ proc port_label {name layer x y index} {
     label $name c $layer
     port make $index
 }
+
+# CHECKS
+# Prints the outline and Magic's full DRC count of the top cell, with the
+# first places of each rule broken, and returns the count.
+proc check_cell {} {
+    select top cell
+    set width [magic::i2u [box width]]
+    set height [magic::i2u [box height]]
+    puts [format "Cell bounding box %.3f x %.3f um, %.1f um2" $width $height [expr {$width * $height}]]
+    drc on
+    drc style drc(full)
+    drc check
+    drc catchup
+    set errors [drc list count total]
+    puts "Magic DRC count: $errors"
+    if {$errors > 0} {
+        foreach {why boxes} [drc listall why] {
+            puts "  $why: [llength $boxes]"
+            foreach place [lrange $boxes 0 3] {
+                puts "    [lmap value $place {magic::i2u $value}]"
+            }
+        }
+    }
+    return $errors
+}

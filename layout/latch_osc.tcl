@@ -341,24 +341,7 @@ label_at PBIAS m3 [expr {($xpb_from + $xpb_to) / 2.0}] $ypbias
 label_at ABUF m3 [expr {($xab_core + $xab_div) / 2.0}] $yab
 
 # CHECKS
-select top cell
-set area [expr {[magic::i2u [box width]] * [magic::i2u [box height]]}]
-puts [format "Cell bounding box %.3f x %.3f um, %.1f um2" \
-    [magic::i2u [box width]] [magic::i2u [box height]] $area]
-drc on
-drc style drc(full)
-drc check
-drc catchup
-set errors [drc list count total]
-puts "Magic DRC count: $errors"
-if {$errors > 0} {
-    foreach {why boxes} [drc listall why] {
-        puts "  $why: [llength $boxes]"
-        foreach area [lrange $boxes 0 3] {
-            puts "    [lmap value $area {magic::i2u $value}]"
-        }
-    }
-}
+set errors [check_cell]
 
 # OUTPUT
 cellname delete (UNNAMED)
