@@ -64,16 +64,19 @@ proc ::squirl::datasheet::signoff_value {path row where} {
 }
 
 # DRIVER AGAINST SIGN-OFF
-# ngspice prints a figure with seven significant digits, so two runs of the
-# same point agree when they differ by at most half a unit of the seventh.
+# Magic names the taps of its RC extraction anew on each run: the same
+# resistors and capacitors, on nodes numbered in another order. ngspice
+# solves the renumbered netlist a little apart; two builds of one commit
+# read row a at 10.035472049 and 10.035475406 MHz (0.33 ppm). The driver's
+# figure agrees when it lies within 10 ppm of signoff's, thirty times that
+# spread and 700 times finer than one trim step (0.7%).
 proc ::squirl::datasheet::agree {driver signoff} {
     foreach value [list $driver $signoff] {
         if {![string is double -strict $value] || $value == 0} {
             error "squirl datasheet: $value cannot be compared"
         }
     }
-    set unit [expr {10.0 ** (floor(log10(abs($signoff))) - 6)}]
-    return [expr {abs($driver - $signoff) <= 0.5 * $unit * (1 + 1e-9)}]
+    return [expr {abs($driver - $signoff) <= 1e-5 * abs($signoff)}]
 }
 
 # CACE OUTCOME
@@ -295,8 +298,8 @@ proc ::squirl::datasheet::text {runs rows signoff cace agreement plots target ge
     lappend lines "The bench decks fix the tt models, which a CACE template cannot swap, and\
         the jitter bench needs Squirl to place its noise sources, so the driver makes\
         every table but the specification." "" "The Tcl driver's clock bench at tt gives [format %.7g [dict get $agreement driver]] MHz and\
-        signoff's row a [dict get $agreement signoff] MHz. They agree to the seven digits that\
-        ngspice prints." ""
+        signoff's row a [dict get $agreement signoff] MHz. They agree within 10 ppm, the\
+        spread of two extractions of one layout being some 0.3 ppm." ""
 
     # TEMPERATURE
     set tempco [dict get $runs tempco]

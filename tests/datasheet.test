@@ -76,18 +76,27 @@ test datasheet-2.5 {a file without the header fails} -body {
 } -returnCodes error -match glob -result {*does not start with its header*}
 
 # AGREEMENT
-# Seven digits of 9.968587 end at 1e-6, so the two agree within 0.5e-6.
+# 10 ppm of 10.0 MHz is 1e-4 MHz.
 test datasheet-3.1 {the driver's printed figure agrees with signoff's longer one} -body {
     squirl::datasheet::agree 9.968587 9.9685869887
 } -result 1
 
-test datasheet-3.2 {a figure one unit of the seventh digit off disagrees, in either order} -body {
-    list [squirl::datasheet::agree 9.968588 9.968587] [squirl::datasheet::agree 9.968587 9.968588]
-} -result {0 0}
+test datasheet-3.2 {a figure just past 10 ppm disagrees, in either order} -body {
+    list [squirl::datasheet::agree 10.000101 10.0] [squirl::datasheet::agree 9.999899 10.0] \
+        [squirl::datasheet::agree 10.0 10.000101] [squirl::datasheet::agree 10.0 9.999899]
+} -result {0 0 0 0}
 
-test datasheet-3.3 {a figure just inside half a unit agrees} -body {
-    squirl::datasheet::agree 9.9685874 9.968587
+test datasheet-3.3 {a figure just inside 10 ppm agrees, on either side} -body {
+    list [squirl::datasheet::agree 10.000099 10.0] [squirl::datasheet::agree 9.999901 10.0]
+} -result {1 1}
+
+test datasheet-3.3b {row a of a second extraction of one layout agrees with the driver} -body {
+    squirl::datasheet::agree 1.003547e+01 10.035475406
 } -result 1
+
+test datasheet-3.3c {a figure one trim step off disagrees} -body {
+    squirl::datasheet::agree 10.105 10.035
+} -result 0
 
 test datasheet-3.4 {a garbled figure fails} -body {
     squirl::datasheet::agree 9.97x 9.968587
