@@ -113,6 +113,143 @@ proc ::squirl::datasheet::read_cace {path} {
     return $result
 }
 
+# CRYSTAL TRIM
+# The calibration walks the code one step at a time from its start, towards
+# the target, until two neighbours bracket it, and keeps the nearer one. A
+# walk needs no monotonic code curve, which a halving search does. The
+# result is {code measurements}; a walk that leaves 0..31 ends at the edge.
+proc ::squirl::datasheet::walk {freqs start target} {
+    if {[llength $freqs] != 32} {
+        error "squirl datasheet: [llength $freqs] frequencies, not one a code"
+    }
+    foreach value [concat $freqs [list $start $target]] {
+        if {![string is double -strict $value]} {
+            error "squirl datasheet: $value is not a number"
+        }
+    }
+    if {![string is integer -strict $start] || $start < 0 || $start > 31} {
+        error "squirl datasheet: start code $start is not in 0..31"
+    }
+    set code $start
+    set frequency [lindex $freqs $code]
+    if {$frequency <= 0} {
+        error "squirl datasheet: the walk reaches code $code, which does not run"
+    }
+    set measurements 1
+    if {$frequency == $target} {
+        return [list $code $measurements]
+    }
+    set direction [expr {$frequency < $target ? 1 : -1}]
+    while {1} {
+        set next [expr {$code + $direction}]
+        if {$next < 0 || $next > 31} {
+            return [list $code $measurements]
+        }
+        set following [lindex $freqs $next]
+        if {$following <= 0} {
+            error "squirl datasheet: the walk reaches code $next, which does not run"
+        }
+        incr measurements
+        if {($direction > 0 && $following >= $target) || ($direction < 0 && $following <= $target)} {
+            if {abs($following - $target) < abs($frequency - $target)} {
+                return [list $next $measurements]
+            }
+            return [list $code $measurements]
+        }
+        set code $next
+        set frequency $following
+    }
+}
+
+# Crystal periods of one count window: the least power of two whose one
+# count resolves the given share of a trim step.
+proc ::squirl::datasheet::count_window {step_share resolution} {
+    foreach value [list $step_share $resolution] {
+        if {![string is double -strict $value] || $value <= 0 || $value >= 1} {
+            error "squirl datasheet: $value is not a share between 0 and 1"
+        }
+    }
+    set periods 1
+    while {1.0 / $periods > $resolution * $step_share * (1 + 1e-12)} {
+        set periods [expr {$periods * 2}]
+    }
+    return $periods
+}
+
+# The calibration against the crystal clock, from the trim-code runs and
+# the worst period jitter.
+proc ::squirl::datasheet::crystal_lines {trimcodes jitter target} {
+    set corners $::squirl::characterise::corners
+    set figure ::squirl::characterise::figure
+    set best [dict create]
+    set bests {}
+    set falls {}
+    foreach corner $corners {
+        set freqs [::squirl::characterise::code_freqs $trimcodes $corner]
+        set pairs {}
+        for {set code 0} {$code < 32} {incr code} {
+            lappend pairs $code [lindex $freqs $code]
+        }
+        dict set best $corner [::squirl::yield::best_code $pairs $target]
+        if {[dict get $best $corner] < 0} {
+            error "squirl datasheet: no code of $corner runs"
+        }
+        lappend bests $corner [dict get $best $corner]
+        lassign [::squirl::characterise::steps $freqs] largest smallest
+        if {[lindex $smallest 0] < 0} {
+            lassign $smallest step code
+            lappend falls [format "%s from %d to %d (%+.4f MHz)" $corner $code [expr {$code + 1}] $step]
+        }
+    }
+    set start [dict get $best tt]
+    lassign [::squirl::characterise::extreme $bests least] low_corner low
+    lassign [::squirl::characterise::extreme $bests greatest] high_corner high
+    set reach [expr {max($start - $low, $high - $start)}]
+
+    set tt [::squirl::characterise::code_freqs $trimcodes tt]
+    set step [expr {([lindex $tt 31] - [lindex $tt 0]) / 31.0}]
+    set share [expr {$step / $target}]
+    set window [count_window $share 0.1]
+    set window_us [expr {$window / $target}]
+    lassign [::squirl::characterise::extreme [concat {*}[lmap corner {tt ss ff} {
+        list $corner [$figure $jitter $corner rms_ps]}]] greatest] jitter_corner rms_ps
+    set wander [expr {sqrt($window) * $rms_ps * 1e-12 / ($window / ($target * 1e6))}]
+
+    set lines [list "## Trimming against the crystal clock" ""]
+    lappend lines "A calibration starts from the code that the tester stored at 27 C and 1.8 V.\
+        A part without one starts from code $start, the best code at tt. The best codes of\
+        the five corners lie between $low ($low_corner) and $high ($high_corner), so a walk\
+        from code $start reaches any of them within $reach steps." ""
+    lappend lines "We count CLK periods over a window of crystal periods. Both clocks run at\
+        $target MHz, so the count over the window length, less one, is the frequency error.\
+        One count must resolve a tenth of the mean trim step at tt\
+        ([format %.4f $step] MHz, [format %.2f [expr {100.0 * $share}]]% of $target MHz), which\
+        takes $window crystal periods ([format %.1f $window_us] us) a window. The largest rms\
+        period jitter ($rms_ps ps at $jitter_corner) moves a window's mean period by\
+        [format %.1e $wander] of it, against [format %.1e [expr {1.0 / $window}]] for one count." ""
+    set walk "The walk measures the start code, then steps the code by one towards $target MHz\
+        (up while slow, as a higher code is faster) and measures again, until the target lies\
+        between the last two codes. It keeps the nearer of those two."
+    if {[llength $falls]} {
+        append walk " A halving search is not used, because the frequency falls\
+            from one code to the next at [join $falls {, }], and two codes can then\
+            bracket the target twice."
+    }
+    lappend lines $walk
+    lappend lines "" "Walks from code $start on the trim-code runs ([run_line $trimcodes]):" ""
+    lappend lines [row {Corner {Best code} {Walk ends at} MHz {Error %} Windows {Time us}}] [rule 7]
+    foreach corner $corners {
+        set freqs [::squirl::characterise::code_freqs $trimcodes $corner]
+        lassign [walk $freqs $start $target] code measurements
+        set frequency [lindex $freqs $code]
+        lappend lines [row [list $corner [dict get $best $corner] $code [format %.3f $frequency] \
+            [format %+.2f [expr {100.0 * ($frequency / $target - 1)}]] $measurements \
+            [format %.1f [expr {$measurements * $window_us}]]]]
+    }
+    lappend lines ""
+    return $lines
+}
+
 # PLOTS
 # Data files and one gnuplot script in a scratch folder, PNG files in the
 # plot folder. Every PNG must come out.
@@ -359,6 +496,9 @@ proc ::squirl::datasheet::text {runs rows signoff cace agreement plots target ge
     lappend lines "" "With its sources silent the bench gives [$figure $silent tt rms_ps] ps rms at tt, its\
         own numerical floor (run: [run_line $silent])." ""
     lappend lines "!\[Period histogram\]([file join $plots jitter_histogram.png])" ""
+
+    # CRYSTAL TRIM
+    lappend lines {*}[crystal_lines [dict get $runs trimcodes] $jitter $target]
 
     # YIELD
     set yield [dict get $runs yield500]

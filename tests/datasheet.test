@@ -102,6 +102,69 @@ test datasheet-3.4 {a garbled figure fails} -body {
     squirl::datasheet::agree 9.97x 9.968587
 } -returnCodes error -match glob -result {*cannot be compared*}
 
+# CRYSTAL TRIM
+# A straight code curve, 9.0 MHz at code 0 and 0.1 MHz a step.
+proc straight {} {
+    set freqs {}
+    for {set code 0} {$code < 32} {incr code} {
+        lappend freqs [expr {9.0 + 0.1 * $code}]
+    }
+    return $freqs
+}
+
+test datasheet-5.1 {a walk up from a slow code keeps the nearer of the bracketing pair} -body {
+    squirl::datasheet::walk [straight] 5 10.04
+} -result {10 7}
+
+test datasheet-5.2 {a walk down from a fast code keeps the nearer of the bracketing pair} -body {
+    squirl::datasheet::walk [straight] 20 10.04
+} -result {10 11}
+
+test datasheet-5.3 {the nearer code wins whichever side it lies on} -body {
+    list [squirl::datasheet::walk [straight] 5 10.06] [squirl::datasheet::walk [straight] 20 10.06]
+} -result {{11 7} {11 11}}
+
+test datasheet-5.4 {a code that hits the target ends the walk at once} -body {
+    squirl::datasheet::walk [straight] 10 [lindex [straight] 10]
+} -result {10 1}
+
+test datasheet-5.5 {a walk over a falling step stops at the first bracket} -body {
+    set freqs [straight]
+    lset freqs 16 10.45
+    squirl::datasheet::walk $freqs 15 10.48
+} -result {15 2}
+
+test datasheet-5.6 {a target past the range ends the walk at the edge code} -body {
+    list [squirl::datasheet::walk [straight] 29 13.0] [squirl::datasheet::walk [straight] 2 8.0]
+} -result {{31 3} {0 3}}
+
+test datasheet-5.7 {a walk that reaches a dead code fails} -body {
+    set freqs [straight]
+    lset freqs 7 0
+    squirl::datasheet::walk $freqs 5 10.04
+} -returnCodes error -match glob -result {*code 7, which does not run*}
+
+test datasheet-5.8 {a garbled frequency, a start out of range or a short table fails} -body {
+    set freqs [straight]
+    lset freqs 3 9.3x
+    list [catch {squirl::datasheet::walk $freqs 5 10.0}] \
+        [catch {squirl::datasheet::walk [straight] 32 10.0}] \
+        [catch {squirl::datasheet::walk [lrange [straight] 0 30] 5 10.0}]
+} -result {1 1 1}
+
+# 1/1024 resolves 0.1 of a step of 0.009765625 exactly.
+test datasheet-5.9 {a window just long enough is kept, one just too short doubles} -body {
+    list [squirl::datasheet::count_window 0.009765625 0.1] \
+        [squirl::datasheet::count_window 0.0097 0.1] \
+        [squirl::datasheet::count_window 0.00739 0.1]
+} -result {1024 2048 2048}
+
+test datasheet-5.10 {a share of zero, one or a garbled one fails} -body {
+    list [catch {squirl::datasheet::count_window 0 0.1}] \
+        [catch {squirl::datasheet::count_window 0.007 1}] \
+        [catch {squirl::datasheet::count_window 0.007x 0.1}]
+} -result {1 1 1}
+
 # CACE OUTCOME
 test datasheet-4.1 {a failed trial reads with its error lines} -body {
     set cace [squirl::datasheet::read_cace [scratch_file cace_failed.txt \

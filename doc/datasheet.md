@@ -17,25 +17,25 @@ latch_osc is a trimmed 10.0 MHz relaxation clock for SKY130 1.8 V devices. A tri
 
 ## Specification
 
-Figures of `signoff run signoff/latch_osc.toml` (signoff 1.6c, verdict OPEN, report of 2026-12-25 05:01 UTC). Every row is judged on the RC extraction of the whole block, reduced as `make reduced` writes it.
+Figures of `signoff run signoff/latch_osc.toml` (signoff 1.6c, verdict OPEN, report of 2026-12-25 05:58 UTC). Every row is judged on the RC extraction of the whole block, reduced as `make reduced` writes it.
 
 | Row | Limit | Figure | Unit | Where | Status |
 | --- | --- | --- | --- | --- | --- |
 | a) output frequency at tt, 27 C, 1.8 V with the best trim code | at least 9.9, at most 10.1 | 10.035 | MHz | tt | met |
-| b) output frequency with each corner's own code, -40 to 125 C, 1.62 to 1.98 V | at least 9.7, at most 10.3 | 10.227 | MHz | fs temp=125 vdd=1.98 | met |
+| b) output frequency with each corner's own code, -40 to 125 C, 1.62 to 1.98 V | at least 9.7, at most 10.3 | 10.226 | MHz | fs temp=125 vdd=1.98 | met |
 | c) supply current at tt, 1.8 V, reference current included | at most 50 | 32.992 | uA | tt | met |
-| d) output duty cycle | at least 45, at most 55 | 49.859 | % | sf temp=-40 vdd=1.62 | met |
+| d) output duty cycle | at least 45, at most 55 | 49.86 | % | sf temp=-40 vdd=1.62 | met |
 | e) share of mismatch samples at ss, 1.62 V that trim to within 1% of 10 MHz | at least 0.95 | 1 |  | ss_1v62, mean of 40 samples | met |
 | f) layout area of the whole block | at most 3000 | 5966.2 | um2 | the bounding box of latch_osc | missed |
-| frequency temperature coefficient at tt, 1.8 V, box method over -40 to 125 C | at most 100 | 41.451 | ppm/C | tt | met (stretch) |
+| frequency temperature coefficient at tt, 1.8 V, box method over -40 to 125 C | at most 100 | 41.391 | ppm/C | tt | met (stretch) |
 | output frequency with each corner's own code, -40 to 150 C, 1.62 to 1.98 V | at least 9.8, at most 10.2 | 10.4 | MHz | fs temp=150 vdd=1.8 | missed (stretch) |
 | time from enable to the first output period within 1% of the settled period | at most 2 | 0.029541 | us | ss_1v62 | met (stretch) |
 | Pierce amplifier negative resistance over the crystal's motional resistance | at least 5 |  |  |  | not measured (stretch) |
 | the clock reaches its settled period after a supply ramp with EN high | at least 1 | 1 |  | tt | met |
 | the clock leaves a forced both-low latch state with EN high | at least 1 | 1 |  | tt | met |
 | lowest CS voltage over the start-up cases (supply ramp with EN high, release from both low, EN start) | at least -0.3 | -0.0041828 | V | ss_1v62 | met |
-| highest CS voltage above the run's supply over the same start-up cases | at most 0.3 | 3.1233e-19 | V | tt | met |
-| frequency sigma over mean at tt, 27 C, 1.8 V, code fixed at the typical code, no search | at most 0.01 | 0.0056474 |  | tt, sigma/mean of 24 samples | met |
+| highest CS voltage above the run's supply over the same start-up cases | at most 0.3 | -5.8626e-19 | V | tt | met |
+| frequency sigma over mean at tt, 27 C, 1.8 V, code fixed at the typical code, no search | at most 0.01 | 0.0056652 |  | tt, sigma/mean of 24 samples | met |
 | every mismatch sample at ff, 27 C, 1.8 V with IREF 2.1 uA trims to within 1% of 10 MHz | at least 1 | 1 |  | ff iref=2.1e-06 sample 1 | met |
 | ff, 27 C, 1.8 V with IREF raised to 2.1 uA and by the 3-sigma spread trims to within 1% | at least 1 | 1 |  | ff iref=2.1704e-06 | met |
 | every mismatch sample at ss, 27 C, 1.62 V with IREF 1.9 uA trims to within 1% of 10 MHz | at least 1 | 1 |  | ss_1v62 iref=1.9e-06 sample 1 | met |
@@ -74,7 +74,7 @@ CACE 2.13.0 on row b at the five corners, whose tt points come first (`make cace
 
 The bench decks fix the tt models, which a CACE template cannot swap, and the jitter bench needs Squirl to place its noise sources, so the driver makes every table but the specification.
 
-The Tcl driver's clock bench at tt gives 10.03547 MHz and signoff's row a 10.035472049 MHz. They agree to the seven digits that ngspice prints.
+The Tcl driver's clock bench at tt gives 10.03547 MHz and signoff's row a 10.035475406 MHz. They agree within 10 ppm, the spread of two extractions of one layout being some 0.3 ppm.
 
 ## Temperature
 
@@ -197,6 +197,24 @@ With its sources silent the bench gives 7.34 ps rms at tt, its own numerical flo
 
 ![Period histogram](datasheet/jitter_histogram.png)
 
+## Trimming against the crystal clock
+
+A calibration starts from the code that the tester stored at 27 C and 1.8 V. A part without one starts from code 15, the best code at tt. The best codes of the five corners lie between 11 (ff) and 18 (ss), so a walk from code 15 reaches any of them within 4 steps.
+
+We count CLK periods over a window of crystal periods. Both clocks run at 10.0 MHz, so the count over the window length, less one, is the frequency error. One count must resolve a tenth of the mean trim step at tt (0.0739 MHz, 0.74% of 10.0 MHz), which takes 2048 crystal periods (204.8 us) a window. The largest rms period jitter (77.25 ps at ff) moves a window's mean period by 1.7e-05 of it, against 4.9e-04 for one count.
+
+The walk measures the start code, then steps the code by one towards 10.0 MHz (up while slow, as a higher code is faster) and measures again, until the target lies between the last two codes. It keeps the nearer of those two. A halving search is not used, because the frequency falls from one code to the next at fs from 15 to 16 (-0.0180 MHz), and two codes can then bracket the target twice.
+
+Walks from code 15 on the trim-code runs (`squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/reduced/latch_osc.spice`, 2026-12-25 04:54 UTC):
+
+| Corner | Best code | Walk ends at | MHz | Error % | Windows | Time us |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | 15 | 15 | 10.036 | +0.36 | 2 | 409.6 |
+| ss | 18 | 18 | 9.979 | -0.21 | 5 | 1024.0 |
+| ff | 11 | 11 | 10.010 | +0.10 | 6 | 1228.8 |
+| sf | 13 | 13 | 9.983 | -0.17 | 3 | 614.4 |
+| fs | 16 | 15 | 10.018 | +0.18 | 2 | 409.6 |
+
 ## Low-voltage yield
 
 Mismatch samples at ss, 27 C, 1.62 V, each trimmed to its own best code as a tester sets it. Run: `squirl yield build/signoff/latch_osc.sim.lowv/spec/lowv --samples 500`, 2026-12-24 17:27 UTC.
@@ -213,7 +231,7 @@ Mismatch samples at ss, 27 C, 1.62 V, each trimmed to its own best code as a tes
 
 | Run | Command | Date | Tool |
 | --- | --- | --- | --- |
-| signoff | `signoff run signoff/latch_osc.toml` | 2026-12-25 05:01 UTC | signoff 1.6c |
+| signoff | `signoff run signoff/latch_osc.toml` | 2026-12-25 05:58 UTC | signoff 1.6c |
 | clock | `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/reduced/latch_osc.spice` | 2026-12-25 04:54 UTC | Tcl driver (squirl characterise), plain ngspice, one thread a run, 8 workers |
 | tempco | `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/reduced/latch_osc.spice` | 2026-12-25 04:54 UTC | Tcl driver (squirl characterise), plain ngspice, one thread a run, 8 workers |
 | supply | `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/reduced/latch_osc.spice` | 2026-12-25 04:54 UTC | Tcl driver (squirl characterise), plain ngspice, one thread a run, 8 workers |
