@@ -62,6 +62,22 @@ $(BUILD)/layout/latch_osc.gds: layout/latch_osc.tcl $(BUILD)/layout/osc_core.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/latch_osc.tcl
 	@test -s $@
 
+# VIEWS
+# The LEF abstract of the block from its layout, which signoff compares
+# with the committed views/latch_osc.lef.
+.PHONY: lef
+lef: $(BUILD)/views/latch_osc.lef
+
+$(BUILD)/views/latch_osc.lef: layout/latch_osc_lef.tcl $(BUILD)/layout/latch_osc.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/latch_osc_lef.tcl
+	@test -s $@
+
+# The pins of the block symbol against the ports of its netlist and the
+# pins of the committed LEF.
+.PHONY: check-views
+check-views: $(BUILD)/netlist/latch_osc.spice
+	$(SQUIRL) views xschem/latch_osc.sym $< views/latch_osc.lef
+
 # The p-tap ring round the block and the n-well ring round bias_trim.
 .PHONY: guard-ring
 guard-ring: $(BUILD)/layout/latch_osc.gds
@@ -145,7 +161,7 @@ check-prediction: netlist
 	$(SQUIRL) check
 
 # SIGN-OFF
-signoff: netlist layout reduced
+signoff: netlist layout reduced lef
 	signoff run signoff/latch_osc.toml
 
 # CHARACTERISATION
@@ -209,7 +225,7 @@ test-long: netlist layout reduced
 		-match "dead-* mismatch-5.2 prediction-2.1 prediction-3.1"
 	tclsh tests/misses.tcl -constraints "listedMiss longRun" -file mismatch.test
 
-test: netlist layout reduced guard-ring
+test: netlist layout reduced lef guard-ring
 	TIMEFORMAT='own tests: %R s real, %U s user'; \
 		time tclsh tests/all.tcl
 	tclsh tests/misses.tcl

@@ -25,10 +25,48 @@ proc tapstrip {diff contact x1 y1 x2 y2} {
     rect m1 [expr {$x1 + 0.04}] [expr {$y1 + 0.04}] [expr {$x2 - 0.04}] [expr {$y2 - 0.04}]
 }
 
-proc port_label {name layer x y index} {
-    box values [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
+proc port_label {name layer x y index {class ""} {use ""}} {
+    port_area $name $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}] $index $class $use
+}
+
+# A port label over a whole piece of metal, which the LEF abstract takes as
+# the pin.
+proc port_area {name layer x1 y1 x2 y2 index {class ""} {use ""}} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    dict set ::port_areas $name [lmap value [box values] {magic::i2u $value}]
     label $name c $layer
     port make $index
+    if {$class ne ""} {
+        port class $class
+    }
+    if {$use ne ""} {
+        port use $use
+    }
+}
+
+# Magic shrinks a label that covers more than one piece of its layer, so
+# every port label is read back from the saved cell. Returns the names of
+# those whose area changed.
+proc moved_ports {magfile} {
+    set handle [open $magfile]
+    set text [read $handle]
+    close $handle
+    set scale [expr {[regexp -line {^magscale 1 2$} $text] ? 0.005 : 0.01}]
+    set moved {}
+    dict for {name area} $::port_areas {
+        set pattern "^rlabel \\S+ (-?\\d+) (-?\\d+) (-?\\d+) (-?\\d+) \\d+ [regsub -all {[][]} $name {\\&}]\$"
+        if {![regexp -line $pattern $text -> lx1 ly1 lx2 ly2]} {
+            lappend moved $name
+            continue
+        }
+        foreach wanted $area drawn [list $lx1 $ly1 $lx2 $ly2] {
+            if {abs($wanted - $drawn * $scale) > 0.001} {
+                lappend moved $name
+                break
+            }
+        }
+    }
+    return $moved
 }
 
 # CHECKS

@@ -319,14 +319,20 @@ foreach bit {0 1 2 3 4} {
 # PORTS
 set ylabel [expr {$pring_bottom + 0.15}]
 set index 1
-port_label VDD m1 [expr {($nx1 + $nx2) / 2.0}] $nring_mid_top $index
-port_label VSS m1 [expr {($px1 + $px2) / 2.0}] $pring_mid_bottom [incr index]
-port_label IREF m2 $xiref $ylabel [incr index]
-port_label EN m4 $xen_port $ylabel [incr index]
+# VDD over the top side of the n-well ring, VSS over the top side of the
+# p-tap ring, each the metal1 of its side between the corners.
+set rail_half [expr {$tap_width / 2.0 - 0.04}]
+set pring_mid_top [expr {$py2 + $tap_width / 2.0}]
+port_area VDD m1 $nx1 [expr {$nring_mid_top - $rail_half}] $nx2 [expr {$nring_mid_top + $rail_half}] \
+    $index bidirectional power
+port_area VSS m1 $px1 [expr {$pring_mid_top - $rail_half}] $px2 [expr {$pring_mid_top + $rail_half}] \
+    [incr index] bidirectional ground
+port_label IREF m2 $xiref $ylabel [incr index] bidirectional analog
+port_label EN m4 $xen_port $ylabel [incr index] input signal
 foreach bit {4 3 2 1 0} {
-    port_label TRIM\[$bit\] m2 [dict get $trim_x $bit] $ylabel [incr index]
+    port_label TRIM\[$bit\] m2 [dict get $trim_x $bit] $ylabel [incr index] input signal
 }
-port_label CLK m4 $xclk $ylabel [incr index]
+port_label CLK m4 $xclk $ylabel [incr index] output signal
 
 # INNER NETS
 # Labelled in the top cell, on metal of its own over each pin of
@@ -349,5 +355,9 @@ save latch_osc
 gds write latch_osc.gds
 if {$errors > 0} {
     fail "$errors Magic DRC errors"
+}
+set moved [moved_ports latch_osc.mag]
+if {[llength $moved] > 0} {
+    fail "port labels not drawn where placed: $moved"
 }
 quit -noprompt
