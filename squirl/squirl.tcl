@@ -32,7 +32,8 @@ proc usage {} {
                                             within the budget, mesh resistors dropped, fingers merged
   times ?FOLDER?                            wall time of every bench point of a sign-off run
   yield FOLDER --samples N ?--save FILE?    yield of the lowv samples of a signoff sim, with its 95% bounds
-  extremes FOLDER --samples N ?--save FILE? every point of a signoff sim of the trim bench, samples tallied"
+  extremes FOLDER --samples N ?--save FILE? every point of a signoff sim of the trim bench, samples tallied
+  views SYMBOL NETLIST LEF ?--cell NAME?     the symbol's pins against the .subckt ports and the LEF pins"
     exit 2
 }
 
@@ -480,6 +481,26 @@ proc command_jitter {arguments} {
     }
 }
 
+# VIEWS
+# The block symbol's pins against the ports of its netlist and the pins of
+# its LEF abstract.
+proc command_views {arguments} {
+    if {[llength $arguments] < 3} usage
+    lassign $arguments symbol netlist lef
+    set options [option_values [lrange $arguments 3 end] [dict create cell latch_osc]]
+    set cell [dict get $options cell]
+    set problems [squirl::views::check $symbol $netlist $lef $cell]
+    foreach problem $problems {
+        puts "views: $problem"
+    }
+    if {$problems ne {}} {
+        puts "views check: FAIL"
+        exit 1
+    }
+    set count [llength [squirl::views::subckt_ports $netlist $cell]]
+    puts "views check: pass, $count pins of $cell agree in $symbol, $netlist and $lef"
+}
+
 set command [lindex $argv 0]
 set arguments [lrange $argv 1 end]
 switch -- $command {
@@ -502,5 +523,6 @@ switch -- $command {
     characterise { command_characterise $arguments }
     datasheet { command_datasheet $arguments }
     jitter { command_jitter $arguments }
+    views { command_views $arguments }
     default usage
 }
