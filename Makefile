@@ -144,8 +144,48 @@ tcsweep: $(BUILD)/netlist/latch_osc.spice
 check-prediction: netlist
 	$(SQUIRL) check
 
+# VERILOG MODEL
+# The behavioural model is generated from the characterised trim codes, the
+# clock run and the sign-off start-up figure. views/latch_osc.v is the
+# committed copy, which signoff compares with the one built here.
+MODEL := $(BUILD)/views/latch_osc.v
+MODEL_SOURCES := views/latch_osc_model.tcl doc/runs/trimcodes.txt doc/runs/clock.txt \
+	tests/fixtures/signoff_run/spec/values.csv
+
+$(MODEL): $(MODEL_SOURCES)
+	@mkdir -p $(@D)
+	tclsh views/latch_osc_model.tcl $@
+
+.PHONY: model test-verilog model-check
+model: $(MODEL)
+
+test-verilog:
+	TIMEFORMAT='verilog bench: %R s real, %U s user'; \
+		time tclsh tests/verilog/bench.tcl views/latch_osc.v
+
+# The fixed bench at one code other than the typical one, on the netlist
+# that signoff simulates, against the model's period at that code. The
+# deck and the configuration are copies that differ only in the code and
+# the deck's path. Saved in doc/runs/model_check.txt. Not run in CI.
+CHECK_CODE := 8
+CHECK := $(BUILD)/model_check
+CHECK_COMMAND := signoff sim $(CHECK)/latch_osc.toml fixed --corner tt --samples 0 -j 1 --out $(CHECK)/sim
+
+model-check: netlist layout reduced
+	@mkdir -p $(CHECK)
+	sed 's/^let run_code = [0-9]*$$/let run_code = $(CHECK_CODE)/' $(BUILD)/netlist/tb_fixed.spice \
+		> $(CHECK)/tb_fixed.spice
+	test "$$(grep -c '^let run_code = $(CHECK_CODE)$$' $(CHECK)/tb_fixed.spice)" = 1
+	sed 's#^deck = "$(BUILD)/netlist/tb_fixed.spice"$$#deck = "$(CHECK)/tb_fixed.spice"#' \
+		signoff/latch_osc.toml > $(CHECK)/latch_osc.toml
+	grep -q '^deck = "$(CHECK)/tb_fixed.spice"$$' $(CHECK)/latch_osc.toml
+	$(CHECK_COMMAND)
+	tclsh views/latch_osc_check.tcl save $(CHECK)/sim/spec/fixed/tt/run.log views/latch_osc.v \
+		doc/runs/model_check.txt "make model-check ($(CHECK_COMMAND), the fixed deck at code $(CHECK_CODE))" \
+		"$$(signoff --version) sim on build/reduced/latch_osc.spice, one ngspice thread; model period from views/latch_osc.v"
+
 # SIGN-OFF
-signoff: netlist layout reduced
+signoff: netlist layout reduced $(MODEL)
 	signoff run signoff/latch_osc.toml
 
 # CHARACTERISATION
@@ -209,7 +249,7 @@ test-long: netlist layout reduced
 		-match "dead-* mismatch-5.2 prediction-2.1 prediction-3.1"
 	tclsh tests/misses.tcl -constraints "listedMiss longRun" -file mismatch.test
 
-test: netlist layout reduced guard-ring
+test: netlist layout reduced guard-ring $(MODEL) test-verilog
 	TIMEFORMAT='own tests: %R s real, %U s user'; \
 		time tclsh tests/all.tcl
 	tclsh tests/misses.tcl

@@ -98,7 +98,7 @@ netgen, ngspice, the sky130A PDK under `$PDK_ROOT` and the sign-off command
 SIGNOFF PASS is signed off.
 
     make          # netlists and layout from source, then signoff run
-    make test     # guard ring check, Tcl tests, then signoff run and the open list
+    make test     # guard ring check, Verilog bench, Tcl tests, then signoff run and the open list
     make test-long  # the tests that CI leaves out for time
 
 Squirl runs with `tclsh squirl/squirl.tcl COMMAND`, or through make:
@@ -124,6 +124,9 @@ Squirl runs with `tclsh squirl/squirl.tcl COMMAND`, or through make:
 | `make jitter` | the jitter runs of the driver alone |
 | `make datasheet` | writes `doc/datasheet.md` and its plots from `doc/runs/` and the last sign-off run |
 | `make yield500` | the `lowv` bench on 500 mismatch samples, with the yield and its 95% bounds |
+| `make model` | `build/views/latch_osc.v`, the behavioural Verilog model from the saved trim code and clock runs (`doc/views.md`) |
+| `make test-verilog` | the Icarus Verilog bench of the committed model |
+| `make model-check` | the `fixed` bench at code 8 against the model, saved in `doc/runs/model_check.txt` |
 
 Squirl runs as many ngspice processes as `nproc` gives, one thread each;
 `SQUIRL_JOBS` sets another number.
@@ -368,6 +371,7 @@ do not fail CI.
 | `xschem/` | schematics, symbols, testbenches, and in `xschem/spice/` the control lines that the testbenches share |
 | `layout/` | Magic Tcl generators of `osc_core`, `div2` and `bias_trim`, the row plan of the `bias_trim` arrays, the scripts that measure mirror fingers from the kit's generator, and the guard ring check of the block's GDS (`check_guard_ring.py`) |
 | `squirl/` | the Tcl package: ngspice runner, sweeps, sizing, prediction, schematic writer, and the generated finger table |
+| `views/` | the behavioural Verilog model and the scripts that generate and check it |
 | `design/` | sizing targets (`latch_osc.design.tcl`) and the generated sizes |
 | `signoff/` | `latch_osc.toml`, the copied limits and the open list |
 | `cace/` | CACE datasheet, its templates and make targets |
