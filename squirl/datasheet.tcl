@@ -409,6 +409,17 @@ proc ::squirl::datasheet::text {runs rows signoff cace agreement plots target ge
         lappend lines [row $pin]
     }
 
+    # VIEWS
+    lappend lines "" "## Views" ""
+    lappend lines [row {View File {Made by} {Checked by}}] [rule 4]
+    foreach view {
+        {symbol `xschem/latch_osc.sym` {drawn in xschem} {`squirl views`: its pins are the ports of the netlist, in order}}
+        {LEF `views/latch_osc.lef` {Magic `lef write` (`make lef`)} {signoff lef and rebuilt}}
+        {{Verilog model} `views/latch_osc.v` {`views/latch_osc_model.tcl` from the trim code run at tt (`make model`)} {`make test-verilog` in Icarus Verilog, signoff rebuilt}}
+        {datasheet `doc/datasheet.md` {`make datasheet`} {the driver's clock at tt against row a}}} {
+        lappend lines [row $view]
+    }
+
     # SPECIFICATION
     lappend lines "" "## Specification" ""
     lappend lines "Figures of `signoff run signoff/latch_osc.toml` (signoff\

@@ -245,15 +245,15 @@ test datasheet-7.1 {the datasheet holds every section and its five plots} -body 
         [file join $folder datasheet.md] [file join $folder plots] [file join $folder scratch] 10 test
     set text [read_file [file join $folder datasheet.md]]
     set found {}
-    foreach heading {Pins Specification Tools Temperature Supply {Reference current} {Trim code}
-            {Period jitter} {Low-voltage yield} Runs} {
+    foreach heading {Pins Views Specification Tools Temperature Supply {Reference current} {Trim code}
+            {Period jitter} {Trimming against the crystal clock} {Low-voltage yield} Runs} {
         lappend found [regexp -line "^## $heading\$" $text]
     }
     foreach name $::squirl::datasheet::plots {
         lappend found [expr {[file size [file join $folder plots $name.png]] > 0}]
     }
     set found
-} -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}
 
 test datasheet-7.2 {a driver clock that differs from row a stops the datasheet} -body {
     set folder [datasheet_case]
