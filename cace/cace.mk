@@ -4,8 +4,12 @@ CACE_VENV := $(BUILD)/cace-venv
 CACE_STAMP := $(CACE_VENV)/cace-$(CACE_VERSION).stamp
 CACE := $(CACE_VENV)/bin/cace
 CACE_OUT := $(BUILD)/cace
+CACE_JOBS ?= 1
+CACE_BENCHES := $(patsubst cace/templates/%.spice,%,$(wildcard cace/templates/tb_*.spice))
+CACE_TEMPLATES := $(CACE_BENCHES:%=$(CACE_OUT)/templates/%.sch)
+CACE_RCX := $(CACE_OUT)/netlist/rcx/latch_osc.spice
 
-.PHONY: cace-venv cace-clock cace-spread
+.PHONY: cace-venv cace-templates cace-rcx cace-clock cace-corners cace-spread
 
 cace-venv: $(CACE_STAMP)
 
@@ -17,45 +21,58 @@ $(CACE_STAMP):
 	touch $@
 
 # One ngspice thread a run: with the kit's own init file the startup and
-# tempco benches had not finished after 500 s on two cores. The file is
+# tempco benches had not finished after 500 s on two cores. Ten digits, as
+# signoff prints them, so that the two can be compared in ppm. The file is
 # made from the kit's at run time.
-$(CACE_OUT)/spiceinit: $(PDK_ROOT)/$(PDK)/libs.tech/combined/spinit
+$(CACE_OUT)/spiceinit: $(PDK_ROOT)/$(PDK)/libs.tech/combined/spinit cace/cace.mk
 	@mkdir -p $(@D)
 	cat $< > $@
 	echo 'set num_threads=1' >> $@
+	echo 'set numdgt=10' >> $@
 
+# TEMPLATES
+cace-templates: $(CACE_TEMPLATES)
+
+$(CACE_TEMPLATES): $(CACE_OUT)/templates/%.sch: xschem/%.sch cace/templates/%.spice squirl/cace.tcl
+	$(SQUIRL) cace-template xschem/$*.sch cace/templates/$*.spice $@
+
+# DUT NETLIST
+# CACE's rcx source reads this file and extracts the layout again only
+# where the file is older than build/layout/latch_osc.gds. The copy is
+# made after make reduced, so CACE takes the netlist that signoff
+# simulates and runs no extraction of its own for it.
+cace-rcx: $(CACE_RCX)
+
+$(CACE_RCX): $(REDUCED)
+	@mkdir -p $(@D)
+	cp $< $@
+
+# RUNS
 # The bench decks include $ROOT/xschem/spice/*.spice, and ngspice takes ROOT
-# from the environment. CACE exits 0 when it cannot read the datasheet, so a
-# run counts only with a summary.md. Each trial saves its outcome in
-# doc/runs for the datasheet: CACE's figures where it ran, its ERROR lines
-# where it failed.
+# from the environment. CACE exits 0 when it cannot read the datasheet, so
+# squirl cace-record counts a run only where every point wrote its figures.
+# Each trial saves its outcome in doc/runs for the datasheet: CACE's
+# figures where it ran, its ERROR lines where it failed.
 CACE_RUN := COLUMNS=400 ROOT=$(CURDIR) PDK_ROOT=$(PDK_ROOT) PDK=$(PDK) $(CACE) cace/latch_osc.yaml \
-	--source schematic --jobs 1 --no-progress-bar --no-plot --parameter
+	--source rcx --jobs $(CACE_JOBS) --no-progress-bar --no-plot --parameter
 
-define cace_record
-{ echo "# command: make $(1)"; \
-	  echo "# date: $$(date -u '+%Y-%m-%d %H:%M UTC')"; \
-	  echo "# tool: CACE $(CACE_VERSION)"; \
-	  summary=$$(ls -d $(CACE_OUT)/runs/RUN_*/summary.md 2>/dev/null | tail -n 1); \
-	  if [ $$status -eq 0 ] && [ -n "$$summary" ]; then echo "outcome: ran"; \
-	  else echo "outcome: failed"; fi; \
-	  for data in $(CACE_OUT)/runs/RUN_*/parameters/$(2)/run_*/*.data; do \
-	    [ -f "$$data" ] && echo "result: $(3) = $$(cat $$data)"; done; \
-	  grep -o 'ERROR .*' $(CACE_OUT)/$(1).log | sed 's/^ERROR *//; s/ \{2,\}/ /g; s/ *[a-z_]*\.py:[0-9]*$$//' \
-	    | grep -v '^$$' | sort -u | sed 's/^/error: /'; \
-	  true; } > doc/runs/$(1).txt.part && mv doc/runs/$(1).txt.part doc/runs/$(1).txt
-endef
-
-# clock_tt is the clock bench at tt, 27 C, 1.8 V (rows a, c and d), and
-# clock_spread is row b over the five corners. The decks fix the tt models,
-# so every other corner stops at the guard of cace/templates/corner.lib.
+# clock_tt is the clock bench at tt, 27 C, 1.8 V (rows a, c and d),
+# clock_corners the same at the five corners, and clock_spread row b over
+# the five corners, three temperatures and three supplies.
 CACE_PARAMETER_clock := clock_tt
+CACE_PARAMETER_corners := clock_corners
 CACE_PARAMETER_spread := clock_spread
+CACE_LABEL := freq Hz / duty / idd A / code
 
-cace-clock cace-spread: cace-%: $(CACE_STAMP) $(CACE_OUT)/spiceinit $(BUILD)/netlist/tb_clock.spice
+cace-clock cace-corners cace-spread: cace-%: $(CACE_STAMP) $(CACE_OUT)/spiceinit $(CACE_TEMPLATES) $(CACE_RCX)
 	rm -rf $(CACE_OUT)/runs
 	@mkdir -p $(CACE_OUT) doc/runs
+	started=$$(date -u '+%Y-%m-%d %H:%M UTC'); \
 	TIMEFORMAT='cace $(CACE_PARAMETER_$*): %R s real, %U s user'; time \
 		$(CACE_RUN) $(CACE_PARAMETER_$*) > $(CACE_OUT)/cace-$*.log 2>&1; status=$$?; \
-		$(call cace_record,cace-$*,$(CACE_PARAMETER_$*),freq Hz / duty / idd A / code); \
-		cat doc/runs/cace-$*.txt; test $$status -eq 0
+	$(SQUIRL) cace-record "$$(ls -d $(CACE_OUT)/runs/RUN_*/parameters/$(CACE_PARAMETER_$*) | tail -n 1)" \
+		--label '$(CACE_LABEL)' --skip 1 --status $$status --log $(CACE_OUT)/cace-$*.log \
+		--command 'make cace-$*' --date "$$started" \
+		--tool 'CACE $(CACE_VERSION), --source rcx (build/reduced/latch_osc.spice), --jobs $(CACE_JOBS)' \
+		--out doc/runs/cace-$*.txt; \
+	cat doc/runs/cace-$*.txt; grep -q '^outcome: ran$$' doc/runs/cace-$*.txt

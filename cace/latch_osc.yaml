@@ -1,10 +1,11 @@
-# CACE datasheet of latch_osc, format 5.2 (CACE 2.13.0). Each template in
-# cace/templates/ includes CACE's netlist of latch_osc, then the project's
-# bench netlist from build/netlist/, so no circuit is copied. The decks fix
-# the tt models, so every other corner stops at cace/templates/corner.lib.
-# Results are written in SI units, because CACE scales each limit by its
-# unit (9.9 MHz is compared as 9.9e6).
-
+# CACE datasheet of latch_osc, format 5.2 (CACE 2.13.0). Each template is
+# the project's own testbench from xschem/, written into
+# build/cace/templates by squirl cace-template: its MODELS block takes the
+# corner from CACE and includes CACE's DUT netlist, and the lines of
+# cace/templates/ are added. With --source rcx the DUT is the reduced RC
+# netlist that signoff simulates (make cace-rcx). Results are written in
+# SI units, because CACE scales each limit by its unit (9.9 MHz is
+# compared as 9.9e6).
 name: latch_osc
 description: >-
   Latch-based relaxation oscillator on sky130 1.8 V devices: a trimmed 10 MHz
@@ -21,8 +22,9 @@ authorship:
 paths:
   root: ..
   schematic: xschem
+  layout: build/layout
   netlist: build/cace/netlist
-  templates: cace/templates
+  templates: build/cace/templates
   runs: build/cace/runs
   documentation: build/cace/doc
 
@@ -131,10 +133,62 @@ parameters:
         format: ascii
         spiceinit_path: build/cace/spiceinit
         suffix: .data
-        variables: [freq, duty, idd, code]
+        variables: [null, freq, duty, idd, code]
     conditions:
       corner:
         enumerate: [tt]
+      temperature:
+        typical: 27
+      vdd:
+        typical: 1.8
+
+  clock_corners:
+    display: Clock at the five corners
+    description: >-
+      The clock bench at tt, ss, ff, sf and fs, 27 C, 1.8 V, each corner
+      with its own code. This is the parameter that make cace-corners runs.
+    spec:
+      freq:
+        display: Frequency
+        description: b) output frequency with each corner's own code
+        unit: MHz
+        minimum:
+          value: 9.7
+        typical:
+          value: any
+        maximum:
+          value: 10.3
+      idd:
+        display: Supply current
+        description: Supply current, reference current included
+        unit: µA
+        typical:
+          value: any
+      duty:
+        display: Duty cycle
+        description: d) output duty cycle
+        unit: '%'
+        minimum:
+          value: 45
+        typical:
+          value: any
+        maximum:
+          value: 55
+      code:
+        display: Trim code
+        description: Code found by the trim search (-1 when the clock stops)
+        typical:
+          value: any
+    tool:
+      ngspice:
+        template: tb_clock.sch
+        format: ascii
+        spiceinit_path: build/cace/spiceinit
+        suffix: .data
+        variables: [null, freq, duty, idd, code]
+    conditions:
+      corner:
+        enumerate: [tt, ss, ff, sf, fs]
       temperature:
         typical: 27
       vdd:
@@ -145,7 +199,7 @@ parameters:
     description: >-
       Rows b and d: frequency and duty cycle with each corner's own code
       (trimmed at 27 C, 1.8 V), -40 to 125 C, 1.62 to 1.98 V, five corners
-      (45 points). Only tt runs under CACE (cace/templates/corner.lib).
+      (45 points).
     spec:
       freq:
         display: Frequency
@@ -169,7 +223,7 @@ parameters:
         format: ascii
         spiceinit_path: build/cace/spiceinit
         suffix: .data
-        variables: [freq, duty, null, null]
+        variables: [null, freq, duty, null, null]
     conditions:
       corner:
         enumerate: [tt, ss, ff, sf, fs]
@@ -199,7 +253,7 @@ parameters:
         format: ascii
         spiceinit_path: build/cace/spiceinit
         suffix: .data
-        variables: [freq, null, null, null]
+        variables: [null, freq, null, null, null]
     conditions:
       corner:
         enumerate: [tt, ss, ff, sf, fs]
@@ -216,9 +270,8 @@ parameters:
       Row e: share of 40 mismatch samples at ss, 27 C, 1.62 V that trim to
       within 1% of 10 MHz with their own code (trimmed_ok, mean over the
       samples). The sign-off tool turns on the sky130 mismatch models
-      (MC_MM_SWITCH=1) with seeds 1 to 40; the bench deck cannot, as it
-      fixes ".lib ... tt", so under CACE this parameter stops at the corner
-      guard.
+      (MC_MM_SWITCH=1) with seeds 1 to 40, and the template does the same.
+      Not run under CACE so far.
     spec:
       trimmed_ok:
         display: Trimmed within 1%

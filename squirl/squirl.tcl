@@ -32,7 +32,11 @@ proc usage {} {
                                             within the budget, mesh resistors dropped, fingers merged
   times ?FOLDER?                            wall time of every bench point of a sign-off run
   yield FOLDER --samples N ?--save FILE?    yield of the lowv samples of a signoff sim, with its 95% bounds
-  extremes FOLDER --samples N ?--save FILE? every point of a signoff sim of the trim bench, samples tallied"
+  extremes FOLDER --samples N ?--save FILE? every point of a signoff sim of the trim bench, samples tallied
+  cace-template BENCH.sch PART.spice OUT.sch
+                                            CACE's template of a bench: the corner from CACE, its DUT, its own lines
+  cace-record FOLDER --label L ?--skip N? --status N --log FILE --command C --date D --tool T --out FILE
+                                            the run file of one CACE parameter, a result line a run"
     exit 2
 }
 
@@ -480,6 +484,26 @@ proc command_jitter {arguments} {
     }
 }
 
+# CACE
+proc command_cace_template {arguments} {
+    if {[llength $arguments] != 3} usage
+    squirl::cace::template {*}$arguments
+}
+
+proc command_cace_record {arguments} {
+    if {[llength $arguments] < 1} usage
+    set options [option_values [lrange $arguments 1 end] \
+        [dict create label "" skip 0 status "" log "" command "" date "" tool "" out ""]]
+    dict for {name value} $options {
+        if {$value eq ""} usage
+    }
+    foreach name {skip status} {
+        if {![string is integer -strict [dict get $options $name]]} usage
+    }
+    set outcome [squirl::cace::record [lindex $arguments 0] {*}[dict values $options]]
+    puts "cace-record: [dict get $options out], $outcome"
+}
+
 set command [lindex $argv 0]
 set arguments [lrange $argv 1 end]
 switch -- $command {
@@ -502,5 +526,7 @@ switch -- $command {
     characterise { command_characterise $arguments }
     datasheet { command_datasheet $arguments }
     jitter { command_jitter $arguments }
+    cace-template { command_cace_template $arguments }
+    cace-record { command_cace_record $arguments }
     default usage
 }

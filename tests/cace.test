@@ -1,0 +1,161 @@
+source [file join [file dirname [info script]] common.tcl]
+
+proc cace_case {name} {
+    return [case_file [file join cace $name]]
+}
+
+proc cace_template {bench part} {
+    set out [file join [scratch_dir] cace [file rootname $bench].sch]
+    file delete $out
+    squirl::cace::template [cace_case $bench] [cace_case $part] $out
+    return [read_file $out]
+}
+
+proc cace_record {runs log status} {
+    set out [file join [scratch_dir] cace $runs.txt]
+    set folder [expr {$runs eq "" ? "" : [cace_case $runs]}]
+    set outcome [squirl::cace::record $folder "freq Hz / duty / idd A / code" 1 $status \
+        [cace_case $log] "make cace-test" "2026-12-25 08:35 UTC" "CACE 2.13.0" $out]
+    return "$outcome\n[read_file $out]"
+}
+
+# TEMPLATE
+test cace-1.1 {the MODELS block takes the corner from CACE and includes its DUT} -body {
+    set text [cace_template tb_small.sch part_good.spice]
+    list [regexp {\nvalue="\.lib CACE\\\{PDK_ROOT\\\}/CACE\\\{PDK\\\}/libs\.tech/combined/sky130\.lib\.spice CACE\\\{corner\\\}\n\.include CACE\\\{DUT_path\\\}"\}\n} $text] \
+        [string first "tt\"\}" $text] [string first tcleval $text]
+} -result {1 -1 -1}
+
+test cace-1.2 {CACE's lines are added in a block of their own, braces escaped} -body {
+    set text [cace_template tb_small.sch part_good.spice]
+    set start [string first "\{name=CACE " $text]
+    string range $text $start end
+} -result "\{name=CACE only_toplevel=true value=\"\n.param vdd=CACE\\\{vdd\\\}\n.control\nsetplot const\nwrdata CACE\\\{simpath\\\}/CACE\\\{filename\\\}_CACE\\\{N\\\}.data figure\n.endc\n\"\}\n"
+
+test cace-1.3 {every other line of the bench is kept} -body {
+    set bench [split [read_file [cace_case tb_small.sch]] \n]
+    set text [split [cace_template tb_small.sch part_good.spice] \n]
+    list [expr {[lrange $bench 0 8] eq [lrange $text 0 8]}] [expr {[lrange $bench 11 end-1] eq [lrange $text 11 17]}]
+} -result {1 1}
+
+test cace-1.4 {the project's clock bench gives a template} -body {
+    set out [file join [scratch_dir] cace tb_clock.sch]
+    squirl::cace::template [file join $::repository xschem tb_clock.sch] \
+        [file join $::repository cace templates tb_clock.spice] $out
+    set text [read_file $out]
+    list [regexp -all {CACE\\\{corner\\\}} $text] [regexp -all {\{name=XDUT\}} $text] [regexp -all {name=BENCH } $text]
+} -result {1 1 1}
+
+test cace-1.5 {a bench with other models fails} -body {
+    cace_template tb_ss.sch part_good.spice
+} -returnCodes error -match glob -result {*is not the tt line of the kit's library}
+
+test cace-1.6 {a bench without a MODELS block fails} -body {
+    cace_template tb_no_models.sch part_good.spice
+} -returnCodes error -match glob -result {*has 0 MODELS blocks, not one}
+
+test cace-1.7 {a bench with two MODELS blocks fails} -body {
+    cace_template tb_two_models.sch part_good.spice
+} -returnCodes error -match glob -result {*has 2 MODELS blocks, not one}
+
+test cace-1.8 {a file that is not an xschem schematic fails} -body {
+    cace_template tb_garbled.sch part_good.spice
+} -returnCodes error -match glob -result {*is not an xschem schematic}
+
+test cace-1.9 {a missing bench fails} -body {
+    cace_template tb_missing.sch part_good.spice
+} -returnCodes error -match glob -result {*cannot read*tb_missing.sch}
+
+test cace-1.10 {a part that writes no CACE data file fails} -body {
+    cace_template tb_small.sch part_no_data.spice
+} -returnCodes error -match glob -result {*writes no CACE data file}
+
+test cace-1.11 {a part with a quote fails, as it would end the block} -body {
+    cace_template tb_small.sch part_quote.spice
+} -returnCodes error -match glob -result {*holds a quote or a backslash}
+
+test cace-1.12 {a bench that already holds a CACE substitution fails} -body {
+    cace_template tb_substituted.sch part_good.spice
+} -returnCodes error -match glob -result {*already holds a CACE substitution}
+
+test cace-1.13 {an empty part fails} -body {
+    cace_template tb_small.sch part_empty.spice
+} -returnCodes error -match glob -result {*part_empty.spice is empty}
+
+test cace-1.14 {a failed template leaves no file} -body {
+    catch {cace_template tb_ss.sch part_good.spice}
+    file exists [file join [scratch_dir] cace tb_ss.sch]
+} -result 0
+
+# RUN RECORD
+test cace-2.1 {one result line a run, in the order of the runs, the scale dropped} -body {
+    cace_record runs_good cace_clean.log 0
+} -result "ran
+# command: make cace-test
+# date: 2026-12-25 08:35 UTC
+# tool: CACE 2.13.0
+outcome: ran
+result: tt 27 C 1.8 V: freq Hz / duty / idd A / code = 1.0035475406e+07 4.9926289433e-01 3.2992240000e-05 1.5000000000e+01
+result: ss 27 C 1.8 V: freq Hz / duty / idd A / code = 9.9792763694e+06 4.9949970561e-01 3.2407390000e-05 1.8000000000e+01
+result: fs -40 C 1.62 V: freq Hz / duty / idd A / code = 9.9000000000e+06 5.0000000000e-01 3.0000000000e-05 1.6000000000e+01
+"
+
+test cace-2.2 {the datasheet reads the run file} -body {
+    cace_record runs_good cace_clean.log 0
+    set record [squirl::datasheet::read_cace [file join [scratch_dir] cace runs_good.txt]]
+    list [dict get $record outcome] [llength [dict get $record result]] [dict get $record error]
+} -result {ran 3 {}}
+
+test cace-2.3 {a run without data fails the parameter} -body {
+    cace_record runs_no_data cace_clean.log 0
+} -match glob -result {failed
+*outcome: failed
+error: run_0 (ss 27 C 1.8 V) wrote 0 data files, not one
+}
+
+test cace-2.4 {a figure that is not a number fails the parameter} -body {
+    cace_record runs_garbled cace_clean.log 0
+} -match glob -result {failed
+*outcome: failed
+error: run_0 (ff 27 C 1.8 V) wrote nan for a figure
+}
+
+test cace-2.5 {a run without its corner fails the parameter} -body {
+    cace_record runs_no_corner cace_clean.log 0
+} -match glob -result {*outcome: failed
+error: squirl cace-record: no corner in *conditions.yaml
+}
+
+test cace-2.6 {no run folder fails the parameter} -body {
+    cace_record "" cace_clean.log 0
+} -match glob -result {*outcome: failed
+error: squirl cace-record: no run folder in *}
+
+test cace-2.7 {CACE's errors are kept once each, and fail the parameter} -body {
+    cace_record runs_good cace_error.log 1
+} -match glob -result {failed
+*result: fs -40 C 1.62 V:*
+error: ERROR, library file /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice, section definition xx not found
+error: Subprocess exited with error code 1
+}
+
+test cace-2.8 {a non-zero exit without an error line still fails} -body {
+    cace_record runs_good cace_clean.log 2
+} -match glob -result {failed
+*
+error: CACE exited with status 2
+}
+
+test cace-2.9 {a missing log fails} -body {
+    cace_record runs_good missing.log 0
+} -match glob -result {*outcome: failed*error: no CACE log *missing.log
+}
+
+test cace-2.10 {skip up to one column short of the row passes, the whole row fails} -body {
+    set data [file join $::repository tests cases cace runs_good]
+    lassign [squirl::cace::results $data figures 4] short
+    lassign [squirl::cace::results $data figures 5] whole errors
+    list [lindex $short 0] [llength $whole] [lindex $errors 0]
+} -result {{tt 27 C 1.8 V: figures = 1.5000000000e+01} 0 {run_0 (tt 27 C 1.8 V) wrote 5 columns}}
+
+cleanupTests

@@ -1,0 +1,5 @@
+.param vdd=CACE{vdd}
+.control
+setplot const
+wrdata CACE{simpath}/CACE{filename}_CACE{N}.data figure
+.endc

@@ -1,0 +1,3 @@
+.control
+echo "figure" > figure.data
+.endc

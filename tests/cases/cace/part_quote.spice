@@ -1,0 +1,3 @@
+.control
+echo "x" > CACE{simpath}/CACE{filename}_CACE{N}.data
+.endc
