@@ -328,30 +328,63 @@ datasheet is not written, because the saved runs no longer match the
 design. Two extractions of one layout read row a some 0.3 ppm apart.
 
 CACE 2.13.0 runs from a venv under `build/` (`make cace-venv`, pinned,
-from PyPI, 16 s to install). `cace/latch_osc.yaml` describes every bench,
-and its templates include CACE's netlist of `latch_osc`, then the
-project's bench netlist. What ran and what failed, in `doc/runs/`:
+from PyPI, 16 s to install). `cace/latch_osc.yaml` describes every bench.
+CACE's template of a bench is the project's own testbench, which `squirl
+cace-template` writes into `build/cace/templates/` with two changes. The
+MODELS block takes the corner from CACE (`.lib
+CACE{PDK_ROOT}/CACE{PDK}/libs.tech/combined/sky130.lib.spice CACE{corner}`)
+and includes CACE's DUT netlist, and the lines in `cace/templates/` (supply,
+temperature, reference current and the data file) are added as a block of
+their own. CACE makes the symbol of `latch_osc` a primitive, so the DUT
+netlist is the only copy of the block in the deck, and a change to a bench
+reaches CACE with the next `make`.
 
-- `make cace-clock` ran the clock bench at tt, 27 C, 1.8 V in 19 s and
-  passed rows a, c and d with 9.96859 MHz, a 50.05% duty cycle, 27.93 uA
-  and code 5, the driver's figures to the digits CACE prints
-  (2026-12-24 09:02 UTC). That was on the schematic and the sizes before
-  the trim was centred on the extracted core, and it has not been run
-  since. CACE builds its own netlist of `latch_osc` from the schematic, so
-  it would not see the extracted core.
-- `make cace-spread` (row b at the five corners) ran the nine tt points and
-  failed at every other corner with `ERROR, library file
-  .../cace/templates/corner.lib, section definition ss not found` (and sf,
-  ff, fs). The bench decks fix the tt models in their `.lib` line, which a
-  CACE template cannot swap. The guard file stops such a run rather than
-  let it run the tt models under another corner's name (2026-12-24
-  09:01 UTC).
-- The jitter bench needs Squirl to place its noise sources, and CACE has no
-  tool that runs a command, so it stops with `Could not find template file
-  cace/templates/tb_jitter.sch` (a trial run outside the make targets).
-- CACE needs one ngspice thread a run. With the kit's init file, the
-  startup and tempco benches had not finished after 500 s on two cores.
-  With `set num_threads=1` both took 30 s.
+The targets run CACE with `--source rcx`. CACE's rcx netlist is a copy of
+`build/reduced/latch_osc.spice` (`make cace-rcx`), made after the GDS, so
+CACE takes it as up to date and simulates the netlist that signoff
+simulates. It still extracts its own LVS netlist with Magic, in about a
+second, which no bench uses. Every run has one ngspice thread (`set
+num_threads=1` in CACE's init file), and `CACE_JOBS` (default 1) sets the
+number of runs at once. What ran, in `doc/runs/`:
+
+| target | parameter | points | outcome | time |
+|---|---|---|---|---|
+| `make cace-clock` | `clock_tt`, rows a, c, d | tt, 27 C, 1.8 V | ran and passed, 10.035475406 MHz, 49.93%, 32.99 uA, code 15 | 20 s on 1 job |
+| `make cace-corners` | `clock_corners` | five corners, 27 C, 1.8 V | ran and passed, 9.979 to 10.035 MHz, below | 99 s on 1 job |
+| `make cace-spread CACE_JOBS=2` | `clock_spread`, rows b, d | five corners, -40, 27 and 125 C, 1.62, 1.8 and 1.98 V | ran and passed, 9.806 MHz (sf, -40 C, 1.62 V) to 10.226 MHz (fs, 125 C, 1.98 V), duty cycle 49.86 to 50.03% | 633 s on 2 jobs, 1237 s of CPU |
+
+`make cace-corners` (2026-12-25 08:36 UTC):
+
+| corner | MHz | duty cycle | uA | code |
+|---|---|---|---|---|
+| tt | 10.035475406 | 49.93% | 32.99 | 15 |
+| ss | 9.9792763694 | 49.95% | 32.41 | 18 |
+| ff | 10.009255225 | 49.98% | 34.07 | 11 |
+| sf | 9.9816238305 | 49.94% | 32.46 | 13 |
+| fs | 10.018313477 | 49.96% | 33.44 | 15 |
+
+At tt and ss, and at two points of row b (ss, 27 C, 1.62 V and fs,
+125 C, 1.98 V), these are signoff's own figures to the eleven digits that
+both print, code for code (`signoff sim signoff/latch_osc.toml clock`
+at each point, 2026-12-25), because both simulate the same netlist with
+the same models and bench. The testbench notes give the comparison
+(Testbenches, CACE against signoff).
+
+CACE still does not run:
+
+- the jitter bench, which needs Squirl to place its noise sources. CACE
+  has no tool that runs a command, so no template is written and the
+  parameter stops with `Could not find template file`.
+- the mismatch rows. Row e has a template (`.param MC_MM_SWITCH=1` and
+  the seed from CACE's `iterations`) that has not been run, and `sigma_tt`
+  and the trim extremes have no CACE parameter.
+- the stretch rows and the own sweeps (`clock_spread_150`, `tempco`,
+  `startup`, `supply_sweep`, `iref_sweep`, `trimcode_sweep`). Their
+  templates are written from the benches as above, but they have not been
+  run under CACE, and their data files still carry six digits.
+
+CACE is not run in CI. `make cace-clock` would add the 16 s install, which
+needs PyPI, and 20 s of one core.
 
 So the Tcl driver makes every table of the datasheet but the
 specification, which comes from signoff.
@@ -370,6 +403,6 @@ do not fail CI.
 | `squirl/` | the Tcl package: ngspice runner, sweeps, sizing, prediction, schematic writer, and the generated finger table |
 | `design/` | sizing targets (`latch_osc.design.tcl`) and the generated sizes |
 | `signoff/` | `latch_osc.toml`, the copied limits and the open list |
-| `cace/` | CACE datasheet, its templates and make targets |
+| `cace/` | CACE datasheet, the lines that CACE adds to each bench, and the make targets |
 | `doc/` | design review table, sizing notes, testbench notes, the generated datasheet with its plots, in `doc/runs/` the saved characterisation runs, and in `doc/mirror_area/` the trial sizes and runs of the mirror-area study |
 | `tests/` | Tcl tests, with inputs written here in `tests/cases/` and sign-off outputs in `tests/fixtures/` |

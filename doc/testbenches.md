@@ -621,3 +621,73 @@ characterise` must run again. Magic numbers the taps of the RC extraction
 anew on each run, and two builds of one commit read row a 0.33 ppm apart
 (10.035472049 and 10.035475406 MHz), so a tighter bound would fail on the
 same design.
+
+## CACE
+
+CACE runs the project's own benches. `squirl cace-template BENCH.sch
+PART.spice OUT.sch` copies `xschem/tb_NAME.sch` and changes only its
+MODELS block, which must be the kit's `.lib ... sky130.lib.spice tt` line:
+
+    .lib CACE{PDK_ROOT}/CACE{PDK}/libs.tech/combined/sky130.lib.spice CACE{corner}
+    .include CACE{DUT_path}
+
+It then adds `cace/templates/tb_NAME.spice` as a code block named CACE.
+That block sets `vdd`, `iref` and the temperature from CACE's conditions
+and writes the data file after the bench's own control block has run. The
+bench's own `.param vdd=1.8 iref=2u` line comes earlier in the netlist,
+and ngspice keeps the last definition of a parameter, so CACE's values
+hold.
+The command fails on a bench with no MODELS block, with two, or with other
+models, on a file that is not an xschem schematic, and on a part that
+writes no data file or holds a quote (`tests/cace.test`).
+
+The clock bench's part writes its figures with `wrdata`, which keeps the
+ten digits set by `numdgt` where `echo` gives six. The first column is
+wrdata's scale, which `cace/latch_osc.yaml` reads as `null`.
+
+`squirl cace-record` writes each run file in `doc/runs/` from CACE's run
+folder. Every run gives one result line with its corner, temperature and
+supply, read from the run's `conditions.yaml`. A run that wrote no data
+file, or a figure that is not a finite number, becomes an error line and
+fails the trial, as does a non-zero exit of CACE and every ERROR line of
+its log.
+
+### CACE against signoff
+
+We ran the clock bench at tt and ss, 27 C, 1.8 V with both tools on the
+same netlist, `build/reduced/latch_osc.spice`, and at two points of row b
+that move the supply and the temperature (2026-12-25):
+
+- signoff: `signoff sim signoff/latch_osc.toml clock --corner tt,ss --at
+  temp=27 --at vdd=1.8 -j 1 --out build/cmp/signoff` (24 s), and the same
+  with `--corner ss --at temp=27 --at vdd=1.62` and `--corner fs --at
+  temp=125 --at vdd=1.98`;
+- CACE: `make cace-corners` (`doc/runs/cace-corners.txt`) and `make
+  cace-spread CACE_JOBS=2` (`doc/runs/cace-spread.txt`).
+
+| point | tool | MHz | duty cycle % | uA | code |
+|---|---|---|---|---|---|
+| tt, 27 C, 1.8 V | signoff | 10.035475406 | 49.926289433 | 32.99224 | 15 |
+| | CACE | 10.035475406 | 49.926289433 | 32.99224 | 15 |
+| ss, 27 C, 1.8 V | signoff | 9.9792763694 | 49.949970561 | 32.40739 | 18 |
+| | CACE | 9.9792763694 | 49.949970561 | 32.40739 | 18 |
+| ss, 27 C, 1.62 V | signoff | 9.8762681375 | 49.942954675 | 31.20880 | 18 |
+| | CACE | 9.8762681375 | 49.942954675 | 31.20880 | 18 |
+| fs, 125 C, 1.98 V | signoff | 10.225503018 | 50.020093113 | 40.47778 | 15 |
+| | CACE | 10.225503018 | 50.020093113 | 40.47778 | 15 |
+
+Every figure agrees to the last digit printed, 1e-10 of the frequency, so
+CACE's supply and temperature reach the deck as signoff's do. signoff
+includes the files of the kit's section one by one, where CACE's deck
+reads the same section with `.lib`. Otherwise the two decks differ in the
+order of their lines and in lines that move no figure here: signoff's
+`.option seed=1` and spare parameters, and the `norefvalue` and
+`sourcepath` lines of its init file.
+
+A different netlist does not compare at all. With `--source schematic`
+CACE simulates its own netlist of the schematic, which has no wiring
+capacitance, and the clock bench at tt then gave 10.656720394 MHz at
+code 0, the slowest code (`cace cace/latch_osc.yaml --source schematic
+--jobs 1 --run-path build/cace/runs-schematic --parameter clock_tt` with
+the environment of the make targets, 2026-12-25, 10 s). The trim is
+centred on the extracted block, so the make targets take the rcx source.
