@@ -89,7 +89,7 @@ test cace-1.14 {a failed template leaves no file} -body {
 
 # RUN RECORD
 test cace-2.1 {one result line a run, in the order of the runs, the scale dropped} -body {
-    cace_record runs_good cace_clean.log 0
+    cace_record runs_good cace_clean.txt 0
 } -result "ran
 # command: make cace-test
 # date: 2026-12-25 08:35 UTC
@@ -101,38 +101,38 @@ result: fs -40 C 1.62 V: freq Hz / duty / idd A / code = 9.9000000000e+06 5.0000
 "
 
 test cace-2.2 {the datasheet reads the run file} -body {
-    cace_record runs_good cace_clean.log 0
+    cace_record runs_good cace_clean.txt 0
     set record [squirl::datasheet::read_cace [file join [scratch_dir] cace runs_good.txt]]
     list [dict get $record outcome] [llength [dict get $record result]] [dict get $record error]
 } -result {ran 3 {}}
 
 test cace-2.3 {a run without data fails the parameter} -body {
-    cace_record runs_no_data cace_clean.log 0
+    cace_record runs_no_data cace_clean.txt 0
 } -match glob -result {failed
 *outcome: failed
 error: run_0 (ss 27 C 1.8 V) wrote 0 data files, not one
 }
 
 test cace-2.4 {a figure that is not a number fails the parameter} -body {
-    cace_record runs_garbled cace_clean.log 0
+    cace_record runs_garbled cace_clean.txt 0
 } -match glob -result {failed
 *outcome: failed
 error: run_0 (ff 27 C 1.8 V) wrote nan for a figure
 }
 
 test cace-2.5 {a run without its corner fails the parameter} -body {
-    cace_record runs_no_corner cace_clean.log 0
+    cace_record runs_no_corner cace_clean.txt 0
 } -match glob -result {*outcome: failed
 error: squirl cace-record: no corner in *conditions.yaml
 }
 
 test cace-2.6 {no run folder fails the parameter} -body {
-    cace_record "" cace_clean.log 0
+    cace_record "" cace_clean.txt 0
 } -match glob -result {*outcome: failed
 error: squirl cace-record: no run folder in *}
 
 test cace-2.7 {CACE's errors are kept once each, and fail the parameter} -body {
-    cace_record runs_good cace_error.log 1
+    cace_record runs_good cace_error.txt 1
 } -match glob -result {failed
 *result: fs -40 C 1.62 V:*
 error: ERROR, library file /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice, section definition xx not found
@@ -140,15 +140,15 @@ error: Subprocess exited with error code 1
 }
 
 test cace-2.8 {a non-zero exit without an error line still fails} -body {
-    cace_record runs_good cace_clean.log 2
+    cace_record runs_good cace_clean.txt 2
 } -match glob -result {failed
 *
 error: CACE exited with status 2
 }
 
 test cace-2.9 {a missing log fails} -body {
-    cace_record runs_good missing.log 0
-} -match glob -result {*outcome: failed*error: no CACE log *missing.log
+    cace_record runs_good missing.txt 0
+} -match glob -result {*outcome: failed*error: no CACE log *missing.txt
 }
 
 test cace-2.10 {skip up to one column short of the row passes, the whole row fails} -body {
