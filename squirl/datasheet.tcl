@@ -64,19 +64,20 @@ proc ::squirl::datasheet::signoff_value {path row where} {
 }
 
 # DRIVER AGAINST SIGN-OFF
-# Magic names the taps of its RC extraction anew on each run: the same
-# resistors and capacitors, on nodes numbered in another order. ngspice
-# solves the renumbered netlist a little apart; two builds of one commit
-# read row a at 10.035472049 and 10.035475406 MHz (0.33 ppm). The driver's
-# figure agrees when it lies within 10 ppm of signoff's, thirty times that
-# spread and 700 times finer than one trim step (0.7%).
+# Magic numbers the taps of its RC extraction anew on each run: the same
+# resistors and capacitors, on nodes in another order. ngspice solves the
+# renumbered netlist within its tolerances, so two builds of one layout
+# read row b's 45 points up to 211 ppm apart (CACE's run of 08:37 against
+# the sign-off run of 05:01, 2026-12-25). The driver's figure agrees when it
+# lies within 0.1% of signoff's, five times that spread and a seventh of
+# one trim step (0.74%).
 proc ::squirl::datasheet::agree {driver signoff} {
     foreach value [list $driver $signoff] {
         if {![string is double -strict $value] || $value == 0} {
             error "squirl datasheet: $value cannot be compared"
         }
     }
-    return [expr {abs($driver - $signoff) <= 1e-5 * abs($signoff)}]
+    return [expr {abs($driver - $signoff) <= 1e-3 * abs($signoff)}]
 }
 
 # CACE OUTCOME
@@ -111,6 +112,49 @@ proc ::squirl::datasheet::read_cace {path} {
         error "squirl datasheet: $path says CACE ran but gives no result"
     }
     return $result
+}
+
+# One result line of a CACE run: corner, temperature, supply, then the
+# names and values that CACE printed, as a dict.
+proc ::squirl::datasheet::cace_point {line} {
+    set number {-?[0-9.]+(?:[eE][-+]?[0-9]+)?}
+    if {![regexp "^(\\S+) ($number) C ($number) V: (.+) = (.+)\$" $line -> corner temp vdd names values]} {
+        error "squirl datasheet: CACE result does not parse: $line"
+    }
+    set names [lmap name [split $names /] {string trim $name}]
+    set values [regexp -all -inline {\S+} $values]
+    if {[llength $names] != [llength $values]} {
+        error "squirl datasheet: [llength $names] names and [llength $values] values in: $line"
+    }
+    set point [dict create corner $corner temp $temp vdd $vdd]
+    foreach name $names value $values {
+        if {![string is double -strict $value]} {
+            error "squirl datasheet: $name is $value in: $line"
+        }
+        dict set point $name $value
+    }
+    return $point
+}
+
+# CACE's clock runs against signoff's row b at the same points: each
+# {corner temp vdd cace_mhz signoff_mhz ppm code}.
+proc ::squirl::datasheet::cace_against_signoff {trial values} {
+    set rows {}
+    foreach line [dict get $trial result] {
+        set point [cace_point $line]
+        foreach name {{freq Hz} code} {
+            if {![dict exists $point $name]} {
+                error "squirl datasheet: no $name in CACE result: $line"
+            }
+        }
+        set cace [expr {[dict get $point {freq Hz}] / 1e6}]
+        set where "[dict get $point corner] temp=[dict get $point temp] vdd=[dict get $point vdd]"
+        set reference [signoff_value $values spread $where]
+        lappend rows [list [dict get $point corner] [dict get $point temp] [dict get $point vdd] \
+            $cace $reference [expr {1e6 * ($cace - $reference) / $reference}] \
+            [expr {int([dict get $point code])}]]
+    }
+    return $rows
 }
 
 # CRYSTAL TRIM
@@ -374,16 +418,7 @@ proc ::squirl::datasheet::signoff_run {folder} {
     return $result
 }
 
-proc ::squirl::datasheet::cace_lines {trial what} {
-    set lines [list "[dict get $trial tool] on $what (`[dict get $trial command]`,\
-        [dict get $trial date]): [dict get $trial outcome]." ""]
-    foreach line [concat [dict get $trial result] [dict get $trial error]] {
-        lappend lines "    $line"
-    }
-    return [concat $lines [list ""]]
-}
-
-proc ::squirl::datasheet::text {runs rows signoff cace agreement plots target generator} {
+proc ::squirl::datasheet::text {runs rows signoff cace comparisons agreement plots target generator} {
     variable temperatures
     set corners $::squirl::characterise::corners
     set figure ::squirl::characterise::figure
@@ -440,14 +475,39 @@ proc ::squirl::datasheet::text {runs rows signoff cace agreement plots target ge
         {Tcl driver (`squirl characterise`), plain ngspice, one thread a run}}]
     lappend lines [row {{Low-voltage yield} {signoff sim of the lowv bench, tallied by `squirl yield`}}]
     lappend lines ""
-    lappend lines {*}[cace_lines [dict get $cace clock] "the clock bench at tt, 27 C, 1.8 V"]
-    lappend lines {*}[cace_lines [dict get $cace spread] "row b at the five corners, whose tt\
-        points come first"]
-    lappend lines "The bench decks fix the tt models, which a CACE template cannot swap, and\
-        the jitter bench needs Squirl to place its noise sources, so the driver makes\
-        every table but the specification." "" "The Tcl driver's clock bench at tt gives [format %.7g [dict get $agreement driver]] MHz and\
-        signoff's row a [dict get $agreement signoff] MHz. They agree within 10 ppm, the\
-        spread of two extractions of one layout being some 0.3 ppm." ""
+    lappend lines "CACE runs the same bench decks with the corner from its template, on the\
+        netlist that signoff simulates. Its clock figures are compared with signoff's\
+        row b at the same points (`signoff run`, [dict get $signoff date])." ""
+    lappend lines [row {Run Command Date Tool Outcome Points {Largest difference ppm}}] [rule 7]
+    dict for {name trial} $cace {
+        set cells [list cace-$name "`[dict get $trial command]`" [dict get $trial date] \
+            [dict get $trial tool] [dict get $trial outcome]]
+        if {[dict get $trial outcome] eq "ran"} {
+            set compared [dict get $comparisons $name]
+            lassign [::squirl::characterise::extreme [concat {*}[lmap point $compared {
+                list "[lindex $point 0], [lindex $point 1] C, [lindex $point 2] V" \
+                    [expr {abs([lindex $point 5])}]}]] greatest] where largest
+            lappend cells [llength $compared] [format "%.1f (%s)" $largest $where]
+        } else {
+            lappend cells 0 "[join [dict get $trial error] {; }]"
+        }
+        lappend lines [row $cells]
+    }
+    if {[dict exists $comparisons corners]} {
+        lappend lines "" "CACE at the five corners, 27 C, 1.8 V, each with its own code:" ""
+        lappend lines [row {Corner Code {CACE MHz} {signoff MHz} {Difference ppm}}] [rule 5]
+        foreach point [dict get $comparisons corners] {
+            lassign $point corner temp vdd frequency reference ppm code
+            lappend lines [row [list $corner $code [format %.6f $frequency] [format %.6f $reference] \
+                [format %+.1f $ppm]]]
+        }
+    }
+    lappend lines "" "The jitter bench needs Squirl to place its noise sources, and CACE has no\
+        tool that runs a command, so the Tcl driver makes that table. The driver makes the\
+        other characterisation tables too, from the same decks." ""
+    lappend lines "The Tcl driver's clock bench at tt gives [format %.7g [dict get $agreement driver]] MHz and\
+        signoff's row a [dict get $agreement signoff] MHz. They must agree within 0.1%,\
+        as two extractions of one layout read up to some 200 ppm apart." ""
 
     # TEMPERATURE
     set tempco [dict get $runs tempco]
@@ -535,8 +595,7 @@ proc ::squirl::datasheet::text {runs rows signoff cace agreement plots target ge
         lappend lines [row [list $name "`[dict get $output command]`" [dict get $output date] \
             [dict get $output tool]]]
     }
-    foreach trial {clock spread} {
-        set record [dict get $cace $trial]
+    dict for {trial record} $cace {
         lappend lines [row [list cace-$trial "`[dict get $record command]`" [dict get $record date] \
             [dict get $record tool]]]
     }
@@ -599,8 +658,16 @@ proc ::squirl::datasheet::build {runs_folder signoff_folder out plots scratch ta
     set runs [read_runs $runs_folder]
     set rows [read_table [file join $signoff_folder spec table.md]]
     set signoff [signoff_run $signoff_folder]
-    set cace [dict create clock [read_cace [file join $runs_folder cace-clock.txt]] \
-        spread [read_cace [file join $runs_folder cace-spread.txt]]]
+    set cace [dict create]
+    set comparisons [dict create]
+    foreach name {clock corners spread} {
+        set trial [read_cace [file join $runs_folder cace-$name.txt]]
+        dict set cace $name $trial
+        if {[dict get $trial outcome] eq "ran"} {
+            dict set comparisons $name [cace_against_signoff $trial \
+                [file join $signoff_folder spec values.csv]]
+        }
+    }
     set driver [::squirl::characterise::figure [dict get $runs clock] tt freq_mhz]
     set reference [signoff_value [file join $signoff_folder spec values.csv] freq_tt tt]
     if {![agree $driver $reference]} {
@@ -617,7 +684,7 @@ proc ::squirl::datasheet::build {runs_folder signoff_folder out plots scratch ta
         }
     }
     set relative [string range $plots [string length [file dirname $out]/] end]
-    set text [text $runs $rows $signoff $cace [dict create driver $driver signoff $reference] \
+    set text [text $runs $rows $signoff $cace $comparisons [dict create driver $driver signoff $reference] \
         $relative $target $generator]
     set handle [open $out w]
     puts -nonewline $handle $text

@@ -169,9 +169,9 @@ proc command_datasheet {arguments} {
     set cace [squirl::datasheet::build [dict get $options runs] [dict get $options signoff] \
         [dict get $options out] [dict get $options plots] $scratch [dict get $design frequency_mhz] \
         "`make datasheet` (`tclsh squirl/squirl.tcl datasheet`)"]
+    set outcomes [lmap {name trial} $cace {set _ "$name [dict get $trial outcome]"}]
     puts "datasheet: [dict get $options out], tables by the Tcl driver (squirl characterise) and signoff;\
-        [dict get $cace clock tool] [dict get $cace clock outcome] on the clock bench at tt and\
-        [dict get $cace spread outcome] on row b at the five corners, and made no table"
+        CACE runs compared with signoff: [join $outcomes {, }]"
 }
 
 # SIZE

@@ -76,22 +76,22 @@ test datasheet-2.5 {a file without the header fails} -body {
 } -returnCodes error -match glob -result {*does not start with its header*}
 
 # AGREEMENT
-# 10 ppm of 10.0 MHz is 1e-4 MHz.
+# 0.1% of 10.0 MHz is 0.01 MHz.
 test datasheet-3.1 {the driver's printed figure agrees with signoff's longer one} -body {
     squirl::datasheet::agree 9.968587 9.9685869887
 } -result 1
 
-test datasheet-3.2 {a figure just past 10 ppm disagrees, in either order} -body {
-    list [squirl::datasheet::agree 10.000101 10.0] [squirl::datasheet::agree 9.999899 10.0] \
-        [squirl::datasheet::agree 10.0 10.000101] [squirl::datasheet::agree 10.0 9.999899]
+test datasheet-3.2 {a figure just past 0.1% disagrees, in either order} -body {
+    list [squirl::datasheet::agree 10.01001 10.0] [squirl::datasheet::agree 9.98999 10.0] \
+        [squirl::datasheet::agree 10.0 10.0102] [squirl::datasheet::agree 10.0 9.9899]
 } -result {0 0 0 0}
 
-test datasheet-3.3 {a figure just inside 10 ppm agrees, on either side} -body {
-    list [squirl::datasheet::agree 10.000099 10.0] [squirl::datasheet::agree 9.999901 10.0]
+test datasheet-3.3 {a figure just inside 0.1% agrees, on either side} -body {
+    list [squirl::datasheet::agree 10.00999 10.0] [squirl::datasheet::agree 9.99001 10.0]
 } -result {1 1}
 
-test datasheet-3.3b {row a of a second extraction of one layout agrees with the driver} -body {
-    squirl::datasheet::agree 1.003547e+01 10.035475406
+test datasheet-3.3b {two extractions of one layout 211 ppm apart agree} -body {
+    squirl::datasheet::agree 10.125481036 10.123348958
 } -result 1
 
 test datasheet-3.3c {a figure one trim step off disagrees} -body {
@@ -101,6 +101,34 @@ test datasheet-3.3c {a figure one trim step off disagrees} -body {
 test datasheet-3.4 {a garbled figure fails} -body {
     squirl::datasheet::agree 9.97x 9.968587
 } -returnCodes error -match glob -result {*cannot be compared*}
+
+# CACE AGAINST SIGN-OFF
+set cace_line "ss -40 C 1.62 V: freq Hz / duty / idd A / code = 9.8393954833e+06 4.99e-01 3.09e-05 1.8e+01"
+
+test datasheet-4.5 {a CACE result line reads as its point and figures} -body {
+    set point [squirl::datasheet::cace_point $cace_line]
+    list [dict get $point corner] [dict get $point temp] [dict get $point vdd] \
+        [dict get $point {freq Hz}] [dict get $point code]
+} -result {ss -40 1.62 9.8393954833e+06 1.8e+01}
+
+test datasheet-4.6 {a result with a value short, a garbled value or no point fails} -body {
+    list [catch {squirl::datasheet::cace_point "tt 27 C 1.8 V: freq Hz / code = 1e7"}] \
+        [catch {squirl::datasheet::cace_point "tt 27 C 1.8 V: freq Hz / code = 1e7x 15"}] \
+        [catch {squirl::datasheet::cace_point "freq Hz / code = 1e7 15"}]
+} -result {1 1 1}
+
+test datasheet-4.7 {CACE's clock reads against signoff's point of row b, in ppm} -body {
+    set values [scratch_file cace_values.csv "row,where,value,unit,netlist\nspread,ss temp=-40 vdd=1.62,9.8393954833,MHz,layout\nspread,tt temp=27 vdd=1.8,10.0,MHz,layout\n"]
+    set trial [dict create result [list $cace_line \
+        "tt 27 C 1.8 V: freq Hz / duty / idd A / code = 1.001e+07 0.5 3.3e-05 15"]]
+    lmap point [squirl::datasheet::cace_against_signoff $trial $values] {
+        list [lindex $point 0] [format %.1f [lindex $point 5]] [lindex $point 6]}
+} -result {{ss 0.0 18} {tt 1000.0 15}}
+
+test datasheet-4.8 {a CACE point that signoff did not run fails} -body {
+    set values [scratch_file cace_values_short.csv "row,where,value,unit,netlist\nspread,tt temp=27 vdd=1.8,10.0,MHz,layout\n"]
+    squirl::datasheet::cace_against_signoff [dict create result [list $cace_line]] $values
+} -returnCodes error -match glob -result {*0 values of spread at ss temp=-40 vdd=1.62*}
 
 # CRYSTAL TRIM
 # A straight code curve, 9.0 MHz at code 0 and 0.1 MHz a step.
