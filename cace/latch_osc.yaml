@@ -314,9 +314,10 @@ parameters:
   tempco:
     display: Temperature coefficient (stretch)
     description: >-
-      Stretch row: box TC of the frequency over -40 to 125 C at tt and the
-      run's supply, with the code trimmed at 27 C. Printed only. The bench
-      sets its own temperatures.
+      Stretch row: box TC of the frequency over -40 to 125 C at each corner
+      and the run's supply, with the code trimmed at 27 C, and the frequency
+      at -40, 0, 27, 85 and 125 C. Printed only. The bench sets its own
+      temperatures. This is the parameter that make cace-tempco runs.
     spec:
       tc:
         display: Frequency TC
@@ -324,16 +325,22 @@ parameters:
         maximum:
           value: 100
           fail: false
+      code: {display: Trim code, typical: {value: any}}
+      freq_m40: {display: Frequency at -40 C, unit: MHz, typical: {value: any}}
+      freq_0: {display: Frequency at 0 C, unit: MHz, typical: {value: any}}
+      freq_27: {display: Frequency at 27 C, unit: MHz, typical: {value: any}}
+      freq_85: {display: Frequency at 85 C, unit: MHz, typical: {value: any}}
+      freq_125: {display: Frequency at 125 C, unit: MHz, typical: {value: any}}
     tool:
       ngspice:
         template: tb_tempco.sch
         format: ascii
         spiceinit_path: build/cace/spiceinit
         suffix: .data
-        variables: [tc, null]
+        variables: [null, tc, code, freq_m40, freq_0, freq_27, freq_85, freq_125]
     conditions:
       corner:
-        enumerate: [tt]
+        enumerate: [tt, ss, ff, sf, fs]
       vdd:
         typical: 1.8
 
@@ -345,7 +352,8 @@ parameters:
       Stretch rows: time from EN rising to the first CLK period within 1% of
       the settled period; the clock settles after a supply ramp with EN high
       (powerup_ok); it leaves a forced both-low latch state (release_ok).
-      Printed only until latch_osc is laid out. Code 16, no search.
+      Printed only. Code 16, no search, five corners. This is the
+      parameter that make cace-startup runs.
     spec:
       startup_time:
         display: Start-up time
@@ -369,10 +377,10 @@ parameters:
         format: ascii
         spiceinit_path: build/cace/spiceinit
         suffix: .data
-        variables: [startup_time, powerup_ok, release_ok]
+        variables: [null, startup_time, powerup_ok, release_ok]
     conditions:
       corner:
-        enumerate: [tt]
+        enumerate: [tt, ss, ff, sf, fs]
       temperature:
         typical: 27
       vdd:
@@ -385,7 +393,8 @@ parameters:
     description: >-
       Own sweep (make characterise): frequency and supply current at 1.62, 1.71,
       1.80, 1.89 and 1.98 V with the code trimmed at 27 C, 1.8 V, five
-      corners at 27 C. The bench steps the supply itself. No limit.
+      corners at 27 C. The bench steps the supply itself. No limit. This
+      is the parameter that make cace-supply runs.
     spec:
       freq_1v62: {display: Frequency at 1.62 V, unit: MHz, typical: {value: any}}
       idd_1v62: {display: Current at 1.62 V, unit: µA, typical: {value: any}}
@@ -404,7 +413,7 @@ parameters:
         format: ascii
         spiceinit_path: build/cace/spiceinit
         suffix: .data
-        variables: [freq_1v62, idd_1v62, freq_1v71, idd_1v71, freq_1v80,
+        variables: [null, freq_1v62, idd_1v62, freq_1v71, idd_1v71, freq_1v80,
           idd_1v80, freq_1v89, idd_1v89, freq_1v98, idd_1v98, code]
     conditions:
       corner:
@@ -417,7 +426,7 @@ parameters:
     description: >-
       Own sweep (make characterise): frequency at IREF 1.9, 2.0 and 2.1 uA with the
       code trimmed at 2 uA, 27 C, 1.8 V, five corners. The bench steps IREF
-      itself. No limit.
+      itself. No limit. This is the parameter that make cace-iref runs.
     spec:
       freq_i1u9: {display: Frequency at 1.9 uA, unit: MHz, typical: {value: any}}
       freq_i2u0: {display: Frequency at 2.0 uA, unit: MHz, typical: {value: any}}
@@ -429,7 +438,7 @@ parameters:
         format: ascii
         spiceinit_path: build/cace/spiceinit
         suffix: .data
-        variables: [freq_i1u9, freq_i2u0, freq_i2u1, code]
+        variables: [null, freq_i1u9, freq_i2u0, freq_i2u1, code]
     conditions:
       corner:
         enumerate: [tt, ss, ff, sf, fs]
@@ -443,7 +452,7 @@ parameters:
     description: >-
       Own sweep (make characterise): frequency at every code 0 to 31, 27 C,
       1.8 V, five corners. Written one row per code (code, frequency). No
-      limit.
+      limit. This is the parameter that make cace-trimcode runs.
     spec:
       freq:
         display: Frequency
@@ -456,7 +465,7 @@ parameters:
         format: ascii
         spiceinit_path: build/cace/spiceinit
         suffix: .data
-        variables: [code, freq]
+        variables: [null, code, freq]
     plot:
       freq_vs_code:
         type: xyplot

@@ -64,10 +64,16 @@ proc ::squirl::cace::template {bench_path part_path out_path} {
 
 # RUN RECORD
 # The figures of one CACE parameter, read from CACE's run folder: a
-# result line for each run with its corner, temperature and supply, or an
-# error line for a run that wrote no data. The first skip columns are
-# dropped (wrdata's scale). Returns the result and error lines.
-proc ::squirl::cace::results {folder label skip} {
+# result line for each row of each run with the run's conditions, or an
+# error line for a run that wrote no data. Every run must write exactly
+# rows rows of one length. The first skip columns are dropped (wrdata's
+# scale). A bench that sets its own temperatures or supplies has no such
+# condition, so the conditions to name are given. Returns the result and
+# error lines.
+proc ::squirl::cace::results {folder label skip {rows 1} {names {corner temperature vdd}}} {
+    if {![string is integer -strict $rows] || $rows < 1} {
+        error "squirl cace-record: $rows rows a run"
+    }
     set runs [lsort -dictionary [glob -nocomplain -type d [file join $folder run_*]]]
     if {$runs eq {}} {
         error "squirl cace-record: no run folder in $folder"
@@ -76,40 +82,61 @@ proc ::squirl::cace::results {folder label skip} {
     set errors {}
     foreach run $runs {
         set name [file tail $run]
-        set conditions [read_conditions [file join $run conditions.yaml]]
-        set where "[dict get $conditions corner] [dict get $conditions temperature] C\
-            [dict get $conditions vdd] V"
+        set conditions [read_conditions [file join $run conditions.yaml] $names]
+        set where [where $conditions]
         set data [glob -nocomplain -type f [file join $run *.data]]
         if {[llength $data] != 1} {
             lappend errors "$name ($where) wrote [llength $data] data files, not one"
             continue
         }
-        set values [string trim [::squirl::file_text [lindex $data 0] "squirl cace-record"]]
-        if {$values eq "" || [regexp {\n} $values]} {
-            lappend errors "$name ($where) wrote no single line of figures"
+        set text [string trim [::squirl::file_text [lindex $data 0] "squirl cace-record"]]
+        set lines [expr {$text eq "" ? {} : [split $text \n]}]
+        if {[llength $lines] != $rows} {
+            lappend errors "$name ($where) wrote [llength $lines] rows of figures, not $rows"
             continue
         }
-        if {[llength $values] <= $skip} {
-            lappend errors "$name ($where) wrote [llength $values] columns"
-            continue
-        }
-        foreach value $values {
-            if {![::squirl::yield::finite $value]} {
-                lappend errors "$name ($where) wrote $value for a figure"
-                set values {}
+        set found {}
+        set problem ""
+        foreach line $lines {
+            set values [regexp -all -inline {\S+} $line]
+            set width [expr {$found eq {} ? 0 : [llength [lindex $found 0]]}]
+            set problem [row_problem $values $skip $width]
+            if {$problem ne ""} {
+                lappend errors "$name ($where) $problem"
                 break
             }
+            lappend found $values
         }
-        if {$values ne {}} {
-            lappend results "$where: $label = [lrange $values $skip end]"
+        if {$problem eq ""} {
+            foreach values $found {
+                lappend results "$where: $label = [lrange $values $skip end]"
+            }
         }
     }
     return [list $results $errors]
 }
 
-# The corner, temperature and supply of one run, from the plain
-# "name: value" lines that CACE writes. Each must be there once.
-proc ::squirl::cace::read_conditions {path} {
+# What is wrong with one row of a data file, or "" for a good row. A row
+# must hold more than the skipped columns, as many as the run's first row,
+# and finite numbers only.
+proc ::squirl::cace::row_problem {values skip width} {
+    if {[llength $values] <= $skip} {
+        return "wrote [llength $values] columns"
+    }
+    if {$width != 0 && [llength $values] != $width} {
+        return "wrote rows of $width and [llength $values] columns"
+    }
+    foreach value $values {
+        if {![::squirl::yield::finite $value]} {
+            return "wrote $value for a figure"
+        }
+    }
+    return ""
+}
+
+# The conditions of one run, from the plain "name: value" lines that
+# CACE writes. Each of names must be there once.
+proc ::squirl::cace::read_conditions {path {names {corner temperature vdd}}} {
     set text [::squirl::file_text $path "squirl cace-record"]
     set conditions {}
     foreach line [split $text \n] {
@@ -120,21 +147,33 @@ proc ::squirl::cace::read_conditions {path} {
             dict set conditions $name $value
         }
     }
-    foreach name {corner temperature vdd} {
+    foreach name $names {
         if {![dict exists $conditions $name]} {
             error "squirl cace-record: no $name in $path"
         }
     }
-    return $conditions
+    return [dict filter $conditions script {name value} {expr {$name in $names}}]
+}
+
+# A run's conditions as a result line names them (tt 27 C 1.8 V).
+proc ::squirl::cace::where {conditions} {
+    set words {}
+    foreach {name unit} {corner "" temperature " C" vdd " V"} {
+        if {[dict exists $conditions $name]} {
+            lappend words "[dict get $conditions $name]$unit"
+        }
+    }
+    return [join $words]
 }
 
 # The run file of doc/runs: command, date and tool, the outcome, then a
-# result line for each run and CACE's own errors. A parameter whose runs
+# result line for each row and CACE's own errors. A parameter whose runs
 # did not all write their figures failed, whatever CACE's exit status.
-proc ::squirl::cace::record {folder label skip status log command date tool out} {
+proc ::squirl::cace::record {folder label skip status log command date tool out {rows 1}
+        {names {corner temperature vdd}}} {
     set results {}
     set errors {}
-    if {[catch {results $folder $label $skip} found]} {
+    if {[catch {results $folder $label $skip $rows $names} found]} {
         lappend errors $found
     } else {
         lassign $found results errors

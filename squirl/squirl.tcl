@@ -36,8 +36,8 @@ proc usage {} {
   views SYMBOL NETLIST LEF ?--cell NAME?     the symbol's pins against the .subckt ports and the LEF pins
   cace-template BENCH.sch PART.spice OUT.sch
                                             CACE's template of a bench: the corner from CACE, its DUT, its own lines
-  cace-record FOLDER --label L ?--skip N? --status N --log FILE --command C --date D --tool T --out FILE
-                                            the run file of one CACE parameter, a result line a run"
+  cace-record FOLDER --label L ?--skip N? ?--rows N? ?--conditions A,B? --status N --log FILE --command C --date D --tool T --out FILE
+                                            the run file of one CACE parameter, a result line a row"
     exit 2
 }
 
@@ -514,13 +514,15 @@ proc command_cace_template {arguments} {
 proc command_cace_record {arguments} {
     if {[llength $arguments] < 1} usage
     set options [option_values [lrange $arguments 1 end] \
-        [dict create label "" skip 0 status "" log "" command "" date "" tool "" out ""]]
+        [dict create label "" skip 0 status "" log "" command "" date "" tool "" out "" rows 1 \
+            conditions corner,temperature,vdd]]
     dict for {name value} $options {
         if {$value eq ""} usage
     }
-    foreach name {skip status} {
+    foreach name {skip status rows} {
         if {![string is integer -strict [dict get $options $name]]} usage
     }
+    dict set options conditions [split [dict get $options conditions] ,]
     set outcome [squirl::cace::record [lindex $arguments 0] {*}[dict values $options]]
     puts "cace-record: [dict get $options out], $outcome"
 }

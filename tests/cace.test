@@ -158,4 +158,83 @@ test cace-2.10 {skip up to one column short of the row passes, the whole row fai
     list [lindex $short 0] [llength $whole] [lindex $errors 0]
 } -result {{tt 27 C 1.8 V: figures = 1.5000000000e+01} 0 {run_0 (tt 27 C 1.8 V) wrote 5 columns}}
 
+# ROWS
+proc cace_rows {runs rows} {
+    set out [file join [scratch_dir] cace $runs.txt]
+    set outcome [squirl::cace::record [cace_case $runs] "code / freq Hz" 1 0 [cace_case cace_clean.txt] \
+        "make cace-test" "2026-12-25 08:35 UTC" "CACE 2.13.0" $out $rows]
+    return "$outcome\n[read_file $out]"
+}
+
+test cace-3.1 {one result line a row, run by run} -body {
+    cace_rows rows_good 3
+} -result "ran
+# command: make cace-test
+# date: 2026-12-25 08:35 UTC
+# tool: CACE 2.13.0
+outcome: ran
+result: tt 27 C 1.8 V: code / freq Hz = 0.0000000000e+00 8.9170300000e+06
+result: tt 27 C 1.8 V: code / freq Hz = 1.0000000000e+00 8.9932230000e+06
+result: tt 27 C 1.8 V: code / freq Hz = 2.0000000000e+00 9.0684980000e+06
+result: ss 27 C 1.8 V: code / freq Hz = 0.0000000000e+00 8.6865550000e+06
+result: ss 27 C 1.8 V: code / freq Hz = 1.0000000000e+00 8.7572470000e+06
+result: ss 27 C 1.8 V: code / freq Hz = 2.0000000000e+00 8.8262900000e+06
+"
+
+test cace-3.2 {a run one row short fails the parameter} -body {
+    cace_rows rows_short 3
+} -match glob -result {failed
+*outcome: failed
+result: tt 27 C 1.8 V:*
+result: tt 27 C 1.8 V: code / freq Hz = 2.0000000000e+00 9.0684980000e+06
+error: run_1 (ss 27 C 1.8 V) wrote 2 rows of figures, not 3
+}
+
+test cace-3.3 {a run one row over fails the parameter} -body {
+    cace_rows rows_long 3
+} -match glob -result {failed
+*outcome: failed
+result: ss 27 C 1.8 V:*
+error: run_0 (tt 27 C 1.8 V) wrote 4 rows of figures, not 3
+}
+
+test cace-3.4 {a short row keeps none of its run's rows} -body {
+    lassign [squirl::cace::results [cace_case rows_ragged] figures 1 3] results errors
+    list [llength $results] [lsearch -all -inline $results tt*] $errors
+} -result {3 {} {{run_0 (tt 27 C 1.8 V) wrote rows of 3 and 2 columns}}}
+
+test cace-3.5 {a garbled figure in a middle row fails} -body {
+    lassign [squirl::cace::results [cace_case rows_garbled] figures 1 3] results errors
+    list [llength $results] $errors
+} -result {3 {{run_1 (ss 27 C 1.8 V) wrote 8.75724x0000e+06 for a figure}}}
+
+test cace-3.6 {one row a run stays the default, so a many-row run fails it} -body {
+    lassign [squirl::cace::results [cace_case rows_good] figures 1] results errors
+    list [llength $results] [lindex $errors 0]
+} -result {0 {run_0 (tt 27 C 1.8 V) wrote 3 rows of figures, not 1}}
+
+test cace-3.7 {no rows or a count that is not a number fails} -body {
+    list [catch {squirl::cace::results [cace_case rows_good] figures 1 0} zero] $zero \
+        [catch {squirl::cace::results [cace_case rows_good] figures 1 three} word] $word
+} -result {1 {squirl cace-record: 0 rows a run} 1 {squirl cace-record: three rows a run}}
+
+# CONDITIONS
+test cace-4.1 {a bench with its own temperatures is named by corner and supply} -body {
+    lassign [squirl::cace::results [cace_case own_temperature] figures 1 1 {corner vdd}] results errors
+    list [lindex $results 0] $errors
+} -result {{tt 1.8 V: figures = 4.1391482230e-05 1.5000000000e+01 1.0039952989e+07} {}}
+
+test cace-4.2 {a run without a condition that is named fails the parameter} -body {
+    squirl::cace::results [cace_case own_no_vdd] figures 1 1 {corner vdd}
+} -returnCodes error -match glob -result {squirl cace-record: no vdd in *run_1/conditions.yaml}
+
+test cace-4.3 {the temperature stays required unless it is left out} -body {
+    squirl::cace::results [cace_case own_temperature] figures 1
+} -returnCodes error -match glob -result {squirl cace-record: no temperature in *run_0/conditions.yaml}
+
+test cace-4.4 {a condition that is not named is left out of the result line} -body {
+    lassign [squirl::cace::results [cace_case runs_good] figures 4 1 {corner temperature}] results
+    lindex $results 0
+} -result {tt 27 C: figures = 1.5000000000e+01}
+
 cleanupTests

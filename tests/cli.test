@@ -34,4 +34,27 @@ test cli-2.1 {yield tallies the samples of a run folder with its bounds} -body {
         [regexp {kept_with_1v8_code = 1\.0000\n} $output]
 } -result {1 1 1}
 
+# CACE RECORD COMMAND
+proc cace_record_cli {args} {
+    set out [file join [scratch_dir] cli_cace rows_good.txt]
+    file delete $out
+    catch {squirl_cli cace-record [file join $::repository tests cases cace rows_good] \
+        --label "code / freq Hz" --skip 1 --status 0 --log [case_file [file join cace cace_clean.txt]] \
+        --command "make cace-test" --date "2026-12-25 08:35 UTC" --tool "CACE 2.13.0" \
+        --out $out {*}$args} output
+    return $output
+}
+
+test cli-3.1 {cace-record takes the rows and conditions of a run} -body {
+    cace_record_cli --rows 3 --conditions corner,vdd
+    read_file [file join [scratch_dir] cli_cace rows_good.txt]
+} -match glob -result {*outcome: ran
+result: tt 1.8 V: code / freq Hz = 0.0000000000e+00 8.9170300000e+06
+*result: ss 1.8 V: code / freq Hz = 2.0000000000e+00 8.8262900000e+06
+}
+
+test cli-3.2 {a row count that is not a number is a usage error} -body {
+    cace_record_cli --rows three
+} -match glob -result {*usage*}
+
 cleanupTests

@@ -6,5 +6,6 @@ setplot const
 let cace_f1 = freq_i1u9_mhz * 1e6
 let cace_f2 = freq_i2u0_mhz * 1e6
 let cace_f3 = freq_i2u1_mhz * 1e6
-echo $&cace_f1 $&cace_f2 $&cace_f3 $&code > CACE{simpath}/CACE{filename}_CACE{N}.data
+set wr_singlescale
+wrdata CACE{simpath}/CACE{filename}_CACE{N}.data cace_f1 cace_f2 cace_f3 code
 .endc

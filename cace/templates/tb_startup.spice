@@ -4,5 +4,6 @@
 .control
 setplot const
 let cace_startup = startup_us * 1e-6
-echo $&cace_startup $&powerup_ok $&release_ok > CACE{simpath}/CACE{filename}_CACE{N}.data
+set wr_singlescale
+wrdata CACE{simpath}/CACE{filename}_CACE{N}.data cace_startup powerup_ok release_ok
 .endc

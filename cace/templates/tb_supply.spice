@@ -12,5 +12,6 @@ let cace_f4 = freq_1v89_mhz * 1e6
 let cace_i4 = idd_1v89_ua * 1e-6
 let cace_f5 = freq_1v98_mhz * 1e6
 let cace_i5 = idd_1v98_ua * 1e-6
-echo $&cace_f1 $&cace_i1 $&cace_f2 $&cace_i2 $&cace_f3 $&cace_i3 $&cace_f4 $&cace_i4 $&cace_f5 $&cace_i5 $&code > CACE{simpath}/CACE{filename}_CACE{N}.data
+set wr_singlescale
+wrdata CACE{simpath}/CACE{filename}_CACE{N}.data cace_f1 cace_i1 cace_f2 cace_i2 cace_f3 cace_i3 cace_f4 cace_i4 cace_f5 cace_i5 code
 .endc
