@@ -392,13 +392,23 @@ CACE takes it as up to date and simulates the netlist that signoff
 simulates. It still extracts its own LVS netlist with Magic, in about a
 second, which no bench uses. Every run has one ngspice thread (`set
 num_threads=1` in CACE's init file), and `CACE_JOBS` (default 1) sets the
-number of runs at once. What ran, in `doc/runs/`:
+number of runs at once. What ran, in `doc/runs/`, every run on the
+reduced RC netlist:
 
 | target | parameter | points | outcome | time |
 |---|---|---|---|---|
 | `make cace-clock` | `clock_tt`, rows a, c, d | tt, 27 C, 1.8 V | ran and passed, 10.035475406 MHz, 49.93%, 32.99 uA, code 15 | 20 s on 1 job |
 | `make cace-corners` | `clock_corners` | five corners, 27 C, 1.8 V | ran and passed, 9.979 to 10.035 MHz, below | 99 s on 1 job |
 | `make cace-spread CACE_JOBS=2` | `clock_spread`, rows b, d | five corners, -40, 27 and 125 C, 1.62, 1.8 and 1.98 V | ran and passed, 9.806 MHz (sf, -40 C, 1.62 V) to 10.226 MHz (fs, 125 C, 1.98 V), duty cycle 49.86 to 50.03% | 633 s on 2 jobs, 1237 s of CPU |
+| `make cace-tempco CACE_JOBS=2` | `tempco` | five corners, 1.8 V, -40, 0, 27, 85 and 125 C, trimmed at 27 C | ran, TC 35.9 (sf) to 123.0 ppm/°C (fs), the corners' own codes | 167 s on 2 jobs, 273 s of CPU |
+| `make cace-supply CACE_JOBS=2` | `supply_sweep` | five corners, 27 C, 1.62 to 1.98 V in five steps, trimmed at 1.8 V | ran, 9.876 MHz (ss, 1.62 V) to 10.103 MHz (tt, 1.98 V), 30.84 to 37.47 uA | 179 s on 2 jobs, 286 s of CPU |
+| `make cace-iref CACE_JOBS=2` | `iref_sweep` | five corners, 27 C, 1.8 V, IREF 1.9, 2.0 and 2.1 uA, trimmed at 2 uA | ran, 9.561 MHz (ss, 1.9 uA) to 10.453 MHz (tt, 2.1 uA) | 127 s on 2 jobs, 209 s of CPU |
+| `make cace-trimcode CACE_JOBS=2` | `trimcode_sweep` | five corners, 27 C, 1.8 V, every code | ran, 8.687 MHz (ss, code 0) to 11.543 MHz (ff, code 31) | 860 s on 2 jobs, 1425 s of CPU |
+| `make cace-startup CACE_JOBS=2` | `startup` | five corners, 27 C, 1.8 V, code 16 | ran, 28.23 ns (sf) to 29.32 ns (fs), power-up and release settle at every corner | 233 s on 2 jobs, 389 s of CPU |
+
+The tempco, supply, iref, trimcode and startup runs started on
+2026-12-25 between 09:00 and 09:23 UTC. The trim code sweep ran every
+code, because it took 14 min on 2 jobs.
 
 `make cace-corners` (2026-12-25 08:36 UTC):
 
@@ -417,18 +427,41 @@ at each point, 2026-12-25), because both simulate the same netlist with
 the same models and bench. The testbench notes give the comparison
 (Testbenches, CACE against signoff).
 
+The five new runs differ from the Tcl driver's tables in `doc/runs/`
+(04:54 UTC) by more than the 10 ppm we expected at about a third of the
+frequency points. Every trim code agrees, as do the start-up figures, and
+the TC agrees within 0.7 ppm/°C:
+
+| bench | compared with | largest difference | within 10 ppm |
+|---|---|---|---|
+| tempco | driver, `tempco` | 117 ppm (ff, -40 C), TC 0.67 ppm/°C (ff) | 15 of 25 |
+| supply | driver, `supply` | 87 ppm (ff, 1.71 and 1.98 V), current 0.41% (ss, 1.8 V) | 16 of 25 |
+| iref | driver, `iref` | 76 ppm (ff, 1.9 uA) | 10 of 15 |
+| trimcode | driver, `trimcodes` | 338 ppm (sf, code 17) | 115 of 160 |
+| startup | signoff's `startup` row | 0.16 ps of 28.23 ns (sf), power-up and release both 1 | every point |
+
+The tool is not the cause. The driver's iref bench, run again on the
+netlist that CACE simulated, gives CACE's figures to every digit that it
+prints. The
+driver's tables were made on an earlier extraction, and the frequency of
+single points moves by up to a few hundred ppm between the two, with no
+pattern over code or corner. The testbench notes give the details
+(Testbenches, CACE against the Tcl driver). The datasheet's tables stay
+as the driver made them until `make characterise` is run again.
+
 CACE still does not run:
 
-- the jitter bench, which needs Squirl to place its noise sources. CACE
-  has no tool that runs a command, so no template is written and the
-  parameter stops with `Could not find template file`.
+- the jitter bench, which needs Squirl to size its noise sources and
+  place them inside the block before ngspice runs. CACE 2.13.0 has no
+  tool that runs a command, so no template is written and the parameter
+  stops with `Could not find template file`. The jitter table comes from
+  the Tcl driver (`squirl characterise`, `make jitter`).
 - the mismatch rows. Row e has a template (`.param MC_MM_SWITCH=1` and
   the seed from CACE's `iterations`) that has not been run, and `sigma_tt`
-  and the trim extremes have no CACE parameter.
-- the stretch rows and the own sweeps (`clock_spread_150`, `tempco`,
-  `startup`, `supply_sweep`, `iref_sweep`, `trimcode_sweep`). Their
-  templates are written from the benches as above, but they have not been
-  run under CACE, and their data files still carry six digits.
+  and the trim extremes have no CACE parameter. These rows come from
+  signoff, and the 500-sample yield from `make yield500`.
+- the stretch row to 150 C (`clock_spread_150`, 60 points), which has a
+  parameter that has not been run.
 
 CACE is not run in CI. `make cace-clock` would add the 16 s install, which
 needs PyPI, and 20 s of one core.

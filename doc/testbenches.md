@@ -641,16 +641,47 @@ The command fails on a bench with no MODELS block, with two, or with other
 models, on a file that is not an xschem schematic, and on a part that
 writes no data file or holds a quote (`tests/cace.test`).
 
-The clock bench's part writes its figures with `wrdata`, which keeps the
-ten digits set by `numdgt` where `echo` gives six. The first column is
-wrdata's scale, which `cace/latch_osc.yaml` reads as `null`.
+Every part but row e's, which has not been run, writes its figures with
+`wrdata`, which keeps the ten digits set by `numdgt` where `echo` gives
+six. The first column is wrdata's scale, which `cace/latch_osc.yaml`
+reads as `null`. Figures that the
+bench takes from a `meas` line (supply current, start-up time) carry
+seven digits, as the measure gives them. `wr_singlescale` refuses vectors
+longer than the scale of the constants plot, so the trimcode part writes
+one row a code with `appendwrite` set, 32 rows a run.
 
 `squirl cace-record` writes each run file in `doc/runs/` from CACE's run
-folder. Every run gives one result line with its corner, temperature and
-supply, read from the run's `conditions.yaml`. A run that wrote no data
-file, or a figure that is not a finite number, becomes an error line and
-fails the trial, as does a non-zero exit of CACE and every ERROR line of
-its log.
+folder. Every row of a run gives one result line with the run's
+conditions, read from its `conditions.yaml`. The tempco bench sets its
+own temperatures and the supply bench its own supplies, so CACE gives
+those runs no such condition, and their lines name only the corner and
+the other condition (`--conditions`). A run that wrote no data file,
+another number of rows than the target asks for (`--rows`, 1 unless
+given), rows of unequal length, or a figure that is not a finite number
+becomes an error line and fails the trial, as does a non-zero exit of
+CACE and every ERROR line of its log.
+
+Every target runs on the reduced RC netlist and saves
+`doc/runs/cace-NAME.txt`:
+
+| target | bench | corners | conditions |
+|---|---|---|---|
+| `make cace-clock` | clock | tt | 27 C, 1.8 V |
+| `make cace-corners` | clock | all five | 27 C, 1.8 V |
+| `make cace-spread` | clock | all five | -40, 27 and 125 C, 1.62, 1.8 and 1.98 V |
+| `make cace-tempco` | tempco | all five | 1.8 V, the bench's own -40 to 125 C |
+| `make cace-supply` | supply | all five | 27 C, the bench's own 1.62 to 1.98 V |
+| `make cace-iref` | iref | all five | 27 C, 1.8 V, the bench's own 1.9 to 2.1 uA |
+| `make cace-trimcode` | trimcode | all five | 27 C, 1.8 V, every code |
+| `make cace-startup` | startup | all five | 27 C, 1.8 V, code 16 |
+
+The jitter bench does not run under CACE, because Squirl sizes its noise
+sources and places them inside the block before ngspice runs, and CACE
+2.13.0 has no tool that runs a command. Its table comes from the Tcl
+driver. The mismatch rows (row e, `sigma_tt`, the trim extremes) and the
+stretch row to 150 C have not been run under CACE, and signoff makes the
+specification rows. The datasheet still takes its tables from the Tcl
+driver.
 
 ### CACE against signoff
 
@@ -691,3 +722,53 @@ code 0, the slowest code (`cace cace/latch_osc.yaml --source schematic
 --jobs 1 --run-path build/cace/runs-schematic --parameter clock_tt` with
 the environment of the make targets, 2026-12-25, 10 s). The trim is
 centred on the extracted block, so the make targets take the rcx source.
+
+### CACE against the Tcl driver
+
+The tempco, supply, iref and trimcode benches ran under CACE at the five
+corners on the reduced RC netlist (`make cace-tempco`, `make cace-supply`,
+`make cace-iref` and `make cace-trimcode`, each with `CACE_JOBS=2`,
+started on 2026-12-25 between 09:00 and 09:23 UTC). We compared every figure with the Tcl
+driver's tables of `make characterise` (2026-12-25 04:54 UTC), which
+print seven digits, so a difference below 1 ppm is rounding. The
+start-up bench has no driver table and was compared with signoff's
+`startup`, `powerup` and `release` rows of the sign-off run kept in
+`tests/fixtures/signoff_run`.
+
+| bench | figures | largest difference | within 10 ppm | within 2 ppm |
+|---|---|---|---|---|
+| tempco | frequency at five temperatures | -117 ppm (ff, -40 C) | 15 of 25 | 11 of 25 |
+| | TC | -0.67 ppm/°C (ff, 79.55 against 80.22) | | |
+| supply | frequency at five supplies | +87 ppm (ff, 1.71 V), -87 ppm (ff, 1.98 V) | 16 of 25 | 11 of 25 |
+| | supply current | -0.41% (ss, 1.8 V) | | |
+| iref | frequency at three currents | +76 ppm (ff, 1.9 uA) | 10 of 15 | 7 of 15 |
+| trimcode | frequency at every code | -338 ppm (sf, code 17), -329 ppm (ss, code 3) | 115 of 160 | 75 of 160 |
+| startup | start-up time | +0.16 ps (sf, 28.22590 against 28.22574 ns) | every corner | |
+| | power-up and release | none, 1 at every corner in both | | |
+
+The trim code is the same at every corner in the tempco, supply and iref
+benches (15, 18, 11, 13 and 15 at tt, ss, ff, sf and fs). The
+differences have no pattern. Most points of the trim code sweep agree
+within 2 ppm, and single codes sit tens to hundreds of ppm off, at
+different codes in each corner. The clock at tt, 27 C, 1.8 V agrees
+within 0.54 ppm in the tempco, supply and iref benches, and that point is
+all that the datasheet's check against row a sees.
+
+To tell the tool from the netlist, we ran the driver's iref bench again
+on the netlist that CACE simulated (`SQUIRL_JOBS=2 tclsh
+squirl/squirl.tcl characterise --benches iref --core
+build/reduced/latch_osc.spice --out build/cmp/driver`, 2026-12-25 09:26
+UTC, 114 s). It gave CACE's figures at all 15 points to the seven digits
+it prints (9.595393 MHz at ff, 1.9 uA, against 9.594664 MHz in the saved
+table). The two tools agree, and the differences come from the
+extraction behind the saved tables. The layout generators have changed
+three times since 04:54 UTC, and Magic names the RC taps anew on each
+run, so we cannot say which of the two moved the figures. The size of the
+moves shows that one frequency point of these benches can move by a few
+hundred ppm between two extractions, not by 1 ppm.
+
+Two CACE benches also differ at a point that both run on one netlist:
+the supply bench gives 9.8886870058 MHz at sf, 27 C, 1.62 V and the
+clock bench of `make cace-spread` 9.8887319877 MHz (4.5 ppm). The two
+decks reach that run from different operating points (1.8 V against
+1.62 V), which we take to be the cause but have not checked.
