@@ -762,9 +762,10 @@ UTC, 114 s). It gave CACE's figures at all 15 points to the seven digits
 it prints (9.595393 MHz at ff, 1.9 uA, against 9.594664 MHz in the saved
 table). The two tools agree, and the differences come from the
 extraction behind the saved tables. The sign-off run kept in
-`tests/fixtures/signoff_run` was made on that extraction too. Its
-`tc_tt` row reads 41.451 ppm/°C, as the driver does, against 41.391 ppm/°C
-under CACE, and its start-up rows agree with CACE within 0.16 ps. The layout generators have changed
+`tests/fixtures/signoff_run` gives the driver's figures (`tc_tt`
+41.451 ppm/°C and 10.040969 MHz at tt, -40 C, 1.8 V, against 41.391
+ppm/°C and 10.039953 MHz under CACE), so it was made on that extraction
+too. Its start-up rows still agree with CACE within 0.16 ps. The layout generators have changed
 three times since 04:54 UTC, and Magic names the RC taps anew on each
 run, so we cannot say which of the two moved the figures. The size of the
 moves shows that one frequency point of these benches can move by a few
