@@ -67,10 +67,10 @@ proc ::squirl::datasheet::signoff_value {path row where} {
 # Magic numbers the taps of its RC extraction anew on each run: the same
 # resistors and capacitors, on nodes in another order. ngspice solves the
 # renumbered netlist within its tolerances, so two builds of one layout
-# read row b's 45 points up to 211 ppm apart (CACE's run of 08:37 against
-# the sign-off run of 05:01, 2026-12-25). The driver's figure agrees when it
-# lies within 0.1% of signoff's, five times that spread and a seventh of
-# one trim step (0.74%).
+# read a point up to 338 ppm apart (CACE's trim code run of 09:06 against
+# the driver's of 04:54, sf, code 17, 2026-12-25). The driver's figure
+# agrees when it lies within 0.1% of signoff's, three times that spread
+# and a seventh of one trim step (0.74%).
 proc ::squirl::datasheet::agree {driver signoff} {
     foreach value [list $driver $signoff] {
         if {![string is double -strict $value] || $value == 0} {
@@ -114,26 +114,107 @@ proc ::squirl::datasheet::read_cace {path} {
     return $result
 }
 
-# One result line of a CACE run: corner, temperature, supply, then the
-# names and values that CACE printed, as a dict.
+# One result line of a CACE run: corner, the temperature and supply that
+# the run names, then the names and values that CACE printed. A name of
+# the form `freq Hz at 1.62, 1.8 V` stands for one value at each point.
+# The names before it either stand once (tc / code / freq Hz at ...) or
+# share its points, a value of each at every point in turn (freq Hz /
+# idd A at ...). The count of values tells the two apart; a line that
+# both or neither reading fits fails.
 proc ::squirl::datasheet::cace_point {line} {
     set number {-?[0-9.]+(?:[eE][-+]?[0-9]+)?}
-    if {![regexp "^(\\S+) ($number) C ($number) V: (.+) = (.+)\$" $line -> corner temp vdd names values]} {
+    if {![regexp "^(\\S+)(?: ($number) C)?(?: ($number) V)?: (.+) = (.+)\$" $line -> \
+            corner temp vdd names values]} {
         error "squirl datasheet: CACE result does not parse: $line"
     }
-    set names [lmap name [split $names /] {string trim $name}]
     set values [regexp -all -inline {\S+} $values]
-    if {[llength $names] != [llength $values]} {
-        error "squirl datasheet: [llength $names] names and [llength $values] values in: $line"
+    set parts [lmap name [split $names /] {string trim $name}]
+    set readings {}
+    foreach shared {0 1} {
+        set expanded {}
+        set pending {}
+        foreach part $parts {
+            if {[regexp {^(.+) at (.+) (C|V|uA)$} $part -> base points unit]} {
+                set group [expr {$shared ? [concat $pending [list $base]] : [list $base]}]
+                if {!$shared} {
+                    lappend expanded {*}$pending
+                }
+                foreach at [split $points ,] {
+                    foreach name $group {
+                        lappend expanded "$name at [string trim $at] $unit"
+                    }
+                }
+                set pending {}
+            } else {
+                lappend pending $part
+            }
+        }
+        lappend expanded {*}$pending
+        if {[llength $expanded] == [llength $values] && $expanded ni $readings} {
+            lappend readings $expanded
+        }
+    }
+    if {[llength $readings] != 1} {
+        error "squirl datasheet: [llength $values] values fit [llength $readings] readings of the names in: $line"
     }
     set point [dict create corner $corner temp $temp vdd $vdd]
-    foreach name $names value $values {
+    foreach name [lindex $readings 0] value $values {
         if {![string is double -strict $value]} {
             error "squirl datasheet: $name is $value in: $line"
         }
         dict set point $name $value
     }
     return $point
+}
+
+# CACE's start-up time at each corner against signoff's start-up row.
+proc ::squirl::datasheet::cace_startup_against_signoff {trial values} {
+    set compared {}
+    foreach line [dict get $trial result] {
+        set point [cace_point $line]
+        if {![dict exists $point {startup s}]} {
+            error "squirl datasheet: no start-up time in CACE result: $line"
+        }
+        set reference [signoff_value $values startup [dict get $point corner]]
+        set time [expr {[dict get $point {startup s}] * 1e6}]
+        lappend compared [dict get $point corner] [expr {1e6 * ($time - $reference) / $reference}]
+    }
+    return $compared
+}
+
+# Each figure of a CACE run against the driver's saved table of the same
+# bench: a list of {where ppm}.
+proc ::squirl::datasheet::cace_against_driver {trial runs} {
+    set figure ::squirl::characterise::figure
+    set names {-40 m40 0 0 27 27 85 85 125 125 1.62 1v62 1.71 1v71 1.8 1v80 1.89 1v89 1.98 1v98
+        1.9 i1u9 2.0 i2u0 2.1 i2u1}
+    set compared {}
+    foreach line [dict get $trial result] {
+        set point [cace_point $line]
+        set corner [dict get $point corner]
+        set pairs {}
+        if {[dict exists $point code] && [dict exists $point {freq Hz}]} {
+            set code [expr {int([dict get $point code])}]
+            lappend pairs "code $code" [dict get $runs trimcodes] [format freq_c%02d_mhz $code] \
+                [dict get $point {freq Hz}]
+        }
+        dict for {name value} $point {
+            if {![regexp {^freq Hz at (\S+) (C|V|uA)$} $name -> at unit]} continue
+            if {![dict exists $names $at]} {
+                error "squirl datasheet: no driver figure at $at $unit"
+            }
+            set bench [dict get {C tempco V supply uA iref} $unit]
+            lappend pairs "$at $unit" [dict get $runs $bench] "freq_[dict get $names $at]_mhz" $value
+        }
+        if {$pairs eq {}} {
+            error "squirl datasheet: no frequency to compare in: $line"
+        }
+        foreach {where output name value} $pairs {
+            set reference [$figure $output $corner $name]
+            lappend compared "$corner, $where" [expr {1e6 * ($value / 1e6 - $reference) / $reference}]
+        }
+    }
+    return $compared
 }
 
 # CACE's clock runs against signoff's row b at the same points: each
@@ -476,38 +557,44 @@ proc ::squirl::datasheet::text {runs rows signoff cace comparisons agreement plo
     lappend lines [row {{Low-voltage yield} {signoff sim of the lowv bench, tallied by `squirl yield`}}]
     lappend lines ""
     lappend lines "CACE runs the same bench decks with the corner from its template, on the\
-        netlist that signoff simulates. Its clock figures are compared with signoff's\
-        row b at the same points (`signoff run`, [dict get $signoff date])." ""
-    lappend lines [row {Run Command Date Tool Outcome Points {Largest difference ppm}}] [rule 7]
+        netlist that signoff simulates. Its clock and start-up figures are compared with\
+        signoff's run of the specification ([dict get $signoff date]), and those of its sweeps\
+        with the driver's tables below. Two extractions of one layout read up to some 300 ppm\
+        apart, so a difference of that size is the extraction's, not the tool's." ""
+    lappend lines [row {Run Command Date Outcome {Compared with} Points {Largest difference ppm}}] [rule 7]
     dict for {name trial} $cace {
         set cells [list cace-$name "`[dict get $trial command]`" [dict get $trial date] \
-            [dict get $trial tool] [dict get $trial outcome]]
-        if {[dict get $trial outcome] eq "ran"} {
+            [dict get $trial outcome]]
+        if {[dict exists $comparisons $name]} {
             set compared [dict get $comparisons $name]
-            lassign [::squirl::characterise::extreme [concat {*}[lmap point $compared {
-                list "[lindex $point 0], [lindex $point 1] C, [lindex $point 2] V" \
-                    [expr {abs([lindex $point 5])}]}]] greatest] where largest
-            lappend cells [llength $compared] [format "%.1f (%s)" $largest $where]
+            set pairs [lmap {where ppm} [dict get $compared pairs] {list $where [expr {abs($ppm)}]}]
+            lassign [::squirl::characterise::extreme [concat {*}$pairs] greatest] where largest
+            lappend cells [dict get {signoff {signoff run} driver {Tcl driver}} [dict get $compared against]] \
+                [llength $pairs] [format "%.1f (%s)" $largest $where]
         } else {
-            lappend cells 0 "[join [dict get $trial error] {; }]"
+            lappend cells {} 0 "[join [dict get $trial error] {; }]"
         }
         lappend lines [row $cells]
     }
-    if {[dict exists $comparisons corners]} {
+    if {[dict exists $comparisons corners details]} {
         lappend lines "" "CACE at the five corners, 27 C, 1.8 V, each with its own code:" ""
         lappend lines [row {Corner Code {CACE MHz} {signoff MHz} {Difference ppm}}] [rule 5]
-        foreach point [dict get $comparisons corners] {
+        foreach point [dict get $comparisons corners details] {
             lassign $point corner temp vdd frequency reference ppm code
             lappend lines [row [list $corner $code [format %.6f $frequency] [format %.6f $reference] \
                 [format %+.1f $ppm]]]
         }
     }
-    lappend lines "" "The jitter bench needs Squirl to place its noise sources, and CACE has no\
-        tool that runs a command, so the Tcl driver makes that table. The driver makes the\
-        other characterisation tables too, from the same decks." ""
+    set tools [lsort -unique [lmap {name trial} $cace {dict get $trial tool}]]
+    lappend lines "" "Tool: [join $tools {; }]."
+    lappend lines "" "CACE does not run the jitter bench, which needs Squirl to place its noise\
+        sources, because CACE has no tool that runs a command. It does not run the mismatch\
+        rows (row e, sigma_tt and the trim extremes) or the stretch row to 150 C either. The\
+        Tcl driver makes the jitter table and the other characterisation tables from the same\
+        decks, and signoff the specification and the yield." ""
     lappend lines "The Tcl driver's clock bench at tt gives [format %.7g [dict get $agreement driver]] MHz and\
         signoff's row a [dict get $agreement signoff] MHz. They must agree within 0.1%,\
-        as two extractions of one layout read up to some 200 ppm apart." ""
+        as two extractions of one layout read up to some 300 ppm apart." ""
 
     # TEMPERATURE
     set tempco [dict get $runs tempco]
@@ -658,15 +745,35 @@ proc ::squirl::datasheet::build {runs_folder signoff_folder out plots scratch ta
     set runs [read_runs $runs_folder]
     set rows [read_table [file join $signoff_folder spec table.md]]
     set signoff [signoff_run $signoff_folder]
+    set values [file join $signoff_folder spec values.csv]
+    set details [dict create]
     set cace [dict create]
     set comparisons [dict create]
-    foreach name {clock corners spread} {
+    foreach {name against} {clock signoff corners signoff spread signoff startup signoff
+            tempco driver supply driver iref driver trimcode driver} {
         set trial [read_cace [file join $runs_folder cace-$name.txt]]
         dict set cace $name $trial
-        if {[dict get $trial outcome] eq "ran"} {
-            dict set comparisons $name [cace_against_signoff $trial \
-                [file join $signoff_folder spec values.csv]]
+        if {[dict get $trial outcome] ne "ran"} continue
+        switch -glob -- $name/$against {
+            startup/signoff {
+                set pairs [cace_startup_against_signoff $trial $values]
+            }
+            */signoff {
+                set pairs {}
+                foreach point [cace_against_signoff $trial $values] {
+                    lappend pairs "[lindex $point 0], [lindex $point 1] C, [lindex $point 2] V" \
+                        [lindex $point 5]
+                    dict lappend details $name $point
+                }
+            }
+            default {
+                set pairs [cace_against_driver $trial $runs]
+            }
         }
+        dict set comparisons $name [dict create against $against pairs $pairs]
+    }
+    if {[dict exists $details corners]} {
+        dict set comparisons corners details [dict get $details corners]
     }
     set driver [::squirl::characterise::figure [dict get $runs clock] tt freq_mhz]
     set reference [signoff_value [file join $signoff_folder spec values.csv] freq_tt tt]

@@ -90,8 +90,8 @@ test datasheet-3.3 {a figure just inside 0.1% agrees, on either side} -body {
     list [squirl::datasheet::agree 10.00999 10.0] [squirl::datasheet::agree 9.99001 10.0]
 } -result {1 1}
 
-test datasheet-3.3b {two extractions of one layout 211 ppm apart agree} -body {
-    squirl::datasheet::agree 10.125481036 10.123348958
+test datasheet-3.3b {two extractions of one layout 338 ppm apart agree} -body {
+    squirl::datasheet::agree 10.3364 10.333
 } -result 1
 
 test datasheet-3.3c {a figure one trim step off disagrees} -body {
@@ -129,6 +129,45 @@ test datasheet-4.8 {a CACE point that signoff did not run fails} -body {
     set values [scratch_file cace_values_short.csv "row,where,value,unit,netlist\nspread,tt temp=27 vdd=1.8,10.0,MHz,layout\n"]
     squirl::datasheet::cace_against_signoff [dict create result [list $cace_line]] $values
 } -returnCodes error -match glob -result {*0 values of spread at ss temp=-40 vdd=1.62*}
+
+test datasheet-4.9 {names before an at-list stand once when the count says so} -body {
+    set point [squirl::datasheet::cace_point "tt 1.8 V: tc / code / freq Hz at -40, 27 C = 4e-05 15 1.004e+07 1.0035e+07"]
+    list [dict get $point temp] [dict get $point vdd] [dict get $point code] [dict get $point {freq Hz at -40 C}]
+} -result {{} 1.8 15 1.004e+07}
+
+test datasheet-4.10 {names before an at-list share its points when the count says so} -body {
+    set point [squirl::datasheet::cace_point "tt 27 C: freq Hz / idd A at 1.62, 1.98 V / code = 9.9e+06 3.1e-05 1.01e+07 3.5e-05 15"]
+    list [dict get $point {freq Hz at 1.98 V}] [dict get $point {idd A at 1.62 V}] [dict get $point code]
+} -result {1.01e+07 3.1e-05 15}
+
+test datasheet-4.11 {a count that neither reading fits fails} -body {
+    squirl::datasheet::cace_point "tt 27 C: freq Hz / idd A at 1.62, 1.98 V / code = 9.9e+06 3.1e-05 1.01e+07 3.5e-05 15 16"
+} -returnCodes error -match glob -result {*6 values fit 0 readings*}
+
+test datasheet-4.12 {a sweep of CACE reads against the driver's table at each point} -body {
+    set runs [dict create \
+        trimcodes [dict create figures [dict create tt [dict create freq_c17_mhz 10.0]]] \
+        supply [dict create figures [dict create tt [dict create freq_1v62_mhz 9.0 freq_1v98_mhz 10.0]]]]
+    set trial [dict create result [list \
+        "tt 27 C 1.8 V: code / freq Hz = 17 1.0001e+07" \
+        "tt 27 C: freq Hz / idd A at 1.62, 1.98 V / code = 9.0009e+06 3.1e-05 1.0e+07 3.5e-05 15"]]
+    lmap {where ppm} [squirl::datasheet::cace_against_driver $trial $runs] {
+        list $where [format %.1f $ppm]}
+} -result {{{tt, code 17} 100.0} {{tt, 1.62 V} 100.0} {{tt, 1.98 V} 0.0}}
+
+test datasheet-4.13 {a CACE sweep at a point that the driver has no name for fails} -body {
+    set trial [dict create result [list "tt 27 C: freq Hz at 1.5 V / code = 9.0e+06 15"]]
+    squirl::datasheet::cace_against_driver $trial [dict create]
+} -returnCodes error -match glob -result {*no driver figure at 1.5 V*}
+
+test datasheet-4.14 {CACE's start-up time reads against signoff's start-up row} -body {
+    set values [scratch_file startup_values.csv "row,where,value,unit,netlist\nstartup,tt,0.02875789,us,layout\nstartup,ss,0.03,us,layout\n"]
+    set trial [dict create result [list \
+        "tt 27 C 1.8 V: startup s / powerup_ok / release_ok = 2.875789e-08 1 1" \
+        "ss 27 C 1.8 V: startup s / powerup_ok / release_ok = 3.003e-08 1 1"]]
+    lmap {where ppm} [squirl::datasheet::cace_startup_against_signoff $trial $values] {
+        list $where [format %.1f $ppm]}
+} -result {{tt 0.0} {ss 1000.0}}
 
 # CRYSTAL TRIM
 # A straight code curve, 9.0 MHz at code 0 and 0.1 MHz a step.

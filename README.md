@@ -372,7 +372,7 @@ rebuild it:
 line that starts with `datasheet:` says which tool made its tables. The
 driver's clock at tt must agree with signoff's row a within 0.1%, or the
 datasheet is not written, because the saved runs no longer match the
-design. Two extractions of one layout read up to some 200 ppm apart.
+design. Two extractions of one layout read up to some 300 ppm apart.
 
 CACE 2.13.0 runs from a venv under `build/` (`make cace-venv`, pinned,
 from PyPI, 16 s to install). `cace/latch_osc.yaml` describes every bench.

@@ -619,8 +619,8 @@ agree with signoff's figure of row a within 0.1%, or the datasheet is not
 written. The saved runs then no longer match the design, and `make
 characterise` must run again. Magic numbers the taps of the RC extraction
 anew on each run, and ngspice solves the renumbered netlist within its
-tolerances, so two builds of one layout read the points of row b up to
-211 ppm apart (CACE's run of 08:37 against the sign-off run of 05:01,
+tolerances, so two builds of one layout read a point up to 338 ppm apart
+(CACE's trim code run of 09:06 against the driver's of 04:54, sf, code 17,
 2026-12-25) and a tighter bound would fail on the same design.
 
 ## CACE
