@@ -252,6 +252,66 @@ trim-extremes: netlist layout reduced
 		time signoff sim signoff/latch_osc.toml trim --samples 40
 	$(SQUIRL) extremes $(TRIM_RUNS) --samples 40 --save doc/runs/trim_extremes.txt
 
+# CORNER CROSSINGS
+# The clock and start-up benches on the reduced RC netlist at the crossings
+# that the specification's ranges allow but the rows leave out, with the
+# kit's passive corners from signoff/crossings.toml and the wiring scaled to
+# the kit's resistor and capacitor corners. Each set is one signoff sim with
+# two ngspice runs at a time. Not run in CI.
+# signoff sim exits 1 wherever a row misses, and --corner puts rows a and c
+# at every corner of the set, so its status is kept and squirl crossings
+# judges the runs instead: a run without its figures, a log that reports
+# an error, or a status above 1 fails the target.
+CROSSINGS := $(BUILD)/crossings
+CROSS_SIM := signoff sim signoff/crossings.toml clock startup --samples 0 -j 2
+CROSS_SETS := cold hot skew passive sheets_high sheets_low cuts_high cuts_low
+CROSS_KIT := $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/r+c
+CROSS_SHEETS := rl1,rm1,rm2,rm3,rm4
+CROSS_CUTS := $(CROSS_SHEETS),rcl1,rcvia,rcvia2,rcvia3
+CROSS_AT := --at temp=27 --at vdd=1.8
+
+CROSS_cold := --corner ss --at temp=-40 --at vdd=1.62
+CROSS_hot := --corner ff --at temp=125,150 --at vdd=1.62
+CROSS_skew := --corner fs,sf --at temp=-40,150 --at vdd=1.62,1.98
+CROSS_passive := --corner tt,tt_rc_high,tt_rc_low,ss,ss_rc_high,ss_rc_low,ff,ff_rc_high,ff_rc_low $(CROSS_AT)
+CROSS_sheets_high := -D reduced=$(CROSSINGS)/sheets_high.spice --corner tt,ss,ff $(CROSS_AT)
+CROSS_sheets_low := -D reduced=$(CROSSINGS)/sheets_low.spice --corner tt,ss,ff $(CROSS_AT)
+CROSS_cuts_high := -D reduced=$(CROSSINGS)/cuts_high.spice --corner tt,ss,ff $(CROSS_AT)
+CROSS_cuts_low := -D reduced=$(CROSSINGS)/cuts_low.spice --corner tt,ss,ff $(CROSS_AT)
+
+# The sets run one at a time, whatever -j make was given, to hold the study
+# at two ngspice runs.
+.PHONY: crossings
+crossings:
+	$(MAKE) -j1 $(CROSS_SETS:%=$(CROSSINGS)/%.done)
+	$(SQUIRL) crossings $(CROSSINGS) --sets $(subst $(SPACE),$(COMMA),$(CROSS_SETS)) \
+		--save doc/runs/crossings.txt --doc doc/crossings.md
+
+# The scaled copies of the reduced netlist, every wire resistor by the
+# largest (or least) ratio of the listed resistances and every wire
+# capacitor by that of the kit's layer capacitances.
+$(CROSSINGS)/sheets_%.spice: $(REDUCED) squirl/crossings.tcl
+	@mkdir -p $(@D)
+	$(SQUIRL) wiring $(REDUCED) $@ --side $* --resistances $(CROSS_SHEETS) \
+		--typical $(CROSS_KIT)/res_typical__cap_typical.spice --corner $(CROSS_KIT)/res_$*__cap_$*.spice
+
+$(CROSSINGS)/cuts_%.spice: $(REDUCED) squirl/crossings.tcl
+	@mkdir -p $(@D)
+	$(SQUIRL) wiring $(REDUCED) $@ --side $* --resistances $(CROSS_CUTS) \
+		--typical $(CROSS_KIT)/res_typical__cap_typical.spice --corner $(CROSS_KIT)/res_$*__cap_$*.spice
+
+WIRING_SETS := sheets_high sheets_low cuts_high cuts_low
+$(foreach set,$(WIRING_SETS),$(eval $(CROSSINGS)/$(set).done: $(CROSSINGS)/$(set).spice))
+$(CROSS_SETS:%=$(CROSSINGS)/%.done): $(CROSSINGS)/%.done: $(REDUCED) signoff/crossings.toml \
+		$(BUILD)/netlist/tb_clock.spice $(BUILD)/netlist/tb_startup.spice
+	@mkdir -p $(@D)
+	@rm -f $@
+	echo '$(CROSS_SIM) $(CROSS_$*) --out $(CROSSINGS)/$*' > $(CROSSINGS)/$*.command
+	date -u '+%Y-%m-%d %H:%M UTC' > $(CROSSINGS)/$*.date
+	TIMEFORMAT='%R %U'; { time $(CROSS_SIM) $(CROSS_$*) --out $(CROSSINGS)/$* \
+		> $(CROSSINGS)/$*.log 2>&1 ; echo $$? > $(CROSSINGS)/$*.status ; } 2> $(CROSSINGS)/$*.time
+	touch $@
+
 # TESTS
 # squirl times gives the wall time of every point of the sign-off run,
 # which bounds each point's CPU time from above, one ngspice thread each.

@@ -37,7 +37,11 @@ proc usage {} {
   cace-template BENCH.sch PART.spice OUT.sch
                                             CACE's template of a bench: the corner from CACE, its DUT, its own lines
   cace-record FOLDER --label L ?--skip N? --status N --log FILE --command C --date D --tool T --out FILE
-                                            the run file of one CACE parameter, a result line a run"
+                                            the run file of one CACE parameter, a result line a run
+  wiring NETLIST OUT --side high|low --resistances R1,R2 --typical FILE --corner FILE
+                                            the netlist with its wiring scaled to the kit's r+c corner
+  crossings FOLDER --sets S1,S2 --save FILE --doc FILE
+  crossings --from FILE --doc FILE          the crossings study: saved runs and doc/crossings.md"
     exit 2
 }
 
@@ -525,6 +529,58 @@ proc command_cace_record {arguments} {
     puts "cace-record: [dict get $options out], $outcome"
 }
 
+# WIRING CORNER
+proc command_wiring {arguments} {
+    if {[llength $arguments] < 2} usage
+    lassign $arguments netlist out
+    set options [option_values [lrange $arguments 2 end] \
+        [dict create side "" resistances "" typical "" corner ""]]
+    dict for {name value} $options {
+        if {$value eq ""} usage
+    }
+    set result [squirl::crossings::wiring $netlist $out [dict get $options side] \
+        [split [dict get $options resistances] ,] [dict get $options typical] [dict get $options corner]]
+    puts "wiring: $out, [dict get $result resistors] resistors and [dict get $result capacitors]\
+        capacitors scaled, [dict get $result note]"
+}
+
+# CORNER CROSSINGS
+# The sets of make crossings, read from their run folders and saved, or
+# read back from the saved file, then written out as the study's document.
+proc command_crossings {arguments} {
+    set limits [list [file join $::squirl::root signoff latch_osc.toml] \
+        [file join $::squirl::root signoff latch_osc.limits.toml]]
+    set rows [squirl::crossings::read_rows $limits]
+    if {[lindex $arguments 0] eq "--from"} {
+        set options [option_values $arguments [dict create from "" doc ""]]
+        set saved [dict get $options from]
+    } else {
+        if {[llength $arguments] < 1} usage
+        set folder [lindex $arguments 0]
+        set options [option_values [lrange $arguments 1 end] [dict create sets "" save "" doc ""]]
+        set sets {}
+        set tool [exec signoff --version]
+        foreach set [split [dict get $options sets] ,] {
+            set meta [squirl::crossings::read_meta $folder $set]
+            dict set meta tool "$tool sim, one ngspice thread a run"
+            lappend sets $set $meta [squirl::crossings::read_set [file join $folder $set]]
+        }
+        set saved [dict get $options save]
+        squirl::crossings::save $saved $sets [dict get $meta tool]
+    }
+    dict for {name value} $options {
+        if {$value eq ""} usage
+    }
+    set sets [squirl::crossings::load $saved]
+    set source "`[string map [list $::squirl::root/ ""] [file normalize $saved]]`"
+    set handle [open [dict get $options doc] w]
+    puts -nonewline $handle [squirl::crossings::document $sets $rows $source]
+    close $handle
+    set points 0
+    foreach {set meta list} $sets {incr points [llength $list]}
+    puts "crossings: [dict get $options doc] from $saved, [expr {[llength $sets] / 3}] sets, $points points"
+}
+
 set command [lindex $argv 0]
 set arguments [lrange $argv 1 end]
 switch -- $command {
@@ -550,5 +606,7 @@ switch -- $command {
     views { command_views $arguments }
     cace-template { command_cace_template $arguments }
     cace-record { command_cace_record $arguments }
+    wiring { command_wiring $arguments }
+    crossings { command_crossings $arguments }
     default usage
 }

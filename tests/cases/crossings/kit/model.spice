@@ -1,0 +1,2 @@
+* model file, not read
+.param rl1=1000

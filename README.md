@@ -171,6 +171,7 @@ Squirl runs with `tclsh squirl/squirl.tcl COMMAND`, or through make:
 | `make model` | `build/views/latch_osc.v`, the behavioural Verilog model from the saved trim code and clock runs (`doc/views.md`) |
 | `make test-verilog` | the Icarus Verilog bench of the committed model |
 | `make model-check` | the `fixed` bench at code 8 against the model, saved in `doc/runs/model_check.txt` |
+| `make crossings` | the clock and start-up benches at the corner crossings that the rows leave out, the kit's passive corners and bounds of the wiring, saved in `doc/runs/crossings.txt` and written out as `doc/crossings.md`; not run in CI |
 
 Squirl runs as many ngspice processes as `nproc` gives, one thread each;
 `SQUIRL_JOBS` sets another number.
@@ -452,5 +453,5 @@ do not fail CI.
 | `design/` | sizing targets (`latch_osc.design.tcl`) and the generated sizes |
 | `signoff/` | `latch_osc.toml`, the copied limits and the open list |
 | `cace/` | CACE datasheet, the lines that CACE adds to each bench, and the make targets |
-| `doc/` | design review table, sizing notes, testbench notes, the generated datasheet with its plots, in `doc/runs/` the saved characterisation runs, and in `doc/mirror_area/` the trial sizes and runs of the mirror-area study |
+| `doc/` | design review table, sizing notes, testbench notes, the generated corner crossings study, the generated datasheet with its plots, in `doc/runs/` the saved characterisation runs, and in `doc/mirror_area/` the trial sizes and runs of the mirror-area study |
 | `tests/` | Tcl tests, with inputs written here in `tests/cases/` and sign-off outputs in `tests/fixtures/` |
