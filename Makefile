@@ -264,7 +264,7 @@ trim-extremes: netlist layout reduced
 # an error, or a status above 1 fails the target.
 CROSSINGS := $(BUILD)/crossings
 CROSS_SIM := signoff sim signoff/crossings.toml clock startup --samples 0 -j 2
-CROSS_SETS := cold hot skew passive sheets_high sheets_low cuts_high cuts_low
+CROSS_SETS := cold hot skew passive sheets_high sheets_low cuts_high cuts_low sheets_high_ss
 CROSS_KIT := $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/r+c
 CROSS_SHEETS := rl1,rm1,rm2,rm3,rm4
 CROSS_CUTS := $(CROSS_SHEETS),rcl1,rcvia,rcvia2,rcvia3
@@ -278,6 +278,9 @@ CROSS_sheets_high := -D reduced=$(CROSSINGS)/sheets_high.spice --corner tt,ss,ff
 CROSS_sheets_low := -D reduced=$(CROSSINGS)/sheets_low.spice --corner tt,ss,ff $(CROSS_AT)
 CROSS_cuts_high := -D reduced=$(CROSSINGS)/cuts_high.spice --corner tt,ss,ff $(CROSS_AT)
 CROSS_cuts_low := -D reduced=$(CROSSINGS)/cuts_low.spice --corner tt,ss,ff $(CROSS_AT)
+# ss runs out of trim code with the high wiring at 27 C and 1.8 V, so it is
+# run again at the corners of the temperature and supply ranges.
+CROSS_sheets_high_ss := -D reduced=$(CROSSINGS)/sheets_high.spice --corner ss --at temp=-40,125 --at vdd=1.62,1.98
 
 # The sets run one at a time, whatever -j make was given, to hold the study
 # at two ngspice runs.
@@ -290,18 +293,19 @@ crossings:
 # The scaled copies of the reduced netlist, every wire resistor by the
 # largest (or least) ratio of the listed resistances and every wire
 # capacitor by that of the kit's layer capacitances.
-$(CROSSINGS)/sheets_%.spice: $(REDUCED) squirl/crossings.tcl
+$(CROSSINGS)/sheets_%.spice: $(REDUCED) squirl/wiring.tcl
 	@mkdir -p $(@D)
 	$(SQUIRL) wiring $(REDUCED) $@ --side $* --resistances $(CROSS_SHEETS) \
 		--typical $(CROSS_KIT)/res_typical__cap_typical.spice --corner $(CROSS_KIT)/res_$*__cap_$*.spice
 
-$(CROSSINGS)/cuts_%.spice: $(REDUCED) squirl/crossings.tcl
+$(CROSSINGS)/cuts_%.spice: $(REDUCED) squirl/wiring.tcl
 	@mkdir -p $(@D)
 	$(SQUIRL) wiring $(REDUCED) $@ --side $* --resistances $(CROSS_CUTS) \
 		--typical $(CROSS_KIT)/res_typical__cap_typical.spice --corner $(CROSS_KIT)/res_$*__cap_$*.spice
 
 WIRING_SETS := sheets_high sheets_low cuts_high cuts_low
 $(foreach set,$(WIRING_SETS),$(eval $(CROSSINGS)/$(set).done: $(CROSSINGS)/$(set).spice))
+$(CROSSINGS)/sheets_high_ss.done: $(CROSSINGS)/sheets_high.spice
 $(CROSS_SETS:%=$(CROSSINGS)/%.done): $(CROSSINGS)/%.done: $(REDUCED) signoff/crossings.toml \
 		$(BUILD)/netlist/tb_clock.spice $(BUILD)/netlist/tb_startup.spice
 	@mkdir -p $(@D)

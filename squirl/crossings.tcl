@@ -3,183 +3,44 @@ namespace eval ::squirl::crossings {
         clock {freq_mhz duty_pct idd_ua code}
         startup {startup_us powerup_ok release_ok cs_low_v cs_high_v}
     }
-    # Routing layers li1 and metal1 to metal4, over every layer below them
-    variable capacitance_pattern {^c(l1|m[1-4])[a-z0-9]*$}
-}
-
-# KIT PARAMETERS
-# The parameters of one r+c corner file and of the file of layer
-# capacitances that it includes. Its other include is the model file, which
-# is not read.
-proc ::squirl::crossings::read_parameters {path} {
-    set text [::squirl::file_text $path "squirl wiring"]
-    set values [parameter_pairs $text]
-    set included 0
-    foreach line [split $text \n] {
-        if {[regexp {^\s*\.include\s+"?([^"\s]+)"?} $line -> name]
-                && [file tail [file dirname $name]] eq "parameters"} {
-            set values [dict merge $values [parameter_pairs \
-                [::squirl::file_text [file join [file dirname $path] $name] "squirl wiring"]]]
-            incr included
-        }
-    }
-    if {$included != 1} {
-        error "squirl wiring: $path includes $included files of layer parameters, not one"
-    }
-    return $values
-}
-
-proc ::squirl::crossings::parameter_pairs {text} {
-    set values [dict create]
-    foreach line [split $text \n] {
-        regsub {[;$].*$} $line "" line
-        if {![regsub {^\s*(\+|\.param)} $line "" line]} continue
-        foreach {- name value} [regexp -all -inline {([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)} $line] {
-            dict set values [string tolower $name] $value
-        }
-    }
-    return $values
-}
-
-# The largest corner-to-typical ratio of the named parameters for the high
-# corner, the least for the low one, with the name that gives it.
-proc ::squirl::crossings::worst_ratio {typical corner names side} {
-    if {$side ni {high low}} {
-        error "squirl wiring: side must be high or low, not $side"
-    }
-    if {[llength $names] == 0} {
-        error "squirl wiring: no parameters to compare"
-    }
-    set worst ""
-    foreach name $names {
-        foreach {label values} [list typical $typical corner $corner] {
-            if {![dict exists $values $name]} {
-                error "squirl wiring: no parameter $name in the $label file"
-            }
-            set value [dict get $values $name]
-            if {![string is double -strict $value] || $value <= 0} {
-                error "squirl wiring: parameter $name of the $label file is not a positive number: $value"
-            }
-        }
-        set ratio [expr {double([dict get $corner $name]) / [dict get $typical $name]}]
-        if {$worst eq "" || ($side eq "high" ? $ratio > $worst : $ratio < $worst)} {
-            set worst $ratio
-            set worst_name $name
-        }
-    }
-    if {($side eq "high" && $worst < 1) || ($side eq "low" && $worst > 1)} {
-        error "squirl wiring: the $side corner gives a worst ratio of [format %.4f $worst] ($worst_name)"
-    }
-    return [list $worst $worst_name]
-}
-
-proc ::squirl::crossings::capacitance_names {values} {
-    variable capacitance_pattern
-    return [lsort [lsearch -all -inline -regexp [dict keys $values] $capacitance_pattern]]
-}
-
-# SCALED NETLIST
-# Every wire resistor and capacitor of one extracted subcircuit, scaled.
-# signoff refuses a netlist with less than half of Magic's capacitance, so
-# a capacitance ratio below 0.5 is refused here first.
-proc ::squirl::crossings::scale {text resistance capacitance note} {
-    if {$resistance <= 0} {
-        error "squirl wiring: resistance ratio must be positive, not $resistance"
-    }
-    if {$capacitance < 0.5} {
-        error "squirl wiring: capacitance ratio [format %.4f $capacitance] leaves less than half of the wiring"
-    }
-    set out {}
-    set count [dict create R 0 C 0 subckt 0 ends 0]
-    set previous ""
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set kind [string toupper [string index $line 0]]
-        switch -- $kind {
-            R - C {
-                if {[llength $line] != 4 || ![string is double -strict [lindex $line 3]] || [lindex $line 3] <= 0} {
-                    error "squirl wiring: line $number is not a wire element: $line"
-                }
-                set factor [expr {$kind eq "R" ? $resistance : $capacitance}]
-                lset line 3 [format %.7g [expr {[lindex $line 3] * $factor}]]
-                dict incr count $kind
-            }
-            + {
-                if {$previous ne "X"} {
-                    error "squirl wiring: line $number continues a line that is not a device"
-                }
-                set kind X
-            }
-            X - * - "" {}
-            . {
-                if {[regexp -nocase {^\.subckt\s} $line]} {
-                    dict incr count subckt
-                } elseif {[regexp -nocase {^\.ends\M} $line]} {
-                    dict incr count ends
-                } else {
-                    error "squirl wiring: line $number is not part of an extracted subcircuit: $line"
-                }
-            }
-            default {
-                error "squirl wiring: line $number is not part of an extracted subcircuit: $line"
-            }
-        }
-        set previous $kind
-        lappend out $line
-    }
-    if {[dict get $count subckt] != 1 || [dict get $count ends] != 1} {
-        error "squirl wiring: the netlist is not one subcircuit"
-    }
-    if {[dict get $count R] == 0 || [dict get $count C] == 0} {
-        error "squirl wiring: the netlist has no wire resistors or no wire capacitors"
-    }
-    set out [linsert $out 1 "* $note"]
-    return [dict create text [join $out \n] resistors [dict get $count R] capacitors [dict get $count C]]
-}
-
-proc ::squirl::crossings::wiring {netlist out side resistances typical_path corner_path} {
-    set text [::squirl::file_text $netlist "squirl wiring"]
-    set typical [read_parameters $typical_path]
-    set corner [read_parameters $corner_path]
-    lassign [worst_ratio $typical $corner $resistances $side] resistance resistance_name
-    set names [capacitance_names $typical]
-    if {$names ne [capacitance_names $corner]} {
-        error "squirl wiring: the two files give different layer capacitances"
-    }
-    lassign [worst_ratio $typical $corner $names $side] capacitance capacitance_name
-    set note [format "wiring %s: resistors x%.4f (%s, the worst of %s), capacitors x%.4f (%s of %d layer capacitances), %s against %s" \
-        $side $resistance $resistance_name [join $resistances ,] $capacitance $capacitance_name [llength $names] \
-        [file tail $corner_path] [file tail $typical_path]]
-    set result [scale $text $resistance $capacitance $note]
-    file mkdir [file dirname $out]
-    set handle [open $out w]
-    puts $handle [dict get $result text]
-    close $handle
-    return [dict merge $result [dict create resistance $resistance resistance_name $resistance_name \
-        capacitance $capacitance capacitance_name $capacitance_name note $note \
-        capacitance_count [llength $names]]]
 }
 
 # LIMITS
-# name, min, max, stretch and the temperature and supply lists of every
-# [[spec]] table of the configuration files.
+# name, figure, min, max, stretch and the temperature and supply lists of
+# every [[spec]] table of the configuration files, and whether the figure
+# stands in the as_printed list of its [[bench]] table.
 proc ::squirl::crossings::read_rows {paths} {
     set rows [dict create]
+    set printed {}
     foreach path $paths {
         set current ""
+        set section ""
         foreach line [split [::squirl::file_text $path "squirl crossings"] \n] {
             set line [string trim $line]
             if {[string match {\[*} $line]} {
                 set current ""
-                set in_spec [expr {$line eq {[[spec]]}}]
+                set section $line
                 continue
             }
-            if {![info exists in_spec] || !$in_spec} continue
+            if {$section eq {[[bench]]}} {
+                if {[regexp {^name\s*=\s*"([^"]+)"} $line -> current]} continue
+                if {[regexp {^as_printed\s*=\s*\[(.*)\]\s*$} $line -> list]} {
+                    foreach item [split $list ,] {
+                        if {![regexp {^\s*"(\w+)"\s*$} $item -> name]} {
+                            error "squirl crossings: unparsed as_printed entry $item in $path"
+                        }
+                        lappend printed $current.$name
+                    }
+                }
+                continue
+            }
+            if {$section ne {[[spec]]}} continue
             if {[regexp {^name\s*=\s*"([^"]+)"} $line -> current]} {
                 dict set rows $current stretch 0
             } elseif {$current eq ""} {
                 continue
+            } elseif {[regexp {^figure\s*=\s*"([^"]+)"} $line -> figure]} {
+                dict set rows $current figure $figure
             } elseif {[regexp {^(min|max)\s*=\s*(\S+)\s*$} $line -> key value]} {
                 if {![string is double -strict $value]} {
                     error "squirl crossings: row $current has $key $value in $path"
@@ -195,6 +56,9 @@ proc ::squirl::crossings::read_rows {paths} {
                 }
             }
         }
+    }
+    dict for {name row} $rows {
+        dict set rows $name as_printed [expr {[dict exists $row figure] && [dict get $row figure] in $printed}]
     }
     foreach name {freq_tt spread idd_tt duty spread_150 startup powerup release cs_low cs_high} {
         if {![dict exists $rows $name]} {
@@ -280,10 +144,10 @@ proc ::squirl::crossings::read_set {folder} {
 
 # JUDGEMENT
 # A crossing lies inside the specification's ranges where rows b and d
-# cover its temperature and supply. Rows a and c hold at tt, 27 C or any
-# temperature, 1.8 V. Rows b and d and the start-up rows are judged at
-# every inside crossing, the stretch spread_150 at every crossing that its
-# own range covers.
+# cover its temperature and supply. Rows b and d and the start-up rows are
+# judged at every inside crossing, row a at tt, 27 C, 1.8 V and row c at tt,
+# 1.8 V. The stretch row spread_150 is judged wherever its own range
+# reaches, the stretch row startup everywhere.
 proc ::squirl::crossings::within {value list} {
     expr {$value >= [lindex $list 0] - 1e-9 && $value <= [lindex $list end] + 1e-9}
 }
@@ -315,8 +179,9 @@ proc ::squirl::crossings::judge {point rows} {
         set ok 1
         if {[dict exists $limits min] && $value < [dict get $limits min]} {set ok 0}
         if {[dict exists $limits max] && $value > [dict get $limits max]} {set ok 0}
-        # A lone maximum is not met by a negative figure, which marks a dead clock
-        if {![dict exists $limits min] && $value < 0} {set ok 0}
+        # As in signoff, a lone maximum is not met by a negative figure, which
+        # marks a dead clock, unless the bench prints the figure as it is
+        if {![dict exists $limits min] && $value < 0 && ![dict get $limits as_printed]} {set ok 0}
         if {!$ok} {
             if {[dict get $limits stretch]} {
                 lappend stretch_missed $row
@@ -450,7 +315,16 @@ proc ::squirl::crossings::load {path} {
 
 # DOCUMENT
 proc ::squirl::crossings::number {value digits} {
-    format %.${digits}f $value
+    set text [format %.${digits}f $value]
+    if {[regexp {^-0\.0*$} $text]} {
+        set text [string range $text 1 end]
+    }
+    return $text
+}
+
+# The trim word is five bits wide, so codes 0 and 31 leave no code to spare
+proc ::squirl::crossings::at_end {point} {
+    expr {[dict get $point code] <= 0 || [dict get $point code] >= 31}
 }
 
 proc ::squirl::crossings::point_row {set point verdict} {
@@ -458,6 +332,7 @@ proc ::squirl::crossings::point_row {set point verdict} {
     set missed {}
     foreach row [dict get $verdict missed] {lappend missed "**$row**"}
     foreach row [dict get $verdict stretch_missed] {lappend missed "$row (stretch)"}
+    if {[at_end $point]} {lappend missed "code at the end of the trim"}
     set flag [expr {[dict get $point powerup_ok] >= 1 ? "yes" : "no"}]
     set release [expr {[dict get $point release_ok] >= 1 ? "yes" : "no"}]
     set cells [list $set [dict get $point corner] [dict get $point temp] [dict get $point vdd] $range \
@@ -509,11 +384,15 @@ proc ::squirl::crossings::document {sets rows source} {
     set missed {}
     set stretch {}
     set outside {}
+    set ends {}
     foreach {set meta points} $sets {
         foreach point $points {
             set verdict [judge $point $rows]
             lappend all [point_row $set $point $verdict]
             set where "$set, [dict get $point corner], [dict get $point temp] C, [dict get $point vdd] V"
+            if {[regexp {^wiring (\w+):} [dict get $meta wiring] -> side]} {
+                append where ", wiring $side"
+            }
             if {[dict get $verdict missed] ne {}} {
                 lappend missed "- $where: [join [dict get $verdict missed] {, }]\
                     ([number [dict get $point freq_mhz] 4] MHz, [number [dict get $point duty_pct] 2]%,\
@@ -525,6 +404,10 @@ proc ::squirl::crossings::document {sets rows source} {
             }
             if {![dict get $verdict inside]} {
                 lappend outside $where
+            }
+            if {[at_end $point]} {
+                lappend ends "- $where: code [format %.0f [dict get $point code]],\
+                    [number [dict get $point freq_mhz] 4] MHz."
             }
         }
     }
@@ -604,6 +487,13 @@ proc ::squirl::crossings::document {sets rows source} {
         lappend lines "No crossing misses a stretch row."
     } else {
         lappend lines "Crossings that miss a stretch row:" "" {*}$stretch
+    }
+    lappend lines ""
+    if {$ends eq {}} {
+        lappend lines "Every clock run trims to a code inside the trim range."
+    } else {
+        lappend lines "Clock runs whose trim ends at code 0 or 31, so that the search may have\
+            stopped short of 10 MHz:" "" {*}$ends
     }
     lappend lines "" "Outside the specification's ranges, and judged only against the stretch rows:\
         [expr {$outside eq {} ? "none" : [join $outside {; }]}]."

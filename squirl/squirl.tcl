@@ -538,7 +538,7 @@ proc command_wiring {arguments} {
     dict for {name value} $options {
         if {$value eq ""} usage
     }
-    set result [squirl::crossings::wiring $netlist $out [dict get $options side] \
+    set result [squirl::wiring::wiring $netlist $out [dict get $options side] \
         [split [dict get $options resistances] ,] [dict get $options typical] [dict get $options corner]]
     puts "wiring: $out, [dict get $result resistors] resistors and [dict get $result capacitors]\
         capacitors scaled, [dict get $result note]"

@@ -5,7 +5,7 @@ proc kit {name} {
 }
 
 proc kit_values {name} {
-    return [squirl::crossings::read_parameters [kit $name]]
+    return [squirl::wiring::read_parameters [kit $name]]
 }
 
 proc rows {} {
@@ -40,39 +40,39 @@ proc run_copy {name} {
 test crossings-1.1 {the high corner takes the largest ratio, in either order of the names} -body {
     set typical [kit_values typical]
     set high [kit_values high]
-    list [squirl::crossings::worst_ratio $typical $high {rl1 rm1} high] \
-        [squirl::crossings::worst_ratio $typical $high {rm1 rl1} high]
+    list [squirl::wiring::worst_ratio $typical $high {rl1 rm1} high] \
+        [squirl::wiring::worst_ratio $typical $high {rm1 rl1} high]
 } -result {{1.25 rm1} {1.25 rm1}}
 
 test crossings-1.2 {the low corner takes the least ratio, in either order of the names} -body {
     set typical [kit_values typical]
     set low [kit_values low]
-    lassign [squirl::crossings::worst_ratio $typical $low {rl1 rm1} low] one one_name
-    lassign [squirl::crossings::worst_ratio $typical $low {rm1 rl1} low] two two_name
+    lassign [squirl::wiring::worst_ratio $typical $low {rl1 rm1} low] one one_name
+    lassign [squirl::wiring::worst_ratio $typical $low {rm1 rl1} low] two two_name
     list [format %.4g $one] $one_name [format %.4g $two] $two_name
 } -result {0.7 rm1 0.7 rm1}
 
 test crossings-1.3 {only the layer capacitances of li1 and metal1 to metal4 are compared} -body {
     set typical [kit_values typical]
-    set names [squirl::crossings::capacitance_names $typical]
-    lassign [squirl::crossings::worst_ratio $typical [kit_values high] $names high] high high_name
-    lassign [squirl::crossings::worst_ratio $typical [kit_values low] $names low] low low_name
+    set names [squirl::wiring::capacitance_names $typical]
+    lassign [squirl::wiring::worst_ratio $typical [kit_values high] $names high] high high_name
+    lassign [squirl::wiring::worst_ratio $typical [kit_values low] $names low] low low_name
     list $names [format %.4g $high] $high_name [format %.4g $low] $low_name
 } -result {{cl1f cl1fsw cm2m1 cm2m1sw} 1.6 cm2m1 0.7 cm2m1}
 
 test crossings-1.4 {a high corner just below typical and a low one just above are refused} -body {
     set typical [dict create rl1 10]
-    list [catch {squirl::crossings::worst_ratio $typical [dict create rl1 9.99] {rl1} high} one] \
-        [squirl::crossings::worst_ratio $typical [dict create rl1 10] {rl1} high] \
-        [catch {squirl::crossings::worst_ratio $typical [dict create rl1 10.01] {rl1} low} two] \
+    list [catch {squirl::wiring::worst_ratio $typical [dict create rl1 9.99] {rl1} high} one] \
+        [squirl::wiring::worst_ratio $typical [dict create rl1 10] {rl1} high] \
+        [catch {squirl::wiring::worst_ratio $typical [dict create rl1 10.01] {rl1} low} two] \
         [string match {*high corner gives a worst ratio of 0.9990*} $one] \
         [string match {*low corner gives a worst ratio of 1.0010*} $two]
 } -result {1 {1.0 rl1} 1 1 1}
 
 test crossings-1.5 {a missing parameter, a garbled value or a missing file of layer parameters fails} -body {
     set typical [kit_values typical]
-    list [catch {squirl::crossings::worst_ratio $typical [kit_values high] {rl1 rm5} high} one] \
-        [catch {squirl::crossings::worst_ratio $typical [kit_values garbled] {rl1 rm1} high} two] \
+    list [catch {squirl::wiring::worst_ratio $typical [kit_values high] {rl1 rm5} high} one] \
+        [catch {squirl::wiring::worst_ratio $typical [kit_values garbled] {rl1 rm1} high} two] \
         [catch {kit_values no_parameters} three] [catch {kit_values absent} four] \
         [string match {*no parameter rm5 in the typical file*} $one] \
         [string match {*rm1 of the corner file is not a positive number: 0.1.25*} $two] \
@@ -80,29 +80,29 @@ test crossings-1.5 {a missing parameter, a garbled value or a missing file of la
 } -result {1 1 1 1 1 1 1 1}
 
 # SCALED NETLIST
-test crossings-2.1 {every wire resistor and capacitor is scaled, and no device} -body {
-    set result [squirl::crossings::scale [read_file [case_file crossings/wire.spice]] 1.25 0.7 "wiring low"]
+test crossings-2.1 {every wire resistor and capacitor is scaled, while devices and node names stay as written} -body {
+    set result [squirl::wiring::scale [read_file [case_file crossings/wire.spice]] 1.25 0.7 "wiring low"]
     set text [dict get $result text]
     list [dict get $result resistors] [dict get $result capacitors] [lindex [split $text \n] 1] \
         [regexp -line {^Rw0 q__a_1_1t0 Q 1250$} $text] [regexp -line {^Rw1 q__a_1_1t1 Q 313.125$} $text] \
-        [regexp -line {^Cw0 Q VSS 7e-15$} $text] [regexp -line {^Cw1 Q CK 1.75e-16$} $text] \
+        [regexp -line {^Cw0 Q VSS 7e-15$} $text] [regexp -line {^Cw1 Q TRIM\[0\] 1.75e-16$} $text] \
         [regexp -line {^\+ w=0.84 l=0.15 nf=1$} $text] [regexp -all -line {^X} $text]
 } -result {2 2 {* wiring low} 1 1 1 1 1 2}
 
 test crossings-2.2 {a capacitance ratio just under one half is refused, one half is not} -body {
     set text [read_file [case_file crossings/wire.spice]]
-    list [catch {squirl::crossings::scale $text 1 0.499 note} message] \
+    list [catch {squirl::wiring::scale $text 1 0.499 note} message] \
         [string match {*leaves less than half*} $message] \
-        [dict get [squirl::crossings::scale $text 1 0.5 note] capacitors]
+        [dict get [squirl::wiring::scale $text 1 0.5 note] capacitors]
 } -result {1 1 2}
 
 test crossings-2.3 {a garbled value, an unknown element or a netlist without wiring fails} -body {
     set text [read_file [case_file crossings/wire.spice]]
-    list [catch {squirl::crossings::scale [string map {{Q 1000} {Q 1k}} $text] 1 1 note} one] \
-        [catch {squirl::crossings::scale [string map {{Cw1 Q CK} {V1 Q CK}} $text] 1 1 note} two] \
-        [catch {squirl::crossings::scale [regsub -all -line {^R.*$} $text ""] 1 1 note} three] \
-        [catch {squirl::crossings::scale [string map {.ends *} $text] 1 1 note} four] \
-        [string match {*line 6 is not a wire element*} $one] [string match {*V1 Q CK*} $two] \
+    list [catch {squirl::wiring::scale [string map {{Q 1000} {Q 1k}} $text] 1 1 note} one] \
+        [catch {squirl::wiring::scale [string map {{Cw1 Q TRIM} {V1 Q TRIM}} $text] 1 1 note} two] \
+        [catch {squirl::wiring::scale [regsub -all -line {^R.*$} $text ""] 1 1 note} three] \
+        [catch {squirl::wiring::scale [string map {.ends *} $text] 1 1 note} four] \
+        [string match {*line 6 is not a wire element*} $one] [string match {*V1 Q TRIM*} $two] \
         [string match {*no wire resistors*} $three] [string match {*not one subcircuit*} $four]
 } -result {1 1 1 1 1 1 1 1}
 
@@ -124,11 +124,11 @@ test crossings-3.1 {row b fails just past each limit, and 150 C is outside with 
         [misses temp 150 freq_mhz 10.2] [misses temp 150 freq_mhz 10.2001 duty_pct 40 powerup_ok 0]
 } -result {{1 {} spread_150} {1 spread spread_150} {1 spread spread_150} {0 {} {}} {0 {} spread_150}}
 
-test crossings-3.2 {the duty cycle, start-up gates and CS range fail just past their limits} -body {
+test crossings-3.2 {the duty cycle, start-up gates and CS range fail just past their limits, and CS below the supply is no dead clock} -body {
     list [misses duty_pct 44.999] [misses duty_pct 45] [misses powerup_ok 0] [misses release_ok 0] \
         [misses cs_low_v -0.3001] [misses cs_low_v -0.3] [misses cs_high_v 0.3001] \
-        [misses startup_us 2.001] [misses startup_us -1]
-} -result {{1 duty {}} {1 {} {}} {1 powerup {}} {1 release {}} {1 cs_low {}} {1 {} {}} {1 cs_high {}} {1 {} startup} {1 {} startup}}
+        [misses startup_us 2.001] [misses startup_us -1] [misses cs_high_v -2.9e-19]
+} -result {{1 duty {}} {1 {} {}} {1 powerup {}} {1 release {}} {1 cs_low {}} {1 {} {}} {1 cs_high {}} {1 {} startup} {1 {} startup} {1 {} {}}}
 
 test crossings-3.3 {rows a and c hold at tt and 1.8 V only} -body {
     list [misses process tt vdd 1.8 temp 27 freq_mhz 10.1001 idd_ua 50.01] \
@@ -136,7 +136,11 @@ test crossings-3.3 {rows a and c hold at tt and 1.8 V only} -body {
         [misses process ss vdd 1.8 temp 27 freq_mhz 10.1001 idd_ua 50.01]
 } -result {{1 {freq_tt idd_tt} {}} {1 idd_tt {}} {1 {} {}}}
 
-test crossings-3.4 {a limits file without a row the study reads fails} -body {
+test crossings-3.4 {only codes 0 and 31 are at the end of the trim} -body {
+    lmap code {0 1 30 31} {squirl::crossings::at_end [point code $code]}
+} -result {1 0 0 1}
+
+test crossings-3.5 {a limits file without a row the study reads fails} -body {
     set path [file join [scratch_dir] crossings limits.toml]
     file mkdir [file dirname $path]
     set handle [open $path w]
@@ -206,20 +210,22 @@ test crossings-4.3 {a status above 1, an error in the log or a garbled saved lin
 } -result {1 1 1 1 1 1}
 
 # DOCUMENT
-test crossings-5.1 {the document marks a binding miss and compares each passive corner with its plain one} -body {
+test crossings-5.1 {the document marks a binding miss and a code at the end of the trim, and compares each passive corner with its plain one} -body {
     set meta [dict create command c date d time t netlist n wiring typical tool "signoff sim"]
     set plain [point corner tt process tt temp 27 vdd 1.8 freq_mhz 10.31]
     set high [dict merge $plain [dict create corner tt_rc_high res high cap high]]
     set low [dict merge $plain [dict create corner tt_rc_low res low cap low idd_ua 31.5]]
-    set hot [point corner fs process fs temp 150 freq_mhz 10.4]
+    set hot [point corner fs process fs temp 150 freq_mhz 10.4 code 31]
     set text [squirl::crossings::document [list passive $meta [list $plain $high $low] skew $meta [list $hot]] [rows] source]
     list [regexp -line {^\| passive \| tt \| 27 \| 1.8 \| inside \| 10.3100 .* \| \*\*freq_tt\*\*, \*\*spread\*\*, spread_150 \(stretch\) \|$} $text] \
         [regexp -line {^- tt_rc_high \(res high, cap high\) against tt: every figure equal to every printed digit.$} $text] \
         [regexp -line {^- tt_rc_low \(res low, cap low\) against tt: idd_ua 31.0 to 31.5.$} $text] \
         [regexp {Even so, some figures move} $text] \
-        [regexp -line {^\| skew \| fs \| 150 \| 1.62 \| outside \| .* \| spread_150 \(stretch\) \|$} $text] \
-        [regexp -line {^Outside the specification's ranges.*: skew, fs, 150 C, 1.62 V.$} $text]
-} -result {1 1 1 1 1 1}
+        [regexp -line {^\| skew \| fs \| 150 \| 1.62 \| outside \| .* \| spread_150 \(stretch\), code at the end of the trim \|$} $text] \
+        [regexp -line {^Outside the specification's ranges.*: skew, fs, 150 C, 1.62 V.$} $text] \
+        [regexp -line {^- skew, fs, 150 C, 1.62 V: code 31, 10.4000 MHz.$} $text] \
+        [regexp -line {^- passive, tt, 27 C, 1.8 V: code} $text]
+} -result {1 1 1 1 1 1 1 0}
 
 test crossings-5.2 {a study without a passive corner is refused} -body {
     set meta [dict create command c date d time t netlist n wiring typical tool "signoff sim"]
