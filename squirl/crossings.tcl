@@ -470,7 +470,9 @@ proc ::squirl::crossings::document {sets rows source} {
         capacitances of li1 and metal1 to metal4 (area and sidewall, the\
         parameters `cl1*` and `cm1*` to `cm4*` of the file of layer parameters\
         that the corner file includes). The low corner takes the least ratios.\
-        The device instances are not touched." ""
+        The device instances are not touched. One ratio, the worst of any\
+        layer, is applied to every wire, so each bound is wider than the kit's\
+        corner moves any one layer." ""
     foreach {set meta points} $sets {
         if {[dict get $meta wiring] ne "typical"} {
             lappend lines "- $set: [dict get $meta wiring]."

@@ -83,7 +83,7 @@ The block contains only `nfet_01v8` and `pfet_01v8`, and its timing capacitors a
 
 ## Wiring bounds
 
-Magic extracts the wiring with typical sheet resistances and layer capacitances. To bound it, `squirl wiring` scales every extracted resistor of the reduced netlist by the largest ratio, corner over typical, of the listed resistances of the kit's r+c corner files, and every extracted capacitor by the largest ratio of the layer capacitances of li1 and metal1 to metal4 (area and sidewall, the parameters `cl1*` and `cm1*` to `cm4*` of the file of layer parameters that the corner file includes). The low corner takes the least ratios. The device instances are not touched.
+Magic extracts the wiring with typical sheet resistances and layer capacitances. To bound it, `squirl wiring` scales every extracted resistor of the reduced netlist by the largest ratio, corner over typical, of the listed resistances of the kit's r+c corner files, and every extracted capacitor by the largest ratio of the layer capacitances of li1 and metal1 to metal4 (area and sidewall, the parameters `cl1*` and `cm1*` to `cm4*` of the file of layer parameters that the corner file includes). The low corner takes the least ratios. The device instances are not touched. One ratio, the worst of any layer, is applied to every wire, so each bound is wider than the kit's corner moves any one layer.
 
 - sheets_high: wiring high: resistors x1.1492 (rl1, the worst of rl1,rm1,rm2,rm3,rm4), capacitors x1.7031 (cm2m1 of 140 layer capacitances), res_high__cap_high.spice against res_typical__cap_typical.spice.
 - sheets_low: wiring low: resistors x0.8451 (rl1, the worst of rl1,rm1,rm2,rm3,rm4), capacitors x0.7063 (cm2m1 of 140 layer capacitances), res_low__cap_low.spice against res_typical__cap_typical.spice.
