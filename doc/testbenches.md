@@ -772,6 +772,12 @@ run, so we cannot say which of the two moved the figures. The size of the
 moves shows that one frequency point of these benches can move by a few
 hundred ppm between two extractions, not by 1 ppm.
 
+We then ran `make characterise` again on the extraction that CACE
+simulated (2026-12-25 09:30 UTC, 4 workers, 1153 s of wall time). Its
+tempco, supply, iref and trimcode tables agree with CACE within 0.48 ppm
+at every point, which is the rounding of the driver's seven digits, and
+the datasheet is written from these tables.
+
 Two CACE benches also differ at a point that both run on one netlist:
 the supply bench gives 9.8886870058 MHz at sf, 27 C, 1.62 V and the
 clock bench of `make cace-spread` 9.8887319877 MHz (4.5 ppm). The two
