@@ -164,7 +164,7 @@ Squirl runs with `tclsh squirl/squirl.tcl COMMAND`, or through make:
 | `make mixed` | `build/mixed/latch_osc.spice`, the schematic of `latch_osc` with each cell's own extraction (capacitance only), for Squirl's layout loop |
 | `make core-extracted` | the searching clock bench at tt on that netlist |
 | `make trim-extremes` | rows `trim_fast` and `trim_slow` with 40 samples each, saved in `doc/runs/trim_extremes.txt` |
-| `make characterise` | the Tcl driver: `tempco`, `supply`, `iref` and `trimcode` at the five corners and `clock` at tt on the netlist that signoff simulates, and the jitter runs on the schematic, saved in `doc/runs/` |
+| `make characterise` | the Tcl driver: `tempco`, `supply`, `iref` and `trimcode` at the five corners and `clock` at tt, and the jitter runs at tt, ss and ff, all on the netlist that signoff simulates, saved in `doc/runs/` |
 | `make jitter` | the jitter runs of the driver alone |
 | `make datasheet` | writes `doc/datasheet.md` and its plots from `doc/runs/` and the last sign-off run |
 | `make yield500` | the `lowv` bench on 500 mismatch samples, with the yield and its 95% bounds |
@@ -364,7 +364,7 @@ rebuild it:
 
 | step | time on this machine |
 |---|---|
-| `make characterise` | 565 s of wall time, 2674 s of CPU, on 7 workers beside `make test-long` (2026-12-25 00:54 UTC), with `osc_core`, `bias_trim` and `div2` extracted |
+| `make characterise` | 1153 s of wall time, 3643 s of CPU, on 4 workers beside the 500-sample yield run (2026-12-25 09:30 UTC), on the reduced RC netlist of the whole block |
 | `make yield500` | 48.3 min of wall time on 6 cores, 280 min of CPU |
 | `signoff run` | 10.6 min on 6 cores |
 | `make datasheet` | a few seconds, with gnuplot |
