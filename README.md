@@ -365,7 +365,7 @@ rebuild it:
 | step | time on this machine |
 |---|---|
 | `make characterise` | 1153 s of wall time, 3643 s of CPU, on 4 workers beside the 500-sample yield run (2026-12-25 09:30 UTC), on the reduced RC netlist of the whole block |
-| `make yield500` | 48.3 min of wall time on 6 cores, 280 min of CPU |
+| `make yield500` | 86.8 min of wall time on 4 workers beside other runs, 335 min of CPU (2026-12-25 10:21 UTC, its signoff sim run with -j 4), on the reduced RC netlist of the whole block |
 | `signoff run` | 10.6 min on 6 cores |
 | `make datasheet` | a few seconds, with gnuplot |
 
