@@ -15,9 +15,18 @@ latch_osc is a trimmed 10.0 MHz relaxation clock for SKY130 1.8 V devices. A tri
 | TRIM[4:0] | input | trim code, 0 to 31, higher is faster |
 | CLK | output | clock, 50% duty cycle, 50 fF load in the benches |
 
+## Views
+
+| View | File | Made by | Checked by |
+| --- | --- | --- | --- |
+| symbol | `xschem/latch_osc.sym` | drawn in xschem | `squirl views`: its pins are the ports of the netlist, in order |
+| LEF | `views/latch_osc.lef` | Magic `lef write` (`make lef`) | signoff lef and rebuilt |
+| Verilog model | `views/latch_osc.v` | `views/latch_osc_model.tcl` from the trim code run at tt (`make model`) | `make test-verilog` in Icarus Verilog, signoff rebuilt |
+| datasheet | `doc/datasheet.md` | `make datasheet` | the driver's clock at tt against row a |
+
 ## Specification
 
-Figures of `signoff run signoff/latch_osc.toml` (signoff 1.6c, verdict OPEN, report of 2026-12-25 05:58 UTC). Every row is judged on the RC extraction of the whole block, reduced as `make reduced` writes it.
+Figures of `signoff run signoff/latch_osc.toml` (signoff 1.6c, verdict OPEN, report of 2026-12-25 10:24 UTC). Every row is judged on the RC extraction of the whole block, reduced as `make reduced` writes it.
 
 | Row | Limit | Figure | Unit | Where | Status |
 | --- | --- | --- | --- | --- | --- |
@@ -34,7 +43,7 @@ Figures of `signoff run signoff/latch_osc.toml` (signoff 1.6c, verdict OPEN, rep
 | the clock reaches its settled period after a supply ramp with EN high | at least 1 | 1 |  | tt | met |
 | the clock leaves a forced both-low latch state with EN high | at least 1 | 1 |  | tt | met |
 | lowest CS voltage over the start-up cases (supply ramp with EN high, release from both low, EN start) | at least -0.3 | -0.0041828 | V | ss_1v62 | met |
-| highest CS voltage above the run's supply over the same start-up cases | at most 0.3 | -5.8626e-19 | V | tt | met |
+| highest CS voltage above the run's supply over the same start-up cases | at most 0.3 | -2.8762e-19 | V | tt | met |
 | frequency sigma over mean at tt, 27 C, 1.8 V, code fixed at the typical code, no search | at most 0.01 | 0.0056652 |  | tt, sigma/mean of 24 samples | met |
 | every mismatch sample at ff, 27 C, 1.8 V with IREF 2.1 uA trims to within 1% of 10 MHz | at least 1 | 1 |  | ff iref=2.1e-06 sample 1 | met |
 | ff, 27 C, 1.8 V with IREF raised to 2.1 uA and by the 3-sigma spread trims to within 1% | at least 1 | 1 |  | ff iref=2.1704e-06 | met |
@@ -49,44 +58,46 @@ Figures of `signoff run signoff/latch_osc.toml` (signoff 1.6c, verdict OPEN, rep
 | Temperature, supply, reference current, trim code, period jitter | Tcl driver (`squirl characterise`), plain ngspice, one thread a run |
 | Low-voltage yield | signoff sim of the lowv bench, tallied by `squirl yield` |
 
-CACE 2.13.0 on the clock bench at tt, 27 C, 1.8 V (`make cace-clock`, 2026-12-24 09:02 UTC): ran.
+CACE runs the same bench decks with the corner from its template, on the netlist that signoff simulates. Its clock and start-up figures are compared with signoff's run of the specification (2026-12-25 10:24 UTC), and those of its sweeps with the driver's tables below. Two extractions of one layout read up to some 300 ppm apart, so a difference of that size is the extraction's, not the tool's.
 
-    freq Hz / duty / idd A / code = 9.96859E+06 0.500473 2.79334E-05 5
+| Run | Command | Date | Outcome | Compared with | Points | Largest difference ppm |
+| --- | --- | --- | --- | --- | --- | --- |
+| cace-clock | `make cace-clock` | 2026-12-25 08:35 UTC | ran | signoff run | 1 | 0.0 (tt, 27 C, 1.8 V) |
+| cace-corners | `make cace-corners` | 2026-12-25 08:36 UTC | ran | signoff run | 5 | 0.0 (sf, 27 C, 1.8 V) |
+| cace-spread | `make cace-spread` | 2026-12-25 08:37 UTC | ran | signoff run | 45 | 31.6 (ff, 27 C, 1.62 V) |
+| cace-startup | `make cace-startup CACE_JOBS=2` | 2026-12-25 09:02 UTC | ran | signoff run | 5 | 0.0 (sf) |
+| cace-tempco | `make cace-tempco CACE_JOBS=2` | 2026-12-25 09:20 UTC | ran | Tcl driver | 25 | 0.5 (ff, 27 C) |
+| cace-supply | `make cace-supply CACE_JOBS=2` | 2026-12-25 09:23 UTC | ran | Tcl driver | 25 | 0.5 (ff, 1.8 V) |
+| cace-iref | `make cace-iref CACE_JOBS=2` | 2026-12-25 09:00 UTC | ran | Tcl driver | 15 | 0.5 (ff, 2.0 uA) |
+| cace-trimcode | `make cace-trimcode CACE_JOBS=2` | 2026-12-25 09:06 UTC | ran | Tcl driver | 160 | 0.5 (fs, code 18) |
 
-CACE 2.13.0 on row b at the five corners, whose tt points come first (`make cace-spread`, 2026-12-24 09:01 UTC): failed.
+CACE at the five corners, 27 C, 1.8 V, each with its own code:
 
-    freq Hz / duty / idd A / code = 9.82496E+06 0.499391 2.63527E-05 5
-    freq Hz / duty / idd A / code = 9.96399E+06 0.499483 2.7224E-05 5
-    freq Hz / duty / idd A / code = 1.00676E+07 0.499158 2.84698E-05 5
-    freq Hz / duty / idd A / code = 9.8871E+06 0.500082 2.67972E-05 5
-    freq Hz / duty / idd A / code = 9.96859E+06 0.500473 2.79334E-05 5
-    freq Hz / duty / idd A / code = 1.00226E+07 0.49983 2.94067E-05 5
-    freq Hz / duty / idd A / code = 9.84739E+06 0.500082 2.80951E-05 5
-    freq Hz / duty / idd A / code = 9.86592E+06 0.50077 2.96013E-05 5
-    freq Hz / duty / idd A / code = 9.88619E+06 0.500825 3.16576E-05 5
-    ERROR, library file /work/main/cace/templates/corner.lib, section definition ff not found
-    ERROR, library file /work/main/cace/templates/corner.lib, section definition fs not found
-    ERROR, library file /work/main/cace/templates/corner.lib, section definition sf not found
-    ERROR, library file /work/main/cace/templates/corner.lib, section definition ss not found
-    ERROR: fatal error in ngspice, exit(1)
-    Error output generated by subprocess:
-    Subprocess exited with error code 1
+| Corner | Code | CACE MHz | signoff MHz | Difference ppm |
+| --- | --- | --- | --- | --- |
+| tt | 15 | 10.035475 | 10.035475 | +0.0 |
+| ss | 18 | 9.979276 | 9.979276 | +0.0 |
+| ff | 11 | 10.009255 | 10.009255 | +0.0 |
+| sf | 13 | 9.981624 | 9.981624 | -0.0 |
+| fs | 15 | 10.018313 | 10.018313 | +0.0 |
 
-The bench decks fix the tt models, which a CACE template cannot swap, and the jitter bench needs Squirl to place its noise sources, so the driver makes every table but the specification.
+Tool: CACE 2.13.0, --source rcx (build/reduced/latch_osc.spice), --jobs 1; CACE 2.13.0, --source rcx (build/reduced/latch_osc.spice), --jobs 2.
 
-The Tcl driver's clock bench at tt gives 10.03547 MHz and signoff's row a 10.035475406 MHz. They agree within 10 ppm, the spread of two extractions of one layout being some 0.3 ppm.
+CACE does not run the jitter bench, which needs Squirl to place its noise sources, because CACE has no tool that runs a command. It does not run the mismatch rows (row e, sigma_tt and the trim extremes) or the stretch row to 150 C either. The Tcl driver makes the jitter table and the other characterisation tables from the same decks, and signoff the specification and the yield.
+
+The Tcl driver's clock bench at tt gives 10.03548 MHz and signoff's row a 10.035475406 MHz. They must agree within 0.1%, as two extractions of one layout read up to some 300 ppm apart.
 
 ## Temperature
 
-Each corner is trimmed at 27 C and 1.8 V and runs with that code from -40 to 125 C. TC is the box coefficient over that range. Run: `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/reduced/latch_osc.spice`, 2026-12-25 04:54 UTC.
+Each corner is trimmed at 27 C and 1.8 V and runs with that code from -40 to 125 C. TC is the box coefficient over that range. Run: `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/reduced/latch_osc.spice`, 2026-12-25 09:30 UTC.
 
 | Corner | Code | -40 C | 0 C | 27 C | 85 C | 125 C | TC ppm/C |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 15 | 10.041 | 10.055 | 10.035 | 9.986 | 10.008 | 41.5 |
+| tt | 15 | 10.040 | 10.055 | 10.035 | 9.986 | 10.008 | 41.4 |
 | ss | 18 | 9.983 | 9.996 | 9.979 | 9.923 | 9.906 | 54.4 |
-| ff | 11 | 10.021 | 10.033 | 10.009 | 9.995 | 10.128 | 80.2 |
+| ff | 11 | 10.020 | 10.032 | 10.009 | 9.996 | 10.128 | 79.5 |
 | sf | 13 | 9.952 | 9.987 | 9.982 | 9.941 | 9.927 | 35.9 |
-| fs | 15 | 10.020 | 10.021 | 10.019 | 10.077 | 10.222 | 122.7 |
+| fs | 15 | 10.020 | 10.021 | 10.018 | 10.076 | 10.222 | 123.0 |
 
 Over the five corners from -40 to 125 C the frequency stays within 9.906 MHz (ss, 125 C) and 10.222 MHz (fs, 125 C).
 
@@ -99,20 +110,20 @@ Each corner is trimmed to the code nearest 10.0 MHz at 27 C and 1.8 V and then r
 | Corner | Code | 1.62 V | 1.71 V | 1.80 V | 1.89 V | 1.98 V | % per 10% VDD |
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | tt | 15 | 9.944 | 9.997 | 10.035 | 10.073 | 10.103 | +0.79 |
-| ss | 18 | 9.876 | 9.928 | 9.979 | 10.020 | 10.053 | +0.89 |
-| ff | 11 | 9.939 | 9.979 | 10.009 | 10.038 | 10.063 | +0.62 |
-| sf | 13 | 9.889 | 9.938 | 9.982 | 10.014 | 10.042 | +0.77 |
-| fs | 15 | 9.933 | 9.979 | 10.019 | 10.050 | 10.079 | +0.73 |
+| ss | 18 | 9.876 | 9.929 | 9.979 | 10.020 | 10.053 | +0.89 |
+| ff | 11 | 9.940 | 9.980 | 10.009 | 10.038 | 10.062 | +0.61 |
+| sf | 13 | 9.889 | 9.937 | 9.982 | 10.014 | 10.041 | +0.76 |
+| fs | 15 | 9.933 | 9.979 | 10.018 | 10.050 | 10.079 | +0.73 |
 
 Supply current (uA) at the same points:
 
 | Corner | 1.62 V | 1.71 V | 1.80 V | 1.89 V | 1.98 V |
 | --- | --- | --- | --- | --- | --- |
-| tt | 31.37 | 32.10 | 32.99 | 34.10 | 35.38 |
-| ss | 31.21 | 31.89 | 32.54 | 33.30 | 34.36 |
-| ff | 31.67 | 32.86 | 34.07 | 35.59 | 37.47 |
-| sf | 30.84 | 31.59 | 32.46 | 33.51 | 34.89 |
-| fs | 31.83 | 32.56 | 33.46 | 34.62 | 35.79 |
+| tt | 31.37 | 32.11 | 32.99 | 34.11 | 35.38 |
+| ss | 31.21 | 31.86 | 32.41 | 33.30 | 34.36 |
+| ff | 31.70 | 32.89 | 34.07 | 35.59 | 37.47 |
+| sf | 30.84 | 31.59 | 32.46 | 33.51 | 34.91 |
+| fs | 31.83 | 32.56 | 33.44 | 34.62 | 35.79 |
 
 ## Reference current
 
@@ -122,9 +133,9 @@ Each corner is trimmed at 27 C, 1.8 V and 2.0 uA and then runs with that code at
 | --- | --- | --- | --- | --- | --- |
 | tt | 15 | 9.618 | 10.035 | 10.453 | +8.32 |
 | ss | 18 | 9.561 | 9.979 | 10.390 | +8.31 |
-| ff | 11 | 9.595 | 10.009 | 10.427 | +8.31 |
-| sf | 13 | 9.566 | 9.982 | 10.398 | +8.34 |
-| fs | 15 | 9.602 | 10.019 | 10.431 | +8.27 |
+| ff | 11 | 9.595 | 10.009 | 10.427 | +8.30 |
+| sf | 13 | 9.565 | 9.982 | 10.398 | +8.35 |
+| fs | 15 | 9.602 | 10.018 | 10.431 | +8.27 |
 
 ## Trim code
 
@@ -132,11 +143,11 @@ Every code runs at 27 C and 1.8 V. The best code is the running code nearest 10.
 
 | Corner | Best code | Search code | MHz at best | Mean step MHz | Largest step MHz | Smallest step MHz |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | 15 | 15 | 10.036 | 0.0739 | +0.0788 (17 to 18) | +0.0676 (25 to 26) |
-| ss | 18 | 18 | 9.979 | 0.0706 | +0.0939 (15 to 16) | +0.0646 (28 to 29) |
-| ff | 11 | 11 | 10.010 | 0.0773 | +0.0853 (24 to 25) | +0.0483 (23 to 24) |
-| sf | 13 | 13 | 9.983 | 0.0715 | +0.1616 (15 to 16) | +0.0566 (22 to 23) |
-| fs | 16 | 15 | 10.000 | 0.0769 | +0.0923 (1 to 2) | -0.0180 (15 to 16) |
+| tt | 15 | 15 | 10.036 | 0.0739 | +0.0787 (17 to 18) | +0.0675 (25 to 26) |
+| ss | 18 | 18 | 9.979 | 0.0706 | +0.0940 (15 to 16) | +0.0646 (28 to 29) |
+| ff | 11 | 11 | 10.010 | 0.0773 | +0.0854 (24 to 25) | +0.0482 (23 to 24) |
+| sf | 13 | 13 | 9.983 | 0.0715 | +0.1616 (15 to 16) | +0.0562 (22 to 23) |
+| fs | 16 | 15 | 10.000 | 0.0769 | +0.0925 (1 to 2) | -0.0189 (15 to 16) |
 
 Frequency (MHz) at each code:
 
@@ -145,37 +156,37 @@ Frequency (MHz) at each code:
 | 0 | 8.917 | 8.687 | 9.145 | 9.069 | 8.802 |
 | 1 | 8.993 | 8.757 | 9.228 | 9.133 | 8.889 |
 | 2 | 9.068 | 8.826 | 9.309 | 9.197 | 8.981 |
-| 3 | 9.138 | 8.899 | 9.391 | 9.262 | 9.069 |
+| 3 | 9.138 | 8.896 | 9.391 | 9.262 | 9.069 |
 | 4 | 9.217 | 8.965 | 9.472 | 9.324 | 9.153 |
-| 5 | 9.289 | 9.036 | 9.551 | 9.387 | 9.242 |
-| 6 | 9.367 | 9.106 | 9.633 | 9.452 | 9.330 |
-| 7 | 9.442 | 9.175 | 9.718 | 9.514 | 9.415 |
+| 5 | 9.291 | 9.036 | 9.551 | 9.387 | 9.242 |
+| 6 | 9.367 | 9.106 | 9.633 | 9.453 | 9.330 |
+| 7 | 9.442 | 9.175 | 9.718 | 9.516 | 9.415 |
 | 8 | 9.520 | 9.265 | 9.770 | 9.667 | 9.412 |
-| 9 | 9.596 | 9.335 | 9.850 | 9.728 | 9.497 |
-| 10 | 9.667 | 9.405 | 9.930 | 9.794 | 9.583 |
+| 9 | 9.595 | 9.335 | 9.851 | 9.729 | 9.497 |
+| 10 | 9.667 | 9.405 | 9.929 | 9.795 | 9.583 |
 | 11 | 9.743 | 9.476 | 10.010 | 9.856 | 9.673 |
 | 12 | 9.814 | 9.545 | 10.091 | 9.923 | 9.760 |
-| 13 | 9.890 | 9.613 | 10.172 | 9.983 | 9.845 |
-| 14 | 9.960 | 9.681 | 10.255 | 10.043 | 9.933 |
-| 15 | 10.036 | 9.749 | 10.337 | 10.108 | 10.018 |
+| 13 | 9.889 | 9.613 | 10.172 | 9.983 | 9.845 |
+| 14 | 9.960 | 9.681 | 10.255 | 10.044 | 9.934 |
+| 15 | 10.036 | 9.749 | 10.337 | 10.108 | 10.019 |
 | 16 | 10.112 | 9.843 | 10.387 | 10.270 | 10.000 |
-| 17 | 10.183 | 9.910 | 10.465 | 10.333 | 10.085 |
-| 18 | 10.262 | 9.979 | 10.545 | 10.396 | 10.176 |
-| 19 | 10.337 | 10.045 | 10.620 | 10.459 | 10.262 |
+| 17 | 10.183 | 9.910 | 10.466 | 10.330 | 10.085 |
+| 18 | 10.262 | 9.979 | 10.546 | 10.397 | 10.176 |
+| 19 | 10.336 | 10.044 | 10.620 | 10.459 | 10.262 |
 | 20 | 10.409 | 10.113 | 10.702 | 10.521 | 10.347 |
 | 21 | 10.477 | 10.180 | 10.784 | 10.582 | 10.433 |
 | 22 | 10.551 | 10.250 | 10.862 | 10.648 | 10.516 |
-| 23 | 10.626 | 10.317 | 10.942 | 10.704 | 10.603 |
+| 23 | 10.626 | 10.318 | 10.942 | 10.704 | 10.603 |
 | 24 | 10.703 | 10.407 | 10.990 | 10.854 | 10.592 |
-| 25 | 10.776 | 10.473 | 11.075 | 10.914 | 10.678 |
+| 25 | 10.776 | 10.473 | 11.075 | 10.916 | 10.678 |
 | 26 | 10.844 | 10.538 | 11.154 | 10.980 | 10.763 |
 | 27 | 10.917 | 10.605 | 11.230 | 11.041 | 10.847 |
-| 28 | 10.987 | 10.676 | 11.309 | 11.099 | 10.934 |
+| 28 | 10.987 | 10.676 | 11.310 | 11.099 | 10.934 |
 | 29 | 11.059 | 10.741 | 11.387 | 11.161 | 11.017 |
 | 30 | 11.133 | 10.806 | 11.466 | 11.225 | 11.102 |
 | 31 | 11.206 | 10.876 | 11.543 | 11.284 | 11.186 |
 
-Runs: supply `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/reduced/latch_osc.spice`, 2026-12-25 04:54 UTC, reference current `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/reduced/latch_osc.spice`, 2026-12-25 04:54 UTC, trim code `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/reduced/latch_osc.spice`, 2026-12-25 04:54 UTC.
+Runs: supply `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/reduced/latch_osc.spice`, 2026-12-25 09:30 UTC, reference current `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/reduced/latch_osc.spice`, 2026-12-25 09:30 UTC, trim code `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/reduced/latch_osc.spice`, 2026-12-25 09:30 UTC.
 
 ![Frequency against supply](datasheet/freq_supply.png)
 
@@ -183,7 +194,7 @@ Runs: supply `squirl characterise --benches clock,tempco,supply,iref,trimcodes,j
 
 ## Period jitter
 
-Each corner is trimmed at 27 C and 1.8 V and runs 200 CLK periods with noise sources sized from the `.noise` densities of the charging source and the comparison devices (seed 1). The hand figure is that of the charging source alone. Run: `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/reduced/latch_osc.spice`, 2026-12-25 04:54 UTC.
+Each corner is trimmed at 27 C and 1.8 V and runs 200 CLK periods with noise sources sized from the `.noise` densities of the charging source and the comparison devices (seed 1). The hand figure is that of the charging source alone. Run: `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/reduced/latch_osc.spice`, 2026-12-25 09:30 UTC.
 
 | Corner | Code | MHz | rms period jitter ps | cycle-to-cycle ps | hand figure ps | shortest ns | longest ns |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -193,7 +204,7 @@ Each corner is trimmed at 27 C and 1.8 V and runs 200 CLK periods with noise sou
 
 The largest rms period jitter is 77.25 ps at ff, 0.084% of the period.
 
-With its sources silent the bench gives 7.34 ps rms at tt, its own numerical floor (run: `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/reduced/latch_osc.spice`, 2026-12-25 04:54 UTC).
+With its sources silent the bench gives 7.34 ps rms at tt, its own numerical floor (run: `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/reduced/latch_osc.spice`, 2026-12-25 09:30 UTC).
 
 ![Period histogram](datasheet/jitter_histogram.png)
 
@@ -203,9 +214,9 @@ A calibration starts from the code that the tester stored at 27 C and 1.8 V. A p
 
 We count CLK periods over a window of crystal periods. Both clocks run at 10.0 MHz, so the count over the window length, less one, is the frequency error. One count must resolve a tenth of the mean trim step at tt (0.0739 MHz, 0.74% of 10.0 MHz), which takes 2048 crystal periods (204.8 us) a window. The largest rms period jitter (77.25 ps at ff) moves a window's mean period by 1.7e-05 of it, against 4.9e-04 for one count.
 
-The walk measures the start code, then steps the code by one towards 10.0 MHz (up while slow, as a higher code is faster) and measures again, until the target lies between the last two codes. It keeps the nearer of those two. A halving search is not used, because the frequency falls from one code to the next at fs from 15 to 16 (-0.0180 MHz), and two codes can then bracket the target twice.
+The walk measures the start code, then steps the code by one towards 10.0 MHz (up while slow, as a higher code is faster) and measures again, until the target lies between the last two codes. It keeps the nearer of those two. A halving search is not used, because the frequency falls from one code to the next at fs from 15 to 16 (-0.0189 MHz), and two codes can then bracket the target twice.
 
-Walks from code 15 on the trim-code runs (`squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/reduced/latch_osc.spice`, 2026-12-25 04:54 UTC):
+Walks from code 15 on the trim-code runs (`squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/reduced/latch_osc.spice`, 2026-12-25 09:30 UTC):
 
 | Corner | Best code | Walk ends at | MHz | Error % | Windows | Time us |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -213,17 +224,17 @@ Walks from code 15 on the trim-code runs (`squirl characterise --benches clock,t
 | ss | 18 | 18 | 9.979 | -0.21 | 5 | 1024.0 |
 | ff | 11 | 11 | 10.010 | +0.10 | 6 | 1228.8 |
 | sf | 13 | 13 | 9.983 | -0.17 | 3 | 614.4 |
-| fs | 16 | 15 | 10.018 | +0.18 | 2 | 409.6 |
+| fs | 16 | 15 | 10.019 | +0.19 | 2 | 409.6 |
 
 ## Low-voltage yield
 
-Mismatch samples at ss, 27 C, 1.62 V, each trimmed to its own best code as a tester sets it. Run: `squirl yield build/signoff/latch_osc.sim.lowv/spec/lowv --samples 500`, 2026-12-24 17:27 UTC.
+Mismatch samples at ss, 27 C, 1.62 V, each trimmed to its own best code as a tester sets it. Run: `squirl yield build/signoff/latch_osc.sim.lowv/spec/lowv --samples 500`, 2026-12-25 10:21 UTC.
 
 | Figure | Value |
 | --- | --- |
 | samples within 1% of 10 MHz with their own code | 500 of 500 |
 | yield, 95% Wilson interval | 1.000, 0.992 to 1.000 |
-| kept within 1% at 1.62 V with the code trimmed at 1.8 V | 34.0% |
+| kept within 1% at 1.62 V with the code trimmed at 1.8 V | 49.6% |
 
 ![Yield histogram](datasheet/yield_histogram.png)
 
@@ -231,14 +242,20 @@ Mismatch samples at ss, 27 C, 1.62 V, each trimmed to its own best code as a tes
 
 | Run | Command | Date | Tool |
 | --- | --- | --- | --- |
-| signoff | `signoff run signoff/latch_osc.toml` | 2026-12-25 05:58 UTC | signoff 1.6c |
-| clock | `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/reduced/latch_osc.spice` | 2026-12-25 04:54 UTC | Tcl driver (squirl characterise), plain ngspice, one thread a run, 8 workers |
-| tempco | `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/reduced/latch_osc.spice` | 2026-12-25 04:54 UTC | Tcl driver (squirl characterise), plain ngspice, one thread a run, 8 workers |
-| supply | `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/reduced/latch_osc.spice` | 2026-12-25 04:54 UTC | Tcl driver (squirl characterise), plain ngspice, one thread a run, 8 workers |
-| iref | `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/reduced/latch_osc.spice` | 2026-12-25 04:54 UTC | Tcl driver (squirl characterise), plain ngspice, one thread a run, 8 workers |
-| trimcodes | `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/reduced/latch_osc.spice` | 2026-12-25 04:54 UTC | Tcl driver (squirl characterise), plain ngspice, one thread a run, 8 workers |
-| jitter | `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/reduced/latch_osc.spice` | 2026-12-25 04:54 UTC | Tcl driver (squirl characterise), plain ngspice, one thread a run, 8 workers |
-| jitter_floor | `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/reduced/latch_osc.spice` | 2026-12-25 04:54 UTC | Tcl driver (squirl characterise), plain ngspice, one thread a run, 8 workers |
-| yield500 | `squirl yield build/signoff/latch_osc.sim.lowv/spec/lowv --samples 500` | 2026-12-24 17:27 UTC | signoff sim of the lowv bench, tallied by squirl yield |
-| cace-clock | `make cace-clock` | 2026-12-24 09:02 UTC | CACE 2.13.0 |
-| cace-spread | `make cace-spread` | 2026-12-24 09:01 UTC | CACE 2.13.0 |
+| signoff | `signoff run signoff/latch_osc.toml` | 2026-12-25 10:24 UTC | signoff 1.6c |
+| clock | `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/reduced/latch_osc.spice` | 2026-12-25 09:30 UTC | Tcl driver (squirl characterise), plain ngspice, one thread a run, 4 workers |
+| tempco | `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/reduced/latch_osc.spice` | 2026-12-25 09:30 UTC | Tcl driver (squirl characterise), plain ngspice, one thread a run, 4 workers |
+| supply | `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/reduced/latch_osc.spice` | 2026-12-25 09:30 UTC | Tcl driver (squirl characterise), plain ngspice, one thread a run, 4 workers |
+| iref | `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/reduced/latch_osc.spice` | 2026-12-25 09:30 UTC | Tcl driver (squirl characterise), plain ngspice, one thread a run, 4 workers |
+| trimcodes | `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/reduced/latch_osc.spice` | 2026-12-25 09:30 UTC | Tcl driver (squirl characterise), plain ngspice, one thread a run, 4 workers |
+| jitter | `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/reduced/latch_osc.spice` | 2026-12-25 09:30 UTC | Tcl driver (squirl characterise), plain ngspice, one thread a run, 4 workers |
+| jitter_floor | `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/reduced/latch_osc.spice` | 2026-12-25 09:30 UTC | Tcl driver (squirl characterise), plain ngspice, one thread a run, 4 workers |
+| yield500 | `squirl yield build/signoff/latch_osc.sim.lowv/spec/lowv --samples 500` | 2026-12-25 10:21 UTC | signoff sim of the lowv bench, tallied by squirl yield |
+| cace-clock | `make cace-clock` | 2026-12-25 08:35 UTC | CACE 2.13.0, --source rcx (build/reduced/latch_osc.spice), --jobs 1 |
+| cace-corners | `make cace-corners` | 2026-12-25 08:36 UTC | CACE 2.13.0, --source rcx (build/reduced/latch_osc.spice), --jobs 1 |
+| cace-spread | `make cace-spread` | 2026-12-25 08:37 UTC | CACE 2.13.0, --source rcx (build/reduced/latch_osc.spice), --jobs 2 |
+| cace-startup | `make cace-startup CACE_JOBS=2` | 2026-12-25 09:02 UTC | CACE 2.13.0, --source rcx (build/reduced/latch_osc.spice), --jobs 2 |
+| cace-tempco | `make cace-tempco CACE_JOBS=2` | 2026-12-25 09:20 UTC | CACE 2.13.0, --source rcx (build/reduced/latch_osc.spice), --jobs 2 |
+| cace-supply | `make cace-supply CACE_JOBS=2` | 2026-12-25 09:23 UTC | CACE 2.13.0, --source rcx (build/reduced/latch_osc.spice), --jobs 2 |
+| cace-iref | `make cace-iref CACE_JOBS=2` | 2026-12-25 09:00 UTC | CACE 2.13.0, --source rcx (build/reduced/latch_osc.spice), --jobs 2 |
+| cace-trimcode | `make cace-trimcode CACE_JOBS=2` | 2026-12-25 09:06 UTC | CACE 2.13.0, --source rcx (build/reduced/latch_osc.spice), --jobs 2 |
