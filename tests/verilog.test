@@ -35,6 +35,14 @@ proc verilog_generate {codes {values {}}} {
     return $out
 }
 
+# The model of the case runs with one planted patch, as a scratch file.
+proc verilog_patched {name} {
+    set base [verilog_generate $::verilog_codes]
+    set out [file join [scratch_dir] verilog patched_$name.v]
+    exec patch -s -o $out $base [case_file verilog/$name.patch]
+    return $out
+}
+
 proc verilog_bench_on {model} {
     ::verilog_bench::run $model [file join [scratch_dir] verilog bench] \
         $::verilog_codes $::verilog_values
@@ -102,28 +110,28 @@ test verilog-2.1 {the committed model passes every check with and without supply
 } -result {16 0}
 
 test verilog-2.2 {a period 0.6% slow at code 15 fails} -body {
-    verilog_bench_on [case_file verilog/period_slow_c15.v]
+    verilog_bench_on [verilog_patched period_slow_c15]
 } -returnCodes error -match glob -result {*FAIL period at code 15: *(+0.600%)*}
 
 test verilog-2.3 {a period 0.6% fast at code 0 fails} -body {
-    verilog_bench_on [case_file verilog/period_fast_c00.v]
+    verilog_bench_on [verilog_patched period_fast_c00]
 } -returnCodes error -match glob -result {*FAIL period at code 0: *(-0.600%)*}
 
 test verilog-2.4 {a period 0.4% slow at code 31 passes} -body {
-    regexp -line {^PASS period at code 31: .*$} [verilog_bench_on [case_file verilog/period_near_c31.v]] line
+    regexp -line {^PASS period at code 31: .*$} [verilog_bench_on [verilog_patched period_near_c31]] line
     set line
 } -result {PASS period at code 31: 89.5913 ns against 89.2344 ns from the table (+0.400%)}
 
 test verilog-2.5 {a clock that runs while EN is low fails} -body {
-    verilog_bench_on [case_file verilog/runs_with_en_low.v]
+    verilog_bench_on [verilog_patched runs_with_en_low]
 } -returnCodes error -match glob -result {*FAIL CLK low while EN is low*}
 
 test verilog-2.6 {a TRIM change that is ignored fails} -body {
-    verilog_bench_on [case_file verilog/trim_ignored.v]
+    verilog_bench_on [verilog_patched trim_ignored]
 } -returnCodes error -match glob -result {*FAIL TRIM change from 0 to 31 takes effect*}
 
 test verilog-2.7 {a first edge 0.6% later than the start-up time fails} -body {
-    verilog_bench_on [case_file verilog/late_start.v]
+    verilog_bench_on [verilog_patched late_start]
 } -returnCodes error -match glob -result {*FAIL first CLK period within the start-up time*}
 
 test verilog-2.8 {a missing model fails} -body {

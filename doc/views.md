@@ -74,10 +74,11 @@ and after 20 us without a CLK edge.
 | CLK falls with EN | CLK is 0 half a nanosecond after EN falls while CLK is high |
 | TRIM change from 0 to 31, and from 31 to 15 | the period across the change lies between the two codes' periods and the next four are the new code's within 0.5% |
 
-`tests/verilog.test` runs the bench on wrong copies of the model in
-`tests/cases/verilog/` and expects each to fail: code 15 0.6% slow, code 0
-0.6% fast, a clock that runs with EN low, a TRIM change that is ignored
-and a first edge 0.6% late. A copy with code 31 0.4% slow passes. The
+`tests/verilog.test` generates the model from the case runs in
+`tests/cases/verilog/`, applies one planted patch of that folder to a copy
+and expects the bench to fail on each: code 15 0.6% slow, code 0 0.6% fast,
+a clock that runs with EN low, a TRIM change that is ignored and a first
+edge 0.6% late. A patch with code 31 0.4% slow passes. The
 whole of `make test-verilog` takes about 0.1 s, and `tests/verilog.test`
 about 0.5 s.
 
