@@ -309,10 +309,15 @@ appends the temperature and supply, as the sign-off tool does.
 
 Two checks against second figures:
 
-- The trim search and the full code sweep agree at every corner: the
+- The trim search and the full code sweep agree at four corners: the
   search code of the supply bench equals the nearest code of the sweep at
-  tt, ss, ff, sf and fs (`doc/datasheet.md`). At tt both give code 5, as the
-  clock bench of the sign-off run does (9.969 MHz in both).
+  tt, ss, ff and sf (15, 18, 11 and 13 in `doc/datasheet.md`, Trim code,
+  from the characterisation of 2026-12-25 09:30 UTC). At fs they differ.
+  The frequency falls from code 15 to code 16 there (10.019 to 10.000
+  MHz), and the search, walking up from below, stops at the first code
+  above 10 MHz and keeps 15, where 16 lies nearer. Both lie within 0.2%
+  of 10 MHz. At tt both give code 15, as the clock bench of the sign-off
+  run does (10.035 MHz).
 - IREF moves the ramp but not the delay, so the frequency sensitivity to
   IREF is the ramp's share of the half period. At tt that is
   (25 - 3.36) / 25 = 0.87, or 8.7% for a 10% change, against 8.3% from the
