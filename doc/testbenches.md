@@ -314,8 +314,8 @@ Two checks against second figures:
   tt, ss, ff and sf (15, 18, 11 and 13 in `doc/datasheet.md`, Trim code,
   from the characterisation of 2026-12-25 09:30 UTC). At fs they differ.
   The frequency falls from code 15 to code 16 there (10.019 to 10.000
-  MHz), and the search, walking up from below, stops at the first code
-  above 10 MHz and keeps 15, where 16 lies nearer. Both lie within 0.2%
+  MHz), so two pairs of codes bracket 10 MHz. The search stops at the
+  first pair it meets (14 and 15) and keeps 15, where 16 lies nearer. Both lie within 0.2%
   of 10 MHz. At tt both give code 15, as the clock bench of the sign-off
   run does (10.035 MHz).
 - IREF moves the ramp but not the delay, so the frequency sensitivity to
