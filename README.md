@@ -334,16 +334,15 @@ fast and every corner trims to code 0, so these figures are of a clock
 datasheet=1`), so its first 40 samples are those of the sign-off run, and
 `squirl yield` tallies them. With `datasheet=1` each sample also searches
 its code at 1.8 V and prints the error at 1.62 V with that code. The run on
-the sizes of this commit, on `latch_osc` with its `osc_core` extracted
-(the deck of the first commit with these sizes, whose searches start from
-two probe codes):
+the reduced RC netlist of the whole block (2026-12-25 10:21 UTC, its
+`signoff sim` with `-j 4` beside other runs):
 
 | figure | value |
 |---|---|
-| samples within 1% of 10 MHz with their own code | 500 of 500 (9.959 to 10.040 MHz, codes 16 to 21) |
+| samples within 1% of 10 MHz with their own code | 500 of 500 (9.962 to 10.038 MHz, codes 17 to 23) |
 | yield, 95% Wilson interval | 1.000, 0.992 to 1.000 |
-| samples within 1% at 1.62 V with the code trimmed at 1.8 V | 34.0% (errors -1.56 to -0.58%) |
-| time on 6 cores (2 more busy with CI) | 48.3 min wall, 280 min of CPU, 34.5 s wall a sample |
+| samples within 1% at 1.62 V with the code trimmed at 1.8 V | 49.6% (errors -1.42 to -0.60%) |
+| time on 4 workers | 86.8 min wall, 335 min of CPU, 41.5 s wall a sample |
 
 The yield target is not in CI. `make yield500` saves every sample in
 `doc/runs/yield500.txt` for the datasheet.
