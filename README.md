@@ -198,8 +198,8 @@ failing figures (frequency 0, code -1) when the clock stops.
 
 ## Results
 
-Figures of `signoff run signoff/latch_osc.toml` on this commit's layout
-(signoff 1.6c, 8 cores, 2026-12-25). Every row is judged on the
+Figures of `signoff run signoff/latch_osc.toml -j 4` on this commit's
+layout (signoff 1.6c, 2026-12-25 10:24 UTC). Every row is judged on the
 RC-extracted block, reduced as `make reduced` writes it.
 
 | check or row | result |
@@ -208,18 +208,19 @@ RC-extracted block, reduced as `make reduced` writes it.
 | drc, lvs, pex of `osc_core` | pass, 781.8 um2, 129.2 fF of wiring |
 | drc, lvs, pex of `bias_trim` | pass, 3332.1 um2, 720.4 fF of wiring |
 | drc, lvs, pex of `div2` | pass, 117.0 um2, 37.3 fF of wiring |
+| lef, rebuilt | pass: the LEF's 10 pins on their own nets' metal and no metal outside a pin or an obstruction; `views/latch_osc.lef` and `views/latch_osc.v` equal the rebuilt ones |
 | guard ring check | pass, p-tap ring round 467 gates, n-well ring round the 340 PMOS gates of `bias_trim`, at most 0.31 um between contacts |
 | a) frequency at tt, 27 C, 1.8 V | 10.035 MHz (searched code 15) |
-| b) spread, each corner's own code, -40 to 125 C, 1.62 to 1.98 V | 9.806 to 10.227 MHz, the highest at fs, 125 C, 1.98 V |
+| b) spread, each corner's own code, -40 to 125 C, 1.62 to 1.98 V | 9.806 to 10.226 MHz, the highest at fs, 125 C, 1.98 V |
 | c) supply current at tt, 1.8 V | 33.0 uA |
 | d) duty cycle | 49.9 to 50.0% |
 | e) yield at ss, 1.62 V, own code | 40 of 40 samples |
 | f) area | missed: 5966.2 um2 against 3000; the cells draw 4230.9 um2 of it, and no mirror sizing holds `bias_trim` at 1000 um2 with `sigma_tt` at 1% (`doc/sizing.md`, section Mirror area) |
-| `sigma_tt` (our own) | 0.56% in 24 samples at tt, code 14 fixed |
+| `sigma_tt` (our own) | 0.57% in 24 samples at tt, code 14 fixed |
 | `trim_fast`, `trim_slow` (our own) | 8 of 8 samples each; the runs without mismatch at 2.1704 and 1.8351 uA also trim |
 | `cs_low`, `cs_high` (our own) | lowest CS -0.0042 V (ss, 1.62 V), highest CS above the supply 0 V, at the six corners |
 | power-up with EN high, release of both-low (our own rows) | 1 at all six corners |
-| TC at tt (stretch) | 41.5 ppm/C |
+| TC at tt (stretch) | 41.4 ppm/C |
 | spread to 150 C (stretch) | missed: 10.400 MHz at fs, 150 C, 1.8 V (limit 10.2), 8 of 60 points outside |
 | start-up time (stretch) | 0.028 to 0.030 us |
 
@@ -232,11 +233,8 @@ RC-extracted block, reduced as `make reduced` writes it.
 | `no_guard_ring` | caught: the guard ring check fails ("p-tap ring leaves 419 of 467 gates outside its hole") |
 | `double_model_cap` | caught: `squirl check` fails on the patched copy and passes on a clean one |
 
-This run took 26.6 min of wall time and 72 min of CPU on 8 cores, 20.3
-min of it in the faults, while `make characterise` shared the machine for
-its last 12 minutes. `squirl times` gave a mean wall time of 22.5 s for a
-`clock` point, 7.7 s for a `fixed` sample, 16.0 s for a `lowv` sample,
-18.3 s for a `trim` point and 55.5 s for a `startup` point.
+This run took 32.8 min of wall time and 74.6 min of CPU on 4 cores, 20.1
+min of it in the faults, while the 500-sample yield run took the other 4.
 
 `.ci/run` on a clean clone of 3c218e3, pinned to 2 cores with an empty
 HOME, was green in 48.7 min of wall time and 78.0 min of CPU (ci line of
