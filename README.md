@@ -236,16 +236,17 @@ RC-extracted block, reduced as `make reduced` writes it.
 This run took 32.8 min of wall time and 74.6 min of CPU on 4 cores, 20.1
 min of it in the faults, while the 500-sample yield run took the other 4.
 
-`.ci/run` on a clean clone of 3c218e3, pinned to 2 cores with an empty
-HOME, was green in 48.7 min of wall time and 78.0 min of CPU (ci line of
-its log: 2922 s real, 4682 s user, 62 s system). The install and the
-build took about 2 min, the own tests 5.5 min and 7.7 CPU-min, and
-`signoff run` 41.3 min and 67.6 CPU-min, 18.4 min of it in the faults,
+`.ci/run` on a clean clone of 2e9d604, pinned to 2 cores with an empty
+HOME, was green in 51.9 min of wall time and 82.5 min of CPU (ci line of
+its log: 3114 s real, 4949 s user, 68 s system). The install and the
+build took about 2 min, the own tests 5.7 min and 7.9 CPU-min, and
+`signoff run` 44.4 min and 72.0 CPU-min, 20.5 min of it in the faults,
 whose rows b of the doubled comparison W run about two points at a time.
-`squirl times` gave a mean wall time of 20.2 s for a `clock` point,
-7.8 s for a `fixed` sample, 15.5 s for a `lowv` sample, 18.5 s for a
-`trim` point, 53.8 s for a `startup` point and 40 s for `tempco`, or
-18.2 s over the 150 points of the rows.
+`signoff run` is over its 40 min and the own tests over their 5 min of
+the CI budget, and the whole run leaves 8 min of the hour.
+`squirl times` gave a mean wall time of 19.9 s for a `clock` point,
+8.2 s for a `fixed` sample, 16.6 s for a `lowv` sample, 20.6 s for a
+`trim` point, 58.5 s for a `startup` point and 45 s for `tempco`.
 
 To fit CI, the search runs of the trim measure three CLK periods and stop
 at 560 ns, and the other clock runs measure five and stop at 800 ns, where
