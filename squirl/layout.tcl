@@ -171,8 +171,11 @@ proc ::squirl::layout::splice {text paths {merge {}} {strict 1}} {
 # PARALLEL FINGERS
 # Fingers that an extraction lists one by one, with the same nets (drain
 # and source in either order), the same model, W and L, become one device
-# of nf fingers with the summed width and diffusion, as the schematic
-# writes them. Wiring capacitors are left as they are.
+# of the finger's own W and mean diffusion, repeated by m. The kit's
+# corner shift of the threshold is written in the instance W, so a device
+# of the summed width would be modelled as a wide one at every corner but
+# tt. mult carries the count into the kit's mismatch term, which m does
+# not reach. Wiring capacitors are left as they are.
 proc ::squirl::layout::merge_parallel {text} {
     set groups [dict create]
     set order {}
@@ -229,10 +232,14 @@ proc ::squirl::layout::merge_parallel {text} {
             lassign $key model drain gate source body width length
             set group [dict get $groups $key]
             set count [dict get $group count]
-            lappend merged [format "%s %s %s %s %s %s ad=%.6g as=%.6g pd=%.6g ps=%.6g w=%.6g l=%s nf=%d" \
+            set line [format "%s %s %s %s %s %s ad=%.6g as=%.6g pd=%.6g ps=%.6g w=%s l=%s" \
                 [dict get $group name] $drain $gate $source $body $model \
-                [dict get $group ad] [dict get $group as] [dict get $group pd] [dict get $group ps] \
-                [expr {$width * $count}] $length $count]
+                [expr {[dict get $group ad] / $count}] [expr {[dict get $group as] / $count}] \
+                [expr {[dict get $group pd] / $count}] [expr {[dict get $group ps] / $count}] $width $length]
+            if {$count > 1} {
+                append line " mult=$count m=$count"
+            }
+            lappend merged $line
         } else {
             lappend merged $line
         }

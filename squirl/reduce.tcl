@@ -549,3 +549,113 @@ proc ::squirl::reduce::summary {result} {
     }
     return [join $lines \n]
 }
+
+# AGREEMENT WITH MAGIC'S NETLIST
+# The reduced netlist and Magic's own are held at DC with EN low, where the
+# charging current flows through the steering pair into the discharged
+# node, and the supply current is compared at a few codes and corners. A
+# skewed corner is needed because the kit shifts the threshold of a narrow
+# finger more than that of a wide device at every corner but tt, so a
+# reduction that loses the drawn finger widths agrees at tt only.
+namespace eval ::squirl::reduce {
+    variable corners {tt fs}
+    variable codes {0 16 31}
+    variable current_error 1e-3    ;# of Magic's supply current at each code
+    variable span_error 1e-2       ;# of Magic's trim current, last code less the first
+}
+
+proc ::squirl::reduce::dc_deck {netlist corner codes} {
+    set lines [list "* latch_osc supply current with EN low, $corner" \
+        ".lib [file join [::squirl::spice::pdk_root] sky130A libs.tech combined sky130.lib.spice] $corner" \
+        ".include $netlist" \
+        ".param vdd=1.8 code=[lindex $codes 0]" \
+        "VSUPPLY VDD 0 {vdd}" \
+        "VREF VR 0 {vdd}" \
+        "IREF VR IREF 2u" \
+        "VEN EN 0 0"]
+    for {set bit 4} {$bit >= 0} {incr bit -1} {
+        set weight [expr {1 << $bit}]
+        lappend lines "VT$bit T$bit 0 {vdd*(floor(code/$weight)-2*floor(code/[expr {2 * $weight}]))}"
+    }
+    lappend lines "XDUT VDD 0 IREF EN T4 T3 T2 T1 T0 CLK latch_osc" ".control"
+    foreach code $codes {
+        lappend lines "alterparam code=$code" "reset" "op" "let idd_$code = -i(vsupply)" "print idd_$code"
+    }
+    lappend lines ".endc" ".end"
+    return [join $lines \n]
+}
+
+# Rows of {figure magic reduced error limit} for one corner, the supply
+# current at each code and the trim span, and whether all are within
+# their limits. A figure missing from either side fails.
+proc ::squirl::reduce::agreement {magic reduced codes} {
+    variable current_error
+    variable span_error
+    set rows {}
+    set pass 1
+    foreach code $codes {
+        foreach side {magic reduced} {
+            set figures [set $side]
+            if {![dict exists $figures idd_$code] || ![string is double -strict [dict get $figures idd_$code]]} {
+                error "squirl reduce: no supply current at code $code from the $side netlist"
+            }
+        }
+    }
+    foreach code $codes {
+        lappend rows [list idd_$code [dict get $magic idd_$code] [dict get $reduced idd_$code] $current_error]
+    }
+    set first [lindex $codes 0]
+    set last [lindex $codes end]
+    lappend rows [list span_${first}_$last \
+        [expr {[dict get $magic idd_$last] - [dict get $magic idd_$first]}] \
+        [expr {[dict get $reduced idd_$last] - [dict get $reduced idd_$first]}] $span_error]
+    set result {}
+    foreach row $rows {
+        lassign $row name expected got limit
+        if {$expected == 0} {
+            error "squirl reduce: $name of Magic's netlist is zero"
+        }
+        set error [expr {$got / $expected - 1.0}]
+        if {abs($error) > $limit} {
+            set pass 0
+        }
+        lappend result [list $name $expected $got $error $limit]
+    }
+    return [list $pass $result]
+}
+
+# Runs both netlists at each corner and returns {pass table}, the table in
+# markdown with the worst error of each corner.
+proc ::squirl::reduce::compare {magic reduced args} {
+    variable corners
+    variable codes
+    set options [dict merge [dict create corners $corners codes $codes] $args]
+    foreach path [list $magic $reduced] {
+        if {![file readable $path]} {
+            error "squirl reduce: cannot read $path"
+        }
+    }
+    set jobs {}
+    foreach corner [dict get $options corners] {
+        foreach path [list $magic $reduced] {
+            lappend jobs [dict create deck [dc_deck [file normalize $path] $corner [dict get $options codes]] \
+                expect [lmap code [dict get $options codes] {string cat idd_ $code}]]
+        }
+    }
+    set figures [::squirl::spice::run_many $jobs]
+    set pass 1
+    set lines [list "| corner | figure | Magic's netlist (uA) | reduced (uA) | error | limit |" "|---|---|---|---|---|---|"]
+    foreach corner [dict get $options corners] {
+        set figures [lassign $figures one two]
+        lassign [agreement $one $two [dict get $options codes]] ok rows
+        if {!$ok} {
+            set pass 0
+        }
+        foreach row $rows {
+            lassign $row name expected got error limit
+            lappend lines [format "| %s | %s | %.5f | %.5f | %+.3f%% | %g%% |" $corner $name \
+                [expr {1e6 * $expected}] [expr {1e6 * $got}] [expr {100 * $error}] [expr {100 * $limit}]]
+        }
+    }
+    return [list $pass [join $lines \n]]
+}

@@ -30,6 +30,8 @@ proc usage {} {
   reduce ?--budget SECONDS? ?--ratio R? ?--array FINGERS? ?--no-merge? EXTRACTED OUT
                                             an RC extraction with the nets of least Elmore bound collapsed
                                             within the budget, mesh resistors dropped, fingers merged
+  reduce-check MAGIC REDUCED ?--corners tt,fs?
+                                            supply currents of both netlists at DC with EN low, within their limits
   times ?FOLDER?                            wall time of every bench point of a sign-off run
   yield FOLDER --samples N ?--save FILE?    yield of the lowv samples of a signoff sim, with its 95% bounds
   extremes FOLDER --samples N ?--save FILE? every point of a signoff sim of the trim bench, samples tallied
@@ -350,6 +352,19 @@ proc command_reduce {arguments} {
     puts [squirl::reduce::summary $result]
 }
 
+proc command_reduce_check {arguments} {
+    if {[llength $arguments] != 2 && [llength $arguments] != 4} usage
+    set options [option_values [lrange $arguments 2 end] [dict create corners tt,fs]]
+    lassign [squirl::reduce::compare [lindex $arguments 0] [lindex $arguments 1] \
+        corners [split [dict get $options corners] ,]] pass table
+    puts $table
+    if {!$pass} {
+        puts stderr "squirl reduce-check: the reduced netlist misses Magic's beyond a limit"
+        exit 1
+    }
+    puts "squirl reduce-check: the reduced netlist agrees with Magic's"
+}
+
 # TIMES
 proc command_times {arguments} {
     if {[llength $arguments] > 1} usage
@@ -598,6 +613,7 @@ switch -- $command {
     area { command_area $arguments }
     splice { command_splice $arguments }
     reduce { command_reduce $arguments }
+    reduce-check { command_reduce_check $arguments }
     times { command_times $arguments }
     yield { command_yield $arguments }
     extremes { command_extremes $arguments }

@@ -60,10 +60,10 @@ test layout-1.9 {squirl splice takes several extracted cells, each once} -body {
         [string match {*not an extracted netlist*} $message2]
 } -result {1 1 1 1 1}
 
-test layout-1.10 {parallel fingers merge in either orientation, with their diffusion summed} -body {
+test layout-1.10 {parallel fingers merge in either orientation, each at its own width with the mean diffusion} -body {
     set merged [squirl::layout::merge_parallel [read_file [case_file fingers_extracted.spice]]]
     regexp -all -inline -line {^X.*$} $merged
-} -result {{X0 CS pc VDD VDD sky130_fd_pr__pfet_01v8 ad=0.1827 as=0.1218 pd=2.13 ps=1.42 w=0.84 l=10.5 nf=2} {X2 CS pc VDD VDD sky130_fd_pr__pfet_01v8 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 w=0.42 l=4 nf=1} {X3 VDD pc pc VDD sky130_fd_pr__pfet_01v8 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 w=0.42 l=10.5 nf=1}}
+} -result {{X0 CS pc VDD VDD sky130_fd_pr__pfet_01v8 ad=0.09135 as=0.0609 pd=1.065 ps=0.71 w=0.42 l=10.5 mult=2 m=2} {X2 CS pc VDD VDD sky130_fd_pr__pfet_01v8 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 w=0.42 l=4} {X3 VDD pc pc VDD sky130_fd_pr__pfet_01v8 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 w=0.42 l=10.5}}
 
 test layout-1.11 {a finger without W or with a parameter that the merge does not know is refused} -body {
     set text [read_file [case_file fingers_extracted.spice]]
@@ -81,7 +81,7 @@ test layout-1.12 {squirl splice merges only the cells it is told to, and fails o
     exec tclsh $squirl splice --merge bias_trim [case_file osc_core_part.spice] \
         [case_file fingers_extracted.spice] $out
     set text [read_file $out]
-    set merged [regexp -line {^X0 CS pc VDD VDD \S+ .* nf=2$} $text]
+    set merged [regexp -line {^X0 CS pc VDD VDD \S+ .* w=0.42 l=10.5 mult=2 m=2$} $text]
     set missing [catch {exec tclsh $squirl splice --merge div2 [case_file osc_core_part.spice] \
         [case_file fingers_extracted.spice] $out} message]
     list $merged [regexp -line {^C0 CS pc 2.1f$} $text] $missing [string match {*no extraction of it*} $message]

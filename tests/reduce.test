@@ -48,7 +48,7 @@ test reduce-2.2 {a net within the budget is one node, and its fingers merge} -bo
     set result [squirl::reduce::reduce [rc_case] case budget 30.3e-12]
     set text [dict get $result text]
     list [dict get $result kept] [regexp -all -line {^Rw} $text] [regexp -line {^Cw0 q VSS 1e-14$} $text] \
-        [regexp -all -line {^X} $text] [regexp -line {^X0 VSS CK q VSS \S+ .* w=0.84 l=0.15 nf=2$} $text] \
+        [regexp -all -line {^X} $text] [regexp -line {^X0 VSS CK q VSS \S+ .* w=0.42 l=0.15 mult=2 m=2$} $text] \
         [dict get $result resistors_dropped] [dict get $result devices_after]
 } -result {{} 0 1 2 1 6 2}
 
@@ -180,5 +180,60 @@ test reduce-6.2 {squirl reduce splices as the extraction it came from} -body {
     set spliced [squirl::layout::splice $text [list $reduced]]
     list [regexp -line {^X1 q CK VSS VSS } $spliced] [regexp -all -line {^\.subckt div2 } $spliced]
 } -result {1 1}
+
+# AGREEMENT WITH MAGIC'S NETLIST
+proc supply_case {idd_0 idd_31} {
+    return [dict create idd_0 $idd_0 idd_31 $idd_31]
+}
+
+test reduce-8.1 {a supply current just past 0.1% of Magic's fails, above and below, and just inside passes} -body {
+    set magic [supply_case 20e-6 21e-6]
+    lmap scale {1.00099 1.00101 0.99901 0.99899} {
+        lindex [squirl::reduce::agreement $magic [supply_case [expr {20e-6 * $scale}] [expr {21e-6 * $scale}]] {0 31}] 0
+    }
+} -result {1 0 1 0}
+
+test reduce-8.2 {a trim span just past 1% of Magic's fails with every current inside its limit} -body {
+    set magic [supply_case 20e-6 21e-6]
+    set inside [squirl::reduce::agreement $magic [supply_case 20e-6 21.0099e-6] {0 31}]
+    set past [squirl::reduce::agreement $magic [supply_case 20e-6 21.0101e-6] {0 31}]
+    set short [squirl::reduce::agreement $magic [supply_case 20e-6 20.9899e-6] {0 31}]
+    list [lindex $inside 0] [lindex $past 0] [lindex $short 0] \
+        [format %.4f [expr {100 * [lindex $past 1 2 3]}]] [format %.4f [expr {100 * [lindex $past 1 1 3]}]]
+} -result {1 0 0 1.0100 0.0481}
+
+test reduce-8.3 {a missing, garbled or zero figure fails the comparison} -body {
+    set magic [supply_case 20e-6 21e-6]
+    set missing [catch {squirl::reduce::agreement $magic [dict create idd_0 20e-6] {0 31}} one]
+    set lost [catch {squirl::reduce::agreement [dict create idd_31 21e-6] $magic {0 31}} two]
+    set garbled [catch {squirl::reduce::agreement $magic [supply_case 20e-6 nan21] {0 31}} three]
+    set flat [catch {squirl::reduce::agreement [supply_case 20e-6 20e-6] $magic {0 31}} four]
+    set file [catch {squirl::reduce::compare [case_file no_such_magic.spice] [case_file rc_extracted.spice]} five]
+    list $missing [string match {*code 31 from the reduced*} $one] $lost [string match {*code 0 from the magic*} $two] \
+        $garbled $flat [string match {*span_0_31 of Magic's netlist is zero*} $four] $file [string match {*cannot read*} $five]
+} -result {1 1 1 1 1 1 1 1 1}
+
+# The signed-off netlist against Magic's own RC netlist of the built
+# layout, which signoff's pex writes only with the reduced one taken away.
+# A copy of Squirl with the fingers merged into one wide device must miss
+# at fs.
+test reduce-9.1 {the reduced netlist agrees with Magic's at tt and fs, a summed-width merge misses at fs} -body {
+    set folder [file join [scratch_dir] magic_pex]
+    file delete -force $folder
+    exec signoff run [file join $::repository signoff latch_osc.toml] --only pex -D reduced= --out $folder 2>@1
+    set magic [file join $folder netlists latch_osc.spice]
+    set header [string match {*extracted by Magic*} [lindex [split [read_file $magic] \n] 0]]
+    lassign [squirl::reduce::compare $magic [file join $::repository build reduced latch_osc.spice]] signed table
+
+    set copy [file join [scratch_dir] summed_width]
+    file delete -force $copy
+    file mkdir $copy
+    file copy [file join $::repository squirl] [file join $copy squirl]
+    exec patch -p1 -s -d $copy -i [file join $::repository tests faults summed_width_merge.patch]
+    set widened [file join $copy reduced.spice]
+    exec tclsh [file join $copy squirl squirl.tcl] reduce $magic $widened
+    set fs [lindex [squirl::reduce::compare $magic $widened corners fs] 0]
+    list $header $signed $fs
+} -result {1 1 0}
 
 cleanupTests
