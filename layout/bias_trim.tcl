@@ -554,12 +554,14 @@ proc chain_stub {xright y xline} {
 }
 
 # DEVICES OF THE SIDE COLUMN
-# Switch k has as many fingers as leg k has units; the chain runs from
-# switch 4 at the bottom to switch 0 at the top, so that the gate lines
-# from the inverters step aside in order.
+# Switch k has a finger for every two units of leg k, and at least one;
+# the chain runs from switch 4 at the bottom to switch 0 at the top, so
+# that the gate lines from the inverters step aside in order.
+set switch_width 0.84
+set switch_length 0.35   ;# an off switch of 0.15 um leaks into CS through its leg when hot
 set switch_fingers {}
 for {set bit 4} {$bit >= 0} {incr bit -1} {
-    set count [lindex $legs $bit]
+    set count [expr {max(1, [lindex $legs $bit] / 2)}]
     set below VDD
     for {set k 0} {$k < $count} {incr k} {
         set above [expr {$below eq "VDD" ? "S$bit" : "VDD"}]
@@ -612,7 +614,6 @@ set yip [expr {$ywell + 0.18}]
 set ygc [expr {($yin + 0.42 + $yip) / 2.0}]
 set xgate [expr {$xs + 4 * $inverter_pitch + 0.585 + 0.415}]
 set xchain [expr {$xgate + 0.6}]
-set switch_width 0.42
 set xlines [expr {$xchain + $switch_width + 0.6}]
 set line_nets {VDD S4 S3 S2 S1 S0 PBIAS}
 set linex [dict create]
@@ -649,7 +650,7 @@ rect m2 [expr {$xs + 0.145 - 0.13}] [expr {$yip + 0.42 - 0.14}] \
 # switch chain, and the diode right of the lines, with its gate contact
 # on its far side and a VDD line of its own
 set ychain [expr {$yip + 0.84 + 0.6}]
-set switches [draw_chain pfet $switch_fingers $switch_width 0.15 $xchain $ychain]
+set switches [draw_chain pfet $switch_fingers $switch_width $switch_length $xchain $ychain]
 set ydiode $ychain
 set first_drain [expr {$ydiode + 0.29 + $dlength + 0.145}]
 set diode [draw_chain pfet $diode_list $dwidth $dlength $xdiode $ydiode [dict create MPD $first_drain] right]
