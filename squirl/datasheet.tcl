@@ -518,7 +518,7 @@ proc ::squirl::datasheet::text {runs rows signoff cace comparisons agreement plo
     foreach pin {
         {VDD supply {1.8 V, 1.62 to 1.98 V}}
         {VSS ground {}}
-        {IREF input {reference current, 2 uA into the pin}}
+        {IREF input {reference current, 2 uA into the pin, which must be held at 2 uA over temperature and supply because the frequency follows it (see Reference current)}}
         {EN input {high runs the clock, low holds it}}
         {TRIM[4:0] input {trim code, 0 to 31, higher is faster}}
         {CLK output {clock, 50% duty cycle, 50 fF load in the benches}}} {

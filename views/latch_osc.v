@@ -113,11 +113,12 @@ module latch_osc (
         end
     end
 
-    // TRIM switches the charging current at once, so the ramp under way
-    // goes on at the new slope. The share of the half period still to run
-    // is kept and timed at the new code, and the next half period is wholly
-    // the new code's. A TRIM change during start-up does not move the first
-    // edge.
+    // On a TRIM change the share of the half period still to run is kept
+    // and timed at the new code, and the next half period is wholly the new
+    // code's. The block's period takes microseconds to settle after a TRIM
+    // change, which is not modelled, so TRIM is meant to be static while
+    // the clock times anything. A TRIM change during start-up does not
+    // move the first edge.
     always @(TRIM)
         disable oscillate.stretch;
 

@@ -14,7 +14,7 @@ calibrates it later through the 5-bit trim word.
 |---|---|---|
 | VDD | supply | 1.62 to 1.98 V, nominal 1.8 V |
 | VSS | supply | ground and substrate |
-| IREF | in | 2 uA reference current into the pin |
+| IREF | in | 2 uA reference current into the pin, which must be held at 2 uA over temperature and supply because the frequency follows it (datasheet, Reference current) |
 | EN | in | high runs the clock; low stops it, discharges both timing nodes and resets the divider |
 | TRIM[4:0] | in | binary trim word, TRIM[4] the most significant bit, static in operation |
 | CLK | out | 10 MHz clock after a divide-by-2, low while EN is low |

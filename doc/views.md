@@ -32,12 +32,12 @@ signoff simulates.
   from that edge. The delay does not follow the code.
 - EN low resets the divider, so CLK falls as soon as EN falls and stays
   low. The model has no delay there.
-- A TRIM change moves the charging current at once, and the ramp under way
-  goes on at the new slope. The model keeps the share of the half period
-  still to run and times it at the new code, so the period across the
-  change lies between the two codes' periods and the next period is the new
-  code's. The clock bench has not been run with a moving code, and the
-  model treats the latch delay as part of the ramp in this step.
+- On a TRIM change the model keeps the share of the half period still to
+  run and times it at the new code, so the period across the change lies
+  between the two codes' periods and the next period is the new code's.
+  The block does not follow this. Its leg switches disturb the mirror gate
+  PC, which settles slowly, so its period takes microseconds to reach the
+  new code's, and TRIM must be static while the clock times anything.
 
 The model has no supply, temperature, corner, reference current or
 mismatch dependence, and no jitter. The start-up after a supply ramp with
