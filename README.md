@@ -84,11 +84,14 @@ netlist. `layout/check_guard_ring.py` reads the GDS and checks both rings
 signoff extracts `latch_osc` with wire resistance and simulates
 `build/reduced/latch_osc.spice` (`make reduced`): Magic's RC netlist of the
 block, which signoff's pex writes, with the resistors of the supply and of
-the matched arrays collapsed by `squirl reduce` and the array fingers
-merged. It keeps the RC of every signal net (292 resistors of 14,882).
-A point of the `fixed` bench takes about 11 s on it against about 640 s
-on Magic's netlist, and it runs the clock 0.21% faster at a fixed code
-(`doc/testbenches.md`, Reduced RC netlist).
+the matched arrays collapsed by `squirl reduce` and the fingers of each
+array merged into one device that keeps the drawn finger width and
+repeats it with `m`. It keeps the RC of every signal net. A point of the
+`fixed` bench takes about 10 s on it against about 880 s on Magic's
+netlist, and it runs the clock 0.24% faster at tt and 0.18% faster at fs
+at a fixed code. `squirl reduce-check` holds its supply currents at DC
+to Magic's netlist at tt and fs in `make test` (testbench notes, Reduced
+RC netlist).
 
 ## Views
 

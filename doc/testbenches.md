@@ -430,10 +430,10 @@ This false failure is kept as a listed miss (`guard-6.1`).
 ## Reduced RC netlist
 
 signoff extracts `latch_osc` with wire resistance (`parasitics = "rc"`).
-Magic's RC netlist of the block has 14,882 resistors and 467 devices,
+Magic's RC netlist of the block has 15,497 resistors and 452 devices,
 puts every device terminal on a node of its own and adds a mesh of
 parallel resistors, many of them above 100 kOhm. One point of the `fixed`
-bench at tt on it took 637 s of CPU (below), and CI has about 20 s a point.
+bench at tt on it took 880 s of CPU (below), and CI has about 20 s a point.
 The netlist that signoff simulates is therefore `build/reduced/latch_osc.spice`,
 which `squirl reduce` writes from Magic's and `extracted = "$reduced"`
 names (`make reduced`).
@@ -459,7 +459,7 @@ its bare name and its pieces are `NET__*`:
   collapsed: the mirror fingers, the bit-3 and bit-4 legs and their
   switches. Their resistors only spread the array's own currents over its
   fingers, and once the nets are whole the fingers merge into one device
-  each, as the schematic writes them.
+  each.
 - The other nets are collapsed onto their bare names from the least bound up, while
   the bounds of the collapsed nets add up to at most the budget. A
   collapsed net moves each crossing on it by at most its bound, and each
@@ -475,7 +475,13 @@ its bare name and its pieces are `NET__*`:
   if less than half of the capacitance is left, because signoff would
   refuse the netlist.
 - Parallel fingers whose terminals now coincide are merged, as in
-  `squirl splice --merge`.
+  `squirl splice --merge`. A merged device keeps the drawn finger width and
+  the mean diffusion of its fingers, and carries their count as `m` (for
+  ngspice) and `mult` (for the kit's mismatch term). The kit writes its
+  corner shift of the threshold in the instance W, so a device of the
+  summed width would take the shift of a wide device at every corner but
+  tt. netgen deletes `mult` and multiplies by `m`, so the netlist still
+  matches the schematic.
 
 It fails on a missing or empty file, on a file that is not one extracted
 subcircuit, on an unknown or garbled line, and on a resistor of 0 ohm or
@@ -496,30 +502,45 @@ and reduces it with the defaults. On the committed layout:
 
 | | nets | resistors | devices | capacitance |
 |---|---|---|---|---|
-| Magic's RC netlist | 56 | 14,882 | 467 | 1006 fF |
-| array nets collapsed | 10 (IREF, VDD, VSS, CS, PBIAS, PC, S3, S4, TB3, TB4) | | | |
+| Magic's RC netlist | 56 | 15,497 | 452 | 1002 fF |
+| array nets collapsed | 9 (IREF, VDD, VSS, CS, PBIAS, PC, S3, S4, TB4) | | | |
 | collapsed within the 2.5 ps budget | 9 (the TRIM inputs, EN and others) | | | |
-| kept with RC | 37 (A, B, AN, BN, AB, ABUF, the latch, detector and divider nets, the bit-0 to bit-2 legs) | 292 | 130 | 1006 fF |
+| kept with RC | 38 (A, B, AN, BN, AB, ABUF, the latch, detector and divider nets, the bit-0 to bit-2 legs, the bit-0 to bit-3 switch gates) | 289 | 130 | 1002 fF |
 
-We compared it with Magic's netlist on the `fixed` bench at tt, 27 C,
-1.8 V, code 14, without mismatch (`signoff sim COPY fixed --corner tt
---samples 0 -j 1` on a copy whose `build/reduced/latch_osc.spice` is each
-netlist in turn, 2026-12-25):
+We compared it with Magic's netlist on the `fixed` bench at tt and fs, 27 C,
+1.8 V, code 14, without mismatch (`signoff sim signoff/latch_osc.toml fixed
+--corner tt,fs --samples 0 -j 2 -D reduced=NETLIST`, each netlist of the
+layout of this commit in turn, 2026-12-25 21:12 UTC). The third row is the
+same reduction with each array merged into one device of the summed width,
+as `tests/faults/summed_width_merge.patch` writes it.
 
-| netlist | CPU s a point | MHz | uA |
-|---|---|---|---|
-| Magic's RC netlist | 637 | 9.93875 | 32.831 |
-| reduced, defaults (signed off) | 11.2 | 9.95987 (+0.21%) | 32.916 (+0.26%) |
-| every net collapsed (`--budget 1`) | 6.6 | 9.96763 (+0.29%) | 32.983 (+0.46%) |
+| netlist | CPU s a point | tt MHz | tt uA | fs MHz | fs uA |
+|---|---|---|---|---|---|
+| Magic's RC netlist | 880 | 9.93631 | 32.824 | 9.74820 | 32.740 |
+| reduced (signed off) | 10 | 9.96030 (+0.24%) | 32.982 (+0.48%) | 9.76530 (+0.18%) | 32.852 (+0.34%) |
+| reduced, summed width | 10 | 9.96030 (+0.24%) | 32.978 (+0.47%) | 9.92950 (+1.86%) | 33.397 (+2.01%) |
 
-The RC of the signal nets is worth 0.08% of the 0.29% between Magic's
-netlist and no resistance at all. The other 0.21% comes from the supply
-and array nets, whose resistance stays out of the signed-off netlist. It
-moves the clock at a fixed code, which the trim takes out: every row but
-c is judged at a trimmed code, and a code step is 0.75%. Row c (32.9 uA
-against 50 uA) keeps its margin. All three ran while a sign-off run shared the
-8 cores, so the times are upper bounds. The three cells spliced
-unreduced into the schematic took 365 s a point (Stand-in results).
+The reduced netlist reads the clock 0.18 to 0.24% fast at both corners. That
+comes from the resistance of the supply and array nets, which stays out of
+it, and the trim takes it out: every row but c is judged at a trimmed code,
+and a code step is 0.75%. Row c (33.0 uA against 50 uA) keeps its margin.
+With the summed width the two agree at tt and part at fs, because the
+kit's corner shift of the threshold follows the instance W. The Magic runs
+shared the cores with a sign-off run, so their times are upper bounds.
+
+`squirl reduce-check MAGIC REDUCED` holds the same comparison at DC in
+`make test` (test reduce-9.1): both netlists with EN low at tt and fs and
+codes 0, 16 and 31, where the charging current flows through the steering
+pair into the discharged node. Each supply current must be within 0.1% of
+Magic's and the trim span (code 31 less code 0) within 1%. On this layout:
+
+| corner | supply current | trim span |
+|---|---|---|
+| tt | -0.030 to -0.044% | +0.224% |
+| fs | -0.030 to -0.044% | +0.225% |
+| fs, summed width | +1.78 to +2.02% | +6.27% |
+
+We have not traced the 0.04% that the reduced netlist draws less at DC.
 
 ### Stand-in results
 
