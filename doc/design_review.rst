@@ -312,3 +312,24 @@ trim, where ``latch_osc`` is simulated with its ``osc_core`` extracted
        ``squirl times`` the wall time of each point. The own tests are still
        above the 10 CPU-minutes that the review asked for (README, section
        Results).
+
+Later findings
+--------------
+
+Findings against the built block, each with its run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+   * - V1
+     - Merged fingers were modelled as wide devices, hiding a row b miss at
+       fs, 125 C, where off legs leaked into CS.
+     - high
+     - Fingers keep their width. Leg switches at L 0.35 um.
+     - ``squirl reduce-check`` at tt and fs, row b.
