@@ -557,7 +557,7 @@ proc chain_stub {xright y xline} {
 # Switch k has a finger for every two units of leg k, and at least one;
 # the chain runs from switch 4 at the bottom to switch 0 at the top, so
 # that the gate lines from the inverters step aside in order.
-set switch_width 0.84
+set switch_width 1.68
 set switch_length 0.35   ;# an off switch of 0.15 um leaks into CS through its leg when hot
 set switch_fingers {}
 for {set bit 4} {$bit >= 0} {incr bit -1} {

@@ -48,7 +48,7 @@ C {devices/lab_pin.sym} 580 -470 0 1 {name=l21 lab=VDD}
 C {devices/lab_pin.sym} 540 -440 0 0 {name=l22 lab=PC}
 C {devices/lab_pin.sym} 580 -410 0 1 {name=l23 lab=CS}
 C {devices/lab_pin.sym} 580 -440 0 1 {name=l24 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 720 -440 0 0 {name=MS0 W=0.84 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 720 -440 0 0 {name=MS0 W=1.68 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 -470 0 1 {name=l25 lab=VDD}
 C {devices/lab_pin.sym} 700 -440 0 0 {name=l26 lab=TB0}
 C {devices/lab_pin.sym} 740 -410 0 1 {name=l27 lab=S0}
@@ -58,7 +58,7 @@ C {devices/lab_pin.sym} 740 -350 0 1 {name=l29 lab=S0}
 C {devices/lab_pin.sym} 700 -320 0 0 {name=l30 lab=PC}
 C {devices/lab_pin.sym} 740 -290 0 1 {name=l31 lab=CS}
 C {devices/lab_pin.sym} 740 -320 0 1 {name=l32 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 880 -440 0 0 {name=MS1 W=0.84 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 880 -440 0 0 {name=MS1 W=1.68 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -470 0 1 {name=l33 lab=VDD}
 C {devices/lab_pin.sym} 860 -440 0 0 {name=l34 lab=TB1}
 C {devices/lab_pin.sym} 900 -410 0 1 {name=l35 lab=S1}
@@ -68,7 +68,7 @@ C {devices/lab_pin.sym} 900 -350 0 1 {name=l37 lab=S1}
 C {devices/lab_pin.sym} 860 -320 0 0 {name=l38 lab=PC}
 C {devices/lab_pin.sym} 900 -290 0 1 {name=l39 lab=CS}
 C {devices/lab_pin.sym} 900 -320 0 1 {name=l40 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 -440 0 0 {name=MS2 W=1.68 L=0.35 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 -440 0 0 {name=MS2 W=3.36 L=0.35 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 -470 0 1 {name=l41 lab=VDD}
 C {devices/lab_pin.sym} 1020 -440 0 0 {name=l42 lab=TB2}
 C {devices/lab_pin.sym} 1060 -410 0 1 {name=l43 lab=S2}
@@ -78,7 +78,7 @@ C {devices/lab_pin.sym} 1060 -350 0 1 {name=l45 lab=S2}
 C {devices/lab_pin.sym} 1020 -320 0 0 {name=l46 lab=PC}
 C {devices/lab_pin.sym} 1060 -290 0 1 {name=l47 lab=CS}
 C {devices/lab_pin.sym} 1060 -320 0 1 {name=l48 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -440 0 0 {name=MS3 W=3.36 L=0.35 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -440 0 0 {name=MS3 W=6.72 L=0.35 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -470 0 1 {name=l49 lab=VDD}
 C {devices/lab_pin.sym} 1180 -440 0 0 {name=l50 lab=TB3}
 C {devices/lab_pin.sym} 1220 -410 0 1 {name=l51 lab=S3}
@@ -88,7 +88,7 @@ C {devices/lab_pin.sym} 1220 -350 0 1 {name=l53 lab=S3}
 C {devices/lab_pin.sym} 1180 -320 0 0 {name=l54 lab=PC}
 C {devices/lab_pin.sym} 1220 -290 0 1 {name=l55 lab=CS}
 C {devices/lab_pin.sym} 1220 -320 0 1 {name=l56 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1360 -440 0 0 {name=MS4 W=6.72 L=0.35 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1360 -440 0 0 {name=MS4 W=13.44 L=0.35 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1380 -470 0 1 {name=l57 lab=VDD}
 C {devices/lab_pin.sym} 1340 -440 0 0 {name=l58 lab=TB4}
 C {devices/lab_pin.sym} 1380 -410 0 1 {name=l59 lab=S4}
