@@ -11,7 +11,7 @@ SQUIRL := tclsh squirl/squirl.tcl
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 CELLS := latch_osc osc_core div2 bias_trim
-BENCHES := tb_clock tb_fixed tb_lowv tb_tempco tb_startup tb_supply tb_iref tb_trimcode tb_jitter
+BENCHES := tb_clock tb_fixed tb_lowv tb_tempco tb_startup tb_cold tb_supply tb_iref tb_trimcode tb_jitter
 SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)
 
 # xschem exits 1 with no netlist where HOME has no .xschem folder, and runs
@@ -251,6 +251,17 @@ trim-extremes: netlist layout reduced
 	TIMEFORMAT='signoff sim of the trim extremes: %R s real, %U s user'; \
 		time signoff sim signoff/latch_osc.toml trim --samples 40
 	$(SQUIRL) extremes $(TRIM_RUNS) --samples 40 --save doc/runs/trim_extremes.txt
+
+# COLD START
+# The start_cold row with 400 mismatch samples at each of its points in
+# place of its few. Not run in CI.
+.PHONY: start-cold
+COLD_SAMPLES := 400
+COLD_RUNS := $(BUILD)/signoff/latch_osc.sim.cold/spec/cold
+start-cold: netlist layout reduced
+	TIMEFORMAT='signoff sim of the cold start: %R s real, %U s user'; \
+		time signoff sim signoff/latch_osc.toml cold --samples $(COLD_SAMPLES) --out $(BUILD)/signoff/latch_osc.sim.cold
+	$(SQUIRL) cold $(COLD_RUNS) --samples $(COLD_SAMPLES) --save doc/runs/start_cold.txt
 
 # CORNER CROSSINGS
 # The clock and start-up benches on the reduced RC netlist at the crossings

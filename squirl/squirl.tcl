@@ -35,6 +35,7 @@ proc usage {} {
   times ?FOLDER?                            wall time of every bench point of a sign-off run
   yield FOLDER --samples N ?--save FILE?    yield of the lowv samples of a signoff sim, with its 95% bounds
   extremes FOLDER --samples N ?--save FILE? every point of a signoff sim of the trim bench, samples tallied
+  cold FOLDER --samples N ?--save FILE?     every point of a signoff sim of the cold bench, samples tallied
   views SYMBOL NETLIST LEF ?--cell NAME?     the symbol's pins against the .subckt ports and the LEF pins
   cace-template BENCH.sch PART.spice OUT.sch
                                             CACE's template of a bench: the corner from CACE, its DUT, its own lines
@@ -477,6 +478,52 @@ proc command_extremes {arguments} {
     }
 }
 
+# COLD START
+# Every point of a signoff sim of the cold bench, its samples tallied.
+proc command_cold {arguments} {
+    if {[llength $arguments] < 1} usage
+    set folder [lindex $arguments 0]
+    set options [option_values [lrange $arguments 1 end] [dict create samples "" save ""]]
+    set may_fail [squirl::spice::bench_may_fail [file join $::squirl::root signoff latch_osc.toml] cold]
+    set report [dict create]
+    set all 1
+    foreach group [squirl::yield::groups $folder] {
+        lassign $group point kind
+        if {$kind ne "sample"} {
+            error "squirl cold: $point in $folder is no mismatch sample"
+        }
+        set results [squirl::yield::samples $folder [dict get $options samples] $may_fail $point \
+            {start_ok clk_edges hold_end_v r_end_v cs_low_v}]
+        set summary [squirl::yield::cold $results]
+        if {[dict get $summary started] < [dict get $summary samples]} {
+            set all 0
+        }
+        dict set report $point [list "samples = [dict get $summary samples]" "started = [dict get $summary started]" \
+            [format "r_end_low = %.4f" [dict get $summary r_end_v]] [format "hold_end_high = %.4f" [dict get $summary hold_end_v]] \
+            "clk_edges_low = [expr {int([dict get $summary clk_edges])}]" [format "cs_low_v = %.4f" [dict get $summary cs_low_v]] \
+            "stuck_samples = [llength [dict get $summary stuck]]"]
+        set index 0
+        foreach sample [dict get $summary stuck] {
+            dict lappend report $point "stuck_[incr index] = $sample"
+        }
+    }
+    dict for {point lines} $report {
+        foreach line $lines {
+            puts "$point $line"
+        }
+    }
+    if {[dict get $options save] ne ""} {
+        squirl::characterise::save [dict get $options save] \
+            "squirl cold $folder --samples [dict get $options samples]" [run_date $folder] \
+            "signoff sim signoff/latch_osc.toml cold --samples [dict get $options samples] (seeds 1 to [dict get $options samples] of signoff's fixed draw), tallied by squirl cold" \
+            $report
+    }
+    if {!$all} {
+        puts stderr "squirl cold: a sample has no clock"
+        exit 1
+    }
+}
+
 # JITTER
 # The period-jitter bench at each corner, with its hand figure, the figures
 # of its .noise runs and every period.
@@ -617,6 +664,7 @@ switch -- $command {
     times { command_times $arguments }
     yield { command_yield $arguments }
     extremes { command_extremes $arguments }
+    cold { command_cold $arguments }
     bench { command_bench $arguments }
     characterise { command_characterise $arguments }
     datasheet { command_datasheet $arguments }

@@ -91,8 +91,8 @@ proc ::squirl::yield::wilson {good count {z 1.959964}} {
 # SAMPLE RUNS
 # The logs of a signoff sim of the lowv bench, one folder a sample named
 # CORNER_sample_N. Every sample from 1 to count must be there and print its
-# figures. Returns a list of figure dicts in the order of the samples.
-proc ::squirl::yield::samples {folder count may_fail {prefix *}} {
+# figures (expect). Returns a list of figure dicts in the order of the samples.
+proc ::squirl::yield::samples {folder count may_fail {prefix *} {expect {trimmed_ok freq_mhz code error_1v8_pct}}} {
     if {![file isdirectory $folder]} {
         error "squirl yield: no run folder $folder"
     }
@@ -116,8 +116,7 @@ proc ::squirl::yield::samples {folder count may_fail {prefix *}} {
         set handle [open $log]
         set output [read $handle]
         close $handle
-        lappend results [::squirl::spice::parse $output \
-            {trimmed_ok freq_mhz code error_1v8_pct} $may_fail $log]
+        lappend results [::squirl::spice::parse $output $expect $may_fail $log]
     }
     return $results
 }
@@ -155,4 +154,35 @@ proc ::squirl::yield::plain {folder point may_fail} {
     set output [read $handle]
     close $handle
     return [::squirl::spice::parse $output {trimmed_ok freq_mhz code} $may_fail $log]
+}
+
+# COLD START
+# The mismatch samples of one point of the cold bench: how many start,
+# and the worst of each figure over the samples, with the samples that
+# do not start. start_ok must be 0 or 1 in every sample.
+proc ::squirl::yield::cold {results} {
+    if {[llength $results] == 0} {
+        error "squirl yield: no cold samples to tally"
+    }
+    set outcomes [lmap figures $results {dict get $figures start_ok}]
+    set started [expr {round([tally $outcomes] * [llength $results])}]
+    set stuck {}
+    set sample 0
+    foreach figures $results {
+        incr sample
+        if {[dict get $figures start_ok] == 0} {
+            lappend stuck $sample
+        }
+    }
+    set summary [dict create samples [llength $results] started $started stuck $stuck]
+    foreach {name pick} {r_end_v min hold_end_v max clk_edges min cs_low_v min} {
+        set values [lmap figures $results {dict get $figures $name}]
+        foreach value $values {
+            if {![finite $value]} {
+                error "squirl yield: $name $value is not a number"
+            }
+        }
+        dict set summary $name [tcl::mathfunc::$pick {*}$values]
+    }
+    return $summary
 }

@@ -11,6 +11,7 @@ set dead_expect {
     fixed {freq_mhz 0 duty_pct 0 code -1}
     lowv {trimmed_ok 0 freq_mhz 0 code -1 error_1v8_pct -100}
     tempco {tc_ppm -1 code -1}
+    cold {start_ok 0 clk_edges 0}
     supply {freq_1v62_mhz 0 freq_1v80_mhz 0 freq_1v98_mhz 0 code -1}
     iref {freq_i1u9_mhz 0 freq_i2u0_mhz 0 freq_i2u1_mhz 0 code -1}
     trimcode {freq_c00_mhz 0 freq_c16_mhz 0 freq_c31_mhz 0}
