@@ -596,7 +596,7 @@ proc ::squirl::reduce::agreement {magic reduced codes} {
     foreach code $codes {
         foreach side {magic reduced} {
             set figures [set $side]
-            if {![dict exists $figures idd_$code] || ![string is double -strict [dict get $figures idd_$code]]} {
+            if {![dict exists $figures idd_$code] || ![::squirl::yield::finite [dict get $figures idd_$code]]} {
                 error "squirl reduce: no supply current at code $code from the $side netlist"
             }
         }
@@ -625,7 +625,7 @@ proc ::squirl::reduce::agreement {magic reduced codes} {
 }
 
 # Runs both netlists at each corner and returns {pass table}, the table in
-# markdown with the worst error of each corner.
+# markdown with every figure and its error.
 proc ::squirl::reduce::compare {magic reduced args} {
     variable corners
     variable codes

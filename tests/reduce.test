@@ -207,11 +207,12 @@ test reduce-8.3 {a missing, garbled or zero figure fails the comparison} -body {
     set missing [catch {squirl::reduce::agreement $magic [dict create idd_0 20e-6] {0 31}} one]
     set lost [catch {squirl::reduce::agreement [dict create idd_31 21e-6] $magic {0 31}} two]
     set garbled [catch {squirl::reduce::agreement $magic [supply_case 20e-6 nan21] {0 31}} three]
+    set nan [catch {squirl::reduce::agreement $magic [supply_case 20e-6 NaN] {0 31}}]
     set flat [catch {squirl::reduce::agreement [supply_case 20e-6 20e-6] $magic {0 31}} four]
     set file [catch {squirl::reduce::compare [case_file no_such_magic.spice] [case_file rc_extracted.spice]} five]
     list $missing [string match {*code 31 from the reduced*} $one] $lost [string match {*code 0 from the magic*} $two] \
-        $garbled $flat [string match {*span_0_31 of Magic's netlist is zero*} $four] $file [string match {*cannot read*} $five]
-} -result {1 1 1 1 1 1 1 1 1}
+        $garbled $nan $flat [string match {*span_0_31 of Magic's netlist is zero*} $four] $file [string match {*cannot read*} $five]
+} -result {1 1 1 1 1 1 1 1 1 1}
 
 # The signed-off netlist against Magic's own RC netlist of the built
 # layout, which signoff's pex writes only with the reduced one taken away.
