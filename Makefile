@@ -258,10 +258,14 @@ trim-extremes: netlist layout reduced
 .PHONY: start-cold
 COLD_SAMPLES := 400
 COLD_RUNS := $(BUILD)/signoff/latch_osc.sim.cold/spec/cold
+# signoff sim exits 1 where the row misses, and the tally is saved all the
+# same; squirl cold then fails the target.
 start-cold: netlist layout reduced
-	TIMEFORMAT='signoff sim of the cold start: %R s real, %U s user'; \
-		time signoff sim signoff/latch_osc.toml cold --samples $(COLD_SAMPLES) --out $(BUILD)/signoff/latch_osc.sim.cold
-	$(SQUIRL) cold $(COLD_RUNS) --samples $(COLD_SAMPLES) --save doc/runs/start_cold.txt
+	status=0; TIMEFORMAT='signoff sim of the cold start: %R s real, %U s user'; \
+		time signoff sim signoff/latch_osc.toml cold --samples $(COLD_SAMPLES) \
+			--out $(BUILD)/signoff/latch_osc.sim.cold || status=$$?; \
+		$(SQUIRL) cold $(COLD_RUNS) --samples $(COLD_SAMPLES) --save doc/runs/start_cold.txt && \
+		test $$status -le 1
 
 # CORNER CROSSINGS
 # The clock and start-up benches on the reduced RC netlist at the crossings
