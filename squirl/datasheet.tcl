@@ -80,6 +80,31 @@ proc ::squirl::datasheet::agree {driver signoff} {
     return [expr {abs($driver - $signoff) <= 1e-3 * abs($signoff)}]
 }
 
+# Where the typical corner lies midway between two codes, the spread of
+# the extraction decides which of them a search takes, so signoff's row a
+# may take the neighbour of the driver's code. It then agrees where the
+# two codes of the driver's trim code table are equally near the target
+# within 0.1% of it, and signoff's figure agrees with the driver's at the
+# neighbour. codes is the driver's table at tt as {code MHz ...}. Returns
+# the code whose driver figure signoff's agrees with, or -1.
+proc ::squirl::datasheet::agree_code {code driver signoff codes target} {
+    if {![string is integer -strict $code] || ![dict exists $codes $code]} {
+        error "squirl datasheet: the driver's code $code is not in its trim code table"
+    }
+    if {[agree $driver $signoff]} {
+        return $code
+    }
+    foreach neighbour [list [expr {$code - 1}] [expr {$code + 1}]] {
+        if {![dict exists $codes $neighbour]} continue
+        set here [expr {abs([dict get $codes $code] - $target)}]
+        set there [expr {abs([dict get $codes $neighbour] - $target)}]
+        if {abs($here - $there) <= 1e-3 * $target && [agree [dict get $codes $neighbour] $signoff]} {
+            return $neighbour
+        }
+    }
+    return -1
+}
+
 # CACE OUTCOME
 # The saved outcome of the CACE trial: command, date and tool lines, then
 # `outcome: ran` with CACE's result lines, or `outcome: failed` with its
@@ -592,9 +617,17 @@ proc ::squirl::datasheet::text {runs rows signoff cace comparisons agreement plo
         rows (row e, sigma_tt and the trim extremes) or the stretch row to 150 C either. The\
         Tcl driver makes the jitter table and the other characterisation tables from the same\
         decks, and signoff the specification and the yield." ""
-    lappend lines "The Tcl driver's clock bench at tt gives [format %.7g [dict get $agreement driver]] MHz and\
-        signoff's row a [dict get $agreement signoff] MHz. They must agree within 0.1%,\
-        as two extractions of one layout read up to some 300 ppm apart." ""
+    lappend lines "The Tcl driver's clock bench at tt gives [format %.7g [dict get $agreement driver]] MHz at\
+        code [dict get $agreement driver_code] and signoff's row a [dict get $agreement signoff] MHz. They must\
+        agree within 0.1%, as two extractions of one layout read up to some 300 ppm apart. Where the\
+        typical corner lies midway between two codes, which are then equally near 10 MHz within 0.1%,\
+        the spread decides the code that a search takes, and signoff's figure is compared with the\
+        driver's at that code."
+    if {[dict get $agreement signoff_code] != [dict get $agreement driver_code]} {
+        lappend lines "" "In the sign-off run of this datasheet row a took code [dict get $agreement signoff_code],\
+            where the driver's trim code table gives [format %.7g [dict get $agreement table_at_signoff]] MHz."
+    }
+    lappend lines ""
 
     # TEMPERATURE
     set tempco [dict get $runs tempco]
@@ -776,8 +809,14 @@ proc ::squirl::datasheet::build {runs_folder signoff_folder out plots scratch ta
         dict set comparisons corners details [dict get $details corners]
     }
     set driver [::squirl::characterise::figure [dict get $runs clock] tt freq_mhz]
+    set driver_code [expr {int([::squirl::characterise::figure [dict get $runs clock] tt code])}]
     set reference [signoff_value [file join $signoff_folder spec values.csv] freq_tt tt]
-    if {![agree $driver $reference]} {
+    set table {}
+    for {set code 0} {$code < 32} {incr code} {
+        lappend table $code [::squirl::characterise::figure [dict get $runs trimcodes] tt [format freq_c%02d_mhz $code]]
+    }
+    set reference_code [agree_code $driver_code $driver $reference $table $target]
+    if {$reference_code < 0} {
         error "squirl datasheet: the driver's clock at tt ($driver MHz) and signoff's row a\
             ($reference MHz) differ; rerun make characterise"
     }
@@ -791,7 +830,9 @@ proc ::squirl::datasheet::build {runs_folder signoff_folder out plots scratch ta
         }
     }
     set relative [string range $plots [string length [file dirname $out]/] end]
-    set text [text $runs $rows $signoff $cace $comparisons [dict create driver $driver signoff $reference] \
+    set text [text $runs $rows $signoff $cace $comparisons [dict create driver $driver signoff $reference \
+        driver_code $driver_code signoff_code $reference_code \
+        table_at_signoff [dict get $table $reference_code]] \
         $relative $target $generator]
     set handle [open $out w]
     puts -nonewline $handle $text

@@ -94,6 +94,35 @@ test datasheet-3.3b {two extractions of one layout 338 ppm apart agree} -body {
     squirl::datasheet::agree 10.3364 10.333
 } -result 1
 
+# A driver's table at tt with codes 14 and 15 as given, and 0.75% steps
+# elsewhere.
+proc tie_table {c14 c15} {
+    set table {}
+    for {set code 0} {$code < 32} {incr code} {
+        lappend table $code [expr {$code == 14 ? $c14 : ($code == 15 ? $c15 : 9.96 * (1 + 0.0075 * ($code - 14)))}]
+    }
+    return $table
+}
+
+test datasheet-3.3d {at a tie of codes 14 and 15 signoff may take either, in both orders} -body {
+    set table [tie_table 9.9620 10.0376]
+    list [squirl::datasheet::agree_code 15 10.0376 9.9622 $table 10.0] \
+        [squirl::datasheet::agree_code 14 9.9620 10.0378 $table 10.0] \
+        [squirl::datasheet::agree_code 15 10.0376 10.0380 $table 10.0]
+} -result {14 15 15}
+
+test datasheet-3.3e {neighbours just past a tie, or a neighbour's figure just past 0.1%, disagree} -body {
+    list [squirl::datasheet::agree_code 15 10.0376 9.9622 [tie_table 9.9522 10.0376] 10.0] \
+        [squirl::datasheet::agree_code 15 10.0376 9.9622 [tie_table 9.9524 10.0376] 10.0] \
+        [squirl::datasheet::agree_code 15 10.0376 9.9722 [tie_table 9.9620 10.0376] 10.0] \
+        [squirl::datasheet::agree_code 14 9.9620 9.8870 [tie_table 9.9620 10.0376] 10.0]
+} -result {-1 14 -1 -1}
+
+test datasheet-3.3f {a code that the table lacks, or a garbled table figure, fails} -body {
+    list [catch {squirl::datasheet::agree_code 32 10.0 10.0 [tie_table 9.962 10.037] 10.0}] \
+        [catch {squirl::datasheet::agree_code 15 10.037 9.962 [dict replace [tie_table 9.962 10.037] 14 9.96x] 10.0}]
+} -result {1 1}
+
 test datasheet-3.3c {a figure one trim step off disagrees} -body {
     squirl::datasheet::agree 10.105 10.035
 } -result 0
