@@ -333,3 +333,9 @@ Findings against the built block, each with its run.
      - high
      - Fingers keep their width. Leg switches at L 0.35 um.
      - ``squirl reduce-check`` at tt and fs, row b.
+   * - V2
+     - MHR of the CS hold lost to MHN in a few parts per thousand at ss and
+       sf, -40 C, 1.62 V, leaving no clock.
+     - high
+     - MHR as four 0.42/1 um fingers.
+     - Row ``start_cold``, ``make start-cold`` (400 samples).

@@ -829,12 +829,21 @@ foreach {array lines} [list $parray $tracks $narray $ntracks] {
 # over the well edge, and MHC under the CS drop at the right edge. R
 # climbs a metal1 column from the left end of MHN and crosses to MHR on
 # metal2; H runs on metal1 between the wells.
+# MHR is four fingers of 0.42 um in one strip, sources at either end and
+# in the middle, so that its threshold mismatch stays well under the
+# margin of the release when cold. The far drain joins the near one on
+# metal3, because the PBIAS line closes metal2 to the right.
 set mhn_length 8
 set xhold [expr {$xs + 5 * $inverter_pitch}] ;# left end of MHN
 set xhold_end [expr {$xhold + $mhn_length + 0.58}]
 set xr_col [expr {$xhold + 0.145}]           ;# R column, MHN contact
 set xh [expr {$xr_col + 0.62}]               ;# XIH
-set xr [expr {max($xh + 1.175, [dict get $linex VDD] + 0.45)}] ;# MHR
+set xr [expr {max($xh + 1.175, [dict get $linex VDD] + 0.45)}]
+set mhr_length 1
+set mhr_fingers 4
+set mhr_pitch [expr {$mhr_length + 0.29}]
+set xr_source [expr {$xr - 0.395}]            ;# first source of MHR
+set xr_gate [expr {$xr_source + 0.145 + $mhr_length / 2.0}] ;# MHR gate contact
 set ypc_hold [expr {$yip + 0.755}]           ;# MHR gate contact and PC line
 set xcs $xdiode_vdd                          ;# CS drop, MHC drain
 set xm [expr {$xcs - 0.395}]                 ;# MHC
@@ -845,10 +854,14 @@ set yiref [expr {$tap_width + 0.19}]         ;# IREF line on metal4
 device MHN nfet 0.42 $mhn_length [expr {($xhold + $xhold_end) / 2.0}] [expr {$yhold_n + 0.21}]
 device XIH_M1 nfet 0.42 0.15 $xh [expr {$yin + 0.21}]
 device XIH_M2 pfet 0.84 0.15 $xh [expr {$yip + 0.42}]
-device MHR pfet 0.42 0.5 $xr [expr {$yip + 0.21}]
+for {set k 0} {$k <= $mhr_fingers} {incr k} {
+    island pdc [expr {$xr_source + $k * $mhr_pitch}] [expr {$yip + 0.21}] 0.42 1
+}
+rect pdiff [expr {$xr_source - 0.145}] $yip \
+    [expr {$xr_source + $mhr_fingers * $mhr_pitch + 0.145}] [expr {$yip + 0.42}]
 device MHC nfet 0.42 0.5 $xm [expr {$yin + 0.21}]
-# The kit's wells of XIH and MHR reach below the cell's n-well; one
-# rectangle closes the notch between them.
+# The kit's well of XIH reaches below the cell's n-well; one rectangle
+# closes the notch beside it, under the first fingers of MHR.
 rect nwell [expr {$xh - 0.545}] [expr {$yip - 0.31}] [expr {$xr + 0.72}] $ywell
 
 # gates
@@ -857,8 +870,13 @@ rect poly $xr_col [expr {$ygc - 0.085}] [expr {$xh + 0.075}] [expr {$ygc + 0.085
 polycontact $xr_col $ygc
 rect poly [expr {$xm - 0.135}] [expr {$yin + 0.42}] [expr {$xm + 0.135}] $ygc
 polycontact $xm $ygc
-rect poly [expr {$xr - 0.135}] [expr {$yip + 0.42}] [expr {$xr + 0.135}] $ypc_hold
-polycontact $xr $ypc_hold
+for {set k 0} {$k < $mhr_fingers} {incr k} {
+    set x [expr {$xr_source + 0.145 + $k * $mhr_pitch}]
+    rect poly $x [expr {$yip - $endcap}] [expr {$x + $mhr_length}] $ypc_hold
+}
+rect poly [expr {$xr_source + 0.145}] [expr {$ypc_hold - 0.085}] \
+    [expr {$xr_source + 0.145 + ($mhr_fingers - 1) * $mhr_pitch + $mhr_length}] [expr {$ypc_hold + 0.085}]
+polycontact $xr_gate $ypc_hold
 rect poly [expr {$xi - 0.135}] [expr {$yhold_n + 0.42}] [expr {$xi + 0.135}] $yi
 polycontact $xi $yi
 
@@ -872,14 +890,28 @@ via1 [dict get $linex VDD] [expr {$yip + 0.25}]
 dict lappend line_points VDD [expr {$yip + 0.25}]
 rect m1 [expr {[dict get $linex VDD] - 0.18}] [expr {$yip + 0.12}] \
     [expr {$xr - 0.28}] [expr {$yip + 0.38}]
+set yr_sources [expr {$ypc_hold + 0.45}]
+for {set k 0} {$k <= $mhr_fingers} {incr k 2} {
+    set x [expr {$xr_source + $k * $mhr_pitch}]
+    rect m1 [expr {$x - 0.115}] [expr {$yip + 0.21}] [expr {$x + 0.115}] [expr {$yr_sources + 0.1}]
+}
+rect m1 [expr {$xr_source - 0.115}] [expr {$yr_sources - 0.1}] \
+    [expr {$xr_source + $mhr_fingers * $mhr_pitch + 0.115}] [expr {$yr_sources + 0.1}]
 
 # R
 rect m1 [expr {$xr_col - 0.115}] [expr {$yhold_n + 0.21}] [expr {$xr_col + 0.115}] $ygc
 via1 $xr_col $ygc
-set xr_drain [expr {$xr + 0.395}]
+set xr_drain [expr {$xr_source + $mhr_pitch}]
+set xr_far [expr {$xr_source + 3 * $mhr_pitch}]
+set xr_join [expr {$xr_drain + 0.485}]
 via1 $xr_drain [expr {$yip + 0.105}]
 rect m2 [expr {$xr_col - 0.13}] [expr {$ygc - 0.14}] [expr {$xr_drain + 0.14}] [expr {$ygc + 0.14}]
 rect m2 [expr {$xr_drain - 0.14}] [expr {$ygc - 0.14}] [expr {$xr_drain + 0.14}] [expr {$yip + 0.285}]
+rect m2 [expr {$xr_drain - 0.14}] [expr {$yip - 0.035}] [expr {$xr_join + 0.14}] [expr {$yip + 0.245}]
+via2 $xr_join [expr {$yip + 0.105}]
+via1 $xr_far [expr {$yip + 0.105}]
+via2 $xr_far [expr {$yip + 0.105}]
+rect m3 [expr {$xr_join - 0.19}] [expr {$yip - 0.045}] [expr {$xr_far + 0.19}] [expr {$yip + 0.255}]
 
 # H
 rect m1 [expr {$xh + 0.12}] [expr {$yin + 0.21}] [expr {$xh + 0.32}] [expr {$yip + 0.42}]
@@ -902,9 +934,9 @@ set xpc [expr {[dict get $parray gate_to] - 0.2}]
 via1 $xpc $ygate_p
 rect m2 [expr {$xpc - 0.14}] [expr {$ygate_p - 0.18}] [expr {$xpc + 0.14}] [expr {$ypc_hold + 0.19}]
 via2 $xpc $ypc_hold
-rect m3 [expr {$xpc - 0.19}] [expr {$ypc_hold - 0.19}] [expr {$xr + 0.19}] [expr {$ypc_hold + 0.19}]
-via1 $xr $ypc_hold
-via2 $xr $ypc_hold
+rect m3 [expr {$xpc - 0.19}] [expr {$ypc_hold - 0.19}] [expr {$xr_gate + 0.19}] [expr {$ypc_hold + 0.19}]
+via1 $xr_gate $ypc_hold
+via2 $xr_gate $ypc_hold
 
 # CS on metal4 from the array to the drain of MHC
 set xcs_from [expr {[tcl::mathfunc::min {*}$cs_xs] - 0.17}]

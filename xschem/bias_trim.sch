@@ -134,7 +134,7 @@ C {devices/lab_pin.sym} 1540 -190 0 1 {name=l89 lab=VSS}
 C {devices/lab_pin.sym} 1500 -160 0 0 {name=l90 lab=VSS}
 C {devices/lab_pin.sym} 1540 -130 0 1 {name=l91 lab=VSS}
 C {devices/lab_pin.sym} 1540 -160 0 1 {name=l92 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1920 -440 0 0 {name=MHR W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1920 -440 0 0 {name=MHR W=1.68 L=1 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1940 -470 0 1 {name=l101 lab=VDD}
 C {devices/lab_pin.sym} 1900 -440 0 0 {name=l102 lab=PC}
 C {devices/lab_pin.sym} 1940 -410 0 1 {name=l103 lab=R}

@@ -33,9 +33,9 @@ The schematics are in `xschem/`, with the cell hierarchy below.
 
 | cell | contents | layout |
 |---|---|---|
-| `latch_osc` | the whole block: the three cells, an n-well ring on VDD round `bias_trim` and a p-tap ring on VSS round everything | `layout/latch_osc.tcl`, 5966.2 um2 (`signoff run signoff/latch_osc.toml --only drc,lvs,pex`) |
+| `latch_osc` | the whole block: the three cells, an n-well ring on VDD round `bias_trim` and a p-tap ring on VSS round everything | `layout/latch_osc.tcl`, 5998.9 um2 (`signoff run signoff/latch_osc.toml --only drc,lvs,pex`) |
 | `osc_core` | latch, pull-ups, comparison devices, timing capacitors, steering pair, discharge switches, both-low detector, clear logic | `layout/osc_core.tcl` |
-| `bias_trim` | reference diode, mirrors, charging source, trim legs with switches scaled to their legs, their input inverters, and the hold that keeps CS at VSS until the mirror conducts | `layout/bias_trim.tcl`, 3332.1 um2 (`signoff run signoff/latch_osc.toml --only drc,lvs,pex`) |
+| `bias_trim` | reference diode, mirrors, charging source, trim legs with switches scaled to their legs, their input inverters, and the hold that keeps CS at VSS until the mirror conducts | `layout/bias_trim.tcl`, 3358.5 um2 (`signoff run signoff/latch_osc.toml --only drc,lvs,pex`) |
 | `div2` | EN inverter, divide-by-2 master-slave flip-flop reset by EN low, and the two-stage CLK buffer for the 50 fF load | `layout/div2.tcl`, 117.02 um2 (`signoff run signoff/latch_osc.toml --only drc,lvs,pex`) |
 
 Squirl sizes the comparison devices, the timing capacitors, the trim and
@@ -102,17 +102,17 @@ Magic's `lef write -hide` from the built layout (`make lef`, into
 committed file differs from that one by a byte. Two runs of `lef write` in
 one session, and a run after the layout was rebuilt from an empty
 `build/layout`, gave byte-identical files. The macro is CLASS BLOCK,
-230.09 by 25.93 um: the outline of the layout grown by the 0.125 um of p+
+231.35 by 25.93 um: the outline of the layout grown by the 0.125 um of p+
 implant that the GDS carries past the p-tap ring, so it covers the whole
-GDS and the 5966.2 um2 that signoff's lvs gives as its area. The signal
+GDS and the 5998.9 um2 that signoff's lvs gives as its area. The signal
 pins therefore start 0.125 um inside its bottom edge. On li1 to metal4 every
 shape that is not a pin lies under one obstruction per layer, cut back
 round each pin by the metal spacing.
 
 | pin | direction | use | layer | shape |
 |---|---|---|---|---|
-| VDD | INOUT | POWER | met1 | top side of the n-well ring, 159.7 um long |
-| VSS | INOUT | GROUND | met1 | top side of the p-tap ring, 229.0 um long |
+| VDD | INOUT | POWER | met1 | top side of the n-well ring, 161.0 um long |
+| VSS | INOUT | GROUND | met1 | top side of the p-tap ring, 230.3 um long |
 | IREF | INOUT | ANALOG | met2 | wire from the bottom edge |
 | EN | INPUT | SIGNAL | met4 | wire from the bottom edge |
 | TRIM[4:0] | INPUT | SIGNAL | met2 | wires from the bottom edge, TRIM[0] on the left |
@@ -166,6 +166,7 @@ Squirl runs with `tclsh squirl/squirl.tcl COMMAND`, or through make:
 | `make check-views` | the pins of the block symbol against its netlist and the committed LEF |
 | `make mixed` | `build/mixed/latch_osc.spice`, the schematic of `latch_osc` with each cell's own extraction (capacitance only), for Squirl's layout loop |
 | `make core-extracted` | the searching clock bench at tt on that netlist |
+| `make start-cold` | row `start_cold` with 400 samples at each of its corners, saved in `doc/runs/start_cold.txt` |
 | `make trim-extremes` | rows `trim_fast` and `trim_slow` with 40 samples each, saved in `doc/runs/trim_extremes.txt` |
 | `make characterise` | the Tcl driver: `tempco`, `supply`, `iref` and `trimcode` at the five corners and `clock` at tt, and the jitter runs at tt, ss and ff, all on the netlist that signoff simulates, saved in `doc/runs/` |
 | `make jitter` | the jitter runs of the driver alone |
@@ -191,6 +192,7 @@ Squirl runs as many ngspice processes as `nproc` gives, one thread each;
 | `trim` | the `lowv` deck at the trim extremes, IREF set by the row | `trim_fast`, `trim_slow` (our own) |
 | `tempco` | box TC over -40 to 125 C, trimmed at 27 C | TC (stretch) |
 | `startup` | start-up time, power-up with EN high, release of the both-low state, lowest CS voltage and highest CS voltage above the supply | start-up (stretch), our own gates, `cs_low` and `cs_high` (our own) |
+| `cold` | `start_ok` of a mismatch sample after a power-up with EN high at ss and sf, -40 C, 1.62 V | `start_cold` (our own) |
 | `supply`, `iref`, `trimcode` | sweeps at the five corners | none, `doc/datasheet.md` |
 | `jitter` | rms period and cycle-to-cycle jitter from noise sources sized by `.noise`, with a hand figure | none, own characterisation |
 

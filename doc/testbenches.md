@@ -194,13 +194,19 @@ replaces that charge. Without a path for CS it fell to -3.42 V at 1.2 us
 10 us ramp, which put up to 5.2 V across the steering switches' gate oxide.
 
 `bias_trim` now holds CS to VSS through MHC until the mirror conducts. A
-replica of the mirror (MHR, W 0.42 um, L 0.5 um, gate on PC) pulls node R
-up against a sink from the reference (MHN, W 0.42 um, L 8 um, gate on
-IREF), and the inverter XIH drives the hold gate H from R. Once the
-mirror carries current, R is high and H stays low. The replica sees the
-same VSG as the mirror, so the ratio of replica to sink current moves
-little with the corner, and R ends at 1.40 V or more (sf, -40 C, 1.62 V).
-The detector draws about 0.3 uA, and the clock moved by 0.01% at tt
+replica of the mirror (MHR, four fingers of W 0.42 um, L 1 um, gate on PC)
+pulls node R up against a sink from the reference (MHN, W 0.42 um, L 8 um,
+gate on IREF), and the inverter XIH drives the hold gate H from R. Once
+the mirror carries current, R is high and H stays low. The replica sees
+the same VSG as the mirror, so the ratio of replica to sink current moves
+little with the corner. It is smallest cold on the corners with slow
+PMOS, where the threshold mismatch of MHR decides the release. With a
+single finger of 0.42/0.5 um some parts in a thousand stayed held and had
+no clock. The four fingers have eight times its gate area, and 400
+mismatch copies of the hold at ss and sf, -40 C, 1.62 V give a release
+margin of 11 sigma in the current ratio at R = 0.75 VDD
+(`doc/runs/hold_cold.txt`, made by `xschem/spice/hold_copies.sh`). The
+detector draws about 0.3 uA, and the clock moved by 0.01% at tt
 (10.0722 to 10.0733 MHz at code 14, `squirl run` of `tb_fixed` with the
 extracted `osc_core`).
 
@@ -211,6 +217,19 @@ lowest CS over those 60 runs is -0.076 V (fs, 125 C, 1.62 V, 10 us ramp),
 CS never rises above the supply, and H ends low in every run. `tests/bench_startup.test` runs the schematic bench
 with the hold tied off in a copy (`tests/faults/cs_hold_off.patch`), and
 `cs_low_v` then falls below -0.3 V.
+
+### Cold start
+
+The `cold` bench runs the power-up case alone, at ss and sf, -40 C,
+1.62 V, with one mismatch sample a run. `start_ok` is 1 where CLK runs at
+the end of the 3 us run with its last five periods within 1% of their
+mean. The bench also prints the number of CLK rises, H and R at the end
+as shares of the supply, and the lowest CS voltage. Row `start_cold`
+takes 4 samples at each corner. `make start-cold` runs 400 at each, and
+`squirl cold` tallies them into `doc/runs/start_cold.txt` and exits 1
+where a sample has no clock. A sample takes about 20 s, so the 400-sample
+run is kept out of CI. `tests/bench_cold.test` checks the measure on
+stand-in clocks and the tally.
 
 ## Period jitter
 
