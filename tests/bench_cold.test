@@ -90,6 +90,7 @@ test cold-2.1 {a sample without a clock is counted and named wherever it lies} -
 test cold-2.2 {the worst of each figure is taken in either order of the samples} -body {
     set low [cold_sample 1 0.90 0.02 12 -0.010]
     set high [cold_sample 1 0.97 0.00 15 -0.002]
+    set result {}
     foreach order [list [list $low $high] [list $high $low]] {
         set summary [squirl::yield::cold $order]
         lappend result [dict get $summary r_end_v] [dict get $summary hold_end_v] \

@@ -355,7 +355,8 @@ test datasheet-7.2 {a driver clock that differs from row a stops the datasheet} 
     set folder [datasheet_case]
     set values [file join $folder signoff spec values.csv]
     set text [read_file $values]
-    regsub -line {^freq_tt,tt,[^,]+,} $text {freq_tt,tt,9.9700000000,} text
+    regexp -line {^tt freq_mhz = (\S+)$} [read_file [file join $::repository doc runs clock.txt]] -> driver
+    regsub -line {^freq_tt,tt,[^,]+,} $text "freq_tt,tt,[format %.10f [expr {$driver * 1.0015}]]," text
     scratch_file datasheet_case/signoff/spec/values.csv $text
     squirl::datasheet::build [file join $::repository doc runs] [file join $folder signoff] \
         [file join $folder datasheet.md] [file join $folder plots] [file join $folder scratch] 10 test
