@@ -4,10 +4,10 @@
 // at tt, 27 C, 1.8 V on the reduced RC netlist of the whole block:
 // Periods, tt freq_cNN_mhz: doc/runs/trimcodes.txt
 //   command: squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/reduced/latch_osc.spice
-//   date: 2026-12-25 09:30 UTC
+//   date: 2026-12-25 22:41 UTC
 // Duty cycle, tt duty_pct: doc/runs/clock.txt
 //   command: squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/reduced/latch_osc.spice
-//   date: 2026-12-25 09:30 UTC
+//   date: 2026-12-25 22:41 UTC
 // Start-up, row startup at tt: tests/fixtures/signoff_run/spec/values.csv
 // No supply, temperature, corner or reference current dependence, and no jitter.
 
@@ -26,44 +26,44 @@ module latch_osc (
 );
 
     // TIMING
-    localparam real DUTY = 0.4992629;        // high share of the CLK period, every code
-    localparam real STARTUP_NS = 28.757890;  // EN rising to the first CLK rise
+    localparam real DUTY = 0.4994949;        // high share of the CLK period, every code
+    localparam real STARTUP_NS = 28.757760;  // EN rising to the first CLK rise
 
     function real period_ns;
         input [4:0] word;
         case (word)
-            5'd0: period_ns = 112.144535;
-            5'd1: period_ns = 111.194964;
-            5'd2: period_ns = 110.272002;
-            5'd3: period_ns = 109.428155;
-            5'd4: period_ns = 108.498444;
-            5'd5: period_ns = 107.636358;
-            5'd6: period_ns = 106.759396;
-            5'd7: period_ns = 105.912042;
-            5'd8: period_ns = 105.044797;
-            5'd9: period_ns = 104.221024;
-            5'd10: period_ns = 103.450017;
-            5'd11: period_ns = 102.639119;
-            5'd12: period_ns = 101.892677;
-            5'd13: period_ns = 101.121099;
-            5'd14: period_ns = 100.405165;
-            5'd15: period_ns = 99.639802;
-            5'd16: period_ns = 98.893285;
-            5'd17: period_ns = 98.199030;
-            5'd18: period_ns = 97.445657;
-            5'd19: period_ns = 96.749975;
-            5'd20: period_ns = 96.074031;
-            5'd21: period_ns = 95.448263;
-            5'd22: period_ns = 94.775501;
-            5'd23: period_ns = 94.112421;
-            5'd24: period_ns = 93.427907;
-            5'd25: period_ns = 92.796659;
-            5'd26: period_ns = 92.218680;
-            5'd27: period_ns = 91.602019;
-            5'd28: period_ns = 91.014254;
-            5'd29: period_ns = 90.426706;
-            5'd30: period_ns = 89.822968;
-            5'd31: period_ns = 89.234325;
+            5'd0: period_ns = 112.147743;
+            5'd1: period_ns = 111.196374;
+            5'd2: period_ns = 110.279177;
+            5'd3: period_ns = 109.427939;
+            5'd4: period_ns = 108.514362;
+            5'd5: period_ns = 107.633416;
+            5'd6: period_ns = 106.759442;
+            5'd7: period_ns = 105.909877;
+            5'd8: period_ns = 105.055656;
+            5'd9: period_ns = 104.216321;
+            5'd10: period_ns = 103.450284;
+            5'd11: period_ns = 102.644924;
+            5'd12: period_ns = 101.895418;
+            5'd13: period_ns = 101.114739;
+            5'd14: period_ns = 100.379737;
+            5'd15: period_ns = 99.603578;
+            5'd16: period_ns = 98.903653;
+            5'd17: period_ns = 98.206456;
+            5'd18: period_ns = 97.445372;
+            5'd19: period_ns = 96.749413;
+            5'd20: period_ns = 96.078646;
+            5'd21: period_ns = 95.421759;
+            5'd22: period_ns = 94.768495;
+            5'd23: period_ns = 94.112952;
+            5'd24: period_ns = 93.427034;
+            5'd25: period_ns = 92.792871;
+            5'd26: period_ns = 92.200994;
+            5'd27: period_ns = 91.597739;
+            5'd28: period_ns = 91.009201;
+            5'd29: period_ns = 90.416976;
+            5'd30: period_ns = 89.822887;
+            5'd31: period_ns = 89.232653;
             default: period_ns = 0.0;
         endcase
     endfunction

@@ -328,15 +328,13 @@ appends the temperature and supply, as the sign-off tool does.
 
 Two checks against second figures:
 
-- The trim search and the full code sweep agree at four corners: the
+- The trim search and the full code sweep agree at every corner: the
   search code of the supply bench equals the nearest code of the sweep at
-  tt, ss, ff and sf (15, 18, 11 and 13 in `doc/datasheet.md`, Trim code,
-  from the characterisation of 2026-12-25 09:30 UTC). At fs they differ.
-  The frequency falls from code 15 to code 16 there (10.019 to 10.000
-  MHz), so two pairs of codes bracket 10 MHz. The search stops at the
-  first pair it meets (14 and 15) and keeps 15, where 16 lies nearer. Both lie within 0.2%
-  of 10 MHz. At tt both give code 15, as the clock bench of the sign-off
-  run does (10.035 MHz).
+  tt, ss, ff, sf and fs (14, 19, 10, 11 and 17 in `doc/datasheet.md`, Trim
+  code, from the characterisation of 2026-12-25 22:41 UTC), and the
+  frequency rises with the code at every corner. At tt codes 14 and 15 lie
+  almost equally near 10 MHz (9.962 and 10.040 MHz), so an extraction of
+  the same layout may take either (see the datasheet, Tools).
 - IREF moves the ramp but not the delay, so the frequency sensitivity to
   IREF is the ramp's share of the half period. At tt that is
   (25 - 3.36) / 25 = 0.87, or 8.7% for a 10% change, against 8.3% from the

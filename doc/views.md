@@ -21,12 +21,12 @@ signoff simulates.
 
 - The period of each code is the reciprocal of the `trimcodes` run of the
   characterisation (`make characterise`, rows `tt freq_cNN_mhz`, 2026-12-25
-  04:54 UTC), 112.145 ns at code 0, 99.640 ns at code 15 and 89.234 ns at
+  22:41 UTC), 112.148 ns at code 0, 99.604 ns at code 15 and 89.233 ns at
   code 31. The timescale is 1ns/1fs and the periods are written to 1 fs.
-- CLK is high for 49.92657% of each period at every code, the duty cycle
-  of the `clock` run of the same characterisation (code 15).
+- CLK is high for 49.94949% of each period at every code, the duty cycle
+  of the `clock` run of the same characterisation (code 14).
 - The first CLK rise comes 28.758 ns after EN rises, the tt figure of the
-  start-up row in the sign-off run of the datasheet (0.02875789 us,
+  start-up row in the sign-off run of the datasheet (0.02875776 us,
   measured at code 16). The start-up bench finds the first CLK period
   already within 1% of the settled one, so the model runs full periods
   from that edge. The delay does not follow the code.
@@ -88,18 +88,18 @@ about 0.5 s.
 netlist (`signoff sim` of a copy of the configuration whose deck differs
 only in the code, `--corner tt --samples 0 -j 1`) and compares its
 frequency with the model's period at that code. The run of 2026-12-25
-08:37 UTC saved in `doc/runs/model_check.txt` gives:
+22:59 UTC saved in `doc/runs/model_check.txt` gives:
 
 | figure | fixed bench | model |
 |---|---|---|
-| frequency at code 8 | 9.5197586 MHz | 9.5197590 MHz (+0.000004%) |
-| duty cycle | 49.972% | 49.927% |
+| frequency at code 8 | 9.5187637 MHz | 9.5187640 MHz (+0.000004%) |
+| duty cycle | 49.912% | 49.949% |
 
 The two frequencies agree to the rounding of the period, because the
 trim code run and the fixed bench measure the same netlist with the same
 clock run. The check confirms that the model carries the table through
 unchanged, and it is not an independent measurement of the circuit. The
-duty cycle at code 8 differs from the model's by 0.045 points. `tests/verilog.test`
+duty cycle at code 8 differs from the model's by 0.038 points. `tests/verilog.test`
 checks that the saved comparison is within 0.5% and that its model figure
 is the committed model's own. The point took about 10 s, and CI does not
 run it.
