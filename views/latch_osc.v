@@ -27,7 +27,7 @@ module latch_osc (
 
     // TIMING
     localparam real DUTY = 0.4994949;        // high share of the CLK period, every code
-    localparam real STARTUP_NS = 28.757760;  // EN rising to the first CLK rise
+    localparam real STARTUP_NS = 28.757670;  // EN rising to the first CLK rise
 
     function real period_ns;
         input [4:0] word;

@@ -203,55 +203,66 @@ failing figures (frequency 0, code -1) when the clock stops.
 
 ## Results
 
-Figures of `signoff run signoff/latch_osc.toml -j 4` on this commit's
-layout (signoff 1.6c, 2026-12-25 10:24 UTC). Every row is judged on the
-RC-extracted block, reduced as `make reduced` writes it.
+Figures of the `signoff run signoff/latch_osc.toml` that `.ci/run` ran on
+a clean clone of d193213, pinned to 2 cores with an empty HOME (signoff
+1.6c, 2026-12-26 00:22 UTC, spec part). That commit differs from this one
+only in documents, the sign-off fixture and the start-up delay of the
+Verilog model. Every row is judged on the RC-extracted block, reduced as
+`make reduced` writes it, with every array at its drawn finger width.
 
 | check or row | result |
 |---|---|
-| drc, lvs, pex of `latch_osc` | pass, 5966.2 um2, 113 devices match, 1006 fF and 292 resistors of wiring in the reduced netlist |
+| drc, lvs, pex of `latch_osc` | pass, 5998.9 um2, 113 devices match, 1009 fF and 295 resistors of wiring in the reduced netlist |
 | drc, lvs, pex of `osc_core` | pass, 781.8 um2, 129.2 fF of wiring |
-| drc, lvs, pex of `bias_trim` | pass, 3332.1 um2, 720.4 fF of wiring |
+| drc, lvs, pex of `bias_trim` | pass, 3358.5 um2, 722.8 fF of wiring |
 | drc, lvs, pex of `div2` | pass, 117.0 um2, 37.3 fF of wiring |
 | lef, rebuilt | pass: the LEF's 10 pins on their own nets' metal and no metal outside a pin or an obstruction; `views/latch_osc.lef` and `views/latch_osc.v` equal the rebuilt ones |
-| guard ring check | pass, p-tap ring round 467 gates, n-well ring round the 340 PMOS gates of `bias_trim`, at most 0.31 um between contacts |
-| a) frequency at tt, 27 C, 1.8 V | 10.035 MHz (searched code 15) |
-| b) spread, each corner's own code, -40 to 125 C, 1.62 to 1.98 V | 9.806 to 10.226 MHz, the highest at fs, 125 C, 1.98 V |
+| guard ring check | pass, p-tap ring round 455 gates, n-well ring round the 328 PMOS gates of `bias_trim`, at most 0.37 um between contacts |
+| a) frequency at tt, 27 C, 1.8 V | 9.962 MHz (searched code 14) |
+| b) spread, each corner's own code, -40 to 125 C, 1.62 to 1.98 V | 9.819 to 10.153 MHz, the lowest at sf, -40 C, 1.62 V and the highest at fs, 125 C, 1.98 V |
 | c) supply current at tt, 1.8 V | 33.0 uA |
 | d) duty cycle | 49.9 to 50.0% |
 | e) yield at ss, 1.62 V, own code | 40 of 40 samples |
-| f) area | missed: 5966.2 um2 against 3000; the cells draw 4230.9 um2 of it, and no mirror sizing holds `bias_trim` at 1000 um2 with `sigma_tt` at 1% (`doc/sizing.md`, section Mirror area) |
-| `sigma_tt` (our own) | 0.57% in 24 samples at tt, code 14 fixed |
+| f) area | missed: 5998.9 um2 against 3000; the cells draw 4257.3 um2 of it, and no mirror sizing holds `bias_trim` at 1000 um2 with `sigma_tt` at 1% (`doc/sizing.md`, section Mirror area) |
+| `sigma_tt` (our own) | 0.89% in 24 samples at tt, code 14 fixed |
 | `trim_fast`, `trim_slow` (our own) | 8 of 8 samples each; the runs without mismatch at 2.1704 and 1.8351 uA also trim |
+| `start_cold` (our own) | 4 of 4 samples start at each of ss and sf, -40 C, 1.62 V; `make start-cold` started 400 of 400 at each (`doc/runs/start_cold.txt`) |
 | `cs_low`, `cs_high` (our own) | lowest CS -0.0042 V (ss, 1.62 V), highest CS above the supply 0 V, at the six corners |
 | power-up with EN high, release of both-low (our own rows) | 1 at all six corners |
-| TC at tt (stretch) | 41.4 ppm/C |
-| spread to 150 C (stretch) | missed: 10.400 MHz at fs, 150 C, 1.8 V (limit 10.2), 8 of 60 points outside |
+| TC at tt (stretch) | 44.6 ppm/C |
+| spread to 150 C (stretch) | missed: 10.234 MHz at fs, 150 C, 1.8 V (limit 10.2) |
 | start-up time (stretch) | 0.028 to 0.030 us |
 
 | fault | result |
 |---|---|
 | `half_timing_cap` | caught: 13.37 MHz at tt with the best code |
-| `double_comparison_w` | caught: 3 of 45 points outside row b, the lowest 9.614 MHz at ss, -40 C, 1.62 V |
-| `trim_bit4_on` | caught: 10.110 MHz at tt with the best code, against 10.1; the typical best code is now 15, one above the 14 that the plan allows for this fault, and the fault is caught only because code 16 runs 0.1% above the limit |
+| `double_comparison_w` | caught: 3 of 45 points outside row b, the lowest 9.585 MHz at ss, -40 C, 1.62 V |
+| `trim_bit4_on` | caught: 10.111 MHz at tt with the best code, against 10.1 |
 | `open_mirror_drain` | caught by LVS (CS split in two). The clock on the opened layout is checked by `tests/open_drain.test`, which finds no oscillation, because signoff refuses a reduced netlist that does not match the schematic |
-| `no_guard_ring` | caught: the guard ring check fails ("p-tap ring leaves 419 of 467 gates outside its hole") |
+| `no_guard_ring` | caught: the guard ring check fails ("p-tap ring leaves 407 of 455 gates outside its hole") |
 | `double_model_cap` | caught: `squirl check` fails on the patched copy and passes on a clean one |
 
-This run took 32.8 min of wall time and 74.6 min of CPU on 4 cores, 20.1
-min of it in the faults, while the 500-sample yield run took the other 4.
+At tt, codes 14 and 15 lie almost equally near 10 MHz (9.962 and 10.040
+MHz), so another extraction of the same layout can take code 15 for
+row a. The bit-4 fault is caught by 0.11%, because code 16 is the lowest
+that the fault leaves. `sigma_tt` read 0.57% on the netlist that
+merged each array into one wide device, 0.83% on the netlist with the
+drawn finger widths before the leg switches and MHR changed, and 0.89%
+here. The kit scales the nfet's mismatch term with the instance W as it
+does the corner term, which we take to be the cause of the first step
+but have not separated.
 
-`.ci/run` on a clean clone of 2e9d604, pinned to 2 cores with an empty
-HOME, was green in 51.9 min of wall time and 82.5 min of CPU (ci line of
-its log: 3114 s real, 4949 s user, 68 s system). The install and the
-build took about 2 min, the own tests 5.7 min and 7.9 CPU-min, and
-`signoff run` 44.4 min and 72.0 CPU-min, 20.5 min of it in the faults,
-whose rows b of the doubled comparison W run about two points at a time.
+`.ci/run` on that clean clone was green in 49.7 min of wall time and
+79.8 min of CPU (ci line of its log: 2981 s real, 4785 s user, 67 s
+system). The install and the build took about 2 min, the own tests
+5.9 min and 8.4 CPU-min (543 passed, the listed misses reported), and
+`signoff run` 42.3 min and 69.0 CPU-min, 18.4 min of it in the faults.
 `signoff run` is over its 40 min and the own tests over their 5 min of
-the CI budget, and the whole run leaves 8 min of the hour.
+the CI budget, and the whole run leaves 10 min of the hour.
 `squirl times` gave a mean wall time of 19.9 s for a `clock` point,
-8.2 s for a `fixed` sample, 16.6 s for a `lowv` sample, 20.6 s for a
-`trim` point, 58.5 s for a `startup` point and 45 s for `tempco`.
+7.3 s for a `fixed` sample, 15.4 s for a `lowv` sample, 17.0 s for a
+`trim` point, 21.6 s for a `cold` sample, 52.8 s for a `startup` point
+and 42 s for `tempco`.
 
 To fit CI, the search runs of the trim measure three CLK periods and stop
 at 560 ns, and the other clock runs measure five and stop at 800 ns, where
@@ -265,7 +276,11 @@ at 8 samples (`mismatch-5.1`), the frequency TC across L
 `trimcode` sweeps, which no row reads. The dead-clock runs of the benches
 that rows read and the Pelgrom check of the mismatch shares stay in CI.
 
-`make predict` and `make check-prediction` on the committed sizes give:
+`make predict` and `make check-prediction` on the committed sizes give
+the figures below. These Squirl runs, and Squirl's trim and mismatch
+figures after them, were made before the reduction kept the drawn finger
+widths and before the leg switches and the CS hold changed, and have not
+been run again since. The trim extremes are signoff's runs of this layout.
 
 | view | best code | frequency | supply current | TC (box, -40 to 125 C) |
 |---|---|---|---|---|
@@ -281,8 +296,8 @@ that rows read and the Pelgrom check of the mismatch shares stay in CI.
 The clock bench with its search trims the same netlist to code 13
 (`make core-extracted`), one code from Squirl's prediction.
 
-Squirl's trim and mismatch figures at the same commit (`make trim`,
-`make mismatch`, `make trim-extremes`):
+Squirl's trim and mismatch figures (`make trim`, `make mismatch`) and the
+trim extremes (`make trim-extremes`):
 
 | figure | value |
 |---|---|
@@ -291,16 +306,18 @@ Squirl's trim and mismatch figures at the same commit (`make trim`,
 | trim range, with one code to spare at each end | 1.274 in required current |
 | largest step | 0.87% |
 | best code: tt, ss, ff, sf, fs, ss at 1.62 V | 14, 17, 10, 12, 15, 19 |
-| fast extreme, ff, 1.8 V, IREF 2.1 uA, 40 samples | 40 within 1% (9.956 to 10.042 MHz, codes 3 to 6) |
-| fast extreme without mismatch, IREF 2.1704 uA | within 1% (9.979 MHz, code 1) |
-| slow extreme, ss, 1.62 V, IREF 1.9 uA, 40 samples | 40 within 1% (9.962 to 10.038 MHz, codes 22 to 26) |
-| slow extreme without mismatch, IREF 1.8351 uA | within 1% (10.012 MHz, code 29) |
+| fast extreme, ff, 1.8 V, IREF 2.1 uA, 40 samples | 40 within 1% (9.965 to 10.040 MHz, codes 3 to 7) |
+| fast extreme without mismatch, IREF 2.1704 uA | within 1% (10.007 MHz, code 2) |
+| slow extreme, ss, 1.62 V, IREF 1.9 uA, 40 samples | 40 within 1% (9.967 to 10.033 MHz, codes 24 to 29) |
+| slow extreme without mismatch, IREF 1.8351 uA | within 1% (9.995 MHz, code 31, with no code to spare) |
 
 The comparison devices are W = 7.95 um, L = 1 um (two fingers), and the
 timing capacitors four units of W = 3.04 um, L = 2 um on each node.
 `doc/sizing.md` gives the runs behind these figures. `make trim-extremes`
-took 282 s of wall time and 2083 s of CPU on 8 cores
-(`doc/runs/trim_extremes.txt`).
+took 827 s of wall time and 1382 s of CPU on 2 workers beside other runs
+(2026-12-25 23:47 UTC, `doc/runs/trim_extremes.txt`). On the netlist with
+the drawn finger widths the slow extreme without mismatch needs code 31,
+so the range keeps no spare code at its slow end, as the plan asks.
 
 ## Period jitter
 
@@ -314,19 +331,19 @@ runs on the schematic of `latch_osc`, not on the netlist with the
 extracted core. With the sizes centred for the layout, the schematic runs
 fast and every corner trims to code 0, so these figures are of a clock
 5 to 9% above 10 MHz. Figures of the `make characterise` run saved in
-`doc/runs/jitter.txt` (2026-12-24 16:07 UTC):
+`doc/runs/jitter.txt` (2026-12-25 22:41 UTC):
 
 | corner | code | frequency | rms period jitter | cycle-to-cycle (rms) | hand figure | periods, shortest to longest |
 |---|---|---|---|---|---|---|
-| tt | 0 | 10.659 MHz | 73.4 ps | 83.6 ps | 82.5 ps | 93.612 to 93.979 ns |
-| ss | 0 | 10.443 MHz | 70.9 ps | 83.4 ps | 79.0 ps | 95.570 to 95.987 ns |
-| ff | 0 | 10.875 MHz | 76.4 ps | 89.3 ps | 85.2 ps | 91.735 to 92.170 ns |
+| tt | 0 | 10.659 MHz | 72.0 ps | 82.8 ps | 82.3 ps | 93.618 to 94.004 ns |
+| ss | 0 | 10.443 MHz | 71.9 ps | 80.0 ps | 78.8 ps | 95.579 to 95.992 ns |
+| ff | 0 | 10.873 MHz | 78.7 ps | 91.9 ps | 85.0 ps | 91.746 to 92.221 ns |
 
-- Silent sources: the same run at tt with every gain at zero gives 7.2 ps
+- Silent sources: the same run at tt with every gain at zero gives 7.3 ps
   rms. That is the bench's own numerical floor.
 - Hand figure at tt: 44.4 ps from the white floor of the charging source
-  (0.66e-24 A^2/Hz, 3.95 uA, four ramps) and 69.5 ps from its mirror chain
-  (3.84e-24 A^2/Hz below 1.42 MHz). The hand figure leaves out the
+  (0.66e-24 A^2/Hz, 3.95 uA, four ramps) and 69.3 ps from its mirror chain
+  (3.84e-24 A^2/Hz below 1.41 MHz). The hand figure leaves out the
   comparison devices.
 - The short form in `make test` runs 30 periods at tt with the code of the
   sizes file, on the schematic.
@@ -338,15 +355,15 @@ fast and every corner trims to code 0, so these figures are of a clock
 datasheet=1`), so its first 40 samples are those of the sign-off run, and
 `squirl yield` tallies them. With `datasheet=1` each sample also searches
 its code at 1.8 V and prints the error at 1.62 V with that code. The run on
-the reduced RC netlist of the whole block (2026-12-25 10:21 UTC, its
-`signoff sim` with `-j 4` beside other runs):
+the reduced RC netlist of the whole block (2026-12-26 00:15 UTC, its
+`signoff sim` with `-j 5` beside other runs):
 
 | figure | value |
 |---|---|
-| samples within 1% of 10 MHz with their own code | 500 of 500 (9.962 to 10.038 MHz, codes 17 to 23) |
+| samples within 1% of 10 MHz with their own code | 500 of 500 (9.963 to 10.038 MHz, codes 17 to 24) |
 | yield, 95% Wilson interval | 1.000, 0.992 to 1.000 |
-| samples within 1% at 1.62 V with the code trimmed at 1.8 V | 49.6% (errors -1.42 to -0.60%) |
-| time on 4 workers | 86.8 min wall, 335 min of CPU, 41.5 s wall a sample |
+| samples within 1% at 1.62 V with the code trimmed at 1.8 V | 46.4% (errors -1.47 to -0.56%) |
+| time on 5 workers | 64.7 min wall, 289 min of CPU, 38.5 s wall a sample |
 
 The yield target is not in CI. `make yield500` saves every sample in
 `doc/runs/yield500.txt` for the datasheet.
@@ -367,9 +384,9 @@ rebuild it:
 
 | step | time on this machine |
 |---|---|
-| `make characterise` | 1153 s of wall time, 3643 s of CPU, on 4 workers beside the 500-sample yield run (2026-12-25 09:30 UTC), on the reduced RC netlist of the whole block |
-| `make yield500` | 86.8 min of wall time on 4 workers beside other runs, 335 min of CPU (2026-12-25 10:21 UTC, its signoff sim run with -j 4), on the reduced RC netlist of the whole block |
-| `signoff run` | 10.6 min on 6 cores |
+| `make characterise` | 1013 s of wall time, 2982 s of CPU, on 3 workers beside other runs (2026-12-25 22:41 UTC), on the reduced RC netlist of the whole block |
+| `make yield500` | 64.7 min of wall time on 5 workers beside other runs, 289 min of CPU (2026-12-26 00:15 UTC, its signoff sim run with -j 5), on the reduced RC netlist of the whole block |
+| `signoff run` | 42.3 min on 2 cores, in CI |
 | `make datasheet` | a few seconds, with gnuplot |
 
 `make test` writes the datasheet again after its sign-off run. The CI log
@@ -377,6 +394,9 @@ line that starts with `datasheet:` says which tool made its tables. The
 driver's clock at tt must agree with signoff's row a within 0.1%, or the
 datasheet is not written, because the saved runs no longer match the
 design. Two extractions of one layout read up to some 300 ppm apart.
+Where the driver's trim code table puts two neighbouring codes equally
+near 10 MHz within 0.1%, as codes 14 and 15 are at tt, row a may take
+the other one, and is then compared with the table at that code.
 
 CACE 2.13.0 runs from a venv under `build/` (`make cace-venv`, pinned,
 from PyPI, 16 s to install). `cace/latch_osc.yaml` describes every bench.
@@ -401,57 +421,31 @@ reduced RC netlist:
 
 | target | parameter | points | outcome | time |
 |---|---|---|---|---|
-| `make cace-clock` | `clock_tt`, rows a, c, d | tt, 27 C, 1.8 V | ran and passed, 10.035475406 MHz, 49.93%, 32.99 uA, code 15 | 20 s on 1 job |
-| `make cace-corners` | `clock_corners` | five corners, 27 C, 1.8 V | ran and passed, 9.979 to 10.035 MHz, below | 99 s on 1 job |
-| `make cace-spread CACE_JOBS=2` | `clock_spread`, rows b, d | five corners, -40, 27 and 125 C, 1.62, 1.8 and 1.98 V | ran and passed, 9.806 MHz (sf, -40 C, 1.62 V) to 10.226 MHz (fs, 125 C, 1.98 V), duty cycle 49.86 to 50.03% | 633 s on 2 jobs, 1237 s of CPU |
-| `make cace-tempco CACE_JOBS=2` | `tempco` | five corners, 1.8 V, -40, 0, 27, 85 and 125 C, trimmed at 27 C | ran, TC 35.9 (sf) to 123.0 ppm/°C (fs), the corners' own codes | 167 s on 2 jobs, 273 s of CPU |
-| `make cace-supply CACE_JOBS=2` | `supply_sweep` | five corners, 27 C, 1.62 to 1.98 V in five steps, trimmed at 1.8 V | ran, 9.876 MHz (ss, 1.62 V) to 10.103 MHz (tt, 1.98 V), 30.84 to 37.47 uA | 179 s on 2 jobs, 286 s of CPU |
-| `make cace-iref CACE_JOBS=2` | `iref_sweep` | five corners, 27 C, 1.8 V, IREF 1.9, 2.0 and 2.1 uA, trimmed at 2 uA | ran, 9.561 MHz (ss, 1.9 uA) to 10.453 MHz (tt, 2.1 uA) | 127 s on 2 jobs, 209 s of CPU |
-| `make cace-trimcode CACE_JOBS=2` | `trimcode_sweep` | five corners, 27 C, 1.8 V, every code | ran, 8.687 MHz (ss, code 0) to 11.543 MHz (ff, code 31) | 860 s on 2 jobs, 1425 s of CPU |
-| `make cace-startup CACE_JOBS=2` | `startup` | five corners, 27 C, 1.8 V, code 16 | ran, 28.23 ns (sf) to 29.32 ns (fs), power-up and release settle at every corner | 233 s on 2 jobs, 389 s of CPU |
+| `make cace-clock` | `clock_tt`, rows a, c, d | tt, 27 C, 1.8 V | ran and passed, 9.9620545 MHz, 49.95%, 32.99 uA, code 14 | 20 s on 1 job |
+| `make cace-corners` | `clock_corners` | five corners, 27 C, 1.8 V | ran and passed, 9.962 to 10.008 MHz, below | 47 s on 3 jobs |
+| `make cace-spread` | `clock_spread`, rows b, d | five corners, -40, 27 and 125 C, 1.62, 1.8 and 1.98 V | ran and passed, 9.819 MHz (sf, -40 C, 1.62 V) to 10.153 MHz (fs, 125 C, 1.98 V), duty cycle 49.88 to 50.05% | 430 s on 3 jobs, 1253 s of CPU |
+| `make cace-tempco` | `tempco` | five corners, 1.8 V, -40, 0, 27, 85 and 125 C, trimmed at 27 C | ran, TC 35.4 (ff) to 112.3 ppm/°C (fs), the corners' own codes | 116 s on 3 jobs, 264 s of CPU |
+| `make cace-supply` | `supply_sweep` | five corners, 27 C, 1.62 to 1.98 V in five steps, trimmed at 1.8 V | ran, 9.873 MHz (tt, 1.62 V) to 10.089 MHz (ss, 1.98 V), 31.17 to 37.44 uA | 120 s on 3 jobs, 263 s of CPU |
+| `make cace-iref` | `iref_sweep` | five corners, 27 C, 1.8 V, IREF 1.9, 2.0 and 2.1 uA, trimmed at 2 uA | ran, 9.549 MHz (tt, 1.9 uA) to 10.423 MHz (ss, 2.1 uA) | 83 s on 3 jobs, 181 s of CPU |
+| `make cace-trimcode` | `trimcode_sweep` | five corners, 27 C, 1.8 V, every code | ran, 8.644 MHz (ss, code 0) to 11.571 MHz (ff, code 31) | 583 s on 3 jobs, 1353 s of CPU |
+| `make cace-startup` | `startup` | five corners, 27 C, 1.8 V, code 16 | ran, 27.93 ns (sf) to 29.60 ns (fs), power-up and release settle at every corner | 139 s on 3 jobs, 340 s of CPU |
 
-The tempco, supply, iref, trimcode and startup runs started on
-2026-12-25 between 09:00 and 09:23 UTC. The trim code sweep ran every
-code, because it took 14 min on 2 jobs.
+Every run started on 2026-12-25 between 22:59 and 23:15 UTC, with
+`CACE_JOBS=3`, beside other runs, on the extraction of the layout that
+the Tcl driver's runs of 22:41 UTC simulated. On that one netlist CACE's
+160 points of the trim code sweep lie within 0.48 ppm of the driver's, its
+rounding. The datasheet compares every CACE point with the driver or with
+signoff (section Tools).
 
-`make cace-corners` (2026-12-25 08:36 UTC):
+`make cace-corners` (2026-12-25 22:59 UTC):
 
 | corner | MHz | duty cycle | uA | code |
 |---|---|---|---|---|
-| tt | 10.035475406 | 49.93% | 32.99 | 15 |
-| ss | 9.9792763694 | 49.95% | 32.41 | 18 |
-| ff | 10.009255225 | 49.98% | 34.07 | 11 |
-| sf | 9.9816238305 | 49.94% | 32.46 | 13 |
-| fs | 10.018313477 | 49.96% | 33.44 | 15 |
-
-At tt and ss, and at two points of row b (ss, 27 C, 1.62 V and fs,
-125 C, 1.98 V), these are signoff's own figures to the eleven digits that
-both print, code for code (`signoff sim signoff/latch_osc.toml clock`
-at each point, 2026-12-25), because both simulate the same netlist with
-the same models and bench. The testbench notes give the comparison
-(Testbenches, CACE against signoff).
-
-The five new runs differ from the Tcl driver's tables in `doc/runs/`
-(04:54 UTC) by more than the 10 ppm we expected at about a third of the
-frequency points. Every trim code agrees, as do the start-up figures, and
-the TC agrees within 0.7 ppm/°C:
-
-| bench | compared with | largest difference | within 10 ppm |
-|---|---|---|---|
-| tempco | driver, `tempco` | 117 ppm (ff, -40 C), TC 0.67 ppm/°C (ff) | 15 of 25 |
-| supply | driver, `supply` | 87 ppm (ff, 1.71 and 1.98 V), current 0.41% (ss, 1.8 V) | 16 of 25 |
-| iref | driver, `iref` | 76 ppm (ff, 1.9 uA) | 10 of 15 |
-| trimcode | driver, `trimcodes` | 338 ppm (sf, code 17) | 115 of 160 |
-| startup | signoff's `startup` row | 0.16 ps of 28.23 ns (sf), power-up and release both 1 | every point |
-
-The tool is not the cause. The driver's iref bench, run again on the
-netlist that CACE simulated, gives CACE's figures to every digit that it
-prints. The
-driver's tables were made on an earlier extraction, and the frequency of
-single points moves by up to a few hundred ppm between the two, with no
-pattern over code or corner. The testbench notes give the details
-(Testbenches, CACE against the Tcl driver). The datasheet's tables stay
-as the driver made them until `make characterise` is run again.
+| tt | 9.9620545343 | 49.95% | 32.99 | 14 |
+| ss | 10.007585750 | 49.96% | 32.45 | 19 |
+| ff | 9.9719588517 | 49.97% | 33.96 | 10 |
+| sf | 9.9759645760 | 49.91% | 32.75 | 11 |
+| fs | 9.9926520698 | 49.97% | 33.00 | 17 |
 
 CACE still does not run:
 

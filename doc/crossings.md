@@ -15,42 +15,42 @@ Every inside crossing of temperature and supply lies on the grid of rows b and d
 
 | set | corner | C | V | range | MHz | duty % | uA | code | start-up us | power-up | release | CS low V | CS above supply V | rows missed |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| cold | ss | -40.0 | 1.62 | inside | 9.8394 | 49.96 | 30.90 | 18 | 0.030 | yes | yes | -0.0034 | 0.0000 | none |
-| hot | ff | 125.0 | 1.62 | inside | 10.1209 | 49.95 | 35.51 | 11 | 0.028 | yes | yes | -0.0037 | 0.0000 | none |
-| hot | ff | 150.0 | 1.62 | outside | 10.3397 | 50.00 | 38.15 | 11 | 0.028 | yes | yes | -0.0039 | 0.0000 | spread_150 (stretch) |
-| skew | fs | -40.0 | 1.62 | inside | 9.8850 | 49.96 | 31.35 | 15 | 0.029 | yes | yes | -0.0030 | 0.0000 | none |
-| skew | fs | -40.0 | 1.98 | inside | 10.1352 | 49.97 | 34.58 | 15 | 0.029 | yes | yes | -0.0047 | 0.0000 | none |
-| skew | fs | 150.0 | 1.62 | outside | 10.3802 | 50.06 | 36.29 | 15 | 0.029 | yes | yes | -0.0157 | 0.0000 | spread_150 (stretch) |
-| skew | fs | 150.0 | 1.98 | outside | 10.3994 | 50.04 | 43.48 | 15 | 0.030 | yes | yes | -0.0132 | 0.0000 | spread_150 (stretch) |
-| skew | sf | -40.0 | 1.62 | inside | 9.8061 | 49.86 | 30.14 | 13 | 0.029 | yes | yes | -0.0026 | 0.0000 | none |
-| skew | sf | -40.0 | 1.98 | inside | 10.0666 | 49.98 | 33.29 | 13 | 0.028 | yes | yes | -0.0021 | 0.0000 | none |
-| skew | sf | 150.0 | 1.62 | outside | 9.9433 | 49.93 | 32.96 | 13 | 0.028 | yes | yes | -0.0044 | 0.0000 | none |
-| skew | sf | 150.0 | 1.98 | outside | 9.9537 | 49.96 | 39.00 | 13 | 0.029 | yes | yes | -0.0036 | 0.0000 | none |
-| passive | ff_rc_high | 27.0 | 1.8 | inside | 10.0093 | 49.98 | 34.07 | 11 | 0.028 | yes | yes | -0.0029 | 0.0000 | none |
-| passive | ff_rc_low | 27.0 | 1.8 | inside | 10.0093 | 49.98 | 34.07 | 11 | 0.028 | yes | yes | -0.0029 | 0.0000 | none |
-| passive | ff | 27.0 | 1.8 | inside | 10.0093 | 49.98 | 34.07 | 11 | 0.028 | yes | yes | -0.0029 | 0.0000 | none |
-| passive | ss_rc_high | 27.0 | 1.8 | inside | 9.9793 | 49.95 | 32.41 | 18 | 0.029 | yes | yes | -0.0037 | 0.0000 | none |
-| passive | ss_rc_low | 27.0 | 1.8 | inside | 9.9793 | 49.95 | 32.41 | 18 | 0.029 | yes | yes | -0.0037 | 0.0000 | none |
-| passive | ss | 27.0 | 1.8 | inside | 9.9793 | 49.95 | 32.41 | 18 | 0.029 | yes | yes | -0.0037 | 0.0000 | none |
-| passive | tt_rc_high | 27.0 | 1.8 | inside | 10.0355 | 49.93 | 32.99 | 15 | 0.029 | yes | yes | -0.0031 | 0.0000 | none |
-| passive | tt_rc_low | 27.0 | 1.8 | inside | 10.0355 | 49.93 | 32.99 | 15 | 0.029 | yes | yes | -0.0031 | 0.0000 | none |
-| passive | tt | 27.0 | 1.8 | inside | 10.0355 | 49.93 | 32.99 | 15 | 0.029 | yes | yes | -0.0031 | 0.0000 | none |
-| sheets_high | ff | 27.0 | 1.8 | inside | 9.9828 | 49.99 | 37.43 | 25 | 0.032 | yes | yes | -0.0035 | 0.0000 | none |
-| sheets_high | ss | 27.0 | 1.8 | inside | 9.7485 | 50.02 | 35.43 | 31 | 0.033 | yes | yes | -0.0036 | 0.0000 | spread_150 (stretch), code at the end of the trim |
-| sheets_high | tt | 27.0 | 1.8 | inside | 10.0041 | 49.96 | 36.44 | 30 | 0.033 | yes | yes | -0.0030 | 0.0000 | none |
-| sheets_low | ff | 27.0 | 1.8 | inside | 10.0099 | 49.99 | 32.40 | 5 | 0.027 | yes | yes | -0.0026 | 0.0000 | none |
-| sheets_low | ss | 27.0 | 1.8 | inside | 10.0259 | 49.95 | 31.15 | 12 | 0.028 | yes | yes | -0.0037 | 0.0000 | none |
-| sheets_low | tt | 27.0 | 1.8 | inside | 9.9912 | 49.97 | 31.51 | 8 | 0.027 | yes | yes | -0.0031 | 0.0000 | none |
-| cuts_high | ff | 27.0 | 1.8 | inside | 9.9722 | 49.93 | 37.45 | 25 | 0.032 | yes | yes | -0.0035 | 0.0000 | none |
-| cuts_high | ss | 27.0 | 1.8 | inside | 9.7399 | 49.97 | 35.40 | 31 | 0.033 | yes | yes | -0.0036 | 0.0000 | spread_150 (stretch), code at the end of the trim |
-| cuts_high | tt | 27.0 | 1.8 | inside | 9.9976 | 49.96 | 36.42 | 30 | 0.033 | yes | yes | -0.0030 | 0.0000 | none |
-| cuts_low | ff | 27.0 | 1.8 | inside | 10.0134 | 50.02 | 32.41 | 5 | 0.027 | yes | yes | -0.0026 | 0.0000 | none |
-| cuts_low | ss | 27.0 | 1.8 | inside | 10.0289 | 49.94 | 31.13 | 12 | 0.028 | yes | yes | -0.0037 | 0.0000 | none |
-| cuts_low | tt | 27.0 | 1.8 | inside | 9.9910 | 49.97 | 31.54 | 8 | 0.027 | yes | yes | -0.0031 | 0.0000 | none |
-| sheets_high_ss | ss | -40.0 | 1.62 | inside | 9.5831 | 49.96 | 33.56 | 31 | 0.034 | yes | yes | -0.0033 | 0.0000 | **spread**, spread_150 (stretch), code at the end of the trim |
-| sheets_high_ss | ss | -40.0 | 1.98 | inside | 9.8516 | 49.94 | 36.80 | 31 | 0.033 | yes | yes | -0.0026 | 0.0000 | code at the end of the trim |
-| sheets_high_ss | ss | 125.0 | 1.62 | inside | 9.6956 | 50.03 | 34.77 | 31 | 0.033 | yes | yes | -0.0054 | 0.0000 | **spread**, spread_150 (stretch), code at the end of the trim |
-| sheets_high_ss | ss | 125.0 | 1.98 | inside | 9.7386 | 49.99 | 39.74 | 31 | 0.034 | yes | yes | -0.0044 | 0.0000 | spread_150 (stretch), code at the end of the trim |
+| cold | ss | -40.0 | 1.62 | inside | 9.8645 | 49.91 | 30.82 | 19 | 0.030 | yes | yes | -0.0033 | 0.0000 | none |
+| hot | ff | 125.0 | 1.62 | inside | 9.9799 | 49.98 | 35.19 | 10 | 0.029 | yes | yes | -0.0036 | 0.0000 | none |
+| hot | ff | 150.0 | 1.62 | outside | 10.0583 | 50.03 | 37.52 | 10 | 0.029 | yes | yes | -0.0038 | 0.0000 | none |
+| skew | fs | -40.0 | 1.62 | inside | 9.8313 | 49.92 | 30.91 | 17 | 0.030 | yes | yes | -0.0030 | 0.0000 | none |
+| skew | fs | -40.0 | 1.98 | inside | 10.0769 | 50.03 | 34.19 | 17 | 0.029 | yes | yes | -0.0047 | 0.0000 | none |
+| skew | fs | 150.0 | 1.62 | outside | 10.2158 | 50.08 | 35.65 | 17 | 0.030 | yes | yes | -0.0049 | 0.0000 | spread_150 (stretch) |
+| skew | fs | 150.0 | 1.98 | outside | 10.2289 | 50.04 | 42.47 | 17 | 0.031 | yes | yes | -0.0040 | 0.0000 | spread_150 (stretch) |
+| skew | sf | -40.0 | 1.62 | inside | 9.8192 | 49.88 | 30.64 | 11 | 0.028 | yes | yes | -0.0026 | 0.0000 | none |
+| skew | sf | -40.0 | 1.98 | inside | 10.0841 | 49.96 | 33.91 | 11 | 0.028 | yes | yes | -0.0021 | 0.0000 | none |
+| skew | sf | 150.0 | 1.62 | outside | 9.8823 | 49.95 | 33.13 | 11 | 0.028 | yes | yes | -0.0044 | 0.0000 | none |
+| skew | sf | 150.0 | 1.98 | outside | 9.8981 | 49.96 | 39.11 | 11 | 0.028 | yes | yes | -0.0037 | 0.0000 | none |
+| passive | ff_rc_high | 27.0 | 1.8 | inside | 9.9720 | 49.97 | 33.96 | 10 | 0.028 | yes | yes | -0.0028 | 0.0000 | none |
+| passive | ff_rc_low | 27.0 | 1.8 | inside | 9.9720 | 49.97 | 33.96 | 10 | 0.028 | yes | yes | -0.0028 | 0.0000 | none |
+| passive | ff | 27.0 | 1.8 | inside | 9.9720 | 49.97 | 33.96 | 10 | 0.028 | yes | yes | -0.0028 | 0.0000 | none |
+| passive | ss_rc_high | 27.0 | 1.8 | inside | 10.0076 | 49.96 | 32.45 | 19 | 0.029 | yes | yes | -0.0037 | 0.0000 | none |
+| passive | ss_rc_low | 27.0 | 1.8 | inside | 10.0076 | 49.96 | 32.45 | 19 | 0.029 | yes | yes | -0.0037 | 0.0000 | none |
+| passive | ss | 27.0 | 1.8 | inside | 10.0076 | 49.96 | 32.45 | 19 | 0.029 | yes | yes | -0.0037 | 0.0000 | none |
+| passive | tt_rc_high | 27.0 | 1.8 | inside | 9.9621 | 49.95 | 32.99 | 14 | 0.029 | yes | yes | -0.0030 | 0.0000 | none |
+| passive | tt_rc_low | 27.0 | 1.8 | inside | 9.9621 | 49.95 | 32.99 | 14 | 0.029 | yes | yes | -0.0030 | 0.0000 | none |
+| passive | tt | 27.0 | 1.8 | inside | 9.9621 | 49.95 | 32.99 | 14 | 0.029 | yes | yes | -0.0030 | 0.0000 | none |
+| sheets_high | ff | 27.0 | 1.8 | inside | 10.0247 | 49.97 | 37.78 | 25 | 0.032 | yes | yes | -0.0036 | 0.0000 | none |
+| sheets_high | ss | 27.0 | 1.8 | inside | 9.7255 | 49.99 | 35.31 | 31 | 0.033 | yes | yes | -0.0036 | 0.0000 | spread_150 (stretch), code at the end of the trim |
+| sheets_high | tt | 27.0 | 1.8 | inside | 10.0062 | 49.95 | 36.47 | 30 | 0.033 | yes | yes | -0.0030 | 0.0000 | none |
+| sheets_low | ff | 27.0 | 1.8 | inside | 9.9599 | 49.93 | 32.54 | 4 | 0.027 | yes | yes | -0.0026 | 0.0000 | none |
+| sheets_low | ss | 27.0 | 1.8 | inside | 9.9937 | 49.97 | 31.07 | 12 | 0.028 | yes | yes | -0.0037 | 0.0000 | none |
+| sheets_low | tt | 27.0 | 1.8 | inside | 9.9911 | 49.97 | 31.51 | 8 | 0.027 | yes | yes | -0.0031 | 0.0000 | none |
+| cuts_high | ff | 27.0 | 1.8 | inside | 10.0171 | 49.93 | 37.57 | 25 | 0.032 | yes | yes | -0.0036 | 0.0000 | none |
+| cuts_high | ss | 27.0 | 1.8 | inside | 9.7160 | 50.01 | 35.25 | 31 | 0.033 | yes | yes | -0.0036 | 0.0000 | spread_150 (stretch), code at the end of the trim |
+| cuts_high | tt | 27.0 | 1.8 | inside | 9.9995 | 49.96 | 36.35 | 30 | 0.033 | yes | yes | -0.0030 | 0.0000 | none |
+| cuts_low | ff | 27.0 | 1.8 | inside | 9.9653 | 49.95 | 32.48 | 4 | 0.027 | yes | yes | -0.0026 | 0.0000 | none |
+| cuts_low | ss | 27.0 | 1.8 | inside | 10.0001 | 49.98 | 31.08 | 12 | 0.028 | yes | yes | -0.0037 | 0.0000 | none |
+| cuts_low | tt | 27.0 | 1.8 | inside | 9.9909 | 49.97 | 31.54 | 8 | 0.027 | yes | yes | -0.0031 | 0.0000 | none |
+| sheets_high_ss | ss | -40.0 | 1.62 | inside | 9.5557 | 49.97 | 33.37 | 31 | 0.034 | yes | yes | -0.0033 | 0.0000 | **spread**, spread_150 (stretch), code at the end of the trim |
+| sheets_high_ss | ss | -40.0 | 1.98 | inside | 9.8277 | 49.93 | 36.68 | 31 | 0.033 | yes | yes | -0.0026 | 0.0000 | code at the end of the trim |
+| sheets_high_ss | ss | 125.0 | 1.62 | inside | 9.6776 | 50.02 | 34.71 | 31 | 0.034 | yes | yes | -0.0054 | 0.0000 | **spread**, spread_150 (stretch), code at the end of the trim |
+| sheets_high_ss | ss | 125.0 | 1.98 | inside | 9.7214 | 50.01 | 39.54 | 31 | 0.034 | yes | yes | -0.0044 | 0.0000 | spread_150 (stretch), code at the end of the trim |
 
 A binding row missed is in bold.
 
@@ -58,15 +58,15 @@ A binding row missed is in bold.
 
 | set | command | date | time | netlist |
 |---|---|---|---|---|
-| cold | `signoff sim signoff/crossings.toml clock startup --samples 0 -j 2 --corner ss --at temp=-40 --at vdd=1.62 --out build/crossings/cold` | 2026-12-25 09:19 UTC | 54 s real, 76 s user | `build/reduced/latch_osc.spice` |
-| hot | `signoff sim signoff/crossings.toml clock startup --samples 0 -j 2 --corner ff --at temp=125,150 --at vdd=1.62 --out build/crossings/hot` | 2026-12-25 09:00 UTC | 98 s real, 179 s user | `build/reduced/latch_osc.spice` |
-| skew | `signoff sim signoff/crossings.toml clock startup --samples 0 -j 2 --corner fs,sf --at temp=-40,150 --at vdd=1.62,1.98 --out build/crossings/skew` | 2026-12-25 09:01 UTC | 322 s real, 626 s user | `build/reduced/latch_osc.spice` |
-| passive | `signoff sim signoff/crossings.toml clock startup --samples 0 -j 2 --corner tt,tt_rc_high,tt_rc_low,ss,ss_rc_high,ss_rc_low,ff,ff_rc_high,ff_rc_low --at temp=27 --at vdd=1.8 --out build/crossings/passive` | 2026-12-25 09:07 UTC | 356 s real, 647 s user | `build/reduced/latch_osc.spice` |
-| sheets_high | `signoff sim signoff/crossings.toml clock startup --samples 0 -j 2 -D reduced=build/crossings/sheets_high.spice --corner tt,ss,ff --at temp=27 --at vdd=1.8 --out build/crossings/sheets_high` | 2026-12-25 09:20 UTC | 137 s real, 222 s user | `build/crossings/sheets_high.spice` |
-| sheets_low | `signoff sim signoff/crossings.toml clock startup --samples 0 -j 2 -D reduced=build/crossings/sheets_low.spice --corner tt,ss,ff --at temp=27 --at vdd=1.8 --out build/crossings/sheets_low` | 2026-12-25 09:23 UTC | 134 s real, 217 s user | `build/crossings/sheets_low.spice` |
-| cuts_high | `signoff sim signoff/crossings.toml clock startup --samples 0 -j 2 -D reduced=build/crossings/cuts_high.spice --corner tt,ss,ff --at temp=27 --at vdd=1.8 --out build/crossings/cuts_high` | 2026-12-25 09:25 UTC | 146 s real, 236 s user | `build/crossings/cuts_high.spice` |
-| cuts_low | `signoff sim signoff/crossings.toml clock startup --samples 0 -j 2 -D reduced=build/crossings/cuts_low.spice --corner tt,ss,ff --at temp=27 --at vdd=1.8 --out build/crossings/cuts_low` | 2026-12-25 09:27 UTC | 150 s real, 241 s user | `build/crossings/cuts_low.spice` |
-| sheets_high_ss | `signoff sim signoff/crossings.toml clock startup --samples 0 -j 2 -D reduced=build/crossings/sheets_high.spice --corner ss --at temp=-40,125 --at vdd=1.62,1.98 --out build/crossings/sheets_high_ss` | 2026-12-25 09:31 UTC | 157 s real, 305 s user | `build/crossings/sheets_high.spice` |
+| cold | `signoff sim signoff/crossings.toml clock startup --samples 0 -j 2 --corner ss --at temp=-40 --at vdd=1.62 --out build/crossings/cold` | 2026-12-25 23:48 UTC | 60 s real, 78 s user | `build/reduced/latch_osc.spice` |
+| hot | `signoff sim signoff/crossings.toml clock startup --samples 0 -j 2 --corner ff --at temp=125,150 --at vdd=1.62 --out build/crossings/hot` | 2026-12-25 23:49 UTC | 91 s real, 154 s user | `build/reduced/latch_osc.spice` |
+| skew | `signoff sim signoff/crossings.toml clock startup --samples 0 -j 2 --corner fs,sf --at temp=-40,150 --at vdd=1.62,1.98 --out build/crossings/skew` | 2026-12-25 23:50 UTC | 379 s real, 637 s user | `build/reduced/latch_osc.spice` |
+| passive | `signoff sim signoff/crossings.toml clock startup --samples 0 -j 2 --corner tt,tt_rc_high,tt_rc_low,ss,ss_rc_high,ss_rc_low,ff,ff_rc_high,ff_rc_low --at temp=27 --at vdd=1.8 --out build/crossings/passive` | 2026-12-25 23:57 UTC | 370 s real, 604 s user | `build/reduced/latch_osc.spice` |
+| sheets_high | `signoff sim signoff/crossings.toml clock startup --samples 0 -j 2 -D reduced=build/crossings/sheets_high.spice --corner tt,ss,ff --at temp=27 --at vdd=1.8 --out build/crossings/sheets_high` | 2026-12-26 00:03 UTC | 133 s real, 196 s user | `build/crossings/sheets_high.spice` |
+| sheets_low | `signoff sim signoff/crossings.toml clock startup --samples 0 -j 2 -D reduced=build/crossings/sheets_low.spice --corner tt,ss,ff --at temp=27 --at vdd=1.8 --out build/crossings/sheets_low` | 2026-12-26 00:05 UTC | 139 s real, 201 s user | `build/crossings/sheets_low.spice` |
+| cuts_high | `signoff sim signoff/crossings.toml clock startup --samples 0 -j 2 -D reduced=build/crossings/cuts_high.spice --corner tt,ss,ff --at temp=27 --at vdd=1.8 --out build/crossings/cuts_high` | 2026-12-26 00:07 UTC | 142 s real, 207 s user | `build/crossings/cuts_high.spice` |
+| cuts_low | `signoff sim signoff/crossings.toml clock startup --samples 0 -j 2 -D reduced=build/crossings/cuts_low.spice --corner tt,ss,ff --at temp=27 --at vdd=1.8 --out build/crossings/cuts_low` | 2026-12-26 00:10 UTC | 152 s real, 217 s user | `build/crossings/cuts_low.spice` |
+| sheets_high_ss | `signoff sim signoff/crossings.toml clock startup --samples 0 -j 2 -D reduced=build/crossings/sheets_high.spice --corner ss --at temp=-40,125 --at vdd=1.62,1.98 --out build/crossings/sheets_high_ss` | 2026-12-26 00:12 UTC | 166 s real, 274 s user | `build/crossings/sheets_high.spice` |
 
 Tool: signoff 1.6c sim, one ngspice thread a run.
 
@@ -95,27 +95,26 @@ Magic extracts the wiring with typical sheet resistances and layer capacitances.
 
 Inside crossings that miss a binding row:
 
-- sheets_high_ss, ss, -40.0 C, 1.62 V, wiring high: spread (9.5831 MHz, 49.96%, start-up 0.034 us).
-- sheets_high_ss, ss, 125.0 C, 1.62 V, wiring high: spread (9.6956 MHz, 50.03%, start-up 0.033 us).
+- sheets_high_ss, ss, -40.0 C, 1.62 V, wiring high: spread (9.5557 MHz, 49.97%, start-up 0.034 us).
+- sheets_high_ss, ss, 125.0 C, 1.62 V, wiring high: spread (9.6776 MHz, 50.02%, start-up 0.034 us).
 
 Crossings that miss a stretch row:
 
-- hot, ff, 150.0 C, 1.62 V: spread_150 (10.3397 MHz, start-up 0.028 us).
-- skew, fs, 150.0 C, 1.62 V: spread_150 (10.3802 MHz, start-up 0.029 us).
-- skew, fs, 150.0 C, 1.98 V: spread_150 (10.3994 MHz, start-up 0.030 us).
-- sheets_high, ss, 27.0 C, 1.8 V, wiring high: spread_150 (9.7485 MHz, start-up 0.033 us).
-- cuts_high, ss, 27.0 C, 1.8 V, wiring high: spread_150 (9.7399 MHz, start-up 0.033 us).
-- sheets_high_ss, ss, -40.0 C, 1.62 V, wiring high: spread_150 (9.5831 MHz, start-up 0.034 us).
-- sheets_high_ss, ss, 125.0 C, 1.62 V, wiring high: spread_150 (9.6956 MHz, start-up 0.033 us).
-- sheets_high_ss, ss, 125.0 C, 1.98 V, wiring high: spread_150 (9.7386 MHz, start-up 0.034 us).
+- skew, fs, 150.0 C, 1.62 V: spread_150 (10.2158 MHz, start-up 0.030 us).
+- skew, fs, 150.0 C, 1.98 V: spread_150 (10.2289 MHz, start-up 0.031 us).
+- sheets_high, ss, 27.0 C, 1.8 V, wiring high: spread_150 (9.7255 MHz, start-up 0.033 us).
+- cuts_high, ss, 27.0 C, 1.8 V, wiring high: spread_150 (9.7160 MHz, start-up 0.033 us).
+- sheets_high_ss, ss, -40.0 C, 1.62 V, wiring high: spread_150 (9.5557 MHz, start-up 0.034 us).
+- sheets_high_ss, ss, 125.0 C, 1.62 V, wiring high: spread_150 (9.6776 MHz, start-up 0.034 us).
+- sheets_high_ss, ss, 125.0 C, 1.98 V, wiring high: spread_150 (9.7214 MHz, start-up 0.034 us).
 
 Clock runs whose trim ends at code 0 or 31, so that the search may have stopped short of 10 MHz:
 
-- sheets_high, ss, 27.0 C, 1.8 V, wiring high: code 31, 9.7485 MHz.
-- cuts_high, ss, 27.0 C, 1.8 V, wiring high: code 31, 9.7399 MHz.
-- sheets_high_ss, ss, -40.0 C, 1.62 V, wiring high: code 31, 9.5831 MHz.
-- sheets_high_ss, ss, -40.0 C, 1.98 V, wiring high: code 31, 9.8516 MHz.
-- sheets_high_ss, ss, 125.0 C, 1.62 V, wiring high: code 31, 9.6956 MHz.
-- sheets_high_ss, ss, 125.0 C, 1.98 V, wiring high: code 31, 9.7386 MHz.
+- sheets_high, ss, 27.0 C, 1.8 V, wiring high: code 31, 9.7255 MHz.
+- cuts_high, ss, 27.0 C, 1.8 V, wiring high: code 31, 9.7160 MHz.
+- sheets_high_ss, ss, -40.0 C, 1.62 V, wiring high: code 31, 9.5557 MHz.
+- sheets_high_ss, ss, -40.0 C, 1.98 V, wiring high: code 31, 9.8277 MHz.
+- sheets_high_ss, ss, 125.0 C, 1.62 V, wiring high: code 31, 9.6776 MHz.
+- sheets_high_ss, ss, 125.0 C, 1.98 V, wiring high: code 31, 9.7214 MHz.
 
 Outside the specification's ranges, and judged only against the stretch rows: hot, ff, 150.0 C, 1.62 V; skew, fs, 150.0 C, 1.62 V; skew, fs, 150.0 C, 1.98 V; skew, sf, 150.0 C, 1.62 V; skew, sf, 150.0 C, 1.98 V.

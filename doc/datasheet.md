@@ -10,7 +10,7 @@ latch_osc is a trimmed 10.0 MHz relaxation clock for SKY130 1.8 V devices. A tri
 | --- | --- | --- |
 | VDD | supply | 1.8 V, 1.62 to 1.98 V |
 | VSS | ground |  |
-| IREF | input | reference current, 2 uA into the pin |
+| IREF | input | reference current, 2 uA into the pin, which must be held at 2 uA over temperature and supply because the frequency follows it (see Reference current) |
 | EN | input | high runs the clock, low holds it |
 | TRIM[4:0] | input | trim code, 0 to 31, higher is faster |
 | CLK | output | clock, 50% duty cycle, 50 fF load in the benches |
@@ -26,25 +26,26 @@ latch_osc is a trimmed 10.0 MHz relaxation clock for SKY130 1.8 V devices. A tri
 
 ## Specification
 
-Figures of `signoff run signoff/latch_osc.toml` (signoff 1.6c, verdict OPEN, report of 2026-12-25 10:24 UTC). Every row is judged on the RC extraction of the whole block, reduced as `make reduced` writes it.
+Figures of `signoff run signoff/latch_osc.toml` (signoff 1.6c, verdict OPEN, report of 2026-12-26 00:22 UTC). Every row is judged on the RC extraction of the whole block, reduced as `make reduced` writes it.
 
 | Row | Limit | Figure | Unit | Where | Status |
 | --- | --- | --- | --- | --- | --- |
-| a) output frequency at tt, 27 C, 1.8 V with the best trim code | at least 9.9, at most 10.1 | 10.035 | MHz | tt | met |
-| b) output frequency with each corner's own code, -40 to 125 C, 1.62 to 1.98 V | at least 9.7, at most 10.3 | 10.226 | MHz | fs temp=125 vdd=1.98 | met |
+| a) output frequency at tt, 27 C, 1.8 V with the best trim code | at least 9.9, at most 10.1 | 9.9621 | MHz | tt | met |
+| b) output frequency with each corner's own code, -40 to 125 C, 1.62 to 1.98 V | at least 9.7, at most 10.3 | 9.8192 | MHz | sf temp=-40 vdd=1.62 | met |
 | c) supply current at tt, 1.8 V, reference current included | at most 50 | 32.992 | uA | tt | met |
-| d) output duty cycle | at least 45, at most 55 | 49.86 | % | sf temp=-40 vdd=1.62 | met |
+| d) output duty cycle | at least 45, at most 55 | 49.879 | % | sf temp=-40 vdd=1.62 | met |
 | e) share of mismatch samples at ss, 1.62 V that trim to within 1% of 10 MHz | at least 0.95 | 1 |  | ss_1v62, mean of 40 samples | met |
-| f) layout area of the whole block | at most 3000 | 5966.2 | um2 | the bounding box of latch_osc | missed |
-| frequency temperature coefficient at tt, 1.8 V, box method over -40 to 125 C | at most 100 | 41.391 | ppm/C | tt | met (stretch) |
-| output frequency with each corner's own code, -40 to 150 C, 1.62 to 1.98 V | at least 9.8, at most 10.2 | 10.4 | MHz | fs temp=150 vdd=1.8 | missed (stretch) |
-| time from enable to the first output period within 1% of the settled period | at most 2 | 0.029541 | us | ss_1v62 | met (stretch) |
+| f) layout area of the whole block | at most 3000 | 5998.9 | um2 | the bounding box of latch_osc | missed |
+| frequency temperature coefficient at tt, 1.8 V, box method over -40 to 125 C | at most 100 | 44.573 | ppm/C | tt | met (stretch) |
+| output frequency with each corner's own code, -40 to 150 C, 1.62 to 1.98 V | at least 9.8, at most 10.2 | 10.234 | MHz | fs temp=150 vdd=1.8 | missed (stretch) |
+| time from enable to the first output period within 1% of the settled period | at most 2 | 0.02969 | us | ss_1v62 | met (stretch) |
 | Pierce amplifier negative resistance over the crystal's motional resistance | at least 5 |  |  |  | not measured (stretch) |
 | the clock reaches its settled period after a supply ramp with EN high | at least 1 | 1 |  | tt | met |
 | the clock leaves a forced both-low latch state with EN high | at least 1 | 1 |  | tt | met |
-| lowest CS voltage over the start-up cases (supply ramp with EN high, release from both low, EN start) | at least -0.3 | -0.0041828 | V | ss_1v62 | met |
-| highest CS voltage above the run's supply over the same start-up cases | at most 0.3 | -2.8762e-19 | V | tt | met |
-| frequency sigma over mean at tt, 27 C, 1.8 V, code fixed at the typical code, no search | at most 0.01 | 0.0056652 |  | tt, sigma/mean of 24 samples | met |
+| the clock starts after a supply ramp with EN high in every mismatch sample at ss and sf, -40 C, 1.62 V | at least 1 | 1 |  | ss temp=-40 vdd=1.62 sample 1 | met |
+| lowest CS voltage over the start-up cases (supply ramp with EN high, release from both low, EN start) | at least -0.3 | -0.0041507 | V | ss_1v62 | met |
+| highest CS voltage above the run's supply over the same start-up cases | at most 0.3 | -1.651e-22 | V | tt | met |
+| frequency sigma over mean at tt, 27 C, 1.8 V, code fixed at the typical code, no search | at most 0.01 | 0.008865 |  | tt, sigma/mean of 24 samples | met |
 | every mismatch sample at ff, 27 C, 1.8 V with IREF 2.1 uA trims to within 1% of 10 MHz | at least 1 | 1 |  | ff iref=2.1e-06 sample 1 | met |
 | ff, 27 C, 1.8 V with IREF raised to 2.1 uA and by the 3-sigma spread trims to within 1% | at least 1 | 1 |  | ff iref=2.1704e-06 | met |
 | every mismatch sample at ss, 27 C, 1.62 V with IREF 1.9 uA trims to within 1% of 10 MHz | at least 1 | 1 |  | ss_1v62 iref=1.9e-06 sample 1 | met |
@@ -58,48 +59,48 @@ Figures of `signoff run signoff/latch_osc.toml` (signoff 1.6c, verdict OPEN, rep
 | Temperature, supply, reference current, trim code, period jitter | Tcl driver (`squirl characterise`), plain ngspice, one thread a run |
 | Low-voltage yield | signoff sim of the lowv bench, tallied by `squirl yield` |
 
-CACE runs the same bench decks with the corner from its template, on the netlist that signoff simulates. Its clock and start-up figures are compared with signoff's run of the specification (2026-12-25 10:24 UTC), and those of its sweeps with the driver's tables below. Two extractions of one layout read up to some 300 ppm apart, so a difference of that size is the extraction's, not the tool's.
+CACE runs the same bench decks with the corner from its template, on the netlist that signoff simulates. Its clock and start-up figures are compared with signoff's run of the specification (2026-12-26 00:22 UTC), and those of its sweeps with the driver's tables below. Two extractions of one layout read up to some 300 ppm apart, so a difference of that size is the extraction's, not the tool's.
 
 | Run | Command | Date | Outcome | Compared with | Points | Largest difference ppm |
 | --- | --- | --- | --- | --- | --- | --- |
-| cace-clock | `make cace-clock` | 2026-12-25 08:35 UTC | ran | signoff run | 1 | 0.0 (tt, 27 C, 1.8 V) |
-| cace-corners | `make cace-corners` | 2026-12-25 08:36 UTC | ran | signoff run | 5 | 0.0 (sf, 27 C, 1.8 V) |
-| cace-spread | `make cace-spread` | 2026-12-25 08:37 UTC | ran | signoff run | 45 | 31.6 (ff, 27 C, 1.62 V) |
-| cace-startup | `make cace-startup CACE_JOBS=2` | 2026-12-25 09:02 UTC | ran | signoff run | 5 | 0.0 (sf) |
-| cace-tempco | `make cace-tempco CACE_JOBS=2` | 2026-12-25 09:20 UTC | ran | Tcl driver | 25 | 0.5 (ff, 27 C) |
-| cace-supply | `make cace-supply CACE_JOBS=2` | 2026-12-25 09:23 UTC | ran | Tcl driver | 25 | 0.5 (ff, 1.8 V) |
-| cace-iref | `make cace-iref CACE_JOBS=2` | 2026-12-25 09:00 UTC | ran | Tcl driver | 15 | 0.5 (ff, 2.0 uA) |
-| cace-trimcode | `make cace-trimcode CACE_JOBS=2` | 2026-12-25 09:06 UTC | ran | Tcl driver | 160 | 0.5 (fs, code 18) |
+| cace-clock | `make cace-clock CACE_JOBS=3` | 2026-12-25 22:59 UTC | ran | signoff run | 1 | 0.0 (tt, 27 C, 1.8 V) |
+| cace-corners | `make cace-corners CACE_JOBS=3` | 2026-12-25 22:59 UTC | ran | signoff run | 5 | 0.0 (sf, 27 C, 1.8 V) |
+| cace-spread | `make cace-spread CACE_JOBS=3` | 2026-12-25 23:00 UTC | ran | signoff run | 45 | 0.0 (fs, -40 C, 1.62 V) |
+| cace-startup | `make cace-startup CACE_JOBS=3` | 2026-12-25 23:07 UTC | ran | signoff run | 5 | 0.0 (sf) |
+| cace-tempco | `make cace-tempco CACE_JOBS=3` | 2026-12-25 23:10 UTC | ran | Tcl driver | 25 | 0.4 (ss, 27 C) |
+| cace-supply | `make cace-supply CACE_JOBS=3` | 2026-12-25 23:11 UTC | ran | Tcl driver | 25 | 0.4 (ss, 1.8 V) |
+| cace-iref | `make cace-iref CACE_JOBS=3` | 2026-12-25 23:13 UTC | ran | Tcl driver | 15 | 0.5 (fs, 2.1 uA) |
+| cace-trimcode | `make cace-trimcode CACE_JOBS=3` | 2026-12-25 23:15 UTC | ran | Tcl driver | 160 | 0.5 (ff, code 16) |
 
 CACE at the five corners, 27 C, 1.8 V, each with its own code:
 
 | Corner | Code | CACE MHz | signoff MHz | Difference ppm |
 | --- | --- | --- | --- | --- |
-| tt | 15 | 10.035475 | 10.035475 | +0.0 |
-| ss | 18 | 9.979276 | 9.979276 | +0.0 |
-| ff | 11 | 10.009255 | 10.009255 | +0.0 |
-| sf | 13 | 9.981624 | 9.981624 | -0.0 |
-| fs | 15 | 10.018313 | 10.018313 | +0.0 |
+| tt | 14 | 9.962055 | 9.962055 | +0.0 |
+| ss | 19 | 10.007586 | 10.007586 | +0.0 |
+| ff | 10 | 9.971959 | 9.971959 | +0.0 |
+| sf | 11 | 9.975965 | 9.975965 | -0.0 |
+| fs | 17 | 9.992652 | 9.992652 | +0.0 |
 
-Tool: CACE 2.13.0, --source rcx (build/reduced/latch_osc.spice), --jobs 1; CACE 2.13.0, --source rcx (build/reduced/latch_osc.spice), --jobs 2.
+Tool: CACE 2.13.0, --source rcx (build/reduced/latch_osc.spice), --jobs 3.
 
 CACE does not run the jitter bench, which needs Squirl to place its noise sources, because CACE has no tool that runs a command. It does not run the mismatch rows (row e, sigma_tt and the trim extremes) or the stretch row to 150 C either. The Tcl driver makes the jitter table and the other characterisation tables from the same decks, and signoff the specification and the yield.
 
-The Tcl driver's clock bench at tt gives 10.03548 MHz and signoff's row a 10.035475406 MHz. They must agree within 0.1%, as two extractions of one layout read up to some 300 ppm apart.
+The Tcl driver's clock bench at tt gives 9.962055 MHz at code 14 and signoff's row a 9.9620545343 MHz. They must agree within 0.1%, as two extractions of one layout read up to some 300 ppm apart. Where the typical corner lies midway between two codes, which are then equally near 10 MHz within 0.1%, the spread decides the code that a search takes, and signoff's figure is compared with the driver's at that code.
 
 ## Temperature
 
-Each corner is trimmed at 27 C and 1.8 V and runs with that code from -40 to 125 C. TC is the box coefficient over that range. Run: `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/reduced/latch_osc.spice`, 2026-12-25 09:30 UTC.
+Each corner is trimmed at 27 C and 1.8 V and runs with that code from -40 to 125 C. TC is the box coefficient over that range. Run: `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/reduced/latch_osc.spice`, 2026-12-25 22:41 UTC.
 
 | Corner | Code | -40 C | 0 C | 27 C | 85 C | 125 C | TC ppm/C |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 15 | 10.040 | 10.055 | 10.035 | 9.986 | 10.008 | 41.4 |
-| ss | 18 | 9.983 | 9.996 | 9.979 | 9.923 | 9.906 | 54.4 |
-| ff | 11 | 10.020 | 10.032 | 10.009 | 9.996 | 10.128 | 79.5 |
-| sf | 13 | 9.952 | 9.987 | 9.982 | 9.941 | 9.927 | 35.9 |
-| fs | 15 | 10.020 | 10.021 | 10.018 | 10.076 | 10.222 | 123.0 |
+| tt | 14 | 9.968 | 9.983 | 9.962 | 9.910 | 9.911 | 44.6 |
+| ss | 19 | 10.007 | 10.019 | 10.008 | 9.957 | 9.936 | 50.4 |
+| ff | 10 | 9.988 | 9.994 | 9.972 | 9.936 | 9.987 | 35.4 |
+| sf | 11 | 9.967 | 9.990 | 9.976 | 9.920 | 9.894 | 58.5 |
+| fs | 17 | 9.965 | 9.987 | 9.993 | 10.052 | 10.150 | 112.3 |
 
-Over the five corners from -40 to 125 C the frequency stays within 9.906 MHz (ss, 125 C) and 10.222 MHz (fs, 125 C).
+Over the five corners from -40 to 125 C the frequency stays within 9.894 MHz (sf, 125 C) and 10.150 MHz (fs, 125 C).
 
 ![Frequency against temperature](datasheet/freq_temperature.png)
 
@@ -109,21 +110,21 @@ Each corner is trimmed to the code nearest 10.0 MHz at 27 C and 1.8 V and then r
 
 | Corner | Code | 1.62 V | 1.71 V | 1.80 V | 1.89 V | 1.98 V | % per 10% VDD |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 15 | 9.944 | 9.997 | 10.035 | 10.073 | 10.103 | +0.79 |
-| ss | 18 | 9.876 | 9.929 | 9.979 | 10.020 | 10.053 | +0.89 |
-| ff | 11 | 9.940 | 9.980 | 10.009 | 10.038 | 10.062 | +0.61 |
-| sf | 13 | 9.889 | 9.937 | 9.982 | 10.014 | 10.041 | +0.76 |
-| fs | 15 | 9.933 | 9.979 | 10.018 | 10.050 | 10.079 | +0.73 |
+| tt | 14 | 9.873 | 9.925 | 9.962 | 10.002 | 10.026 | +0.77 |
+| ss | 19 | 9.908 | 9.960 | 10.008 | 10.051 | 10.089 | +0.91 |
+| ff | 10 | 9.900 | 9.945 | 9.972 | 10.003 | 10.024 | +0.62 |
+| sf | 11 | 9.879 | 9.930 | 9.976 | 10.008 | 10.034 | +0.78 |
+| fs | 17 | 9.905 | 9.950 | 9.993 | 10.022 | 10.051 | +0.73 |
 
 Supply current (uA) at the same points:
 
 | Corner | 1.62 V | 1.71 V | 1.80 V | 1.89 V | 1.98 V |
 | --- | --- | --- | --- | --- | --- |
-| tt | 31.37 | 32.11 | 32.99 | 34.11 | 35.38 |
-| ss | 31.21 | 31.86 | 32.41 | 33.30 | 34.36 |
-| ff | 31.70 | 32.89 | 34.07 | 35.59 | 37.47 |
-| sf | 30.84 | 31.59 | 32.46 | 33.51 | 34.91 |
-| fs | 31.83 | 32.56 | 33.44 | 34.62 | 35.79 |
+| tt | 31.22 | 32.05 | 32.99 | 33.99 | 35.29 |
+| ss | 31.20 | 31.81 | 32.45 | 33.32 | 34.24 |
+| ff | 31.76 | 32.79 | 33.96 | 35.62 | 37.44 |
+| sf | 31.17 | 31.95 | 32.75 | 33.90 | 35.20 |
+| fs | 31.41 | 32.14 | 33.00 | 34.14 | 35.42 |
 
 ## Reference current
 
@@ -131,11 +132,11 @@ Each corner is trimmed at 27 C, 1.8 V and 2.0 uA and then runs with that code at
 
 | Corner | Code | 1.9 uA | 2.0 uA | 2.1 uA | % per 10% IREF |
 | --- | --- | --- | --- | --- | --- |
-| tt | 15 | 9.618 | 10.035 | 10.453 | +8.32 |
-| ss | 18 | 9.561 | 9.979 | 10.390 | +8.31 |
-| ff | 11 | 9.595 | 10.009 | 10.427 | +8.30 |
-| sf | 13 | 9.565 | 9.982 | 10.398 | +8.35 |
-| fs | 15 | 9.602 | 10.018 | 10.431 | +8.27 |
+| tt | 14 | 9.549 | 9.962 | 10.376 | +8.31 |
+| ss | 19 | 9.590 | 10.008 | 10.423 | +8.32 |
+| ff | 10 | 9.556 | 9.972 | 10.384 | +8.30 |
+| sf | 11 | 9.556 | 9.976 | 10.386 | +8.32 |
+| fs | 17 | 9.572 | 9.993 | 10.406 | +8.34 |
 
 ## Trim code
 
@@ -143,50 +144,50 @@ Every code runs at 27 C and 1.8 V. The best code is the running code nearest 10.
 
 | Corner | Best code | Search code | MHz at best | Mean step MHz | Largest step MHz | Smallest step MHz |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | 15 | 15 | 10.036 | 0.0739 | +0.0787 (17 to 18) | +0.0675 (25 to 26) |
-| ss | 18 | 18 | 9.979 | 0.0706 | +0.0940 (15 to 16) | +0.0646 (28 to 29) |
-| ff | 11 | 11 | 10.010 | 0.0773 | +0.0854 (24 to 25) | +0.0482 (23 to 24) |
-| sf | 13 | 13 | 9.983 | 0.0715 | +0.1616 (15 to 16) | +0.0562 (22 to 23) |
-| fs | 16 | 15 | 10.000 | 0.0769 | +0.0925 (1 to 2) | -0.0189 (15 to 16) |
+| tt | 14 | 14 | 9.962 | 0.0739 | +0.0795 (17 to 18) | +0.0692 (25 to 26) |
+| ss | 19 | 19 | 10.006 | 0.0712 | +0.0748 (10 to 11) | +0.0675 (8 to 9) |
+| ff | 10 | 10 | 9.973 | 0.0767 | +0.0817 (22 to 23) | +0.0721 (23 to 24) |
+| sf | 11 | 11 | 9.977 | 0.0757 | +0.0817 (0 to 1) | +0.0695 (26 to 27) |
+| fs | 17 | 17 | 9.991 | 0.0727 | +0.0783 (15 to 16) | +0.0673 (30 to 31) |
 
 Frequency (MHz) at each code:
 
 | Code | tt | ss | ff | sf | fs |
 | --- | --- | --- | --- | --- | --- |
-| 0 | 8.917 | 8.687 | 9.145 | 9.069 | 8.802 |
-| 1 | 8.993 | 8.757 | 9.228 | 9.133 | 8.889 |
-| 2 | 9.068 | 8.826 | 9.309 | 9.197 | 8.981 |
-| 3 | 9.138 | 8.896 | 9.391 | 9.262 | 9.069 |
-| 4 | 9.217 | 8.965 | 9.472 | 9.324 | 9.153 |
-| 5 | 9.291 | 9.036 | 9.551 | 9.387 | 9.242 |
-| 6 | 9.367 | 9.106 | 9.633 | 9.453 | 9.330 |
-| 7 | 9.442 | 9.175 | 9.718 | 9.516 | 9.415 |
-| 8 | 9.520 | 9.265 | 9.770 | 9.667 | 9.412 |
-| 9 | 9.595 | 9.335 | 9.851 | 9.729 | 9.497 |
-| 10 | 9.667 | 9.405 | 9.929 | 9.795 | 9.583 |
-| 11 | 9.743 | 9.476 | 10.010 | 9.856 | 9.673 |
-| 12 | 9.814 | 9.545 | 10.091 | 9.923 | 9.760 |
-| 13 | 9.889 | 9.613 | 10.172 | 9.983 | 9.845 |
-| 14 | 9.960 | 9.681 | 10.255 | 10.044 | 9.934 |
-| 15 | 10.036 | 9.749 | 10.337 | 10.108 | 10.019 |
-| 16 | 10.112 | 9.843 | 10.387 | 10.270 | 10.000 |
-| 17 | 10.183 | 9.910 | 10.466 | 10.330 | 10.085 |
-| 18 | 10.262 | 9.979 | 10.546 | 10.397 | 10.176 |
-| 19 | 10.336 | 10.044 | 10.620 | 10.459 | 10.262 |
-| 20 | 10.409 | 10.113 | 10.702 | 10.521 | 10.347 |
-| 21 | 10.477 | 10.180 | 10.784 | 10.582 | 10.433 |
-| 22 | 10.551 | 10.250 | 10.862 | 10.648 | 10.516 |
-| 23 | 10.626 | 10.318 | 10.942 | 10.704 | 10.603 |
-| 24 | 10.703 | 10.407 | 10.990 | 10.854 | 10.592 |
-| 25 | 10.776 | 10.473 | 11.075 | 10.916 | 10.678 |
-| 26 | 10.844 | 10.538 | 11.154 | 10.980 | 10.763 |
-| 27 | 10.917 | 10.605 | 11.230 | 11.041 | 10.847 |
-| 28 | 10.987 | 10.676 | 11.310 | 11.099 | 10.934 |
-| 29 | 11.059 | 10.741 | 11.387 | 11.161 | 11.017 |
-| 30 | 11.133 | 10.806 | 11.466 | 11.225 | 11.102 |
-| 31 | 11.206 | 10.876 | 11.543 | 11.284 | 11.186 |
+| 0 | 8.917 | 8.644 | 9.195 | 9.127 | 8.741 |
+| 1 | 8.993 | 8.715 | 9.273 | 9.209 | 8.815 |
+| 2 | 9.068 | 8.789 | 9.350 | 9.283 | 8.892 |
+| 3 | 9.138 | 8.862 | 9.431 | 9.364 | 8.963 |
+| 4 | 9.215 | 8.933 | 9.509 | 9.437 | 9.037 |
+| 5 | 9.291 | 9.007 | 9.586 | 9.517 | 9.110 |
+| 6 | 9.367 | 9.079 | 9.663 | 9.590 | 9.186 |
+| 7 | 9.442 | 9.153 | 9.740 | 9.670 | 9.259 |
+| 8 | 9.519 | 9.225 | 9.819 | 9.745 | 9.329 |
+| 9 | 9.595 | 9.292 | 9.896 | 9.821 | 9.405 |
+| 10 | 9.666 | 9.365 | 9.973 | 9.898 | 9.478 |
+| 11 | 9.742 | 9.440 | 10.052 | 9.977 | 9.552 |
+| 12 | 9.814 | 9.511 | 10.129 | 10.050 | 9.624 |
+| 13 | 9.890 | 9.581 | 10.205 | 10.128 | 9.697 |
+| 14 | 9.962 | 9.651 | 10.282 | 10.201 | 9.770 |
+| 15 | 10.040 | 9.725 | 10.360 | 10.276 | 9.841 |
+| 16 | 10.111 | 9.796 | 10.433 | 10.352 | 9.920 |
+| 17 | 10.183 | 9.867 | 10.514 | 10.424 | 9.991 |
+| 18 | 10.262 | 9.938 | 10.590 | 10.504 | 10.062 |
+| 19 | 10.336 | 10.006 | 10.667 | 10.580 | 10.138 |
+| 20 | 10.408 | 10.080 | 10.742 | 10.656 | 10.207 |
+| 21 | 10.480 | 10.151 | 10.819 | 10.730 | 10.282 |
+| 22 | 10.552 | 10.221 | 10.893 | 10.803 | 10.351 |
+| 23 | 10.626 | 10.289 | 10.974 | 10.876 | 10.423 |
+| 24 | 10.704 | 10.362 | 11.046 | 10.953 | 10.500 |
+| 25 | 10.777 | 10.431 | 11.121 | 11.030 | 10.570 |
+| 26 | 10.846 | 10.503 | 11.196 | 11.101 | 10.639 |
+| 27 | 10.917 | 10.571 | 11.272 | 11.171 | 10.710 |
+| 28 | 10.988 | 10.639 | 11.346 | 11.246 | 10.782 |
+| 29 | 11.060 | 10.711 | 11.424 | 11.324 | 10.854 |
+| 30 | 11.133 | 10.780 | 11.496 | 11.397 | 10.926 |
+| 31 | 11.207 | 10.850 | 11.571 | 11.473 | 10.993 |
 
-Runs: supply `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/reduced/latch_osc.spice`, 2026-12-25 09:30 UTC, reference current `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/reduced/latch_osc.spice`, 2026-12-25 09:30 UTC, trim code `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/reduced/latch_osc.spice`, 2026-12-25 09:30 UTC.
+Runs: supply `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/reduced/latch_osc.spice`, 2026-12-25 22:41 UTC, reference current `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/reduced/latch_osc.spice`, 2026-12-25 22:41 UTC, trim code `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/reduced/latch_osc.spice`, 2026-12-25 22:41 UTC.
 
 ![Frequency against supply](datasheet/freq_supply.png)
 
@@ -194,47 +195,47 @@ Runs: supply `squirl characterise --benches clock,tempco,supply,iref,trimcodes,j
 
 ## Period jitter
 
-Each corner is trimmed at 27 C and 1.8 V and runs 200 CLK periods with noise sources sized from the `.noise` densities of the charging source and the comparison devices (seed 1). The hand figure is that of the charging source alone. Run: `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/reduced/latch_osc.spice`, 2026-12-25 09:30 UTC.
+Each corner is trimmed at 27 C and 1.8 V and runs 200 CLK periods with noise sources sized from the `.noise` densities of the charging source and the comparison devices (seed 1). The hand figure is that of the charging source alone. Run: `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/reduced/latch_osc.spice`, 2026-12-25 22:41 UTC.
 
 | Corner | Code | MHz | rms period jitter ps | cycle-to-cycle ps | hand figure ps | shortest ns | longest ns |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 0 | 10.660 | 72.28 | 82.14 | 82.36 | 93.6147 | 93.9941 |
-| ss | 0 | 10.443 | 72.51 | 80.85 | 78.88 | 95.5813 | 96.0011 |
-| ff | 0 | 10.874 | 77.25 | 89.50 | 85.07 | 91.7457 | 92.2074 |
+| tt | 0 | 10.659 | 71.96 | 82.77 | 82.31 | 93.6179 | 94.0044 |
+| ss | 0 | 10.443 | 71.91 | 80.01 | 78.82 | 95.5788 | 95.9915 |
+| ff | 0 | 10.873 | 78.66 | 91.90 | 85.03 | 91.7462 | 92.2211 |
 
-The largest rms period jitter is 77.25 ps at ff, 0.084% of the period.
+The largest rms period jitter is 78.66 ps at ff, 0.086% of the period.
 
-With its sources silent the bench gives 7.34 ps rms at tt, its own numerical floor (run: `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/reduced/latch_osc.spice`, 2026-12-25 09:30 UTC).
+With its sources silent the bench gives 7.25 ps rms at tt, its own numerical floor (run: `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/reduced/latch_osc.spice`, 2026-12-25 22:41 UTC).
 
 ![Period histogram](datasheet/jitter_histogram.png)
 
 ## Trimming against the crystal clock
 
-A calibration starts from the code that the tester stored at 27 C and 1.8 V. A part without one starts from code 15, the best code at tt. The best codes of the five corners lie between 11 (ff) and 18 (ss), so a walk from code 15 reaches any of them within 4 steps.
+A calibration starts from the code that the tester stored at 27 C and 1.8 V. A part without one starts from code 14, the best code at tt. The best codes of the five corners lie between 10 (ff) and 19 (ss), so a walk from code 14 reaches any of them within 5 steps.
 
-We count CLK periods over a window of crystal periods. Both clocks run at 10.0 MHz, so the count over the window length, less one, is the frequency error. One count must resolve a tenth of the mean trim step at tt (0.0739 MHz, 0.74% of 10.0 MHz), which takes 2048 crystal periods (204.8 us) a window. The largest rms period jitter (77.25 ps at ff) moves a window's mean period by 1.7e-05 of it, against 4.9e-04 for one count.
+We count CLK periods over a window of crystal periods. Both clocks run at 10.0 MHz, so the count over the window length, less one, is the frequency error. One count must resolve a tenth of the mean trim step at tt (0.0739 MHz, 0.74% of 10.0 MHz), which takes 2048 crystal periods (204.8 us) a window. The largest rms period jitter (78.66 ps at ff) moves a window's mean period by 1.7e-05 of it, against 4.9e-04 for one count.
 
-The walk measures the start code, then steps the code by one towards 10.0 MHz (up while slow, as a higher code is faster) and measures again, until the target lies between the last two codes. It keeps the nearer of those two. A halving search is not used, because the frequency falls from one code to the next at fs from 15 to 16 (-0.0189 MHz), and two codes can then bracket the target twice.
+The walk measures the start code, then steps the code by one towards 10.0 MHz (up while slow, as a higher code is faster) and measures again, until the target lies between the last two codes. It keeps the nearer of those two.
 
-Walks from code 15 on the trim-code runs (`squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/reduced/latch_osc.spice`, 2026-12-25 09:30 UTC):
+Walks from code 14 on the trim-code runs (`squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/reduced/latch_osc.spice`, 2026-12-25 22:41 UTC):
 
 | Corner | Best code | Walk ends at | MHz | Error % | Windows | Time us |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | 15 | 15 | 10.036 | +0.36 | 2 | 409.6 |
-| ss | 18 | 18 | 9.979 | -0.21 | 5 | 1024.0 |
-| ff | 11 | 11 | 10.010 | +0.10 | 6 | 1228.8 |
-| sf | 13 | 13 | 9.983 | -0.17 | 3 | 614.4 |
-| fs | 16 | 15 | 10.019 | +0.19 | 2 | 409.6 |
+| tt | 14 | 14 | 9.962 | -0.38 | 2 | 409.6 |
+| ss | 19 | 19 | 10.006 | +0.06 | 6 | 1228.8 |
+| ff | 10 | 10 | 9.973 | -0.27 | 5 | 1024.0 |
+| sf | 11 | 11 | 9.977 | -0.23 | 4 | 819.2 |
+| fs | 17 | 17 | 9.991 | -0.09 | 5 | 1024.0 |
 
 ## Low-voltage yield
 
-Mismatch samples at ss, 27 C, 1.62 V, each trimmed to its own best code as a tester sets it. Run: `squirl yield build/signoff/latch_osc.sim.lowv/spec/lowv --samples 500`, 2026-12-25 10:21 UTC.
+Mismatch samples at ss, 27 C, 1.62 V, each trimmed to its own best code as a tester sets it. Run: `squirl yield build/signoff/latch_osc.sim.lowv/spec/lowv --samples 500`, 2026-12-26 00:15 UTC.
 
 | Figure | Value |
 | --- | --- |
 | samples within 1% of 10 MHz with their own code | 500 of 500 |
 | yield, 95% Wilson interval | 1.000, 0.992 to 1.000 |
-| kept within 1% at 1.62 V with the code trimmed at 1.8 V | 49.6% |
+| kept within 1% at 1.62 V with the code trimmed at 1.8 V | 46.4% |
 
 ![Yield histogram](datasheet/yield_histogram.png)
 
@@ -242,20 +243,20 @@ Mismatch samples at ss, 27 C, 1.62 V, each trimmed to its own best code as a tes
 
 | Run | Command | Date | Tool |
 | --- | --- | --- | --- |
-| signoff | `signoff run signoff/latch_osc.toml` | 2026-12-25 10:24 UTC | signoff 1.6c |
-| clock | `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/reduced/latch_osc.spice` | 2026-12-25 09:30 UTC | Tcl driver (squirl characterise), plain ngspice, one thread a run, 4 workers |
-| tempco | `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/reduced/latch_osc.spice` | 2026-12-25 09:30 UTC | Tcl driver (squirl characterise), plain ngspice, one thread a run, 4 workers |
-| supply | `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/reduced/latch_osc.spice` | 2026-12-25 09:30 UTC | Tcl driver (squirl characterise), plain ngspice, one thread a run, 4 workers |
-| iref | `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/reduced/latch_osc.spice` | 2026-12-25 09:30 UTC | Tcl driver (squirl characterise), plain ngspice, one thread a run, 4 workers |
-| trimcodes | `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/reduced/latch_osc.spice` | 2026-12-25 09:30 UTC | Tcl driver (squirl characterise), plain ngspice, one thread a run, 4 workers |
-| jitter | `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/reduced/latch_osc.spice` | 2026-12-25 09:30 UTC | Tcl driver (squirl characterise), plain ngspice, one thread a run, 4 workers |
-| jitter_floor | `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/reduced/latch_osc.spice` | 2026-12-25 09:30 UTC | Tcl driver (squirl characterise), plain ngspice, one thread a run, 4 workers |
-| yield500 | `squirl yield build/signoff/latch_osc.sim.lowv/spec/lowv --samples 500` | 2026-12-25 10:21 UTC | signoff sim of the lowv bench, tallied by squirl yield |
-| cace-clock | `make cace-clock` | 2026-12-25 08:35 UTC | CACE 2.13.0, --source rcx (build/reduced/latch_osc.spice), --jobs 1 |
-| cace-corners | `make cace-corners` | 2026-12-25 08:36 UTC | CACE 2.13.0, --source rcx (build/reduced/latch_osc.spice), --jobs 1 |
-| cace-spread | `make cace-spread` | 2026-12-25 08:37 UTC | CACE 2.13.0, --source rcx (build/reduced/latch_osc.spice), --jobs 2 |
-| cace-startup | `make cace-startup CACE_JOBS=2` | 2026-12-25 09:02 UTC | CACE 2.13.0, --source rcx (build/reduced/latch_osc.spice), --jobs 2 |
-| cace-tempco | `make cace-tempco CACE_JOBS=2` | 2026-12-25 09:20 UTC | CACE 2.13.0, --source rcx (build/reduced/latch_osc.spice), --jobs 2 |
-| cace-supply | `make cace-supply CACE_JOBS=2` | 2026-12-25 09:23 UTC | CACE 2.13.0, --source rcx (build/reduced/latch_osc.spice), --jobs 2 |
-| cace-iref | `make cace-iref CACE_JOBS=2` | 2026-12-25 09:00 UTC | CACE 2.13.0, --source rcx (build/reduced/latch_osc.spice), --jobs 2 |
-| cace-trimcode | `make cace-trimcode CACE_JOBS=2` | 2026-12-25 09:06 UTC | CACE 2.13.0, --source rcx (build/reduced/latch_osc.spice), --jobs 2 |
+| signoff | `signoff run signoff/latch_osc.toml` | 2026-12-26 00:22 UTC | signoff 1.6c |
+| clock | `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/reduced/latch_osc.spice` | 2026-12-25 22:41 UTC | Tcl driver (squirl characterise), plain ngspice, one thread a run, 3 workers |
+| tempco | `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/reduced/latch_osc.spice` | 2026-12-25 22:41 UTC | Tcl driver (squirl characterise), plain ngspice, one thread a run, 3 workers |
+| supply | `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/reduced/latch_osc.spice` | 2026-12-25 22:41 UTC | Tcl driver (squirl characterise), plain ngspice, one thread a run, 3 workers |
+| iref | `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/reduced/latch_osc.spice` | 2026-12-25 22:41 UTC | Tcl driver (squirl characterise), plain ngspice, one thread a run, 3 workers |
+| trimcodes | `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/reduced/latch_osc.spice` | 2026-12-25 22:41 UTC | Tcl driver (squirl characterise), plain ngspice, one thread a run, 3 workers |
+| jitter | `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/reduced/latch_osc.spice` | 2026-12-25 22:41 UTC | Tcl driver (squirl characterise), plain ngspice, one thread a run, 3 workers |
+| jitter_floor | `squirl characterise --benches clock,tempco,supply,iref,trimcodes,jitter,jitter_floor --periods 200 --core build/reduced/latch_osc.spice` | 2026-12-25 22:41 UTC | Tcl driver (squirl characterise), plain ngspice, one thread a run, 3 workers |
+| yield500 | `squirl yield build/signoff/latch_osc.sim.lowv/spec/lowv --samples 500` | 2026-12-26 00:15 UTC | signoff sim of the lowv bench, tallied by squirl yield |
+| cace-clock | `make cace-clock CACE_JOBS=3` | 2026-12-25 22:59 UTC | CACE 2.13.0, --source rcx (build/reduced/latch_osc.spice), --jobs 3 |
+| cace-corners | `make cace-corners CACE_JOBS=3` | 2026-12-25 22:59 UTC | CACE 2.13.0, --source rcx (build/reduced/latch_osc.spice), --jobs 3 |
+| cace-spread | `make cace-spread CACE_JOBS=3` | 2026-12-25 23:00 UTC | CACE 2.13.0, --source rcx (build/reduced/latch_osc.spice), --jobs 3 |
+| cace-startup | `make cace-startup CACE_JOBS=3` | 2026-12-25 23:07 UTC | CACE 2.13.0, --source rcx (build/reduced/latch_osc.spice), --jobs 3 |
+| cace-tempco | `make cace-tempco CACE_JOBS=3` | 2026-12-25 23:10 UTC | CACE 2.13.0, --source rcx (build/reduced/latch_osc.spice), --jobs 3 |
+| cace-supply | `make cace-supply CACE_JOBS=3` | 2026-12-25 23:11 UTC | CACE 2.13.0, --source rcx (build/reduced/latch_osc.spice), --jobs 3 |
+| cace-iref | `make cace-iref CACE_JOBS=3` | 2026-12-25 23:13 UTC | CACE 2.13.0, --source rcx (build/reduced/latch_osc.spice), --jobs 3 |
+| cace-trimcode | `make cace-trimcode CACE_JOBS=3` | 2026-12-25 23:15 UTC | CACE 2.13.0, --source rcx (build/reduced/latch_osc.spice), --jobs 3 |

@@ -447,7 +447,7 @@ This false failure is kept as a listed miss (`guard-6.1`).
 ## Reduced RC netlist
 
 signoff extracts `latch_osc` with wire resistance (`parasitics = "rc"`).
-Magic's RC netlist of the block has 15,497 resistors and 452 devices,
+Magic's RC netlist of the block has 16,439 resistors and 455 devices,
 puts every device terminal on a node of its own and adds a mesh of
 parallel resistors, many of them above 100 kOhm. One point of the `fixed`
 bench at tt on it took 880 s of CPU (below), and CI has about 20 s a point.
@@ -519,15 +519,16 @@ and reduces it with the defaults. On the committed layout:
 
 | | nets | resistors | devices | capacitance |
 |---|---|---|---|---|
-| Magic's RC netlist | 56 | 15,497 | 452 | 1002 fF |
+| Magic's RC netlist | 56 | 16,439 | 455 | 1009 fF |
 | array nets collapsed | 9 (IREF, VDD, VSS, CS, PBIAS, PC, S3, S4, TB4) | | | |
 | collapsed within the 2.5 ps budget | 9 (the TRIM inputs, EN and others) | | | |
-| kept with RC | 38 (A, B, AN, BN, AB, ABUF, the latch, detector and divider nets, the bit-0 to bit-2 legs, the bit-0 to bit-3 switch gates) | 289 | 130 | 1002 fF |
+| kept with RC | 38 (A, B, AN, BN, AB, ABUF, the latch, detector and divider nets, the bit-0 to bit-2 legs, the bit-0 to bit-3 switch gates) | 295 | 133 | 1009 fF |
 
 We compared it with Magic's netlist on the `fixed` bench at tt and fs, 27 C,
 1.8 V, code 14, without mismatch (`signoff sim signoff/latch_osc.toml fixed
---corner tt,fs --samples 0 -j 2 -D reduced=NETLIST`, each netlist of the
-layout of this commit in turn, 2026-12-25 21:12 UTC). The third row is the
+--corner tt,fs --samples 0 -j 2 -D reduced=NETLIST`, each netlist in turn,
+2026-12-25 21:12 UTC), on the layout before the leg switches were widened
+to 1.68 um and MHR grew to four fingers. The third row is the
 same reduction with each array merged into one device of the summed width,
 as `tests/faults/summed_width_merge.patch` writes it.
 
@@ -549,7 +550,8 @@ shared the cores with a sign-off run, so their times are upper bounds.
 `make test` (test reduce-9.1): both netlists with EN low at tt and fs and
 codes 0, 16 and 31, where the charging current flows through the steering
 pair into the discharged node. Each supply current must be within 0.1% of
-Magic's and the trim span (code 31 less code 0) within 1%. On this layout:
+Magic's and the trim span (code 31 less code 0) within 1%. On the same
+layout as the table above:
 
 | corner | supply current | trim span |
 |---|---|---|
@@ -728,6 +730,14 @@ specification rows. The datasheet still takes its tables from the Tcl
 driver.
 
 ### CACE against signoff
+
+The two comparisons below were made in the morning of 2026-12-25 on the
+reduction that merged each array into one device of the summed width,
+and on the layout before the leg switches and MHR changed. The CACE runs
+now in `doc/runs/` were made on the layout with the drawn finger widths,
+on the extraction of the Tcl driver's runs of 22:41 UTC, and the
+datasheet compares each of their points with the driver or with signoff.
+The two sections are kept for the method, not for their figures.
 
 We ran the clock bench at tt and ss, 27 C, 1.8 V with both tools on the
 same netlist, `build/reduced/latch_osc.spice`, and at two points of row b

@@ -26,7 +26,7 @@ signoff simulates.
 - CLK is high for 49.94949% of each period at every code, the duty cycle
   of the `clock` run of the same characterisation (code 14).
 - The first CLK rise comes 28.758 ns after EN rises, the tt figure of the
-  start-up row in the sign-off run of the datasheet (0.02875776 us,
+  start-up row in the sign-off run of the datasheet (0.02875767 us,
   measured at code 16). The start-up bench finds the first CLK period
   already within 1% of the settled one, so the model runs full periods
   from that edge. The delay does not follow the code.
