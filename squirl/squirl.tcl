@@ -441,6 +441,23 @@ proc command_yield {arguments} {
 # Every point of a signoff sim of the trim bench: the samples of each point
 # tallied with the spread of their frequencies and codes, and each run
 # without mismatch. Every sample point must hold the count asked for.
+# Prints the tally of a signoff sim's samples, a line a figure, and saves
+# it where --save names a file.
+proc print_tally {command bench folder options report} {
+    dict for {point lines} $report {
+        foreach line $lines {
+            puts "$point $line"
+        }
+    }
+    if {[dict get $options save] ne ""} {
+        set samples [dict get $options samples]
+        squirl::characterise::save [dict get $options save] \
+            "squirl $command $folder --samples $samples" [run_date $folder] \
+            "signoff sim signoff/latch_osc.toml $bench --samples $samples (seeds 1 to $samples of signoff's fixed draw), tallied by squirl $command" \
+            $report
+    }
+}
+
 proc command_extremes {arguments} {
     if {[llength $arguments] < 1} usage
     set folder [lindex $arguments 0]
@@ -465,17 +482,7 @@ proc command_extremes {arguments} {
             [format "freq_low_mhz = %.4f" [lindex $freqs 0]] [format "freq_high_mhz = %.4f" [lindex $freqs end]] \
             "code_low = [lindex $codes 0]" "code_high = [lindex $codes end]"]
     }
-    dict for {point lines} $report {
-        foreach line $lines {
-            puts "$point $line"
-        }
-    }
-    if {[dict get $options save] ne ""} {
-        squirl::characterise::save [dict get $options save] \
-            "squirl extremes $folder --samples [dict get $options samples]" [run_date $folder] \
-            "signoff sim signoff/latch_osc.toml trim --samples [dict get $options samples] (seeds 1 to [dict get $options samples] of signoff's fixed draw), tallied by squirl extremes" \
-            $report
-    }
+    print_tally extremes trim $folder $options $report
 }
 
 # COLD START
@@ -507,17 +514,7 @@ proc command_cold {arguments} {
             dict lappend report $point "stuck_[incr index] = $sample"
         }
     }
-    dict for {point lines} $report {
-        foreach line $lines {
-            puts "$point $line"
-        }
-    }
-    if {[dict get $options save] ne ""} {
-        squirl::characterise::save [dict get $options save] \
-            "squirl cold $folder --samples [dict get $options samples]" [run_date $folder] \
-            "signoff sim signoff/latch_osc.toml cold --samples [dict get $options samples] (seeds 1 to [dict get $options samples] of signoff's fixed draw), tallied by squirl cold" \
-            $report
-    }
+    print_tally cold cold $folder $options $report
     if {!$all} {
         puts stderr "squirl cold: a sample has no clock"
         exit 1
